@@ -1,0 +1,44 @@
+# honpixelreceiver
+
+CONFIG := signoff/honpixelreceiver.toml
+SIM    := signoff sim $(CONFIG)
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: all test unit signoff typ corners mismatch selftest layout datasheet clean
+
+all: cosim
+
+include mk/gmid.mk
+include mk/logic.mk
+
+# whole channel at typical, no mismatch
+typ:
+	$(SIM) rx --corner tt --samples 0
+
+corners:
+	@for corner in $(CORNERS); do $(SIM) rx --corner $$corner --samples 0 || exit 1; done
+
+mismatch:
+	$(SIM) rx --corner tt
+
+selftest: cosim
+	$(SIM) selftest --corner tt
+
+layout:
+	@echo "layout: the TIA core is not drawn yet (signoff/pending)" >&2; exit 1
+
+datasheet:
+	@echo "datasheet: not built yet (signoff/pending)" >&2; exit 1
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+test: unit signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+honpixelreceiver reception: 16 preamble and 64 payload bits into the whole pixel
+.param isig=40n iamb=0
+
+.include circuits/pixel.spice
+.include tests/cases/rx_chips.inc
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+
+* photodiode: 2 pF, ambient in the operating point, signal chips with 5 ns edges
+cpd pd 0 2p
+iamb 0 pd {iamb}
+gsig 0 pd chips 0 {isig}
+
+xdut vdd 0 ibias pd 0 0 rxd pixel
+* next-stage load: a synchroniser flop and its wire
+crxd rxd 0 5f
+
+.control
+save v(rxd) v(vdd) i(vdd)
+tran 1n 36u 0 2n
+meas tran ivdd avg i(vdd) from=8.4u to=34u
+meas tran vsupply avg v(vdd) from=8.4u to=34u
+let power_uw = -ivdd * vsupply * 1e6
+print power_uw
+set wr_singlescale
+set wr_vecnames
+wrdata rxd.txt v(rxd) v(vdd)
+.endc
+.end

@@ -1,0 +1,35 @@
+honpixelreceiver trip points: post amplifier and comparator referred to the TIA output
+* vin ramps slowly about vstar through the TIA's output impedance. The decision is taken
+* against the post amplifier's own average, so the trip points are read as vin - vavg.
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+
+xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo servo vfb bias
+xpost vdd 0 vin vstar outp outn vbnpa vbppa postamp
+xcmp vdd 0 outp outn rxd vbncmp comparator
+crxd rxd 0 5f
+
+* triangle of +/-40 mV at 10 mV/us, then an AC source for the gain
+vramp vsrc vstar dc 0 ac 1 pwl(0 0 4u 0 8u 40m 16u -40m 24u 40m 32u -40m)
+rsrc vsrc vin 50k
+
+.control
+save v(rxd) v(vin) v(xpost.vavg) v(outp) v(outn) v(vdd)
+tran 2n 32u 0 5n
+let diff = v(vin) - v(xpost.vavg)
+let half = v(vdd) / 2
+meas tran light1 find diff when v(rxd)=half rise=1 from=8u
+meas tran dark1 find diff when v(rxd)=half fall=1 from=16u
+meas tran light2 find diff when v(rxd)=half rise=1 from=24u
+let light = (light1 + light2) / 2
+let offset_mv = 1e3 * (light + dark1) / 2
+let hysteresis_mv = 1e3 * (dark1 - light)
+print offset_mv hysteresis_mv
+ac dec 5 100k 10meg
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_1m find gain_db at=1meg
+let gain = 10^(gain_1m / 20)
+print gain
+.endc
+.end

@@ -1,0 +1,88 @@
+* honpixelreceiver bias: mirrors, rail servo, Rf replica loop, ambient canceller integrator
+* Figures beside the devices are from the gmid tables at tt unless a corner is named.
+* servo/vpass and vfb/vfbcopy are the two halves of the rail and replica loops; pixel joins them.
+
+.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo vpass vfbcopy
+
+* reference mirror, 0.5 uA per um at L 4
+xmnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage-current reference: quarter-scale stage NMOS as a diode at 1 uA
+xmpq vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnq vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* quarter-scale replica stage, self-biased on vtia
+xmnr vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdr vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcsr vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmncsr vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shunt-source currents for the TIA, 0.5 uA each
+xmnics ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnics3 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rail servo OTA: pair in weak inversion, gm/ID 24 at 0.1 uA, tail 0.2 uA
+xm1s n1s vstar tails vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2s servo vref tails vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3s n1s n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4s servo n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts tails ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pass devices, matched 10 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
+xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpass3 vtia3 vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* dominant pole of the servo, on the pass gates against vdd
+xmcpass vdd vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* rail reservoirs, about 20 pF and 12 pF of MOS capacitance
+xmcr1 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr2 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr3 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr4 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr5 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr6 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr7 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr8 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* Rf replica: 42 nA through the copy and through 500 kohm of res_xhigh_po, both returned to vstar
+* The copy spans vstar to vstar + 20 mV, so Rf at zero bias comes out about 3.5% below the resistor.
+xmpa ra pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpc rc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=73
+xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* replica OTA, tail 0.1 uA
+xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds vfb against the charge that Rf's channel couples in
+xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* ambient canceller integrator, tail 21 nA into 3.5 pF: about 20 kHz of loop crossover at 0.5 uA
+* PMOS pair so that the balanced output sits near the sink's gate range
+xm1c n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2c vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3c n1c n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm4c vdc n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtc tailc pbias tailc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtc2 tailc2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcint vdc vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+
+* post amplifier and comparator biases, 0.5 uA diodes
+xmpnpa vbnpa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnnpa vbnpa vbnpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnppa vbppa ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpppa vbppa vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpncmp vbncmp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnncmp vbncmp vbncmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* injector reference, 100 nA
+xmninj vbpinj ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpinj vbpinj vbpinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends

@@ -1,0 +1,373 @@
+"""Reception bench decoder: bit errors, pulse-width distortion and latency of rxd."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_PATTERN = PROJECT_ROOT / "tests" / "cases" / "rx_pattern.txt"
+WAVEFORM_NAME = "rxd.txt"
+
+RISE = 1
+FALL = -1
+
+# The first pulses after the idle time still carry the receiver's settling, so
+# we skip the first four preamble bits (their five edges) when taking the
+# latency and use the twelve edges of the last twelve bits.
+SETTLING_BITS = 4
+UNMEASURABLE_PWD_PCT = 100.0
+
+
+class DecodeError(Exception):
+    pass
+
+
+@dataclass
+class Pattern:
+    t0_ns: float
+    chip_ns: float
+    edge_ns: float
+    preamble: str
+    payload: str
+
+    @property
+    def chips(self):
+        chips = []
+        for bit in self.preamble + self.payload:
+            chips += [1, 0] if bit == "1" else [0, 1]
+        return chips
+
+    @property
+    def payload_first_chip(self):
+        return 2 * len(self.preamble)
+
+    def chip_start_ns(self, index):
+        # Ramps start on the chip boundary, so light crosses half level edge_ns / 2 later
+        return self.t0_ns + index * self.chip_ns + self.edge_ns / 2
+
+
+@dataclass
+class Waveform:
+    time_ns: np.ndarray
+    margin_v: np.ndarray
+
+    def is_high(self, time_ns):
+        return np.interp(time_ns, self.time_ns, self.margin_v) > 0
+
+
+@dataclass
+class Edge:
+    time_ns: float
+    direction: int
+    boundary: int = -1
+
+
+@dataclass
+class Measurement:
+    errors: int
+    pwd_pct: float
+    latency_ns: float
+    rise_delay_ns: float
+    fall_delay_ns: float
+    worst_deviation_ns: float = 0.0
+    worst_pulse_ns: float = math.nan
+    pwd_problem: str = ""
+
+
+# Pattern file
+
+def read_pattern(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DecodeError(f"cannot read the pattern {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise DecodeError(f"{path} is not a text file")
+
+    fields = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, equals, value = line.partition("=")
+        key, value = key.strip(), value.strip()
+        if not equals or not key or not value:
+            raise DecodeError(f"{path} line {number}: expected 'key = value', found {line!r}")
+        if key in fields:
+            raise DecodeError(f"{path} line {number}: {key} is given twice")
+        fields[key] = value
+
+    expected = {"t0_ns", "chip_ns", "edge_ns", "preamble", "payload"}
+    if set(fields) != expected:
+        missing = ", ".join(sorted(expected - set(fields))) or "none"
+        unknown = ", ".join(sorted(set(fields) - expected)) or "none"
+        raise DecodeError(f"{path}: missing keys: {missing}; unknown keys: {unknown}")
+
+    numbers = {}
+    for key in ("t0_ns", "chip_ns", "edge_ns"):
+        try:
+            numbers[key] = float(fields[key])
+        except ValueError:
+            raise DecodeError(f"{path}: {key} = {fields[key]!r} is not a number")
+        if not math.isfinite(numbers[key]) or numbers[key] < 0:
+            raise DecodeError(f"{path}: {key} = {fields[key]} is out of range")
+    if not 0 <= numbers["edge_ns"] < numbers["chip_ns"]:
+        raise DecodeError(f"{path}: edge_ns must be shorter than chip_ns")
+
+    for key in ("preamble", "payload"):
+        if set(fields[key]) - {"0", "1"}:
+            raise DecodeError(f"{path}: {key} must be 0 and 1 only, found {fields[key]!r}")
+    if len(fields["preamble"]) <= SETTLING_BITS:
+        raise DecodeError(f"{path}: the preamble needs more than {SETTLING_BITS} bits")
+
+    return Pattern(preamble=fields["preamble"], payload=fields["payload"], **numbers)
+
+
+def transmitted_edges(pattern, first_boundary, last_boundary):
+    # Idle light is dark on both sides of the chip stream
+    levels = [0] + pattern.chips + [0]
+    edges = []
+    for boundary in range(first_boundary, last_boundary + 1):
+        before, after = levels[boundary], levels[boundary + 1]
+        if before != after:
+            direction = RISE if after else FALL
+            edges.append(Edge(pattern.chip_start_ns(boundary), direction, boundary))
+    return edges
+
+
+# Waveform file
+
+def read_waveform(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DecodeError(f"cannot read the waveform {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise DecodeError(f"{path} is not a text file")
+    if not text.strip():
+        raise DecodeError(f"{path} is empty")
+
+    # wrdata ends every row with a line end, so a missing one means a cut file
+    if not text.endswith("\n"):
+        raise DecodeError(f"{path} is truncated: its last line has no line end")
+
+    lines = text.splitlines()
+    header = [name.lower() for name in lines[0].split()]
+    if header != ["time", "v(rxd)", "v(vdd)"]:
+        raise DecodeError(f"{path} line 1: expected the header 'time v(rxd) v(vdd)', "
+                          f"found {lines[0].strip()!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise DecodeError(f"{path} line {number}: expected 3 columns, found {len(fields)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise DecodeError(f"{path} line {number}: not a number in {line.strip()!r}")
+        if not all(math.isfinite(value) for value in row):
+            raise DecodeError(f"{path} line {number}: value is not finite in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise DecodeError(f"{path} has fewer than two data rows")
+
+    table = np.array(rows)
+    time_ns = table[:, 0] * 1e9
+    if np.any(np.diff(time_ns) < 0):
+        step = int(np.argmax(np.diff(time_ns) < 0))
+        raise DecodeError(f"{path}: time goes backwards after data row {step + 1}")
+
+    # Decision threshold is half the supply at each point
+    return Waveform(time_ns, table[:, 1] - table[:, 2] / 2)
+
+
+def crossings(waveform):
+    high = waveform.margin_v > 0
+    edges = []
+    for index in np.nonzero(high[1:] != high[:-1])[0]:
+        t0, t1 = waveform.time_ns[index], waveform.time_ns[index + 1]
+        v0, v1 = waveform.margin_v[index], waveform.margin_v[index + 1]
+        time_ns = t0 + (t1 - t0) * (-v0) / (v1 - v0)
+        edges.append(Edge(float(time_ns), RISE if high[index + 1] else FALL))
+    return edges
+
+
+def check_coverage(waveform, start_ns, end_ns, what):
+    first, last = waveform.time_ns[0], waveform.time_ns[-1]
+    if first > start_ns or last < end_ns:
+        raise DecodeError(f"the waveform runs from {first:.1f} to {last:.1f} ns and does not "
+                          f"cover {what} ({start_ns:.1f} to {end_ns:.1f} ns)")
+
+
+# Latency
+
+def match_delays(measured, sent, received):
+    # Each measured edge takes the first rxd edge of the same direction at or
+    # after it, if that comes before the next sent edge of the same direction.
+    # With the alternating preamble this is an 800 ns window, and no rxd edge
+    # can serve two sent edges.
+    delays = {RISE: [], FALL: []}
+    for edge in measured:
+        later = [other.time_ns for other in sent
+                 if other.direction == edge.direction and other.time_ns > edge.time_ns]
+        window_end = later[0] if later else math.inf
+        for candidate in received:
+            if candidate.direction == edge.direction and candidate.time_ns >= edge.time_ns:
+                if candidate.time_ns < window_end:
+                    delays[edge.direction].append(candidate.time_ns - edge.time_ns)
+                break
+    return delays
+
+
+def measure_latency(pattern, received):
+    sent = transmitted_edges(pattern, 0, len(pattern.chips))
+    first, last = 2 * SETTLING_BITS, pattern.payload_first_chip - 1
+    measured = [edge for edge in sent if first <= edge.boundary <= last]
+    if not measured:
+        raise DecodeError("the preamble has no edges after its settling bits")
+
+    delays = match_delays(measured, sent, received)
+    if not delays[RISE] and not delays[FALL]:
+        raise DecodeError("no rxd edge follows the preamble's edges, so the latency cannot be measured")
+    for direction, name in ((RISE, "rising"), (FALL, "falling")):
+        if not delays[direction]:
+            raise DecodeError(f"no {name} rxd edge follows the preamble's {name} edges, "
+                              "so the latency cannot be measured")
+    return float(np.mean(delays[RISE])), float(np.mean(delays[FALL]))
+
+
+# Payload
+
+def sample_times(pattern, latency_ns):
+    first = pattern.payload_first_chip
+    return np.array([pattern.chip_start_ns(index) + latency_ns + pattern.chip_ns / 2
+                     for index in range(first, len(pattern.chips))])
+
+
+def count_errors(pattern, waveform, latency_ns):
+    sent = np.array(pattern.chips[pattern.payload_first_chip:], dtype=bool)
+    received = waveform.is_high(sample_times(pattern, latency_ns))
+    wrong_chips = (sent != received).reshape(-1, 2)
+    return int(np.count_nonzero(wrong_chips.any(axis=1)))
+
+
+def payload_edges(pattern):
+    # The payload's edges run from the start of its first chip to the end of
+    # its last. A run that begins in the preamble or goes on into the idle
+    # tail has only one payload edge and is not a pulse we measure.
+    first = pattern.payload_first_chip
+    return transmitted_edges(pattern, first, len(pattern.chips))
+
+
+def pair_edges(pattern, sent, received, latency_ns):
+    half_chip = pattern.chip_ns / 2
+    start = sent[0].time_ns + latency_ns - half_chip
+    end = sent[-1].time_ns + latency_ns + half_chip
+    inside = [edge for edge in received if start <= edge.time_ns <= end]
+    if len(inside) != len(sent):
+        return None, f"{len(inside)} rxd edges in the payload against {len(sent)} sent"
+
+    for number, (edge, reference) in enumerate(zip(inside, sent), 1):
+        if edge.direction != reference.direction:
+            return None, f"payload edge {number} of rxd has the wrong direction"
+        if abs(edge.time_ns - reference.time_ns - latency_ns) >= half_chip:
+            return None, f"payload edge {number} of rxd is half a chip or more from its place"
+    return inside, ""
+
+
+def measure_pulse_widths(pattern, received, latency_ns):
+    """Return the worst signed width error in ns, its sent start time, and a problem if any.
+
+    Widths are only meaningful when every rxd edge in the payload pairs with
+    its own sent edge. Otherwise we report a problem, and decode() sets
+    pwd_pct to 100 so that the distortion row fails.
+    """
+    sent = payload_edges(pattern)
+    if len(sent) < 2:
+        return None, math.nan, "the payload has fewer than two edges"
+
+    paired, problem = pair_edges(pattern, sent, received, latency_ns)
+    if paired is None:
+        return None, math.nan, problem
+
+    worst, worst_start = 0.0, math.nan
+    for index in range(len(sent) - 1):
+        nominal = sent[index + 1].time_ns - sent[index].time_ns
+        width = paired[index + 1].time_ns - paired[index].time_ns
+        deviation = width - nominal
+        if math.isnan(worst_start) or abs(deviation) > abs(worst):
+            worst, worst_start = deviation, sent[index].time_ns
+    return worst, worst_start, ""
+
+
+# Measurement
+
+def decode(pattern, waveform):
+    preamble_end = pattern.chip_start_ns(pattern.payload_first_chip)
+    check_coverage(waveform, pattern.t0_ns, preamble_end, "the preamble")
+
+    received = crossings(waveform)
+    rise_delay, fall_delay = measure_latency(pattern, received)
+    latency = (rise_delay + fall_delay) / 2
+
+    payload_end = pattern.chip_start_ns(len(pattern.chips)) + latency + pattern.chip_ns / 2
+    check_coverage(waveform, pattern.t0_ns, payload_end, "the payload")
+
+    errors = count_errors(pattern, waveform, latency)
+    worst, worst_start, problem = measure_pulse_widths(pattern, received, latency)
+    if worst is None:
+        pwd_pct, worst = UNMEASURABLE_PWD_PCT, math.nan
+    else:
+        pwd_pct = abs(worst) / pattern.chip_ns * 100
+
+    return Measurement(errors=errors, pwd_pct=pwd_pct, latency_ns=latency,
+                       rise_delay_ns=rise_delay, fall_delay_ns=fall_delay,
+                       worst_deviation_ns=worst, worst_pulse_ns=worst_start,
+                       pwd_problem=problem)
+
+
+def waveform_path(option):
+    if option:
+        return Path(option)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DecodeError("SIGNOFF_DIR is not set and no --wave was given")
+    return Path(folder) / WAVEFORM_NAME
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m honpixelreceiver.decode", description=__doc__)
+    parser.add_argument("--wave", help=f"waveform from wrdata (default: $SIGNOFF_DIR/{WAVEFORM_NAME})")
+    parser.add_argument("--pattern", default=str(DEFAULT_PATTERN),
+                        help="pattern file (default: tests/cases/rx_pattern.txt)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        pattern = read_pattern(arguments.pattern)
+        waveform = read_waveform(waveform_path(arguments.wave))
+        result = decode(pattern, waveform)
+    except DecodeError as error:
+        print(f"decode: error: {error}", file=sys.stderr)
+        return 1
+
+    if result.pwd_problem:
+        print(f"decode: pulse width not measurable, {result.pwd_problem}; "
+              f"pwd_pct set to {UNMEASURABLE_PWD_PCT:g}", file=sys.stderr)
+    print(f"errors = {result.errors}")
+    print(f"pwd_pct = {result.pwd_pct:.2f}")
+    print(f"latency_ns = {result.latency_ns:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,31 +4,39 @@
 
 .subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo vpass vfbcopy
 
-* reference mirror, 0.5 uA per um at L 4
-xmnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnp pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference mirrors in unit devices of 0.5 uA (W 1, L 4), so that ratios hold across the width bins
+xmnref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage-current reference: quarter-scale stage NMOS as a diode at 1 uA
-xmpq vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpq1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq2 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnq vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* quarter-scale replica stage, self-biased on vtia
+* quarter-scale replica stage, self-biased on vtia, in the same unit devices as a TIA stage
 xmnr vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdr vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcsr vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsr1 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr2 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr3 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsr1 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsr2 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmncsr vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shunt-source currents for the TIA, 0.5 uA each
 xmnics ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnics3 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rail servo OTA: pair in weak inversion, gm/ID 24 at 0.1 uA, tail 0.2 uA
-xm1s n1s vstar tails vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2s servo vref tails vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3s n1s n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4s servo n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rail servo OTA: pair in weak inversion at 0.1 uA; W 4 / L 4 keeps its offset near 2 mV
+* The L 8 mirror keeps drain-induced offset small although its two drains sit 0.3 V apart.
+xm1s n1s vstar tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2s servo vref tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3s n1s n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4s servo n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmts tails ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pass devices, matched 10 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
@@ -47,19 +55,22 @@ xmcr6 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.
 xmcr7 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmcr8 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* Rf replica: 42 nA through the copy and through 500 kohm of res_xhigh_po, both returned to vstar
-* The copy spans vstar to vstar + 20 mV, so Rf at zero bias comes out about 3.5% below the resistor.
-xmpa ra pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpc rc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Rf replica: 100 nA through the copy and through res_xhigh_po, both returned to vstar
+* The copy spans vstar to vstar + 50 mV, so its large-signal resistance reads about 9% above
+* the small-signal one of Rf at zero bias. The reference is 545 kohm to give Rf 500 kohm.
+xmpa ra pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc rc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=73
-xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
+* start the operating point near the real one; see the note in postamp
+.nodeset v(rc)=0.66 v(ra)=0.66 v(vstar)=0.61 v(xrref.t1)=0.66 v(xrref.t2)=0.61
+xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica OTA, tail 0.1 uA
-xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica OTA, tail 0.1 uA, sized like the servo OTA
+xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtr tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds vfb against the charge that Rf's channel couples in
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -78,7 +89,7 @@ xcint vdc vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xmpnpa vbnpa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnnpa vbnpa vbnpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnppa vbppa ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpppa vbppa vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpppa vbppa vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpncmp vbncmp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnncmp vbncmp vbncmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -5,18 +5,21 @@
 * average, tau 2 us: 2 Mohm of res_xhigh_po and 1 pF of MIM
 xravg vin vavg vss sky130_fd_pr__res_xhigh_po w=0.35 l=292
 xcavg vavg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The poly body expression overflows when gmin stepping passes through large voltages, so
+* the operating point starts near the real one.
+.nodeset v(vavg)=0.6 v(xravg.t1)=0.6 v(xravg.t2)=0.6
 
-* stage A shunt gate from 3/4 of a copy of the pair at vstar, so the shunts stay 3/4 of the pinned current
-xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=7 ad=0.65 as=0.65 pd=5.08 ps=5.08
+* stage A shunt gate from 0.85 of a copy of the pair at vstar, so the shunts stay 0.85 of the pinned current
+xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=7 ad=0.74 as=0.74 pd=5.68 ps=5.68
 xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage A: about 1 uA a side at vstar, gm/ID 18; WL of 21 um2 for 1.4 mV of Vt spread a device
 * Load devices are large so that their current spread, referred through gm, stays near 1 mV.
 xma1 a1 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=7 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xma2 a2 vavg vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=7 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* diodes carry the remaining 1/4 in weak inversion, gm about 4.5 uS, gain about 4
-xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diodes carry the remaining 0.15 in weak inversion, gm about 4.5 uS, gain about 4
+xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunts at gm/ID near 10, for a low current spread and 0.2 V of Vdsat
 xmsa1 a1 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,6 +30,7 @@ xmb2 outp a2 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmtb tailb vbnpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdb2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsb1 outn vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xmsb2 outp vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* shunts at the density of the bias diode, 0.125 uA per square, saturated at 0.12 V
+xmsb1 outn vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsb2 outp vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends

@@ -3,29 +3,19 @@
 
 .subckt tia vtia vtia3 vss pd vout vfb vdc ics ics3 vrf
 
-* shunt-source gates, generated against each rail
-* W 4 / L 1 at 0.5 uA is the same density as the stage diode, so the W 24 shunts carry 3 uA
-xmcs ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcs3 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shunt-source gates, generated against each rail: two unit PMOS at 0.5 uA
+xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs2 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs31 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs32 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 1
-* input device: 4 uA, gm/ID 12.8 at L 1, gm 51 uS (sets the input noise)
-xmn1 o1 pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* diode: 1 uA, gm/ID 15.5, gm 15.5 uS, so the stage gain is 51 / 17 = 3
-xmd1 o1 o1 vtia vtia sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms1 o1 ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* stages 1 to 3, stage 3 on its own rail
+xs1 o1 pd vtia ics vss tia_stage
+xs2 o2 o1 vtia ics vss tia_stage
+xs3 vout o2 vtia3 ics3 vss tia_stage
+
 * MOS capacitor: puts the stage 1 pole near 4 fc, about 16 MHz at tt
 xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* stage 2
-xmn2 o2 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmd2 o2 o2 vtia vtia sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms2 o2 ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-* stage 3, on its own rail
-xmn3 vout o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmd3 vout vout vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms3 vout ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * feedback resistor: triode NMOS, 500 kohm at zero bias with 0.28 V of overdrive at tt
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
@@ -33,4 +23,31 @@ xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1
 
 * ambient sink: long device, gm 3.1 uS at 0.5 uA keeps the canceller loop slow
 xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* one gain-3 stage: ratioed in unit devices, since the models' width bins move the threshold
+.subckt tia_stage out in rail vcs vss
+* input device: 4 x W 0.42 at 4 uA, gm/ID 12.9 at L 1, 2.36 uA/um, gm/gds 77 (tt)
+xmn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn2 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn3 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn4 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* diode: 4 units at 1 uA, gm/ID 15 at L 1, 0.125 uA/um (tt), gm 15 uS against 51 uS: gain 3
+xmd1 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd3 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd4 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shunt: 12 units at 3 uA, six times the gate generator's two
+xms1 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms6 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms7 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms8 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms9 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms10 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms11 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms12 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -1,0 +1,35 @@
+# Design failures
+
+Each note gives what failed, why, and what changed. Figures are from schematic runs at tt unless a corner is named.
+
+## Device lengths beyond the model bins
+
+The first bias netlist stopped with "could not find a valid modelname". The long current sources had been drawn at L 21 and L 42 um, and the sky130 models end at L 20 um. The 42 nA sources now use L 20, and the 21 nA canceller tail is two L 20 devices in series.
+
+## Canceller integrator offset
+
+With an NMOS input pair and a PMOS mirror, the integrator balanced only with its output near 1.45 V, while the sink's gate sits between 0.3 and 0.9 V. The mirror's drain voltages differed by about 0.8 V, which gave 17 mV of systematic offset, so the sink drew 50 nA at zero ambient and held `pd` 28 mV below `vout`. The integrator now has a PMOS pair and an NMOS mirror, whose balanced output lies in the sink's gate range. The sink now draws about 17 nA at zero ambient.
+
+## Replica resistor value
+
+Rf came out at 564 kohm against 500 kohm. The res_xhigh_po of L 87 um measured 604 kohm at 42 nA, because its heads add to the body. It is now L 73 um.
+
+## Post amplifier offset
+
+The first post amplifier had a W 1.5 / L 3.5 pseudo-differential pair with W 4 / L 1 shunts. One mismatch sample showed a 45 mV step between the first-stage outputs, about 15 mV at the TIA output, and the comparator never switched. A 30-seed Monte Carlo of single devices gave 2.8 mV of VGS spread for the pair device and 5.8 mV for the shunt, and the shunt's current spread, referred through the pair's gm, was the largest term. The pair is now W 3 / L 7, the diodes W 4 / L 2 and the shunts W 4 / L 8. The trip bench still reads 3.5 mV (1 sigma, 20 samples) at the TIA output against 0.8 mV in the budget, and one sample of the mismatch row gives 1 bit error. The row is listed in signoff/pending.
+
+## Post amplifier gain
+
+The trip bench read a gain of 8 to 9 against 16. At `vstar` the L 7 pair runs at gm/ID 10, not 18, because its threshold is lower than at L 1, and the second stage's shunts were short of saturation at 0.5 V, so its diodes carried a third more than planned. The first stage's shunts now take 0.85 of a copy of the pair's own current, and the second stage's shunts run at the density of their bias diode. The gain is now 12 to 23 over 20 mismatch samples.
+
+## Comparator without hysteresis
+
+With the cross-coupled pair at 0.8 of the diode width there was no hysteresis. The pair is now 1.3 times the diode width, which gives 1.6 mV of full width at the TIA output without mismatch.
+
+## Poly resistor overflow during gmin stepping
+
+One mismatch sample of the reception bench stopped with "out of range for ^" in the body of a res_xhigh_po. The resistor's voltage coefficient is a power of the voltage across it, and gmin stepping passed through voltages large enough to overflow it. The bias and post amplifier now set their resistor nodes near their working values with .nodeset.
+
+## vtia3 droop in overload
+
+At 1 uA peak `vtia3` falls from 1.11 V to between 0.83 and 0.93 V and stays there through the burst, because the pass device only supplies stage 3's quiescent current. The overload rows still pass at tt. A regulator for `vtia3` that can supply the overload current is not built yet and is listed in signoff/pending.

@@ -10,6 +10,7 @@ all: cosim
 
 include mk/gmid.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # whole channel at typical, no mismatch
 typ:

@@ -42,8 +42,11 @@ xmts tails ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd
 * pass devices, matched 10 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
 xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpass3 vtia3 vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* dominant pole of the servo, on the pass gates against vdd
-xmcpass vdd vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* dominant pole of the servo, on the pass gates against vdd, with a zero near 100 kHz from
+* 510 kohm in series: it cancels the vtia pole (about 40 uS on 20 pF) and lets the gates slew
+xrzpass vpass vpz vss sky130_fd_pr__res_xhigh_po w=0.35 l=75
+xmcpass vdd vpz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.nodeset v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 
 * rail reservoirs, about 20 pF and 12 pF of MOS capacitance
 xmcr1 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -66,19 +69,24 @@ xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
 .nodeset v(rc)=0.66 v(ra)=0.66 v(vstar)=0.61 v(xrref.t1)=0.66 v(xrref.t2)=0.61
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica OTA, tail 0.1 uA, sized like the servo OTA
+* replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up; the W 4 / L 8 mirror leaves
+* vfb room up to vdd - 0.15 V at ss_cold
 xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtr tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtr1 tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr2 tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds vfb against the charge that Rf's channel couples in
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ambient canceller integrator, tail 21 nA into 3.5 pF: about 20 kHz of loop crossover at 0.5 uA
-* PMOS pair so that the balanced output sits near the sink's gate range
-xm1c n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2c vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS pair so that the balanced output sits near the sink's gate range. The vstar side is
+* twice as wide, so the loop aims vout at vstar - 25 mV (n UT ln 2) and the sink stays off at
+* zero ambient rather than creeping on the stages' own offset.
+xm1c1 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c2 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3c n1c n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4c vdc n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtc tailc pbias tailc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -9,10 +9,18 @@ xmcs2 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 xmcs31 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcs32 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* shunt-gate filters, 2 Mohm and 1 pF to the rail (80 kHz): the generators' noise would
+* otherwise reach each shunt multiplied by six and take two thirds of the input noise
+xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
+xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrcs3 ics3 vcs3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
+xccs3 vcs3 vtia3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.nodeset v(vcs)=0.6 v(vcs3)=0.6 v(xrcs.t1)=0.6 v(xrcs.t2)=0.6 v(xrcs3.t1)=0.6 v(xrcs3.t2)=0.6
+
 * stages 1 to 3, stage 3 on its own rail
-xs1 o1 pd vtia ics vss tia_stage
-xs2 o2 o1 vtia ics vss tia_stage
-xs3 vout o2 vtia3 ics3 vss tia_stage
+xs1 o1 pd vtia vcs vss tia_stage
+xs2 o2 o1 vtia vcs vss tia_stage
+xs3 vout o2 vtia3 vcs3 vss tia_stage
 
 * MOS capacitor: puts the stage 1 pole near 4 fc, about 16 MHz at tt
 xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,91 @@
+honpixelreceiver rail servo: phase margin between servo and vpass by Tian's double injection
+.param iamb=0
+
+.include circuits/pixel.spice
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+
+* photodiode, ambient in the operating point
+cpd pd 0 2p
+iamb 0 pd {iamb}
+
+xdut vdd 0 ibias pd 0 0 rxd vout vout servo vpass vfb vfb vdc vdc pixel_open
+crxd rxd 0 5f
+
+* probe: the servo OTA drives servo, vpass holds the pass gates and their 20 x 20 capacitor
+vprobe servo vpass dc 0 ac 1
+iprobe 0 vpass dc 0 ac 0
+
+* vpass is a gate, but voltage injection alone is wrong here. The OTA output is a high
+* impedance and the load side holds the dominant-pole capacitor, so the series source
+* drives that capacitor and tv rises as w*C/gout instead of crossing unity. The double
+* injection keeps both sides loading the node:
+*   tv = -v(servo)/v(vpass), ti = -i(vprobe)/(i(vprobe) + 1), t = (tv*ti - 1)/(tv + ti + 2)
+* The derivation is in the TIA loop bench.
+
+.control
+* A failed operating point falls back to a transient one; make it long enough to settle.
+optran 1 1 1 100n 2m 0
+save servo vpass vprobe#branch xdut.vstar xdut.xbias.vref
+
+* operating point: the servo holds the replica stage's vstar on vref
+op
+let balance_mv = 1e3 * (v(xdut.vstar) - v(xdut.xbias.vref))
+set opplot = $curplot
+
+* run 1: voltage injection
+ac dec 50 1 1g
+let va = v(servo)
+let vb = v(vpass)
+set vplot = $curplot
+
+* run 2: current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 50 1 1g
+let ib = i(vprobe)
+
+let tv = -{$vplot}.va / {$vplot}.vb
+let ti = -ib / (ib + 1)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+
+* unity crossings, worst margin
+* The phase is wrapped into (-180, 180] and the margin is its distance from -1.
+let gdb = db(tloop)
+let phase = 180 / pi * cph(tloop)
+let freq = real(frequency)
+let last = length(gdb) - 1
+let pm_deg = 1000
+let crossover_hz = 0
+let k = 1
+while k <= last
+  if gdb[k-1] * gdb[k] <= 0 and gdb[k-1] <> gdb[k]
+    let w = gdb[k-1] / (gdb[k-1] - gdb[k])
+    let angle = phase[k-1] + w * (phase[k] - phase[k-1])
+    let angle = angle - 360 * floor((angle + 180) / 360)
+    let margin = 180 - abs(angle)
+    if margin < pm_deg
+      let pm_deg = margin
+      let crossover_hz = freq[k-1] * (freq[k] / freq[k-1]) ^ w
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing, positive feedback or an operating point off balance all fail the row
+let gain_lf_db = gdb[0]
+let balance_mv = {$opplot}.balance_mv
+if pm_deg > 999
+  let pm_deg = -180
+end
+if real(tloop[0]) <= 0
+  let pm_deg = -180
+end
+if abs(balance_mv) > 50
+  let pm_deg = -180
+end
+
+print pm_deg crossover_hz gain_lf_db balance_mv
+.endc
+.end

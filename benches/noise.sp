@@ -1,0 +1,45 @@
+honpixelreceiver input noise: .noise at vout, referred to a current into pd, 100 kHz to 5 MHz
+.param iamb=0
+
+.include circuits/pixel.spice
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+
+* photodiode, ambient, and the signal source that the noise is referred to
+cpd pd 0 2p
+iamb 0 pd {iamb}
+isig 0 pd dc 0 ac 1
+
+xdut vdd 0 ibias pd 0 0 rxd pixel
+crxd rxd 0 5f
+
+* The body of res_xhigh_po is a voltage-dependent expression and makes no noise here.
+* Adding the thermal noise of the replica and average resistors by hand moved the total
+* by less than 0.03 nA, so they are left silent. KLU cannot run .noise, so the deck asks
+* for the sparse solver in case a global option selects KLU.
+.option sparse
+
+.control
+* A failed operating point falls back to a transient one; make it long enough to settle.
+optran 1 1 1 100n 2m 0
+
+* operating point: the canceller holds vout near vstar
+op
+let balance_mv = 1e3 * (v(xdut.vout) - v(xdut.xcore.vstar))
+set opplot = $curplot
+
+noise v(xdut.vout) isig dec 40 100k 5meg
+setplot noise2
+let in_rms_na = 1e9 * inoise_total
+let out_rms_mv = 1e3 * onoise_total
+
+* an operating point off balance fails the row
+let balance_mv = {$opplot}.balance_mv
+if abs(balance_mv) > 50
+  let in_rms_na = 1000
+end
+
+print in_rms_na out_rms_mv balance_mv
+.endc
+.end

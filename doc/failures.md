@@ -14,6 +14,14 @@ With an NMOS input pair and a PMOS mirror, the integrator balanced only with its
 
 Rf came out at 564 kohm against 500 kohm. The res_xhigh_po of L 87 um measured 604 kohm at 42 nA, because its heads add to the body. It is now L 73 um.
 
+## Mirror ratios across the models' width bins
+
+At ss_cold the TIA edges took 400 to 900 ns, and rxd pulses ran from 55 to 500 ns. Each stage's gain had fallen to 2.2 because its diodes carried 1.44 uA in place of 1 uA. Two mirrors were short. The W 24 shunt gave 4.5 times the current of its W 4 gate generator, not 6 times, because the models put W 24 in a width bin whose threshold is 30 mV higher. The W 1 sinks gave 0.41 uA, not 0.5 uA, from the W 2 master. Every ratioed mirror is now built from repeated unit devices. The TIA uses PMOS of W 2 / L 1 and NMOS of W 0.42 / L 1, and the bias mirrors use W 1 / L 4. At ss_cold the reception bench's width distortion at 40 nA fell from 53% to 18%.
+
+## Replica loop offset
+
+At ss_cold the replica OTA held the copy at 28 mV against the resistor's 20 mV, so Rf came out 40% high. The mirror's two drains sat 0.4 V apart, and at -40 C the drain-induced shift of its W 1 / L 2 devices was worth about 8 mV at the input. The OTA pair's own spread (W 1 / L 1) was about 9 mV. A 20 mV drop cannot tolerate either. The copy and resistor now carry 100 nA (a 50 mV drop), the OTA pairs are W 4 / L 4, and the mirrors are L 8. The copy still sees its drop on one side of `vstar`, so its large-signal resistance reads about 9% above Rf's small-signal value at zero bias, and the reference resistor is drawn at 545 kohm to allow for it.
+
 ## Post amplifier offset
 
 The first post amplifier had a W 1.5 / L 3.5 pseudo-differential pair with W 4 / L 1 shunts. One mismatch sample showed a 45 mV step between the first-stage outputs, about 15 mV at the TIA output, and the comparator never switched. A 30-seed Monte Carlo of single devices gave 2.8 mV of VGS spread for the pair device and 5.8 mV for the shunt, and the shunt's current spread, referred through the pair's gm, was the largest term. The pair is now W 3 / L 7, the diodes W 4 / L 2 and the shunts W 4 / L 8. The trip bench still reads 3.5 mV (1 sigma, 20 samples) at the TIA output against 0.8 mV in the budget, and one sample of the mismatch row gives 1 bit error. The row is listed in signoff/pending.

@@ -67,6 +67,7 @@ xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as
 xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
 * start the operating point near the real one; see the note in postamp
 .nodeset v(rc)=0.66 v(ra)=0.66 v(vstar)=0.61 v(xrref.t1)=0.66 v(xrref.t2)=0.61
+.nodeset v(vtia)=1.1 v(vtia3)=1.1 v(vfb)=1.35 v(vpass)=1.2 v(servo)=1.2 v(vref)=0.61 v(vcsr)=0.65 v(pbias)=1.05 v(ibias)=0.68
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up; the W 4 / L 8 mirror leaves
@@ -82,11 +83,13 @@ xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58
 
 * ambient canceller integrator, tail 21 nA into 3.5 pF: about 20 kHz of loop crossover at 0.5 uA
 * PMOS pair so that the balanced output sits near the sink's gate range. The vstar side is
-* twice as wide, so the loop aims vout at vstar - 25 mV (n UT ln 2) and the sink stays off at
-* zero ambient rather than creeping on the stages' own offset.
-xm1c1 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c2 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2c vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5) and the sink stays
+* off at zero ambient rather than creeping on the stages' own offset.
+xm1c1 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c2 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c3 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c1 vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c2 vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3c n1c n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4c vdc n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtc tailc pbias tailc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

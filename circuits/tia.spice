@@ -29,8 +29,9 @@ xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
 xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ambient sink: long device, gm 3.1 uS at 0.5 uA keeps the canceller loop slow
-xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ambient sink: long low-threshold device, gm about 3 uS at 0.5 uA (a slow canceller), and a
+* gate below 0.65 V at ff_hot, inside the integrator's output range
+xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * one gain-3 stage: ratioed in unit devices, since the models' width bins move the threshold

@@ -38,6 +38,22 @@ With the cross-coupled pair at 0.8 of the diode width there was no hysteresis. T
 
 One mismatch sample of the reception bench stopped with "out of range for ^" in the body of a res_xhigh_po. The resistor's voltage coefficient is a power of the voltage across it, and gmin stepping passed through voltages large enough to overflow it. The bias and post amplifier now set their resistor nodes near their working values with .nodeset.
 
+## Input noise from the shunt gates
+
+The noise bench read 4.55 nA at tt against 4 nA. About 64% of the noise power came from the shunt gates of stages 1 and 2: the gate generator's diodes, the ics sink and the reference mirror reach each shunt multiplied by its 6 : 1 ratio. Each shunt gate is now fed through 2 Mohm of res_xhigh_po with 1 pF of MIM to its own rail, a corner near 80 kHz, so the gate still follows the rail. The bench now reads 2.9 nA. Note that ngspice's res_xhigh_po makes no noise in .noise, so the filter resistor's own noise is not counted. It is filtered by the same capacitor.
+
+## Rail servo margin and start-up
+
+The rail servo had 50.3 degrees at tt and 49.9 at ss_cold, and the rails took 14 us to settle after power-up. The second pole was vtia itself, about 40 uS of stage load on 20 pF (near 300 kHz), and in weak inversion the OTA can move the pass gates only about n UT per radian of crossover, so the 0.6 V swing at start-up took about 17 radians. A 510 kohm res_xhigh_po in series with the 3.4 pF compensation capacitor puts a zero on the vtia pole and leaves the gates free to slew. The margin is now 88 to 93 degrees at the four corners and the rails settle within 7 us.
+
+## vfb start-up
+
+vfb rose at 0.065 V/us because the replica OTA's 0.1 uA tail had to charge 2 pF. The tail is now 1 uA and the mirror W 4 / L 8, so vfb settles within 5 us and can still reach vdd - 0.15 V at ss_cold.
+
+## vdc creeping at zero ambient
+
+At zero ambient the canceller balanced on the stages' own few-millivolt offset, so the sink's gate crept towards 0.41 V for hundreds of microseconds after power-up, and its final value depended on the mismatch draw. The integrator's pair is now unequal (the vstar side twice as wide), so it aims `vout` at vstar - 25 mV. At zero ambient the sink then stays off and vdc stays near its low rail, and with ambient the sink still cancels all but the 25 mV. The start-up bench counts a vdc below 0.2 V, with its final value also below 0.2 V, as settled, since the sink then carries under 0.2 nA at every corner.
+
 ## vtia3 droop in overload
 
 At 1 uA peak `vtia3` falls from 1.11 V to between 0.83 and 0.93 V and stays there through the burst, because the pass device only supplies stage 3's quiescent current. The overload rows still pass at tt. A regulator for `vtia3` that can supply the overload current is not built yet and is listed in signoff/pending.

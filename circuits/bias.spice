@@ -4,7 +4,8 @@
 
 .subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo vpass vfbcopy
 
-* reference mirrors in unit devices of 0.5 uA (W 1, L 4), so that ratios hold across the width bins
+* reference mirrors in unit devices of 0.5 uA (W 1, L 4), gm/ID 14 at L 4, 0.48 uA/um (tt),
+* so that ratios hold across the width bins
 xmnref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,7 +32,8 @@ xmncsr vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xmnics ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnics3 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rail servo OTA: pair in weak inversion at 0.1 uA; W 4 / L 4 keeps its offset near 2 mV
+* rail servo OTA: pair at 0.1 uA a side, gm/ID 24 at L 4, 0.027 uA/um (tt); W 4 / L 4 keeps
+* its offset near 2 mV
 * The L 8 mirror keeps drain-induced offset small although its two drains sit 0.3 V apart.
 xm1s n1s vstar tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2s servo vref tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,8 +72,8 @@ xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
 .nodeset v(vtia)=1.1 v(vtia3)=1.1 v(vfb)=1.35 v(vpass)=1.2 v(servo)=1.2 v(vref)=0.61 v(vcsr)=0.65 v(pbias)=1.05 v(ibias)=0.68
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up; the W 4 / L 8 mirror leaves
-* vfb room up to vdd - 0.15 V at ss_cold
+* replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up, pair at gm/ID 22 at L 4 (tt);
+* the W 4 / L 8 mirror leaves vfb room up to vdd - 0.15 V at ss_cold
 xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,7 +2,7 @@
 
 .subckt comparator vdd vss inp inn rxd vbncmp
 
-* input stage, 1 uA tail
+* input stage, 1 uA tail; pair at 0.25 uA/um and L 0.5, in weak inversion (gm/ID near 24, tt)
 xm1 x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 y inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt tail vbncmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

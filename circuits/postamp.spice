@@ -13,11 +13,12 @@ xcavg vavg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=7 ad=0.74 as=0.74 pd=5.68 ps=5.68
 xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stage A: about 1 uA a side at vstar, gm/ID 18; WL of 21 um2 for 1.4 mV of Vt spread a device
+* stage A: at vstar, gm/ID 10.3 at L 8, 0.48 uA/um (tt), so about 1.8 uA a side; WL of 21 um2
+* for 1.4 mV of threshold spread a device
 * Load devices are large so that their current spread, referred through gm, stays near 1 mV.
 xma1 a1 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=7 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xma2 a2 vavg vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=7 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* diodes carry the remaining 0.15 in weak inversion, gm about 4.5 uS, gain about 4
+* diodes carry the remaining 0.15 in weak inversion, gm/ID 17 at L 2 (tt), gain about 4
 xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunts at gm/ID near 10, for a low current spread and 0.2 V of Vdsat

@@ -25,7 +25,8 @@ xs3 vout o2 vtia3 vcs3 vss tia_stage
 * MOS capacitor: puts the stage 1 pole near 4 fc, about 16 MHz at tt
 xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* feedback resistor: triode NMOS, 500 kohm at zero bias with 0.28 V of overdrive at tt
+* feedback resistor: triode NMOS, 500 kohm at zero bias with 0.28 V of overdrive at tt, from a
+* VGS sweep of this device (vth 0.45 V); L 13 keeps its channel near 50 fF
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
 xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -41,12 +42,12 @@ xmn1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xmn2 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn3 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn4 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* diode: 4 units at 1 uA, gm/ID 15 at L 1, 0.125 uA/um (tt), gm 15 uS against 51 uS: gain 3
+* diode: 4 units at 1 uA, gm/ID 15 at L 1, 0.137 uA/um, gm/gds 56 (tt): 15 uS against 51 uS, gain 3
 xmd1 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd2 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd3 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd4 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* shunt: 12 units at 3 uA, six times the gate generator's two
+* shunt: 12 units at 3 uA, the diode's density, so gm/ID 15 and Vdsat near 0.1 V (tt)
 xms1 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms3 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

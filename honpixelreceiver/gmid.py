@@ -19,9 +19,9 @@ SCRATCH_DIR = ROOT / "build" / "gmid"
 
 # Devices, polarity and swept lengths (um)
 DEVICES = {
-    "nfet_01v8_lvt": ("n", (0.15, 0.5, 1, 2, 4)),
-    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1, 2, 4)),
-    "nfet_01v8": ("n", (0.15, 0.5, 1, 2, 4)),
+    "nfet_01v8_lvt": ("n", (0.15, 0.5, 1, 2, 4, 8)),
+    "pfet_01v8_lvt": ("p", (0.35, 0.5, 1, 2, 4, 8)),
+    "nfet_01v8": ("n", (0.15, 0.5, 1, 2, 4, 8)),
     "pfet_01v8": ("p", (0.15, 0.5, 1, 2, 4)),
 }
 KIT_PREFIX = "sky130_fd_pr__"

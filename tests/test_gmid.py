@@ -173,7 +173,7 @@ def test_sweep_rows_scaling():
     gate = np.arange(gmid.SWEEP_POINTS) * gmid.SWEEP_STEP
     current = 1e-6 * np.exp(gate / 0.05) / np.exp(0.9 / 0.05)
     sweep = {"v-sweep": gate}
-    for length_index in range(5):
+    for length_index in range(len(gmid.DEVICES[device][1])):
         for drain_index in range(3):
             instance = gmid.instance_name(length_index, drain_index)
             quantities = {"id": current, "gm": current / 0.05, "gds": current / 2.5,

@@ -56,4 +56,10 @@ At zero ambient the canceller balanced on the stages' own few-millivolt offset, 
 
 ## vtia3 droop in overload
 
-At 1 uA peak `vtia3` falls from 1.11 V to between 0.83 and 0.93 V and stays there through the burst, because the pass device only supplies stage 3's quiescent current. The overload rows still pass at tt. A regulator for `vtia3` that can supply the overload current is not built yet and is listed in signoff/pending.
+At 1 uA peak `vtia3` falls by 0.2 to 0.3 V and stays low through the burst, because its pass device only supplies stage 3's quiescent current. In dark chips stage 3's diode is then nearly off, so `vout` rises slowly. At ss_hot the rxd pulses are 24% off width against 20% (overload_distortion), while tt reads 16%.
+
+Attempt 1 (not kept): `vtia3` was regulated to `vtia` by its own error amplifier (4 uA tail, gain about 5) and a nine-unit pass device. The new loop had 84 to 91 degrees of margin and held `vtia3` within 5 mV of `vtia`, and the droop fell to about 0.1 V. But `vout` now rang in light chips, so the distortion moved to 26% at tt and 27% at ss_cold (18% at ss_hot, 19% at ff_hot), and power rose by 8 uW. The regulator's 2 MHz crossover lies on top of the TIA's, which is the likely cause. The row stays in signoff/pending.
+
+## TIA oscillation in mismatch samples
+
+The mismatch row fails in 11 of 40 runs at tt, with up to 63 bit errors. In sample 8 at zero ambient `vout` swings from 0.2 to 0.9 V at about 5 MHz whatever the chips are, and the same growing oscillation shows in sample 16 with the regulator of attempt 1, which cut the failing runs only to 7. The likely cause is that each stage's diode carries 1 uA, the difference between its 4 uA input device and its 3 uA shunt, so a few percent of mismatch in either moves the diode current, the stage gain and the stage poles by tens of percent, more than the 76 degrees of margin at tt covers. This has not been confirmed by a loop run on a mismatch sample. The row stays in signoff/pending.

@@ -1,0 +1,88 @@
+# honpixelreceiver
+
+honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130. It turns the current of a 2 pF photodiode into a 2.5 Mb/s Manchester chip stream (`rxd`, high while light is received), and it must receive 40 nA of peak signal without error from 1.62 to 1.98 V and -40 to 125 C. A test current injector and a self-test sequencer let a production tester check the whole channel with no light.
+
+```
+                 vtia        vtia3
+                  |            |
+ pd o--+-----[ tia: stage 1 - stage 2 - stage 3 ]--+-- vout --[ postamp ]== outp/outn ==[ comparator ]--o rxd
+ 2 pF  |  |   |___ triode NMOS Rf, gate vfb ____|  |           pseudo-differential pair,   hysteresis,
+       |  |__ ambient sink, gate vdc ____________  |           RC average, tailed pair     two inverters
+       |                                        |  |
+ [ injector ]<-- test_en, test_data          [ bias ]<-- ibias
+                                             mirrors, rail servo (vtia, vtia3),
+                                             Rf replica loop (vfb), canceller integrator (vdc)
+```
+
+The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a quarter-scale replica stage carries the planned current, and a slow canceller sinks the ambient current at `pd`. The post amplifier compares `vout` with its own 2 us average, and a comparator with cross-coupled hysteresis drives `rxd`.
+
+## Results
+
+Every figure below is from `signoff run signoff/honpixelreceiver.toml` on 2026-12-22, on the schematic netlists (no layout is drawn yet), with the specification's limits. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+
+| Row | Limit | tt | Worst | Status |
+| --- | --- | --- | --- | --- |
+| Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
+| Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
+| Half-bit width distortion at 1 uA | 20% | 16.0% | 24.0% (ss_hot) | missed at ss_hot and ff_hot |
+| Bit errors, 40 nA, 20 mismatch samples at tt | 0 | | 63 | missed in 11 of 40 runs |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 52.8 uW | | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.89 nA | 3.81 nA (ss_hot) | met |
+| Phase margin, TIA loop | 50 deg | 76.8 deg | 75.2 deg (ss_cold) | met |
+| Phase margin, Rf replica loop | 50 deg | 79.1 deg | 64.3 deg (ss_cold) | met |
+| Phase margin, rail servo | 50 deg | 88.5 deg | 87.8 deg (ss_cold) | met |
+| Phase margin, ambient canceller | 50 deg | 90.2 deg | 90.2 deg (ss_cold) | met |
+| Start-up after vdd reaches 90% | 10 us | 6.2 us | 8.0 us (ss_cold) | met |
+| Self-test pass, no light | 1 | 1 | 1 | met |
+| Sequencer bench failures, reset unknowns | 0 | 0, 0 | | met |
+| Routed sequencer: slack slow, fast; DRC | 0 ns; 0 | 0.89 ns, 0.24 ns hold; 0 | | met |
+| Model noise against .noise | 20% | | | model not built |
+
+Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
+
+## Tools
+
+The project needs the sign-off command `signoff`, which runs the benches at every corner of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib. `.ci/run` installs the Python packages and checks that the tools are present.
+
+## Use
+
+| Command | What it does |
+| --- | --- |
+| `make typ` | whole channel at tt: bit errors, width distortion, latency and power at 40 nA and 1 uA, 0 and 0.5 uA ambient |
+| `make corners` | the same at tt, ss_cold, ss_hot and ff_hot |
+| `make mismatch` | the reception bench at tt with the 20 fixed-seed mismatch samples |
+| `make selftest` | whole pixel in ngspice with the sequencer co-simulated through d_cosim and Verilator |
+| `make test` | unit tests, then `signoff run` of the whole configuration, then the pending list |
+| `make gmid` | rebuilds the gm/ID tables in `gmid/` from ngspice sweeps |
+| `make cosim` | builds the sequencer's d_cosim library from source |
+| `make logic-bench`, `make logic-reset` | the sequencer's self-checking bench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
+| `make layout`, `make datasheet` | not built yet (they fail and say so) |
+
+`python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. The Python model (`python -m honpixelreceiver.model`) is not built yet.
+
+## Ports
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | in | 1 uA reference current, sunk by the pixel |
+| pd | in | photodiode anode; photocurrent flows into the pixel |
+| test_en, test_data | in | injector enable and chip data, CMOS levels |
+| rxd | out | received chips, high for light |
+
+## Files
+
+| Folder | Contents |
+| --- | --- |
+| `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector) and `pixel.spice`, which joins them |
+| `benches/` | ngspice decks: rx, noise, trip, the four loop benches, startup, selftest |
+| `honpixelreceiver/` | Python package: the reception bench's decoder and the gm/ID tables' generator and lookup |
+| `gmid/` | generated gm/ID tables with their description |
+| `rtl/`, `tb/` | the self-test sequencer, its d_cosim wrapper, its benches |
+| `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | unit tests; `tests/cases/` holds inputs written by the project |
+| `doc/` | design review, failure notes |

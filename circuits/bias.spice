@@ -13,24 +13,55 @@ xmnp2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xmpp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage-current reference: quarter-scale stage NMOS as a diode at 1 uA
+* stage-current reference: a stage's input device as a diode at the stage current, 4 uA
+* The replica and the reference are full stages, not scaled ones: a stage's diode carries a
+* quarter of its current, so a current error in either is multiplied by four in the diodes.
 xmpq1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq2 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnq vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpq3 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq4 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq5 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq6 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq7 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpq8 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnq1 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnq2 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnq3 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnq4 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* quarter-scale replica stage, self-biased on vtia, in the same unit devices as a TIA stage
-xmnr vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdr vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica stage, self-biased on vtia, in the same unit devices as a TIA stage
+xmnr1 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnr2 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnr3 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnr4 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdr1 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdr2 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdr3 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdr4 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr1 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr2 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr3 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr4 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr5 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr6 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr7 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr8 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr9 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr10 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr11 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr12 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcsr1 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcsr2 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmncsr vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcsr3 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsr4 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncsr1 vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncsr2 vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* shunt-source currents for the TIA, 0.5 uA each
-xmnics ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnics3 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shunt-source currents for the TIA, 1 uA each
+xmnics1 ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnics2 ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnics31 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnics32 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail servo OTA: pair at 0.1 uA a side, gm/ID 24 at L 4, 0.027 uA/um (tt); W 4 / L 4 keeps
 * its offset near 2 mV
@@ -41,9 +72,13 @@ xm3s n1s n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xm4s servo n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmts tails ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pass devices, matched 10 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
-xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pass devices, matched 13 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
+xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xmpass3 vtia3 vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* vtia3 is tied to vtia through 60 kohm: its 0.7 us time constant with the reservoir leaves
+* vtia3 a current source at the chip rate, but takes out the slow difference between the
+* rails that the pass devices' mismatch and start-up leave
+xrtie vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * dominant pole of the servo, on the pass gates against vdd, with a zero near 100 kHz from
 * 510 kohm in series: it cancels the vtia pole (about 40 uS on 20 pF) and lets the gates slew
 xrzpass vpass vpz vss sky130_fd_pr__res_xhigh_po w=0.35 l=75
@@ -69,7 +104,7 @@ xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as
 xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
 * start the operating point near the real one; see the note in postamp
 .nodeset v(rc)=0.66 v(ra)=0.66 v(vstar)=0.61 v(xrref.t1)=0.66 v(xrref.t2)=0.61
-.nodeset v(vtia)=1.1 v(vtia3)=1.1 v(vfb)=1.35 v(vpass)=1.2 v(servo)=1.2 v(vref)=0.61 v(vcsr)=0.65 v(pbias)=1.05 v(ibias)=0.68
+.nodeset v(vtia)=1.1 v(vtia3)=1.1 v(vfb)=1.35 v(vpass)=1.2 v(servo)=1.2 v(xrtie.t1)=1.1 v(xrtie.t2)=1.1 v(vref)=0.61 v(vcsr)=0.65 v(pbias)=1.05 v(ibias)=0.68
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up, pair at gm/ID 22 at L 4 (tt);

@@ -3,11 +3,15 @@
 
 .subckt tia vtia vtia3 vss pd vout vfb vdc ics ics3 vrf
 
-* shunt-source gates, generated against each rail: two unit PMOS at 0.5 uA
+* shunt-source gates, generated against each rail: four unit PMOS at 1 uA, the shunts' density
 xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcs2 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs3 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs4 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcs31 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcs32 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs33 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs34 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt-gate filters, 2 Mohm and 1 pF to the rail (80 kHz): the generators' noise would
 * otherwise reach each shunt multiplied by six and take two thirds of the input noise
@@ -47,7 +51,8 @@ xmd1 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 xmd2 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd3 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd4 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* shunt: 12 units at 3 uA, the diode's density, so gm/ID 15 and Vdsat near 0.1 V (tt)
+* shunt: 12 units at 3 uA, three times the gate generator's four, at the diode's density
+* (gm/ID 15 and Vdsat near 0.1 V at tt)
 xms1 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms3 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

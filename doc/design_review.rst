@@ -81,10 +81,10 @@ reading of the plan, also by hand, added the last two rows.
        returns to ``vstar`` in a dark chip, stage 3's diode is nearly off and its gain rises,
        which ``loop_tia`` at the quiescent point does not see.
      - serious
-     - Still open. The droop was reproduced (0.2 to 0.3 V at 1 uA). The overload errors
-       stay at zero at every corner, but the width distortion misses at ss_hot and ff_hot.
-       A regulator for ``vtia3`` cut the droop to 0.1 V but made ``vout`` ring in light chips,
-       so it was not kept (Design failures, vtia3 droop in overload). A loop run at the drooped bias is not built.
+     - Partly fixed. The droop was reproduced (0.2 to 0.3 V at 1 uA). ``vtia3`` is now tied
+       to ``vtia`` through 60 kohm (0.7 us with its reservoir), which halves the droop and
+       keeps the width distortion within 20% at every corner. A separate regulator was tried
+       and made ``vout`` ring, so it was not kept. A loop run at the drooped bias is not built.
      - ``overload`` and ``overload_distortion`` at every corner; ``vtia3_overload_droop`` in
        ``signoff/pending``
    * - 10

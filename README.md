@@ -18,25 +18,27 @@ The transimpedance amplifier has three identical NMOS common-source stages of ga
 
 ## Results
 
-Every figure below is from `signoff run signoff/honpixelreceiver.toml` on 2026-12-22, on the schematic netlists (no layout is drawn yet), with the specification's limits. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-22 (the run `make test` makes), on the schematic netlists with junction areas, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | Status |
 | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
-| Half-bit width distortion at 1 uA | 20% | 16.0% | 24.0% (ss_hot) | missed at ss_hot and ff_hot |
-| Bit errors, 40 nA, 20 mismatch samples at tt | 0 | | 63 | missed in 11 of 40 runs |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 52.8 uW | | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.89 nA | 3.81 nA (ss_hot) | met |
-| Phase margin, TIA loop | 50 deg | 76.8 deg | 75.2 deg (ss_cold) | met |
-| Phase margin, Rf replica loop | 50 deg | 79.1 deg | 64.3 deg (ss_cold) | met |
-| Phase margin, rail servo | 50 deg | 88.5 deg | 87.8 deg (ss_cold) | met |
+| Half-bit width distortion at 1 uA | 20% | 18.0% | 19.0% (ss_hot) | met |
+| Bit errors, 40 nA, 20 mismatch samples at tt | 0 | 0 in all 40 runs | | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 66.1 uW | | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.90 nA | 3.82 nA (ss_hot) | met |
+| Phase margin, TIA loop | 50 deg | 75.6 deg | 74.5 deg (ss_cold) | met |
+| Phase margin, Rf replica loop | 50 deg | 79.1 deg | 64.7 deg (ss_cold) | met |
+| Phase margin, rail servo | 50 deg | 93.1 deg | 90.1 deg (ss_cold) | met |
 | Phase margin, ambient canceller | 50 deg | 90.2 deg | 90.2 deg (ss_cold) | met |
-| Start-up after vdd reaches 90% | 10 us | 6.2 us | 8.0 us (ss_cold) | met |
+| Start-up after vdd reaches 90% | 10 us | 6.4 us | 9.5 us (ss_cold) | met |
 | Self-test pass, no light | 1 | 1 | 1 | met |
 | Sequencer bench failures, reset unknowns | 0 | 0, 0 | | met |
-| Routed sequencer: slack slow, fast; DRC | 0 ns; 0 | 0.89 ns, 0.24 ns hold; 0 | | met |
+| Routed sequencer: worst slack (setup, hold); routing DRC | 0 ns; 0 | 4.13 ns, 0.24 ns; 0 | | met |
 | Model noise against .noise | 20% | | | model not built |
+| Stretch: post-amplifier offset at the TIA output | 3 mV | 6.8 mV (3 sigma) | | not met |
+| Stretch: bit errors at 4 uA | 0 | no preamble edge | 64 (ss_cold) | not met |
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
 

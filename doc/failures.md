@@ -24,7 +24,7 @@ At ss_cold the replica OTA held the copy at 28 mV against the resistor's 20 mV, 
 
 ## Post amplifier offset
 
-The first post amplifier had a W 1.5 / L 3.5 pseudo-differential pair with W 4 / L 1 shunts. One mismatch sample showed a 45 mV step between the first-stage outputs, about 15 mV at the TIA output, and the comparator never switched. A 30-seed Monte Carlo of single devices gave 2.8 mV of VGS spread for the pair device and 5.8 mV for the shunt, and the shunt's current spread, referred through the pair's gm, was the largest term. The pair is now W 3 / L 7, the diodes W 4 / L 2 and the shunts W 4 / L 8. The trip bench still reads 3.5 mV (1 sigma, 20 samples) at the TIA output against 0.8 mV in the budget, and one sample of the mismatch row gives 1 bit error. The row is listed in signoff/pending.
+The first post amplifier had a W 1.5 / L 3.5 pseudo-differential pair with W 4 / L 1 shunts. One mismatch sample showed a 45 mV step between the first-stage outputs, about 15 mV at the TIA output, and the comparator never switched. A 30-seed Monte Carlo of single devices gave 2.8 mV of VGS spread for the pair device and 5.8 mV for the shunt, and the shunt's current spread, referred through the pair's gm, was the largest term. The pair is now W 3 / L 7, the diodes W 4 / L 2 and the shunts W 4 / L 8. The trip bench now reads 6.8 mV at 3 sigma over 20 samples at the TIA output, against 0.8 mV (1 sigma) in the budget and the stretch row's 3 mV, which stays listed. The reception bench passes every mismatch sample, because the signal at 40 nA is 10 mV peak at the TIA output.
 
 ## Post amplifier gain
 
@@ -44,7 +44,7 @@ The noise bench read 4.55 nA at tt against 4 nA. About 64% of the noise power ca
 
 ## Rail servo margin and start-up
 
-The rail servo had 50.3 degrees at tt and 49.9 at ss_cold, and the rails took 14 us to settle after power-up. The second pole was vtia itself, about 40 uS of stage load on 20 pF (near 300 kHz), and in weak inversion the OTA can move the pass gates only about n UT per radian of crossover, so the 0.6 V swing at start-up took about 17 radians. A 510 kohm res_xhigh_po in series with the 3.4 pF compensation capacitor puts a zero on the vtia pole and leaves the gates free to slew. The margin is now 88 to 93 degrees at the four corners and the rails settle within 7 us.
+The rail servo had 50.3 degrees at tt and 49.9 at ss_cold, and the rails took 14 us to settle after power-up. The second pole was vtia itself, about 40 uS of stage load on 20 pF (near 300 kHz), and in weak inversion the OTA can move the pass gates only about n UT per radian of crossover, so the 0.6 V swing at start-up took about 17 radians. A 510 kohm res_xhigh_po in series with the 3.4 pF compensation capacitor puts a zero on the vtia pole and leaves the gates free to slew. The margin rose to 88 to 93 degrees at the four corners and the rails settled within 7 us (before the replica was enlarged, see below).
 
 ## vfb start-up
 
@@ -56,10 +56,14 @@ At zero ambient the canceller balanced on the stages' own few-millivolt offset, 
 
 ## vtia3 droop in overload
 
-At 1 uA peak `vtia3` falls by 0.2 to 0.3 V and stays low through the burst, because its pass device only supplies stage 3's quiescent current. In dark chips stage 3's diode is then nearly off, so `vout` rises slowly. At ss_hot the rxd pulses are 24% off width against 20% (overload_distortion), while tt reads 16%.
+At 1 uA peak `vtia3` fell by 0.2 to 0.3 V and stayed low through the burst, because its pass device only supplies stage 3's quiescent current. In dark chips stage 3's diode was then nearly off, so `vout` rose slowly, and at ss_hot the rxd pulses were 24% off width against 20%.
 
-Attempt 1 (not kept): `vtia3` was regulated to `vtia` by its own error amplifier (4 uA tail, gain about 5) and a nine-unit pass device. The new loop had 84 to 91 degrees of margin and held `vtia3` within 5 mV of `vtia`, and the droop fell to about 0.1 V. But `vout` now rang in light chips, so the distortion moved to 26% at tt and 27% at ss_cold (18% at ss_hot, 19% at ff_hot), and power rose by 8 uW. The regulator's 2 MHz crossover lies on top of the TIA's, which is the likely cause. The row stays in signoff/pending.
+Attempt 1 (not kept): `vtia3` was regulated to `vtia` by its own error amplifier (4 uA tail, gain about 5) and a nine-unit pass device. The new loop had 84 to 91 degrees of margin and held `vtia3` within 5 mV of `vtia`, and the droop fell to about 0.1 V. But `vout` now rang in light chips, so the distortion moved to 26% at tt and 27% at ss_cold, and power rose by 8 uW. The regulator's 2 MHz crossover lies on top of the TIA's, which is the likely cause.
+
+Attempt 2 (kept): `vtia3` is tied to `vtia` through 60 kohm of res_xhigh_po. With the 12 pF reservoir that is a 0.7 us time constant, so at the chip rate `vtia3` still behaves as a current source, but the slow sag between the rails is pulled back in every dark run. At ss_hot and 1 uA `vtia3` now swings between 0.70 and 0.88 V against 0.97 V at rest, and the width distortion is at most 19.0% over the four corners. The droop is smaller but not gone, and the TIA loop has not been run at the drooped bias.
 
 ## TIA oscillation in mismatch samples
 
-The mismatch row fails in 11 of 40 runs at tt, with up to 63 bit errors. In sample 8 at zero ambient `vout` swings from 0.2 to 0.9 V at about 5 MHz whatever the chips are, and the same growing oscillation shows in sample 16 with the regulator of attempt 1, which cut the failing runs only to 7. The likely cause is that each stage's diode carries 1 uA, the difference between its 4 uA input device and its 3 uA shunt, so a few percent of mismatch in either moves the diode current, the stage gain and the stage poles by tens of percent, more than the 76 degrees of margin at tt covers. This has not been confirmed by a loop run on a mismatch sample. The row stays in signoff/pending.
+The mismatch row failed in 11 of 40 runs at tt, with up to 63 bit errors, and in the failing samples `vout` swung from 0.2 to 0.9 V at about 5 MHz whatever the chips were. A loop run on the mismatch seeds showed the TIA's low-frequency loop gain spread from 43 to 68 dB and its margin down to 22 degrees. In the bad seeds all three stage diodes carried 0.2 to 0.5 uA instead of 1 uA, with `vtia` 80 to 100 mV low. The rail servo had set `vtia` from a quarter-scale replica whose input device and reference diode were single W 0.42 devices, and each stage's diode carries only the quarter of its current that the shunt leaves, so a 14 mV threshold spread between those two devices moved every diode current by half. The replica and the reference are now full stages in the same unit devices as the TIA, and the shunt gate generators are four units at 1 uA instead of two at 0.5 uA. Over the same seeds the margin now stays between 62 and 81 degrees, and the mismatch row passes in all 40 runs. This costs about 13 uW at tt (66 uW in all).
+
+The servo OTA's tail was raised to 0.5 uA on the way, which sped start-up but raised the noise at ss_hot to 4.35 nA through the servo's wider bandwidth, so it is back at 0.2 uA. The larger replica slowed start-up to 11.7 us at ss_cold, mostly in `vtia3`'s overshoot, and the 60 kohm tie of the previous section brings it back to 9.5 us.

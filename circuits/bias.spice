@@ -118,7 +118,8 @@ xmtr2 tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * holds vfb against the charge that Rf's channel couples in
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* ambient canceller integrator, tail 21 nA into 3.5 pF: about 20 kHz of loop crossover at 0.5 uA
+* ambient canceller integrator, tail 21 nA into 3.5 pF: the loop crosses over between 7 and
+* 12 kHz at 0.5 uA ambient, well below the post amplifier's 80 kHz average
 * PMOS pair so that the balanced output sits near the sink's gate range. The vstar side is
 * 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5) and the sink stays
 * off at zero ambient rather than creeping on the stages' own offset.

@@ -7,6 +7,16 @@ xtia vtia vtia3 vss pd vout vfb vdcgate ics ics3 vrf tia
 xpost vdd vss vout vstar outp outn vbnpa vbppa postamp
 xcmp vdd vss outp outn rxd vbncmp comparator
 xinj vdd vss pd test_en test_data vbpinj injector
+
+* estimated wire loads between the blocks
+cwpd pd vss 10f
+cwout vout vss 15f
+cwfb vfb vss 10f
+cwdc vdcgate vss 10f
+cwcs ics vss 5f
+cwcs3 ics3 vss 5f
+cwstar vstar vss 10f
+cwrxd rxd vss 5f
 .ends
 
 .subckt pixel vdd vss ibias pd test_en test_data rxd

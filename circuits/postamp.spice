@@ -34,4 +34,9 @@ xmdb2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2
 * shunts at the density of the bias diode, 0.125 uA per square, saturated at 0.12 V
 xmsb1 outn vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsb2 outp vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* estimated wire loads
+cwa1 a1 vss 3f
+cwa2 a2 vss 3f
+cwp outp vss 3f
+cwn outn vss 3f
 .ends

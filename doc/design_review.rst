@@ -82,8 +82,8 @@ reading of the plan, also by hand, added the last two rows.
        which ``loop_tia`` at the quiescent point does not see.
      - serious
      - Partly fixed. The droop was reproduced (0.2 to 0.3 V at 1 uA). ``vtia3`` is now tied
-       to ``vtia`` through 60 kohm (0.7 us with its reservoir), which halves the droop and
-       keeps the width distortion within 20% at every corner. A separate regulator was tried
+       to ``vtia`` through 60 kohm (0.7 us with its reservoir), which halves the droop. The
+       width distortion still reads 21% at ss_hot against 20%. A separate regulator was tried
        and made ``vout`` ring, so it was not kept. A loop run at the drooped bias is not built.
      - ``overload`` and ``overload_distortion`` at every corner; ``vtia3_overload_droop`` in
        ``signoff/pending``

@@ -18,19 +18,19 @@ The transimpedance amplifier has three identical NMOS common-source stages of ga
 
 ## Results
 
-Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-22 (the run `make test` makes), on the schematic netlists with junction areas, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-22 (the run `make test` makes), on the schematic netlists with junction areas and estimated wire loads, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | Status |
 | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
-| Half-bit width distortion at 1 uA | 20% | 18.0% | 19.0% (ss_hot) | met |
+| Half-bit width distortion at 1 uA | 20% | 19.0% | 21.0% (ss_hot) | missed at ss_hot |
 | Bit errors, 40 nA, 20 mismatch samples at tt | 0 | 0 in all 40 runs | | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 66.1 uW | | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.90 nA | 3.82 nA (ss_hot) | met |
-| Phase margin, TIA loop | 50 deg | 75.6 deg | 74.5 deg (ss_cold) | met |
-| Phase margin, Rf replica loop | 50 deg | 79.1 deg | 64.7 deg (ss_cold) | met |
-| Phase margin, rail servo | 50 deg | 93.1 deg | 90.1 deg (ss_cold) | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 66.2 uW | | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.92 nA | 3.85 nA (ss_hot) | met |
+| Phase margin, TIA loop | 50 deg | 74.9 deg | 73.8 deg (ss_cold) | met |
+| Phase margin, Rf replica loop | 50 deg | 79.2 deg | 64.9 deg (ss_cold) | met |
+| Phase margin, rail servo | 50 deg | 93.1 deg | 90.0 deg (ss_cold) | met |
 | Phase margin, ambient canceller | 50 deg | 90.2 deg | 90.2 deg (ss_cold) | met |
 | Start-up after vdd reaches 90% | 10 us | 6.4 us | 9.5 us (ss_cold) | met |
 | Self-test pass, no light | 1 | 1 | 1 | met |

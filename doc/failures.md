@@ -60,7 +60,11 @@ At 1 uA peak `vtia3` fell by 0.2 to 0.3 V and stayed low through the burst, beca
 
 Attempt 1 (not kept): `vtia3` was regulated to `vtia` by its own error amplifier (4 uA tail, gain about 5) and a nine-unit pass device. The new loop had 84 to 91 degrees of margin and held `vtia3` within 5 mV of `vtia`, and the droop fell to about 0.1 V. But `vout` now rang in light chips, so the distortion moved to 26% at tt and 27% at ss_cold, and power rose by 8 uW. The regulator's 2 MHz crossover lies on top of the TIA's, which is the likely cause.
 
-Attempt 2 (kept): `vtia3` is tied to `vtia` through 60 kohm of res_xhigh_po. With the 12 pF reservoir that is a 0.7 us time constant, so at the chip rate `vtia3` still behaves as a current source, but the slow sag between the rails is pulled back in every dark run. At ss_hot and 1 uA `vtia3` now swings between 0.70 and 0.88 V against 0.97 V at rest, and the width distortion is at most 19.0% over the four corners. The droop is smaller but not gone, and the TIA loop has not been run at the drooped bias.
+Attempt 2 (kept): `vtia3` is tied to `vtia` through 60 kohm of res_xhigh_po. With the 12 pF reservoir that is a 0.7 us time constant, so at the chip rate `vtia3` still behaves as a current source, but the slow sag between the rails is pulled back in every dark run. At ss_hot and 1 uA `vtia3` now swings between 0.70 and 0.88 V against 0.97 V at rest, and the width distortion came to at most 19.0% over the four corners. Once estimated wire loads were added to the schematics (3 fF on each stage output, 10 to 15 fF on the nets between blocks) it read 21.0% at ss_hot.
+
+Attempt 3 (not kept): a 40 kohm tie (0.5 us) gave 20.0 to 21.0% at ss_hot but 22.1% at tt and 22.8% at ss_cold, because the rails then share more of stage 3's chip-rate current.
+
+The droop is smaller but not gone, the row misses by 1% at ss_hot, and the TIA loop has not been run at the drooped bias. The row stays in signoff/pending.
 
 ## TIA oscillation in mismatch samples
 

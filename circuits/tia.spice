@@ -14,7 +14,7 @@ xmcs33 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 xmcs34 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shunt-gate filters, 2 Mohm and 1 pF to the rail (80 kHz): the generators' noise would
-* otherwise reach each shunt multiplied by six and take two thirds of the input noise
+* otherwise reach each shunt multiplied by three and take most of the input noise
 xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
 xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrcs3 ics3 vcs3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=290

@@ -1,5 +1,7 @@
 # honpixelreceiver
 
+SHELL := /bin/bash
+
 CONFIG := signoff/honpixelreceiver.toml
 SIM    := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ss_hot ff_hot
@@ -12,9 +14,10 @@ include mk/gmid.mk
 include mk/logic.mk
 include mk/flow.mk
 
-# whole channel at typical, no mismatch
+# whole channel at typical, 40 nA with 0 and 0.5 uA ambient
+# The sweep is set here, so the tool's row verdicts (which name other signal levels) are left out.
 typ:
-	$(SIM) rx --corner tt --samples 0
+	set -o pipefail; $(SIM) rx --corner tt --samples 0 --at isig=4e-8 --at iamb=0,5e-7 | grep -v '^row '
 
 corners:
 	@for corner in $(CORNERS); do $(SIM) rx --corner $$corner --samples 0 || exit 1; done

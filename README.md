@@ -52,7 +52,7 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 
 | Command | What it does |
 | --- | --- |
-| `make typ` | whole channel at tt: bit errors, width distortion, latency and power at 40 nA and 1 uA, 0 and 0.5 uA ambient |
+| `make typ` | whole channel at tt: bit errors, width distortion, latency and power at 40 nA, 0 and 0.5 uA ambient |
 | `make corners` | the same at tt, ss_cold, ss_hot and ff_hot |
 | `make mismatch` | the reception bench at tt with the 20 fixed-seed mismatch samples |
 | `make selftest` | whole pixel in ngspice with the sequencer co-simulated through d_cosim and Verilator |

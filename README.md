@@ -46,7 +46,7 @@ Rows that are not met, and every part of the specification that is not built yet
 
 The project needs the sign-off command `signoff`, which runs the benches at every corner of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib. `.ci/run` installs the Python packages and checks that the tools are present.
+It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy and pytest. `.ci/run` installs the Python packages and checks that the tools are present.
 
 ## Use
 

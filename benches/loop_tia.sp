@@ -51,44 +51,13 @@ let tv = -{$vplot}.va / {$vplot}.vb
 let ti = -ib / (ib + 1)
 let tloop = (tv * ti - 1) / (tv + ti + 2)
 
-* unity crossings, worst margin
-* The phase is wrapped into (-180, 180] and the margin is its distance from -1,
-* because the opened loop can hold a right-half-plane pair (the canceller around
-* the open amplifier) that turns the unwrapped phase by +360.
-let gdb = db(tloop)
-let phase = 180 / pi * cph(tloop)
-let freq = real(frequency)
-let last = length(gdb) - 1
-let pm_deg = 1000
-let crossover_hz = 0
-let k = 1
-while k <= last
-  if gdb[k-1] * gdb[k] <= 0 and gdb[k-1] <> gdb[k]
-    let w = gdb[k-1] / (gdb[k-1] - gdb[k])
-    let angle = phase[k-1] + w * (phase[k] - phase[k-1])
-    let angle = angle - 360 * floor((angle + 180) / 360)
-    let margin = 180 - abs(angle)
-    if margin < pm_deg
-      let pm_deg = margin
-      let crossover_hz = freq[k-1] * (freq[k] / freq[k-1]) ^ w
-    end
-  end
-  let k = k + 1
-end
-
-* no crossing, positive feedback or an operating point off balance all fail the row
-let gain_lf_db = gdb[0]
+* the return ratio and the balance go to the bench's post, which reads the margin
 let balance_mv = {$opplot}.balance_mv
-if pm_deg > 999
-  let pm_deg = -180
-end
-if real(tloop[0]) <= 0
-  let pm_deg = -180
-end
-if abs(balance_mv) > 50
-  let pm_deg = -180
-end
-
-print pm_deg crossover_hz gain_lf_db balance_mv
+let tre = real(tloop)
+let tim = imag(tloop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tre tim
+echo "balance_mv $&balance_mv" > balance.txt
 .endc
 .end

@@ -1,0 +1,131 @@
+"""Phase margin of a feedback loop from the return ratio that a stability bench writes.
+
+The bench leaves loop.txt (ngspice wrdata: frequency, real and imaginary part of the return
+ratio T) and balance.txt (its operating point's distance from balance, in mV) in its run
+folder. We take every unity crossing of |T|, keep the worst margin, and print pm_deg,
+crossover_hz, gain_lf_db and balance_mv.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FAIL_MARGIN_DEG = -180.0
+BALANCE_LIMIT_MV = 50.0
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_loop(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise LoopError(f"{path}: empty")
+    if lines[0].split() != ["frequency", "tre", "tim"]:
+        raise LoopError(f"{path}: header is not 'frequency tre tim'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 3:
+            raise LoopError(f"{path}:{number}: expected 3 columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise LoopError(f"{path}: fewer than two frequencies")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise LoopError(f"{path}: a value is not finite")
+    frequency = table[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path}: frequencies are not positive and rising")
+    return frequency, table[:, 1] + 1j * table[:, 2]
+
+
+def read_balance(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "balance_mv":
+        raise LoopError(f"{path}: expected 'balance_mv VALUE'")
+    try:
+        value = float(fields[1])
+    except ValueError:
+        raise LoopError(f"{path}: not a number") from None
+    if not math.isfinite(value):
+        raise LoopError(f"{path}: not finite")
+    return value
+
+
+def wrap_degrees(angle):
+    """Fold into (-180, 180]."""
+    return angle - 360.0 * math.ceil((angle - 180.0) / 360.0)
+
+
+def margin(frequency, ratio):
+    """Worst phase margin over every unity crossing, its frequency, and the first point's gain.
+
+    The margin is the distance of T's phase from -180 degrees, read on the wrapped phase,
+    because an opened loop can hold a right-half-plane pair that turns the unwrapped phase by
+    a whole turn. No crossing, or a loop that is positive feedback at the lowest frequency,
+    gives FAIL_MARGIN_DEG.
+    """
+    gain_db = 20.0 * np.log10(np.abs(ratio))
+    phase = np.degrees(np.angle(ratio))
+    worst, worst_frequency = None, 0.0
+    for k in range(1, len(frequency)):
+        below, above = gain_db[k - 1], gain_db[k]
+        if below * above > 0 or below == above:
+            continue
+        share = below / (below - above)
+        step = wrap_degrees(phase[k] - phase[k - 1])
+        angle = wrap_degrees(phase[k - 1] + share * step)
+        candidate = 180.0 - abs(angle)
+        if worst is None or candidate < worst:
+            worst = candidate
+            worst_frequency = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    if worst is None or ratio[0].real <= 0:
+        worst = FAIL_MARGIN_DEG
+    return worst, worst_frequency, gain_db[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder holding loop.txt and balance.txt (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        print("loop: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 1
+    folder = Path(arguments.dir)
+    try:
+        frequency, ratio = read_loop(folder / "loop.txt")
+        balance_mv = read_balance(folder / "balance.txt")
+    except LoopError as error:
+        print(f"loop: error: {error}", file=sys.stderr)
+        return 1
+
+    pm_deg, crossover_hz, gain_lf_db = margin(frequency, ratio)
+    # an operating point off balance is not the loop the row asks about
+    if abs(balance_mv) > BALANCE_LIMIT_MV:
+        print(f"loop: operating point {balance_mv:.1f} mV off balance", file=sys.stderr)
+        pm_deg = FAIL_MARGIN_DEG
+
+    print(f"pm_deg = {pm_deg:.6g}")
+    print(f"crossover_hz = {crossover_hz:.6g}")
+    print(f"gain_lf_db = {gain_lf_db:.6g}")
+    print(f"balance_mv = {balance_mv:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

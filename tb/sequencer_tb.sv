@@ -90,7 +90,7 @@ module sequencer_tb;
     $display("FAIL %s: %s", name, message);
   endtask
 
-  // Chip i of the lead-in, or of the word starting at sample first
+  // Chip i of the preamble, or of the word starting at sample first
   function automatic bit tx_chip(input int index, input int first = 0);
     return tx_samples[first + 2*index];
   endfunction
@@ -105,12 +105,12 @@ module sequencer_tb;
 
     samples = tx_samples.size();
     if (samples < 128) begin
-      fail(name, $sformatf("only %0d lead-in samples sent", samples));
+      fail(name, $sformatf("only %0d preamble samples sent", samples));
       return;
     end
     for (int i = 0; i < 64; i++)
       if (tx_samples[2*i] != tx_samples[2*i+1])
-        fail(name, $sformatf("test_data changed within lead-in chip %0d", i));
+        fail(name, $sformatf("test_data changed within preamble chip %0d", i));
 
     ones = 0;
     for (int i = 0; i < 28; i++) begin

@@ -1,0 +1,130 @@
+"""honpixelreceiver.startup on start-up waveforms with a known answer."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from honpixelreceiver import startup
+
+ROOT = Path(__file__).resolve().parents[1]
+TIME = np.arange(0, 30e-6 + 1e-9, 10e-9)
+FINALS = {"vdd": 1.8, "vtia": 1.1, "vtia3": 1.1, "vfb": 1.3, "vdc": 0.03}
+RAMP_END = 2e-6  # vdd reaches 90% at 1.9 us
+
+
+def supply():
+    return np.clip((TIME - 1e-6) / 1e-6, 0, 1) * FINALS["vdd"]
+
+
+def settling(final, start, tau):
+    """Rises from 0 at start towards final with time constant tau."""
+    return np.where(TIME < start, 0.0, final * (1 - np.exp(-(TIME - start) / tau)))
+
+
+def expected_us(final, start, tau):
+    band = max(0.01 * final, 5e-3)
+    return (start + tau * math.log(final / band) - 1.9e-6) * 1e6
+
+
+def waves(**override):
+    nodes = {
+        "vtia": settling(FINALS["vtia"], 3e-6, 0.5e-6),
+        "vtia3": settling(FINALS["vtia3"], 3e-6, 0.8e-6),
+        "vfb": settling(FINALS["vfb"], 2.5e-6, 0.4e-6),
+        "vdc": np.full(len(TIME), 0.03),
+    }
+    nodes.update(override)
+    table = {"time": TIME, startup.SUPPLY: supply()}
+    table.update({startup.NODES[name]: values for name, values in nodes.items()})
+    return table
+
+
+def test_known_settling_times():
+    figures = startup.settle(waves(), FINALS)
+    assert figures["t90_us"] == pytest.approx(1.9, abs=0.011)
+    assert figures["settle_vtia_us"] == pytest.approx(expected_us(1.1, 3e-6, 0.5e-6), abs=0.02)
+    assert figures["settle_vtia3_us"] == pytest.approx(expected_us(1.1, 3e-6, 0.8e-6), abs=0.02)
+    assert figures["settle_vdc_us"] == 0
+    assert figures["settle_us"] == figures["settle_vtia3_us"]
+
+
+def test_latest_node_picked_in_both_orders():
+    slow_first = startup.settle(waves(vtia=settling(1.1, 3e-6, 1.5e-6)), FINALS)
+    slow_last = startup.settle(waves(vfb=settling(1.3, 2.5e-6, 1.5e-6)), FINALS)
+    assert slow_first["settle_us"] == slow_first["settle_vtia_us"]
+    assert slow_last["settle_us"] == slow_last["settle_vfb_us"]
+    assert slow_first["settle_us"] > expected_us(1.1, 3e-6, 0.8e-6) + 1
+
+
+def test_band_is_one_percent_not_a_tenth():
+    figures = startup.settle(waves(), FINALS)
+    # a 0.1% band would take tau * ln(1000) and a 10% band tau * ln(10)
+    assert figures["settle_vtia_us"] == pytest.approx(3 - 1.9 + 0.5 * math.log(100), abs=0.02)
+
+
+def test_unsettled_drifting_and_stuck_nodes_fail():
+    never = startup.settle(waves(vtia=settling(1.1, 3e-6, 20e-6)), FINALS)
+    drift = startup.settle(waves(vfb=settling(1.3, 2.5e-6, 0.4e-6) + np.where(TIME > 25e-6, (TIME - 25e-6) * 2e3, 0)),
+                           FINALS)
+    stuck = startup.settle(waves(vtia3=np.full(len(TIME), 1.79)), dict(FINALS, vtia3=1.79))
+    assert never["settle_vtia_us"] == startup.FAIL_US
+    assert drift["settle_vfb_us"] == startup.FAIL_US
+    assert stuck["settle_vtia3_us"] == startup.FAIL_US
+
+
+def test_sink_gate_off_counts_as_settled_but_on_does_not():
+    off = startup.settle(waves(vdc=0.15 * np.exp(-TIME / 3e-6)), FINALS)
+    assert off["settle_vdc_us"] == 0
+    on = startup.settle(waves(vdc=settling(0.7, 2e-6, 2e-6)), dict(FINALS, vdc=0.7))
+    assert on["settle_vdc_us"] == pytest.approx(expected_us(0.7, 2e-6, 2e-6), abs=0.05)
+
+
+def test_supply_that_never_rises_fails():
+    table = waves()
+    table[startup.SUPPLY] = np.full(len(TIME), 0.5)
+    figures = startup.settle(table, FINALS)
+    assert figures["settle_us"] == startup.FAIL_US
+
+
+def write_run(folder, table, finals=FINALS):
+    names = ["time", startup.SUPPLY, *startup.NODES.values()]
+    rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(TIME))]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    (folder / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
+
+
+def run_post(folder):
+    return subprocess.run([sys.executable, "-m", "honpixelreceiver.startup", "--dir", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_cli_prints_figures(tmp_path):
+    write_run(tmp_path, waves())
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["settle_us"]) == pytest.approx(expected_us(1.1, 3e-6, 0.8e-6), abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final"])
+def test_cli_bad_input_prints_no_figure(tmp_path, damage):
+    write_run(tmp_path, waves())
+    wave_file = tmp_path / "startup.txt"
+    if damage == "missing":
+        wave_file.unlink()
+    elif damage == "empty":
+        wave_file.write_text("")
+    elif damage == "header":
+        wave_file.write_text(wave_file.read_text().replace("v(xdut.vfb)", "v(vfb)"))
+    elif damage == "garbled":
+        lines = wave_file.read_text().splitlines()
+        lines[10] = lines[10].replace("e", "x", 1)
+        wave_file.write_text("\n".join(lines) + "\n")
+    elif damage == "final":
+        (tmp_path / "finals.txt").write_text("vdd 1.8\nvtia 1.1\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""

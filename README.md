@@ -81,7 +81,7 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | --- | --- |
 | `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector) and `pixel.spice`, which joins them |
 | `benches/` | ngspice decks: rx, noise, trip, the four loop benches, startup, selftest |
-| `honpixelreceiver/` | Python package: the reception bench's decoder and the gm/ID tables' generator and lookup |
+| `honpixelreceiver/` | Python package: the posts that read the reception, loop and start-up benches' waveforms, and the gm/ID tables' generator and lookup |
 | `gmid/` | generated gm/ID tables with their description |
 | `rtl/`, `tb/` | the self-test sequencer, its d_cosim wrapper, its benches |
 | `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |

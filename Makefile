@@ -6,7 +6,7 @@ CONFIG := signoff/honpixelreceiver.toml
 SIM    := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all test unit signoff typ corners mismatch selftest layout datasheet clean
+.PHONY: all test unit signoff netlists typ corners mismatch selftest layout datasheet clean
 
 all: cosim
 
@@ -14,18 +14,22 @@ include mk/gmid.mk
 include mk/logic.mk
 include mk/flow.mk
 
+# simulation netlists with res_xhigh_po's temperature coefficient restored
+netlists:
+	python3 -m honpixelreceiver.netlists > /dev/null
+
 # whole channel at typical, 40 nA with 0 and 0.5 uA ambient
 # The sweep is set here, so the tool's row verdicts (which name other signal levels) are left out.
-typ:
+typ: netlists
 	set -o pipefail; $(SIM) rx --corner tt --samples 0 --at isig=4e-8 --at iamb=0,5e-7 | grep -v '^row '
 
-corners:
+corners: netlists
 	@for corner in $(CORNERS); do $(SIM) rx --corner $$corner --samples 0 || exit 1; done
 
-mismatch:
+mismatch: netlists
 	$(SIM) rx --corner tt
 
-selftest: cosim
+selftest: cosim netlists
 	$(SIM) selftest --corner tt
 
 layout:
@@ -37,7 +41,7 @@ datasheet:
 unit:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim netlists
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -10,7 +10,7 @@ iref vdd ibias 1u
 cpd pd 0 2p
 iamb 0 pd {iamb}
 
-xdut vdd 0 ibias pd 0 0 rxd vout vout servo servo vfb vfb vdc vdcgate pixel_open
+xdut vdd 0 ibias pd 0 0 rxd vout vout servo servo vfb vfb vdc vdcgate vtia3 pixel_open
 crxd rxd 0 5f
 
 * probe: the integrator drives vdc, vdcgate is the sink's gate

@@ -17,12 +17,12 @@ crxd rxd 0 5f
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save vdd xdut.xcore.vtia xdut.xcore.vtia3 xdut.vfb xdut.vdc
+save vdd xdut.xcore.vtia xdut.vtia3 xdut.vfb xdut.vdc
 
 * final values from the operating point at full supply
 op
 let final_vtia = v(xdut.xcore.vtia)
-let final_vtia3 = v(xdut.xcore.vtia3)
+let final_vtia3 = v(xdut.vtia3)
 let final_vfb = v(xdut.vfb)
 let final_vdc = v(xdut.vdc)
 let final_vdd = v(vdd)
@@ -43,6 +43,6 @@ echo "vfb $&final_vfb" >> finals.txt
 echo "vdc $&final_vdc" >> finals.txt
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.xcore.vtia3) v(xdut.vfb) v(xdut.vdc)
+wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.vfb) v(xdut.vdc)
 .endc
 .end

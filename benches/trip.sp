@@ -5,9 +5,9 @@ honpixelreceiver trip points: post amplifier and comparator referred to the TIA 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 
-xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo servo vfb bias
-xpost vdd 0 vin vstar outp outn vbnpa vbppa postamp
-xcmp vdd 0 outp outn rxd vbncmp comparator
+xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb bias
+xpost vdd 0 vin vstar outp outn post_tail_gate post_shunt_gate postamp
+xcmp vdd 0 outp outn rxd comparator_tail_gate comparator
 crxd rxd 0 5f
 
 * triangle of +/-40 mV at 10 mV/us, then an AC source for the gain

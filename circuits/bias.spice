@@ -2,7 +2,7 @@
 * Figures beside the devices are from the gmid tables at tt unless a corner is named.
 * servo/vpass and vfb/vfbcopy are the two halves of the rail and replica loops; pixel joins them.
 
-.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo vpass vfbcopy
+.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
 
 * reference mirrors in unit devices of 0.5 uA (W 1, L 4), gm/ID 14 at L 4, 0.48 uA/um (tt),
 * so that ratios hold across the width bins
@@ -66,11 +66,11 @@ xmnics32 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 * rail servo OTA: pair at 0.1 uA a side, gm/ID 24 at L 4, 0.027 uA/um (tt); W 4 / L 4 keeps
 * its offset near 2 mV
 * The L 8 mirror keeps drain-induced offset small although its two drains sit 0.3 V apart.
-xm1s n1s vstar tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2s servo vref tails vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3s n1s n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4s servo n1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmts tails ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1s servo_mirror vstar servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2s servo vref servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3s servo_mirror servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4s servo servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pass devices, matched 13 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
 xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
@@ -109,12 +109,12 @@ xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 
 
 * replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up, pair at gm/ID 22 at L 4 (tt);
 * the W 4 / L 8 mirror leaves vfb room up to vdd - 0.15 V at ss_cold
-xm1r n1r ra tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2r vfb rc tailr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3r n1r n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4r vfb n1r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtr1 tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtr2 tailr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1r replica_mirror ra replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2r vfb rc replica_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3r replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4r vfb replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtr1 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr2 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds vfb against the charge that Rf's channel couples in
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
@@ -123,26 +123,26 @@ xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58
 * PMOS pair so that the balanced output sits near the sink's gate range. The vstar side is
 * 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5) and the sink stays
 * off at zero ambient rather than creeping on the stages' own offset.
-xm1c1 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1c2 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1c3 n1c vstar tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c1 vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2c2 vdc vout tailc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3c n1c n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm4c vdc n1c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtc tailc pbias tailc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmtc2 tailc2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1c1 canceller_mirror vstar canceller_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c2 canceller_mirror vstar canceller_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1c3 canceller_mirror vstar canceller_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c1 vdc vout canceller_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c2 vdc vout canceller_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3c canceller_mirror canceller_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm4c vdc canceller_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtc canceller_tail pbias canceller_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtc2 canceller_source pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcint vdc vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * post amplifier and comparator biases, 0.5 uA diodes
-xmpnpa vbnpa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnnpa vbnpa vbnpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnppa vbppa ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpppa vbppa vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpncmp vbncmp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnncmp vbncmp vbncmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpnpa post_tail_gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnnpa post_tail_gate post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnppa post_shunt_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpppa post_shunt_gate post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpncmp comparator_tail_gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnncmp comparator_tail_gate comparator_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector reference, 100 nA
-xmninj vbpinj ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpinj vbpinj vbpinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmninj injector_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -1,11 +1,11 @@
 * honpixelreceiver comparator: cross-coupled hysteresis stage, output stage, two inverters
 
-.subckt comparator vdd vss inp inn rxd vbncmp
+.subckt comparator vdd vss inp inn rxd comparator_tail_gate
 
 * input stage, 1 uA tail; pair at 0.25 uA/um and L 0.5, in weak inversion (gm/ID near 24, tt)
 xm1 x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 y inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt tail vbncmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt tail comparator_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loads: diodes shunted by the cross-coupled pair; the width ratio sets the hysteresis
 xm3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

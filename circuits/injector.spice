@@ -1,6 +1,6 @@
 * honpixelreceiver test current injector
 
-.subckt injector vdd vss pd test_en test_data vbpinj
+.subckt injector vdd vss pd test_en test_data injector_gate
 
 * input gates: on = test_en and test_data
 xmg1 onb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -11,7 +11,7 @@ xmg5 on onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xmg6 on onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * 100 nA, a copy of the reference diode in bias
-xmsrc src vbpinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsrc src injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * steering pair; the dump switch holds src near its on-state level, so each edge is clean
 xmsw pd onb src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

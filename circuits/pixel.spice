@@ -1,12 +1,12 @@
 * honpixelreceiver pixel: the five blocks joined
 * pixel_open brings out both halves of each loop that a stability bench breaks.
 
-.subckt pixel_open vdd vss ibias pd test_en test_data rxd vout vrf servo vpass vfb vfbcopy vdc vdcgate
-xbias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 vbnpa vbppa vbncmp vbpinj servo vpass vfbcopy bias
+.subckt pixel_open vdd vss ibias pd test_en test_data rxd vout vrf servo vpass vfb vfbcopy vdc vdcgate vtia3
+xbias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy bias
 xtia vtia vtia3 vss pd vout vfb vdcgate ics ics3 vrf tia
-xpost vdd vss vout vstar outp outn vbnpa vbppa postamp
-xcmp vdd vss outp outn rxd vbncmp comparator
-xinj vdd vss pd test_en test_data vbpinj injector
+xpost vdd vss vout vstar outp outn post_tail_gate post_shunt_gate postamp
+xcmp vdd vss outp outn rxd comparator_tail_gate comparator
+xinj vdd vss pd test_en test_data injector_gate injector
 
 * estimated wire loads between the blocks
 cwpd pd vss 10f
@@ -20,5 +20,5 @@ cwrxd rxd vss 5f
 .ends
 
 .subckt pixel vdd vss ibias pd test_en test_data rxd
-xcore vdd vss ibias pd test_en test_data rxd vout vout servo servo vfb vfb vdc vdc pixel_open
+xcore vdd vss ibias pd test_en test_data rxd vout vout servo servo vfb vfb vdc vdc vtia3 pixel_open
 .ends

@@ -1,6 +1,6 @@
 * honpixelreceiver post amplifier: RC average, pseudo-differential pair, tailed pair
 
-.subckt postamp vdd vss vin vstar outp outn vbnpa vbppa
+.subckt postamp vdd vss vin vstar outp outn post_tail_gate post_shunt_gate
 
 * average, tau 2 us: 2 Mohm of res_xhigh_po and 1 pF of MIM
 xravg vin vavg vss sky130_fd_pr__res_xhigh_po w=0.35 l=292
@@ -28,12 +28,12 @@ xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 * stage B: tailed pair, 1 uA tail, diodes at 1/4 of the side current, gain about 4
 xmb1 outn a1 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 outp a2 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb tailb vbnpa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb tailb post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdb2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * shunts at the density of the bias diode, 0.125 uA per square, saturated at 0.12 V
-xmsb1 outn vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsb2 outp vbppa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsb1 outn post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsb2 outp post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * estimated wire loads
 cwa1 a1 vss 3f
 cwa2 a2 vss 3f

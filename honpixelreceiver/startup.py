@@ -14,7 +14,7 @@ import numpy as np
 
 NODES = {
     "vtia": "v(xdut.xcore.vtia)",
-    "vtia3": "v(xdut.xcore.vtia3)",
+    "vtia3": "v(xdut.vtia3)",
     "vfb": "v(xdut.vfb)",
     "vdc": "v(xdut.vdc)",
 }

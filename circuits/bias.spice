@@ -2,6 +2,8 @@
 * Figures beside the devices are from the gmid tables at tt unless a corner is named.
 * servo/vpass and vfb/vfbcopy are the two halves of the rail and replica loops; pixel joins them.
 
+.include tia_stage.spice
+
 .subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
 
 * reference mirrors in unit devices of 0.5 uA (W 1, L 4), gm/ID 14 at L 4, 0.48 uA/um (tt),
@@ -13,10 +15,10 @@ xmnp2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xmpp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage-current reference: a stage's input device as a diode at the stage current, 4 uA
-* The replica and the reference are full stages, not scaled ones: a stage's diode carries a
-* quarter of its current, so a current error in either is multiplied by four in the diodes.
-xmpq1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage current reference
+* The replica and the reference are full stages, not scaled ones, so that any current
+* error between them is that of one stage and not a multiple of it.
+xmpq1 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 units of 0.5 uA, the stage current
 xmpq2 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq3 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq4 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,44 +26,20 @@ xmpq5 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=
 xmpq6 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq7 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpq8 vref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnq1 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnq2 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnq3 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnq4 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnq1 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; a stage's input units as a diode
+xmnq2 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xmnq3 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xmnq4 vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
-* replica stage, self-biased on vtia, in the same unit devices as a TIA stage
-xmnr1 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnr2 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnr3 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnr4 vstar vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdr1 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdr2 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdr3 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdr4 vstar vstar vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr1 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr2 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr3 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr4 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr5 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr6 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr7 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr8 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr9 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr10 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr11 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr12 vstar vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcsr1 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcsr2 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcsr3 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcsr4 vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmncsr1 vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmncsr2 vcsr ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* shunt-source currents for the TIA, 1 uA each
-xmnics1 ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnics2 ics ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnics31 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnics32 ics3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica stage, self-biased on vtia
+xreplica vstar vstar vtia vcsr vss tia_stage
+xmcsr vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; shunt gate generator as in the TIA
+* shunt currents for the TIA and the replica
+* Each is a stage input unit at vstar, so the shunts take a fixed share of whatever the
+* stage current is and the diode's share holds over mismatch and corners.
+xmncsr vcsr vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; a quarter of the stage current
+xmnics ics vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xmnics3 ics3 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * rail servo OTA: pair at 0.1 uA a side, gm/ID 24 at L 4, 0.027 uA/um (tt); W 4 / L 4 keeps
 * its offset near 2 mV

@@ -19,7 +19,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT_DIR = ROOT / "circuits"
 OUT_DIR = ROOT / "build" / "netlists"
-BLOCKS = ("bias", "tia", "postamp", "comparator", "injector")
 
 DEVICE = "sky130_fd_pr__res_xhigh_po"
 KIT_FILE = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_resistors.spice"
@@ -134,17 +133,18 @@ def kit_text(pdk_root):
     return path.read_text()
 
 
-def build(pdk_root, circuit_dir=CIRCUIT_DIR, out_dir=OUT_DIR, blocks=BLOCKS):
+def build(pdk_root, circuit_dir=CIRCUIT_DIR, out_dir=OUT_DIR):
     model = restored_subcircuit(kit_subcircuit(kit_text(pdk_root)))
     model = ["* res_xhigh_po with its body's temperature coefficient restored"] + model
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for block in blocks:
-        source = circuit_dir / f"{block}.spice"
-        if not source.is_file():
-            raise NetlistError(f"{source}: not found")
-        target = out_dir / f"{block}.spice"
-        target.write_text(block_netlist(source.read_text(), model, f"circuits/{block}.spice"))
+    # every file, so that the blocks' own includes resolve beside them
+    sources = sorted(circuit_dir.glob("*.spice"))
+    if not sources:
+        raise NetlistError(f"{circuit_dir}: no .spice files")
+    for source in sources:
+        target = out_dir / source.name
+        target.write_text(block_netlist(source.read_text(), model, f"circuits/{source.name}"))
         written.append(target)
     return written
 

@@ -18,6 +18,7 @@ crxd rxd 0 5f
 
 .control
 save v(rxd) v(vdd) i(vdd)
+save v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.xcore.xtia.o1) v(xdut.xcore.xtia.o2) v(xdut.vout)
 tran 1n 36u 0 2n
 meas tran ivdd avg i(vdd) from=8.4u to=34u
 meas tran vsupply avg v(vdd) from=8.4u to=34u
@@ -26,5 +27,6 @@ print power_uw
 set wr_singlescale
 set wr_vecnames
 wrdata rxd.txt v(rxd) v(vdd)
+wrdata tia.txt v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.xcore.xtia.o1) v(xdut.xcore.xtia.o2) v(xdut.vout)
 .endc
 .end

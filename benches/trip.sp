@@ -1,11 +1,12 @@
 honpixelreceiver trip points: post amplifier and comparator referred to the TIA output
 * vin ramps slowly about vstar through the TIA's output impedance. The decision is taken
-* against the post amplifier's own average, so the trip points are read as vin - vavg.
+* against the average held on its coupling capacitor, so the trip points are read at the pair's
+* gate, as vin less that average (vac - vstar).
 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 
-xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb bias
+xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb bias
 xpost vdd 0 vin vstar outp outn post_tail_gate post_shunt_gate postamp
 xcmp vdd 0 outp outn rxd comparator_tail_gate comparator
 crxd rxd 0 5f
@@ -15,9 +16,9 @@ vramp vsrc vstar dc 0 ac 1 pwl(0 0 4u 0 8u 40m 16u -40m 24u 40m 32u -40m)
 rsrc vsrc vin 50k
 
 .control
-save v(rxd) v(vin) v(xpost.vavg) v(outp) v(outn) v(vdd)
+save v(rxd) v(vin) v(xpost.vac) v(vstar) v(outp) v(outn) v(vdd)
 tran 2n 32u 0 5n
-let diff = v(vin) - v(xpost.vavg)
+let diff = v(xpost.vac) - v(vstar)
 let half = v(vdd) / 2
 meas tran light1 find diff when v(rxd)=half rise=1 from=8u
 meas tran dark1 find diff when v(rxd)=half fall=1 from=16u

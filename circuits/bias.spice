@@ -4,7 +4,7 @@
 
 .include tia_stage.spice
 
-.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics ics3 post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
+.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
 
 * reference mirrors in unit devices of 0.5 uA (W 1, L 4), gm/ID 14 at L 4, 0.48 uA/um (tt),
 * so that ratios hold across the width bins
@@ -39,7 +39,6 @@ xmcsr vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd
 * stage current is and the diode's share holds over mismatch and corners.
 xmncsr vcsr vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; a quarter of the stage current
 xmnics ics vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnics3 ics3 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * rail servo OTA: pair at 0.1 uA a side, gm/ID 24 at L 4, 0.027 uA/um (tt); W 4 / L 4 keeps
 * its offset near 2 mV
@@ -49,6 +48,7 @@ xm2s servo vref servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.
 xm3s servo_mirror servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4s servo servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmts servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmts2 servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pass devices, matched 13 : 4.5 to the rail loads; about 0.25 V of Vsd at ss_cold
 xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
@@ -61,7 +61,6 @@ xrtie vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 * 510 kohm in series: it cancels the vtia pole (about 40 uS on 20 pF) and lets the gates slew
 xrzpass vpass vpz vss sky130_fd_pr__res_xhigh_po w=0.35 l=75
 xmcpass vdd vpz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-.nodeset v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 
 * rail reservoirs, about 20 pF and 12 pF of MOS capacitance
 xmcr1 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -80,9 +79,6 @@ xmpa ra pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmpc rc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
-* start the operating point near the real one; see the note in postamp
-.nodeset v(rc)=0.66 v(ra)=0.66 v(vstar)=0.61 v(xrref.t1)=0.66 v(xrref.t2)=0.61
-.nodeset v(vtia)=1.1 v(vtia3)=1.1 v(vfb)=1.35 v(vpass)=1.2 v(servo)=1.2 v(xrtie.t1)=1.1 v(xrtie.t2)=1.1 v(vref)=0.61 v(vcsr)=0.65 v(pbias)=1.05 v(ibias)=0.68
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica OTA, tail 1 uA so that vfb slews 0.5 V/us at start-up, pair at gm/ID 22 at L 4 (tt);
@@ -123,4 +119,10 @@ xmnncmp comparator_tail_gate comparator_tail_gate vss vss sky130_fd_pr__nfet_01v
 * injector reference, 100 nA
 xmninj injector_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* operating point start
+* The poly body expression overflows when gmin stepping passes through large voltages, so
+* the operating point starts near the real one (tt).
+.nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie.t1)=1.12 v(xrtie.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
+.nodeset v(vstar)=0.545 v(vref)=0.545 v(vcsr)=0.55 v(rc)=0.6 v(ra)=0.6 v(xrref.t1)=0.6 v(xrref.t2)=0.545 v(vfb)=1.25 v(pbias)=1.05 v(ibias)=0.68
 .ends

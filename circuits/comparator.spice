@@ -1,27 +1,27 @@
-* honpixelreceiver comparator: cross-coupled hysteresis stage, output stage, two inverters
+* honpixelreceiver comparator
 
 .subckt comparator vdd vss inp inn rxd comparator_tail_gate
 
-* input stage, 1 uA tail; pair at 0.25 uA/um and L 0.5, in weak inversion (gm/ID near 24, tt)
-xm1 x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair
+xm1 x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.25 uA/um, between gm/ID 23 at 0.185 uA/um and 22 at 0.36 uA/um for L 0.5 (tt)
 xm2 y inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt tail comparator_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt tail comparator_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, two copies of the 0.5 uA bias diode
 
-* loads: diodes shunted by the cross-coupled pair; the width ratio sets the hysteresis
+* hysteresis loads
 xm3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xm5 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 1.3 times the diode width, about 1.6 mV of hysteresis at the TIA output without mismatch
 xm6 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
-* output stage to one side
-xm7 z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm8 w y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* single-ended output stage
+xm7 z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the x diode
+xm8 w y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the y diode
 xm9 w w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm10 z w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm10 z w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 : 1 mirror of the y side
 
-* inverters
+* output inverters
 xmi1p zb z vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1n zb z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2p rxd zb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2p rxd zb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; rxd driver
 xmi2n rxd zb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends

@@ -3,27 +3,27 @@
 
 .include tia_stage.spice
 
-.subckt tia vtia vtia3 vss pd vout vfb vdc ics ics3 vrf
+.subckt tia vtia vtia3 vss pd vout vfb vdc ics vrf
 
-* shunt gate generators
-xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA, the shunts' density, mirrored 1 : 2 into each shunt
-xmcs31 ics3 ics3 vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA on stage 3's own rail
+* shunt gate generator
+xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA, the shunts' density, mirrored 1 : 2 into each stage
 
-* shunt gate filters
+* shunt gate filter
 * The generator's noise would reach each shunt doubled and take a large share of the
-* input noise, so each gate goes through 2 Mohm and 1 pF to its own rail (80 kHz).
+* input noise, so the gate goes through 2 Mohm and 1 pF to vtia (80 kHz).
 xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
 xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrcs3 ics3 vcs3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
-xccs3 vcs3 vtia3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stages, the third on its own rail
+* Stage 3's shunt gate is made against vtia, not vtia3. When a light burst drags vtia3
+* down, its shunt gives up current to the diode, so the diode never starves, stage 3's gain
+* stays near 3 in the next dark chip and the burst draws less from the reservoir.
 xs1 o1 pd vtia vcs vss tia_stage
 xs2 o2 o1 vtia vcs vss tia_stage
-xs3 vout o2 vtia3 vcs3 vss tia_stage
+xs3 vout o2 vtia3 vcs vss tia_stage
 
 * stage 1 pole
-xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dominant stage pole near 4 fc
+xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dominant stage pole near 4 fc
 
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
@@ -40,5 +40,5 @@ cwrf vrf vss 2f
 * operating point
 * The poly body expression overflows when gmin stepping passes through large voltages,
 * so the operating point starts near the real one.
-.nodeset v(vcs)=0.6 v(vcs3)=0.6 v(xrcs.t1)=0.6 v(xrcs.t2)=0.6 v(xrcs3.t1)=0.6 v(xrcs3.t2)=0.6
+.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55
 .ends

@@ -13,8 +13,8 @@ xmn3 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.
 xmn4 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * diode
-xmd1 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 2 units at 2 uA, 0.5 uA/um, gm/ID 11.2, gain 2 x 17.8 / 11.2
-xmd2 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmd1 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08 ; 2 units at 2 uA, 0.5 uA/um, gm/ID 11.2, gain 2 x 17.8 / 11.2
+xmd2 out out rail rail sky130_fd_pr__pfet_01v8_lvt w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 * shunt
 xms1 out vcs rail rail sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2 units at 2 uA, vdsat 0.18 V under the diode's 0.31 V at ff_hot

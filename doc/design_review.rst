@@ -2,9 +2,9 @@ Design review of the plan
 =========================
 
 The plan was reviewed against the specification alone before any circuit was drawn.
-Each finding below was shown with a failing case worked by hand. The fix went into the
-plan, and the last column names the bench, row or test that now covers the case. A second
-reading of the plan, also by hand, added the last two rows.
+Each finding below was found by reading the plan and calculating, and is shown with its
+failing case. The fix went into the plan, and the last column names the bench, row or test
+that now covers the case. Findings 1 to 8 come from the first reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ reading of the plan, also by hand, added the last two rows.
        +36 and -26 degrees.
      - serious
      - Ambient canceller: a long NMOS sink at ``pd`` whose gate is integrated from
-       ``vout - vstar`` (crossover near 20 kHz), so every TIA node stays at its zero-ambient
-       point.
+       ``vout - vstar`` (crossover between 7 and 12 kHz at 0.5 uA ambient), so every TIA
+       node stays at its zero-ambient point.
      - ``loop_tia`` at both ambients, ``loop_canceller`` at 0.5 uA, rows ``reception`` and
        ``reception_tt`` at 0.5 uA
    * - 2
@@ -55,13 +55,14 @@ reading of the plan, also by hand, added the last two rows.
      - serious
      - Stage 1 pole near 4 fc with a MOS capacitor, Rf channel near 50 fF, the line's lag
        counted in the budget.
-     - ``loop_tia`` at every corner; on the extracted core once the TIA is drawn (pending)
+     - ``loop_tia`` at every corner, and on the extracted core once the TIA is drawn
+       (pending)
    * - 6
      - ``vfb`` runs out of headroom at ss_cold (1.49 to 1.66 V) and at ff, 1.62 V, 125 C.
      - moderate
      - Rf's overdrive floor of 0.2 V at ss_cold, Rf and its copy with the body on their
        lower terminal (an isolated p-well), the crossing run before the corners close.
-     - ``loop_replica`` and ``reception`` at ss_cold; the crossing run is pending
+     - ``loop_replica`` and ``reception`` at ss_cold. The crossing run is pending.
    * - 7
      - A follower before the first post-amplifier pair leaves the pair about 0.1 V of
        drain headroom at ss_cold and a gain below 10.
@@ -75,7 +76,109 @@ reading of the plan, also by hand, added the last two rows.
      - Findings 1 and 2 keep the stage currents fixed. Power is stated at 40 nA with 0 and
        0.5 uA ambient.
      - ``power`` at tt, both ambients
+
+Second reading
+--------------
+
+The sections of the plan that changed after the first circuit (the loop at the drooped
+bias, the res_xhigh_po temperature coefficient, the decision margin, the moved filters,
+layout and model) were read again against the specification in the same way. Finding 9 was
+found by simulating a single resistor against the kit's model file, and findings 10 to 14
+by reading and calculating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 9
+     - ngspice evaluates the res_xhigh_po body as a behavioural resistor and drops its
+       temperature coefficient, so W 0.35 / L 80 reads 589.8 kohm at -40, 27 and 125 C.
+       With the kit's tc1 and tc2 the body is 1.18 times that at ss_cold and 0.765 times
+       at ss_hot, so Rf in silicon is about 18% higher cold and 22% lower hot than every
+       earlier simulation showed.
+     - serious
+     - Restore the coefficient at every corner and check it against the kit's formula with
+       a one-resistor deck. Rf is budgeted at +36% to -32%.
+     - The simulation netlists built by ``python3 -m honpixelreceiver.netlists``, in which
+       every block's res_xhigh_po gets the kit's body coefficient back (see Simulating the
+       benches), and the one-resistor test in ``tests/test_netlists.py`` at -40, 27 and
+       125 C for each res corner. Every row is then rerun.
+   * - 10
+     - After a 1 uA burst at ss_hot ``vtia3`` sits 0.1 V low. Stage 3's diode then carries
+       0.11 uA, its gain rises from 3 to 11 and its pole falls from 12 fc to 2.7 fc, which
+       leaves about 8 degrees of TIA margin (about -23 degrees at 0.2 V of sag). The loop
+       bench at the quiescent point cannot see this.
+     - serious
+     - A loop run at the drooped bias against the 50 degree limit, a transient check of
+       the first dark chip after a 400 ns light run at 1 uA, and either a sag under 50 mV
+       or a bound on stage 3's gain while its diode starves.
+     - The project's rows ``pm_tia_droop`` (the loop at the bias that a 1 uA burst leaves,
+       every corner) and ``first_dark_pwd`` (the first dark chip after a 400 ns light run
+       at 1 uA), both from the bench ``droop``
+   * - 11
+     - The model took its noise density from .noise and integrated it over the same band,
+       so its agreement with .noise reads about 0% whatever the circuit does. A fault that
+       doubles the input device's noise moves both figures together.
+     - serious
+     - The model computes its own density from operating-point figures (gm, loads, Ct, Rf,
+       the shunt and rail terms, flicker), and .noise is only the reference.
+     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
+       model_noise, model_compare).
+   * - 12
+     - The decision margin left out baseline wander and intersymbol interference. In the
+       worst Manchester pattern the average drifts by 1.4 to 2.8 nA (its time constant
+       shortened by the coefficient at ff_hot). At ss_cold (Rf 680 kohm, fc near 2.9 MHz) a
+       lone chip after a two-chip run reaches only 84% of its level and loses 3.2 nA. The
+       noise allowed for a bit error rate of 1e-6 on a 3-sigma pixel falls from 3.0 to
+       between 2.1 and 2.4 nA rms.
+     - serious
+     - Wander and intersymbol interference rows for each corner in the margin table. The
+       offset goes to 2 mV, the noise towards the allowance, and a longer average is used
+       where it helps.
+     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
+       model_noise, model_compare).
+   * - 13
+     - The canceller sinks any DC input within its range (about 2 uA) and holds ``vout``
+       within a few tens of millivolts of ``vstar``, so a DC sweep from 0 to 4 uA through
+       the pixel reads flat with a kink, not the 0.2 V at 0.5 uA that the model needs.
+     - moderate
+     - Hold the canceller's gate at its zero-ambient value for the sweep, or take the curve
+       from transient steps.
+     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
+       model_noise, model_compare).
+   * - 14
+     - A 90 s transient buys about 240 chips, or 2.4 errors at a chip error rate of 1e-2,
+       which cannot resolve a 20% noise error. The input noise density from .noise rises
+       as f squared above 0.3 MHz, and a white source of the same band power puts 18% of
+       its power below 1 MHz against 0.8%.
+     - moderate
+     - A seeded PWL shaped from the .noise density, a chip error rate near 1e-2 and at
+       least 1,600 chips at one corner (about 9 CPU minutes, counted in the run-time
+       table).
+     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
+       model_noise, model_compare).
+
+Found while building the first circuit
+--------------------------------------
+
+These two were found while the first circuit was built and simulated, and are not part of
+either reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
      - In a 1 uA overload ``vtia3`` droops by about 0.25 V and stays low through the
        burst, because its pass device only supplies the quiescent current. When ``vout``
        returns to ``vstar`` in a dark chip, stage 3's diode is nearly off and its gain rises,
@@ -84,10 +187,10 @@ reading of the plan, also by hand, added the last two rows.
      - Partly fixed. The droop was reproduced (0.2 to 0.3 V at 1 uA). ``vtia3`` is now tied
        to ``vtia`` through 60 kohm (0.7 us with its reservoir), which halves the droop. The
        width distortion still reads 21% at ss_hot against 20%. A separate regulator was tried
-       and made ``vout`` ring, so it was not kept. A loop run at the drooped bias is not built.
-     - ``overload`` and ``overload_distortion`` at every corner; ``vtia3_overload_droop`` in
-       ``signoff/pending``
-   * - 10
+       and made ``vout`` ring, so it was not kept. The loop at the drooped bias is taken up
+       by finding 10.
+     - ``overload``, ``overload_distortion`` and the rows of finding 10
+   * - 16
      - The specification binds reception, noise and phase margin on the extracted core, but
        a configuration of kind models never simulates extracted layout, so wiring that
        halves the stage 2 and 3 poles would pass unseen.

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver import tia_waveform
+from honpixelreceiver.tia_waveform import TiaWaveformError, read_tia_waveform, summarise
+
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_PATTERN = PROJECT_ROOT / "tests" / "cases" / "rx_pattern.txt"
 WAVEFORM_NAME = "rxd.txt"
@@ -345,20 +348,37 @@ def waveform_path(option):
     return Path(folder) / WAVEFORM_NAME
 
 
+def tia_figures(pattern, path):
+    waves = read_tia_waveform(path)
+    chip_start = [pattern.t0_ns + index * pattern.chip_ns
+                  for index in (0, pattern.payload_first_chip, len(pattern.chips))]
+    return summarise(waves, *chip_start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m honpixelreceiver.decode", description=__doc__)
     parser.add_argument("--wave", help=f"waveform from wrdata (default: $SIGNOFF_DIR/{WAVEFORM_NAME})")
     parser.add_argument("--pattern", default=str(DEFAULT_PATTERN),
                         help="pattern file (default: tests/cases/rx_pattern.txt)")
+    parser.add_argument("--tia", help=f"TIA waveform from wrdata (default: {tia_waveform.WAVEFORM_NAME} "
+                        "beside the rxd waveform, if it is there)")
     arguments = parser.parse_args(argv)
 
     try:
         pattern = read_pattern(arguments.pattern)
-        waveform = read_waveform(waveform_path(arguments.wave))
-        result = decode(pattern, waveform)
-    except DecodeError as error:
+        wave = waveform_path(arguments.wave)
+        result = decode(pattern, read_waveform(wave))
+        tia_path = Path(arguments.tia) if arguments.tia else wave.parent / tia_waveform.WAVEFORM_NAME
+        tia = None
+        if arguments.tia or tia_path.exists():
+            tia = tia_figures(pattern, tia_path)
+    except (DecodeError, TiaWaveformError) as error:
         print(f"decode: error: {error}", file=sys.stderr)
         return 1
+
+    if tia is None:
+        print(f"decode: no {tia_path.name} beside {wave.name}, so the TIA figures are not printed",
+              file=sys.stderr)
 
     if result.pwd_problem:
         print(f"decode: pulse width not measurable, {result.pwd_problem}; "
@@ -366,6 +386,10 @@ def main(argv=None):
     print(f"errors = {result.errors}")
     print(f"pwd_pct = {result.pwd_pct:.2f}")
     print(f"latency_ns = {result.latency_ns:.2f}")
+    if tia is not None:
+        print(f"vtia3_sag_mv = {tia.vtia3_sag_mv:.2f}")
+        print(f"vtia_sag_mv = {tia.vtia_sag_mv:.2f}")
+        print(f"vout_swing_mv = {tia.vout_swing_mv:.2f}")
     return 0
 
 

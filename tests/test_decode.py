@@ -311,3 +311,55 @@ def test_command_line_without_waveform_fails(tmp_path):
     assert finished.returncode != 0
     assert finished.stdout == ""
     assert "rxd.txt" in finished.stderr
+
+
+# TIA waveform
+
+TIA_HEADER = "time v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.xcore.xtia.o1) v(xdut.xcore.xtia.o2) v(xdut.vout)"
+
+
+def tia_text(sag_v=0.12, end_ns=36000.0):
+    """A tia.txt whose vtia3 steps down by sag_v through the payload, with a 30 mV output swing."""
+    time_ns = np.arange(0.0, end_ns + 1.0, 10.0)
+    payload = (time_ns > 12000.0) & (time_ns < 30000.0)
+    vtia3 = np.where(payload, 1.06 - sag_v, 1.06)
+    vout = 0.61 + np.where(time_ns > T0_NS, 0.015 * np.sign(np.sin(np.pi * time_ns / CHIP_NS)), 0.0)
+    lines = [TIA_HEADER]
+    for row in zip(time_ns * 1e-9, np.full_like(time_ns, 1.07), vtia3, np.full_like(time_ns, 0.6),
+                   np.full_like(time_ns, 0.6), vout):
+        lines.append(" ".join(f"{value:.10e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def test_command_line_prints_tia_figures(tmp_path):
+    (tmp_path / "rxd.txt").write_text(rxd_table(CHIPS, latency_ns=210.0, skew_ns=30.0))
+    (tmp_path / "tia.txt").write_text(tia_text())
+    finished = run_module(tmp_path)
+    assert finished.returncode == 0, finished.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in finished.stdout.splitlines())}
+    assert list(figures) == ["errors", "pwd_pct", "latency_ns", "vtia3_sag_mv", "vtia_sag_mv",
+                             "vout_swing_mv"]
+    assert figures["errors"] == 0
+    assert figures["pwd_pct"] == pytest.approx(15.0, abs=0.1)
+    assert figures["vtia3_sag_mv"] == pytest.approx(120.0, abs=0.1)
+    assert figures["vtia_sag_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["vout_swing_mv"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_garbled_tia_waveform_fails(tmp_path):
+    (tmp_path / "rxd.txt").write_text(rxd_table(CHIPS, latency_ns=150.0))
+    (tmp_path / "tia.txt").write_text(tia_text().replace("v(xdut.vtia3)", "v(xdut.vtia)", 1))
+    finished = run_module(tmp_path)
+    assert finished.returncode != 0
+    assert finished.stdout == ""
+    assert "expected the header" in finished.stderr
+
+
+def test_named_tia_waveform_missing_fails(tmp_path, capsys):
+    (tmp_path / "rxd.txt").write_text(rxd_table(CHIPS, latency_ns=150.0))
+    code = decode.main(["--wave", str(tmp_path / "rxd.txt"), "--tia", str(tmp_path / "absent.txt")])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert "cannot read the TIA waveform" in output.err

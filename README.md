@@ -14,7 +14,17 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a quarter-scale replica stage carries the planned current, and a slow canceller sinks the ambient current at `pd`. The post amplifier compares `vout` with its own 2 us average, and a comparator with cross-coupled hysteresis drives `rxd`.
+The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, a full copy of one TIA stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. The post amplifier compares `vout` with its own 2 us average, and a comparator with cross-coupled hysteresis drives `rxd`.
+
+## Ports
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ibias | in | 1 uA reference current, sunk by the pixel |
+| pd | in | photodiode anode (the photocurrent flows into the pixel) |
+| test_en, test_data | in | injector enable and chip data, CMOS levels |
+| rxd | out | received chips, high for light |
 
 ## Results
 
@@ -25,7 +35,7 @@ Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 20
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
 | Half-bit width distortion at 1 uA | 20% | 19.0% | 21.0% (ss_hot) | missed at ss_hot |
-| Bit errors, 40 nA, 20 mismatch samples at tt | 0 | 0 in all 40 runs | | met |
+| Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | met |
 | Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 66.2 uW | | met |
 | Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.92 nA | 3.85 nA (ss_hot) | met |
 | Phase margin, TIA loop | 50 deg | 74.9 deg | 73.8 deg (ss_cold) | met |
@@ -34,10 +44,13 @@ Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 20
 | Phase margin, ambient canceller | 50 deg | 90.2 deg | 90.2 deg (ss_cold) | met |
 | Start-up after vdd reaches 90% | 10 us | 6.4 us | 9.5 us (ss_cold) | met |
 | Self-test pass, no light | 1 | 1 | 1 | met |
-| Sequencer bench failures, reset unknowns | 0 | 0, 0 | | met |
-| Routed sequencer: worst slack (setup, hold); routing DRC | 0 ns; 0 | 4.13 ns, 0.24 ns; 0 | | met |
+| Sequencer bench failures | 0 | 0 | | met |
+| Sequencer reset unknowns | 0 | 0 | | met |
+| Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | met |
+| Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | met |
+| Routed sequencer, routing DRC violations | 0 | 0 | | met |
 | Model noise against .noise | 20% | | | model not built |
-| Stretch: post-amplifier offset at the TIA output | 3 mV | 6.8 mV (3 sigma) | | not met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 6.8 mV | | not met |
 | Stretch: bit errors at 4 uA | 0 | no preamble edge | 64 (ss_cold) | not met |
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
@@ -52,6 +65,7 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 
 | Command | What it does |
 | --- | --- |
+| `make netlists` | builds the simulation netlists in `build/netlists/`, with res_xhigh_po's temperature coefficient restored |
 | `make typ` | whole channel at tt: bit errors, width distortion, latency and power at 40 nA, 0 and 0.5 uA ambient |
 | `make corners` | the same at tt, ss_cold, ss_hot and ff_hot |
 | `make mismatch` | the reception bench at tt with the 20 fixed-seed mismatch samples |
@@ -65,16 +79,6 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 
 `python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. The Python model (`python -m honpixelreceiver.model`) is not built yet.
 
-## Ports
-
-| Port | Direction | Use |
-| --- | --- | --- |
-| vdd, vss | supply | 1.62 to 1.98 V |
-| ibias | in | 1 uA reference current, sunk by the pixel |
-| pd | in | photodiode anode; photocurrent flows into the pixel |
-| test_en, test_data | in | injector enable and chip data, CMOS levels |
-| rxd | out | received chips, high for light |
-
 ## Files
 
 | Folder | Contents |
@@ -87,4 +91,4 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs written by the project |
-| `doc/` | design review, failure notes |
+| `doc/` | design review, failure notes, how the benches are simulated |

@@ -52,7 +52,7 @@ vfb rose at 0.065 V/us because the replica OTA's 0.1 uA tail had to charge 2 pF.
 
 ## vdc creeping at zero ambient
 
-At zero ambient the canceller balanced on the stages' own few-millivolt offset, so the sink's gate crept towards 0.41 V for hundreds of microseconds after power-up, and its final value depended on the mismatch draw. The integrator's pair is now unequal (the vstar side twice as wide), so it aims `vout` at vstar - 25 mV. At zero ambient the sink then stays off and vdc stays near its low rail, and with ambient the sink still cancels all but the 25 mV. The start-up bench counts a vdc below 0.2 V, with its final value also below 0.2 V, as settled, since the sink then carries under 0.2 nA at every corner.
+At zero ambient the canceller balanced on the stages' own few-millivolt offset, so the sink's gate crept towards 0.41 V for hundreds of microseconds after power-up, and its final value depended on the mismatch draw. The integrator's pair is now unequal (the vstar side 1.5 times as wide, three W 2 units against two), so it aims `vout` at vstar - 14 mV (n UT ln 1.5). At zero ambient the sink then stays off and vdc stays near its low rail, and with ambient the sink still cancels all but the 14 mV. The start-up bench counts a vdc below 0.2 V, with its final value also below 0.2 V, as settled, since the sink then carries under 0.2 nA at every corner.
 
 ## vtia3 droop in overload
 

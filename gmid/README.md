@@ -4,15 +4,15 @@ Every transistor in the pixel is sized from these tables. Each one holds ngspice
 
 ## How the tables are made
 
-`make gmid` runs `python3 -m honpixelreceiver.gmid build`, which writes one deck per device and corner under `build/gmid/`, runs them in ngspice two at a time with one thread each, and replaces the CSV files here only when all 16 runs have passed. The whole build takes about 25 s. The tables are committed, so nobody needs ngspice to look a figure up.
+`make gmid` runs `python3 -m honpixelreceiver.gmid build`, which writes one deck per device and corner under `build/gmid/`, runs them in ngspice two at a time with one thread each, and replaces the CSV files here only when all 16 runs have passed. The whole build takes about 35 s. The tables are committed, so nobody needs ngspice to look a figure up.
 
 Each deck loads the combined models (`sky130A/libs.tech/combined/sky130.lib.spice`), which load several times faster than the ones under `libs.tech/ngspice`. One instance is placed per length and drain voltage, each with W = 2 um, nf = 1, ad = as = 0.58 um² and pd = ps = 4.58 um. The gate is swept from 0 to 1.8 V in 10 mV steps at VDS = 0.2, 0.5 and 0.9 V with VSB = 0. The PMOS decks are mirrored, with source and bulk at 1.8 V, and their tables hold magnitudes (VSG, VSD, |ID|, |VTH|).
 
 | device | lengths (um) |
 | --- | --- |
-| sky130_fd_pr__nfet_01v8_lvt | 0.15, 0.5, 1, 2, 4 |
-| sky130_fd_pr__pfet_01v8_lvt | 0.35, 0.5, 1, 2, 4 |
-| sky130_fd_pr__nfet_01v8 | 0.15, 0.5, 1, 2, 4 |
+| sky130_fd_pr__nfet_01v8_lvt | 0.15, 0.5, 1, 2, 4, 8 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.35, 0.5, 1, 2, 4, 8 |
+| sky130_fd_pr__nfet_01v8 | 0.15, 0.5, 1, 2, 4, 8 |
 | sky130_fd_pr__pfet_01v8 | 0.15, 0.5, 1, 2, 4 |
 
 | corner | model section | temperature |
@@ -22,7 +22,7 @@ Each deck loads the combined models (`sky130A/libs.tech/combined/sky130.lib.spic
 | ss_hot | ss | 125 C |
 | ff_hot | ff | 125 C |
 
-The files are named `DEVICE.CORNER.csv` (for example `nfet_01v8_lvt.tt.csv`). To keep them small, rows are kept every 20 mV while gm/ID is 5 1/V or more and every 100 mV in strong inversion, and rows below 0.1 nA/um are left out. All 16 files come to about 570 kB.
+The files are named `DEVICE.CORNER.csv` (for example `nfet_01v8_lvt.tt.csv`). To keep them small, rows are kept every 20 mV while gm/ID is 5 1/V or more and every 100 mV in strong inversion, and rows below 0.1 nA/um are left out. All 16 files come to about 660 kB.
 
 ## Columns
 

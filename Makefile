@@ -6,7 +6,7 @@ CONFIG := signoff/honpixelreceiver.toml
 SIM    := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all test unit signoff netlists typ corners mismatch selftest layout datasheet crossings clean
+.PHONY: all test unit signoff netlists typ corners mismatch selftest layout datasheet crossings noise-devices clean
 
 all: cosim
 
@@ -14,6 +14,7 @@ include mk/gmid.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/crossings.mk
+include mk/noise.mk
 
 # simulation netlists with res_xhigh_po's temperature coefficient restored
 netlists:

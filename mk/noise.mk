@@ -1,0 +1,15 @@
+# Input noise by device at tt and ss_hot, outside CI
+
+NOISE_CONFIG  := noise/noise.toml
+NOISE_DIR     := build/noise
+NOISE_RECORD  := doc/noise.md
+NOISE_CORNERS := tt ss_hot
+
+noise-devices: netlists
+	rm -rf $(NOISE_DIR)
+	@for corner in $(NOISE_CORNERS); do \
+	  echo "signoff sim $(NOISE_CONFIG) noise_devices --corner $$corner -j 1 --samples 0 --out $(NOISE_DIR)/$$corner"; \
+	  signoff sim $(NOISE_CONFIG) noise_devices --corner $$corner -j 1 --samples 0 --out $(NOISE_DIR)/$$corner || exit 1; \
+	done
+	python3 -m honpixelreceiver.noise_devices record --root $(NOISE_DIR) --corners $(NOISE_CORNERS) \
+	  --out $(NOISE_RECORD)

@@ -14,10 +14,8 @@ isig 0 pd dc 0 ac 1
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
-* The body of res_xhigh_po is a voltage-dependent expression and makes no noise here.
-* Adding the thermal noise of the replica and average resistors by hand moved the total
-* by less than 0.03 nA, so they are left silent. KLU cannot run .noise, so the deck asks
-* for the sparse solver in case a global option selects KLU.
+* KLU cannot run .noise, so the deck asks for the sparse solver in case a global option
+* selects KLU.
 .option sparse
 
 .control

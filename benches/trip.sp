@@ -1,7 +1,7 @@
 honpixelreceiver trip points: post amplifier and comparator referred to the TIA output
 * vin ramps slowly about vstar through the TIA's output impedance. The decision is taken
 * against the average held on its coupling capacitor, so the trip points are read at the pair's
-* gate, as vin less that average (vac - vstar).
+* gate (vac - vstar) and referred back to vin.
 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
@@ -24,13 +24,21 @@ meas tran light1 find diff when v(rxd)=half rise=1 from=8u
 meas tran dark1 find diff when v(rxd)=half fall=1 from=16u
 meas tran light2 find diff when v(rxd)=half rise=1 from=24u
 let light = (light1 + light2) / 2
-let offset_mv = 1e3 * (light + dark1) / 2
-let hysteresis_mv = 1e3 * (dark1 - light)
-print offset_mv hysteresis_mv
+let gate_offset = (light + dark1) / 2
+let gate_hysteresis = dark1 - light
+set tranplot = $curplot
+
+* The pair's gate capacitance divides the coupling capacitor's signal, so the trip points
+* at the gate are referred back to the TIA output by the coupling at the chip rate.
 ac dec 5 100k 10meg
 let gain_db = db(v(outp) - v(outn))
+let coupling_db = db(v(xpost.vac) / v(vin))
 meas ac gain_1m find gain_db at=1meg
+meas ac coupling_1m find coupling_db at=1meg
 let gain = 10^(gain_1m / 20)
-print gain
+let coupling = 10^(coupling_1m / 20)
+let offset_mv = 1e3 * {$tranplot}.gate_offset / coupling
+let hysteresis_mv = 1e3 * {$tranplot}.gate_hysteresis / coupling
+print offset_mv hysteresis_mv coupling gain
 .endc
 .end

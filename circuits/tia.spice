@@ -27,10 +27,10 @@ xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
-xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 500 kohm at zero bias, 0.28 V of overdrive, channel near 50 fF
+xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 500 kohm at zero bias, 0.28 V of overdrive, channel near 50 fF
 
 * ambient sink
-xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gm about 3 uS at 0.5 uA, gate below 0.65 V at ff_hot
+xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; gm about 3 uS at 0.5 uA, gate below 0.69 V at fs, 1.62 V and 125 C
 
 * estimated wire loads
 cw1 o1 vss 3f

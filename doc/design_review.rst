@@ -115,8 +115,10 @@ by reading and calculating.
        bench at the quiescent point cannot see this.
      - serious
      - A loop run at the drooped bias against the 50 degree limit, a transient check of
-       the first dark chip after a 400 ns light run at 1 uA, and either a sag under 50 mV
-       or a bound on stage 3's gain while its diode starves.
+       the first dark chip after a 400 ns light run at 1 uA, and a bound on stage 3's gain
+       while its rail sags. Stage 3's shunt gate is made against ``vtia``, which does not
+       sag, so the shunt gives its current to the diode when ``vtia3`` drops. The sag itself
+       (120 to 200 mV at 1 uA) stays.
      - The project's rows ``pm_tia_droop`` (the loop at the bias that a 1 uA burst leaves,
        every corner) and ``first_dark_pwd`` (the first dark chip after a 400 ns light run
        at 1 uA), both from the bench ``droop``
@@ -184,11 +186,11 @@ either reading of the plan.
        returns to ``vstar`` in a dark chip, stage 3's diode is nearly off and its gain rises,
        which ``loop_tia`` at the quiescent point does not see.
      - serious
-     - Partly fixed. The droop was reproduced (0.2 to 0.3 V at 1 uA). ``vtia3`` is now tied
-       to ``vtia`` through 60 kohm (0.7 us with its reservoir), which halves the droop. The
-       width distortion still reads 21% at ss_hot against 20%. A separate regulator was tried
-       and made ``vout`` ring, so it was not kept. The loop at the drooped bias is taken up
-       by finding 10.
+     - ``vtia3`` is tied to ``vtia`` through 60 kohm (0.7 us with its reservoir), which
+       halves the droop. A separate regulator was tried and made ``vout`` ring, so it was
+       not kept. Stage 3's diode is kept from starving as finding 10 says, and the post
+       amplifier no longer starves in overload (Design failures, Post amplifier starving in
+       overload), so the width distortion at 1 uA reads 19.0% or less at every corner.
      - ``overload``, ``overload_distortion`` and the rows of finding 10
    * - 16
      - The specification binds reception, noise and phase margin on the extracted core, but

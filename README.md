@@ -6,15 +6,16 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
                  vtia        vtia3
                   |            |
  pd o--+-----[ tia: stage 1 - stage 2 - stage 3 ]--+-- vout --[ postamp ]== outp/outn ==[ comparator ]--o rxd
- 2 pF  |  |   |___ triode NMOS Rf, gate vfb ____|  |           pseudo-differential pair,   hysteresis,
-       |  |__ ambient sink, gate vdc ____________  |           RC average, tailed pair     two inverters
+ 2 pF  |  |   |___ triode NMOS Rf, gate vfb ____|  |           coupled average,            hysteresis,
+       |  |__ ambient sink, gate vdc ____________  |           pseudo-differential pair,   two inverters
+       |                                        |  |           tailed pair
        |                                        |  |
  [ injector ]<-- test_en, test_data          [ bias ]<-- ibias
                                              mirrors, rail servo (vtia, vtia3),
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, a full copy of one TIA stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. The post amplifier compares `vout` with its own 2 us average, and a comparator with cross-coupled hysteresis drives `rxd`.
+The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. A comparator with cross-coupled hysteresis drives `rxd`.
 
 ## Ports
 
@@ -28,21 +29,24 @@ The transimpedance amplifier has three identical NMOS common-source stages of ga
 
 ## Results
 
-Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-22 (the run `make test` makes), on the schematic netlists with junction areas and estimated wire loads, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-23 (the run `make test` makes), on the schematic netlists with junction areas, estimated wire loads and res_xhigh_po's temperature coefficient restored, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | Status |
 | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
-| Half-bit width distortion at 1 uA | 20% | 19.0% | 21.0% (ss_hot) | missed at ss_hot |
+| Half-bit width distortion at 1 uA | 20% | 10.0% | 19.0% (ss_cold) | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 66.2 uW | | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.92 nA | 3.85 nA (ss_hot) | met |
-| Phase margin, TIA loop | 50 deg | 74.9 deg | 73.8 deg (ss_cold) | met |
-| Phase margin, Rf replica loop | 50 deg | 79.2 deg | 64.9 deg (ss_cold) | met |
-| Phase margin, rail servo | 50 deg | 93.1 deg | 90.0 deg (ss_cold) | met |
-| Phase margin, ambient canceller | 50 deg | 90.2 deg | 90.2 deg (ss_cold) | met |
-| Start-up after vdd reaches 90% | 10 us | 6.4 us | 9.5 us (ss_cold) | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 65.2 uW | | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.47 nA | 2.85 nA (ss_hot) | met |
+| Phase margin, TIA loop | 50 deg | 68.0 deg | 62.3 deg (ff_hot) | met |
+| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 52.1 deg | | met |
+| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 73.1 deg | 57.2 deg (ss_cold) | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.0% (ss_cold) | met |
+| Phase margin, Rf replica loop | 50 deg | 79.9 deg | 51.3 deg (ss_cold) | met |
+| Phase margin, rail servo | 50 deg | 85.1 deg | 63.3 deg (ss_cold) | met |
+| Phase margin, ambient canceller | 50 deg | 90.3 deg | 90.1 deg (ss_cold) | met |
+| Start-up after vdd reaches 90% | 10 us | 5.6 us | 8.3 us (ss_cold) | met |
 | Self-test pass, no light | 1 | 1 | 1 | met |
 | Sequencer bench failures | 0 | 0 | | met |
 | Sequencer reset unknowns | 0 | 0 | | met |
@@ -50,8 +54,11 @@ Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 20
 | Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | met |
 | Routed sequencer, routing DRC violations | 0 | 0 | | met |
 | Model noise against .noise | 20% | | | model not built |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 6.8 mV | | not met |
-| Stretch: bit errors at 4 uA | 0 | no preamble edge | 64 (ss_cold) | not met |
+| Model chip error rate against the transistors' | 0.33 to 3 | | | model not built |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 5.6 mV | | not met |
+| Stretch: bit errors at 4 uA | 0 | no preamble edge | | not met |
+
+The rows on mismatch, the drooped bias and the first dark chip are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
 
@@ -75,6 +82,8 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `make cosim` | builds the sequencer's d_cosim library from source |
 | `make logic-bench`, `make logic-reset` | the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
+| `make crossings` | each block's shortest bench and the reception bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
+| `make noise-devices` | the input noise split by device at tt and ss_hot, recorded in `doc/noise.md` |
 | `make layout`, `make datasheet` | not built yet (they fail and say so) |
 
 `python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. The Python model (`python -m honpixelreceiver.model`) is not built yet.
@@ -83,12 +92,13 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 
 | Folder | Contents |
 | --- | --- |
-| `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector) and `pixel.spice`, which joins them |
-| `benches/` | ngspice decks: rx, noise, trip, the four loop benches, startup, selftest |
-| `honpixelreceiver/` | Python package: the posts that read the reception, loop and start-up benches' waveforms, and the gm/ID tables' generator and lookup |
+| `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector), `tia_stage.spice` (the TIA's stage, which the bias replica also uses) and `pixel.spice`, which joins them |
+| `benches/` | ngspice decks: rx, noise, trip, the four loop benches, droop, startup, selftest, and noise_devices (outside CI) |
+| `honpixelreceiver/` | Python package: the posts that read the reception, loop, droop and start-up benches' waveforms, the simulation netlists' generator, the records of the crossings and the noise by device, and the gm/ID tables' generator and lookup |
 | `gmid/` | generated gm/ID tables with their description |
 | `rtl/`, `tb/` | the self-test sequencer, its d_cosim wrapper, its benches |
 | `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |
 | `signoff/` | the locked limits, the configuration and the pending list |
+| `crossings/`, `noise/` | configurations for the runs outside CI, which include the sign-off configuration |
 | `tests/` | unit tests; `tests/cases/` holds inputs written by the project |
-| `doc/` | design review, failure notes, how the benches are simulated |
+| `doc/` | design review, failure notes, how the benches are simulated, the crossings, the noise by device, the mismatch run |

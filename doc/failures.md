@@ -64,10 +64,50 @@ Attempt 2 (kept): `vtia3` is tied to `vtia` through 60 kohm of res_xhigh_po. Wit
 
 Attempt 3 (not kept): a 40 kohm tie (0.5 us) gave 20.0 to 21.0% at ss_hot but 22.1% at tt and 22.8% at ss_cold, because the rails then share more of stage 3's chip-rate current.
 
-The droop is smaller but not gone, the row misses by 1% at ss_hot, and the TIA loop has not been run at the drooped bias. The row stays in signoff/pending.
+The droop was smaller but not gone, and the row missed by 1% at ss_hot. The row was met once the post amplifier stopped starving in overload and stage 3's shunt gate moved to vtia (see the two notes on overload below). It now reads 19.0% at ss_cold, the worst corner.
 
 ## TIA oscillation in mismatch samples
 
 The mismatch row failed in 11 of 40 runs at tt, with up to 63 bit errors, and in the failing samples `vout` swung from 0.2 to 0.9 V at about 5 MHz whatever the chips were. A loop run on the mismatch seeds showed the TIA's low-frequency loop gain spread from 43 to 68 dB and its margin down to 22 degrees. In the bad seeds all three stage diodes carried 0.2 to 0.5 uA instead of 1 uA, with `vtia` 80 to 100 mV low. The rail servo had set `vtia` from a quarter-scale replica whose input device and reference diode were single W 0.42 devices, and each stage's diode carries only the quarter of its current that the shunt leaves, so a 14 mV threshold spread between those two devices moved every diode current by half. The replica and the reference are now full stages in the same unit devices as the TIA, and the shunt gate generators are four units at 1 uA instead of two at 0.5 uA. Over the same seeds the margin now stays between 62 and 81 degrees, and the mismatch row passes in all 40 runs. This costs about 13 uW at tt (66 uW in all).
 
 The servo OTA's tail was raised to 0.5 uA on the way, which sped start-up but raised the noise at ss_hot to 4.35 nA through the servo's wider bandwidth, so it is back at 0.2 uA. The larger replica slowed start-up to 11.7 us at ss_cold, mostly in `vtia3`'s overshoot, and the 60 kohm tie of the previous section brings it back to 9.5 us.
+
+## Diode current spread after the replica fix
+
+A mismatch run of 90 further seeds at tt still found 4 in which the whole pixel failed at 40 nA, one of them oscillating at about 5 MHz. Each stage's diode carried a quarter of the stage current in weak inversion, so any current error landed four times over on the diode, and the diode's gm, which sets the stage gain and pole, followed it one to one. The stages were redesigned around a larger diode share:
+
+- the diode carries half the stage current at gm/ID about 11 (two pfet_01v8_lvt units of W 1.75 L 1), and the input runs at 0.8 uA/um with gm/ID about 18 (four nfet_01v8_lvt units of W 1.25 L 1, 5 um2 against 1.7), so a current error moves the diode by twice its share and its gm by less;
+- the replica in bias is an instance of `tia_stage` itself, so it matches by construction;
+- the shunt currents come from a stage input unit with its gate at vstar, so the shunts take a fixed share of whatever current the replica sets.
+
+The shunt gate generators and shunts moved to W 3 L 2 for matching. An attempt with strong-inversion sinks fed from pbias (L 16) instead of the vstar copies was not kept. It cut the shunt spread from 10% to 6% but left the diode spread at 18%, because most of the diode error comes through vtia from the replica's own current. Over 100 mismatch samples at tt the diode current now spreads by 14% (one sigma) against 17%, and the loop margin stays at 52.1 deg or more at tt and 54.3 deg or more at ss_hot (the row pm_tia_mismatch). The crossover at tt is 3.8 MHz against 2.2 MHz before.
+
+One seed first gave a false operating point (vtia at -9.8 V), the res_xhigh_po overflow of an earlier note, because the nodesets still held the old levels. The nodesets in bias and tia now hold the new ones, and no seed of the 100 shows it.
+
+## Post amplifier current after vstar moved
+
+The new input density puts vstar 65 mV lower (0.545 V at tt). The post amplifier's first pair is biased at vstar, so its current fell from 1.8 to 0.83 uA a side, and rxd's rising edges at 1 uA came 140 ns late against 90 ns before (width distortion 56% at tt). The pair is now W 6 L 7 and its shunt-gate copy W 5.1 L 7, back at about 1.85 uA a side.
+
+## Post amplifier starving in overload
+
+At 1 uA the compressed light level of vout sits about 345 mV below vstar, so vout's 2 us average sits about 170 mV below it. The first pair's two gates were vout and that average, and with no tail both sides starved in every light chip. Its drains both rose towards vdd, the second stage saw almost no difference (50 mV at its outputs against 580 mV in dark chips), and rxd's rising edges came 85 to 165 ns late. The width distortion read 24 to 42% at tt and ss_hot, depending on the pair's size. The MIM capacitor now couples vout to the first gate and the 2 Mohm res_xhigh_po returns that gate to vstar, with the other gate at vstar. The capacitor holds vout's average, so the pair compares the same difference as before, but both gates now sit at vstar in any overload. The width distortion at 1 uA now reads 6 to 19% over the four corners, and at 40 nA 4 to 7%.
+
+## TIA loop at the bias that a burst leaves
+
+The bench droop holds vtia3 at its lowest level in a 1 uA burst and runs the TIA loop there. It read 7.6 to 44.6 deg against 50, and the first dark chip after a 400 ns light run was 19 to 53% off width. vtia3 sagged 140 to 230 mV, stage 3's diode starved and its gain rose.
+
+Attempt 1 (not kept): the stage 3 shunt-gate filter returned to vss instead of vtia3, so that the shunt would give up current while the rail sags. The sag builds over several chips, longer than the filter's 2 us, so the margin moved by 1 to 2 deg only.
+
+Attempt 2 (kept): stage 3's shunt gate is made against vtia, which does not sag, by the same generator and filter as stages 1 and 2. When vtia3 drops, stage 3's shunt gives its current to the diode, so the diode cannot starve and stage 3's gain stays near 3. The margin at the drooped bias is now 57 to 79 deg and the first dark chip 1 to 12% off width (rows pm_tia_droop and first_dark_pwd). The vtia3 generator, its filter and the ics3 port are gone, which saves 1 uA. vtia3 itself still sags 120 to 200 mV in a 1 uA burst.
+
+## TIA margin at ff_hot after the coupling capacitor
+
+With the post amplifier's pair behind the coupling capacitor, vout carries about 150 fF more, and the TIA margin fell to 49.8 deg at ff_hot. The stage 1 MOS capacitor went from W 4 L 4 to W 2 L 2, and the diode units from W 1.5 to W 1.75, which brings the crossover from 4.5 to 3.8 MHz at tt. The margin is now 62 to 73 deg at the four corners.
+
+## Start-up at ss_cold
+
+The new stages took start-up at ss_cold to 10.7 us against 10, mostly vtia3 settling after the servo let the rails rise 2.5 us after vdd. The servo OTA's tail is now 0.4 uA, and start-up reads 8.3 us. This widens the servo's bandwidth, and its pair and the pass-gate zero resistor now make about a third of the input noise power at tt (see Input noise by device). The noise still reads 2.47 to 2.85 nA against the 3.0 nA aimed at for the layout.
+
+## Power
+
+The larger post amplifier pair brought the pixel to 67.1 uW at tt. The stage-current reference is now three input units fed 3 uA, at the stage density, instead of a full stage at 4 uA, so the pixel reads 65.2 uW. That widened the loop margin's spread over mismatch (worst 52.1 deg at tt against 54.8 deg with the full reference).

@@ -86,7 +86,7 @@ xm3r replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 a
 xm4r vfb replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtr1 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA, vfb slews 0.5 V/us at start-up
 xmtr2 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; holds vfb against the charge that Rf's channel couples in
+xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; holds vfb against the charge that Rf's channel couples in
 
 * ambient canceller integrator
 * The vstar side is 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5)
@@ -102,7 +102,7 @@ xmtc canceller_tail pbias canceller_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.4
 xmtc2 canceller_source pbias canceller_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtc3 canceller_source2 pbias canceller_source3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtc4 canceller_source3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcint vdc vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pF, crossover 7 to 12 kHz at 0.5 uA ambient
+xcint vdc vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 ; 3.5 pF, crossover 6 to 11 kHz at 0.5 uA ambient
 
 * post amplifier and comparator biases
 xmpnpa post_tail_gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA diodes

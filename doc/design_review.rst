@@ -21,7 +21,7 @@ that now covers the case. Findings 1 to 8 come from the first reading of the pla
        +36 and -26 degrees.
      - serious
      - Ambient canceller: a long NMOS sink at ``pd`` whose gate is integrated from
-       ``vout - vstar`` (crossover between 7 and 12 kHz at 0.5 uA ambient), so every TIA
+       ``vout - vstar`` (crossover between 6 and 11 kHz at 0.5 uA ambient), so every TIA
        node stays at its zero-ambient point.
      - ``loop_tia`` at both ambients, ``loop_canceller`` at 0.5 uA, rows ``reception`` and
        ``reception_tt`` at 0.5 uA
@@ -200,3 +200,90 @@ either reading of the plan.
      - A configuration of kind analog for ``tia`` that reruns the reception, overload, noise
        and loop benches on the extracted core at the same limits. The TIA is not drawn yet.
      - ``tia_extracted`` in ``signoff/pending`` until the layout exists
+
+Review of the TIA rework
+------------------------
+
+The TIA was reworked to hold its loop over mismatch and overload, and the plan changed in
+six places:
+
+- each stage's diode carries half the stage current at gm/ID about 11, and the input runs
+  at gm/ID about 18 with three times the area;
+- the bias replica is an instance of the TIA's stage, and the stage-current reference is
+  three input units at the stage density;
+- the shunt currents come from stage input units at ``vstar``;
+- stage 3's shunt gate is made against ``vtia``, and the ``vtia3`` generator and the port
+  ``ics3`` are gone;
+- the post amplifier's first pair sees ``vout`` through the MIM capacitor that holds its
+  average, with both gates at ``vstar``;
+- the rail servo's tail is 0.4 uA.
+
+These were given with the specification and the plan to one reviewer who had no part in
+them, who worked by calculation and by single simulations at the corners and crossings.
+Its five findings are below, with the fix made for each. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At sf, 1.62 V and -40 C with 1 uA peak and 0.5 uA ambient, the width distortion
+       reads 22% against 20%. The canceller takes the burst's mean, so in dark chips
+       ``vout`` rises about 0.35 V above ``vstar`` with no compression, and its rise is slow
+       while ``vtia3`` sags, because stage 3's shunt then gives up its current.
+     - serious
+     - Not mended. Halving the canceller integrator's tail (see finding 20) brought it to
+       25% from the 31% that the faster canceller gave. Listed with its figure.
+     - ``make crossings`` (``doc/crossings.md``), ``crossing_sf_cold_overload`` in
+       ``signoff/pending``
+   * - 18
+     - The pair's gate capacitance loads the 1 pF coupling capacitor, so ``vac`` carries
+       0.79 to 0.82 of ``vout`` at the chip rate, and the trip bench, which read the trip
+       points at ``vac``, understated the offset and hysteresis at the TIA output by a
+       quarter. The average's time constant is about 2.6 us rather than 2 us.
+     - moderate
+     - The trip bench measures the coupling at 1 MHz and refers the trip points back to
+       ``vout`` by it.
+     - ``trip`` (the offset row), every corner
+   * - 19
+     - At ss, 1.62 V and 125 C with resistors low, Rf's reference is 368 kohm and its copy
+       needs more overdrive than the OTA can give. ``vfb`` sits 187 mV below ``vdd`` with
+       the OTA's output device in triode, the replica loop has no gain and Rf reads 22%
+       high.
+     - serious
+     - Rf and its copy at L 9 instead of 13, so every corner needs 30% less overdrive, and
+       ``vfb`` keeps 293 mV of room there. The copy's higher gain took the replica loop to
+       40 deg at ss_cold, so the capacitance on ``vfb`` is raised from W 15 to W 26 (L 15). Rf's
+       overdrive at ss_cold is now about 0.13 V by the model's threshold, under the plan's
+       0.2 V floor, and Rf there reads 583 kohm.
+     - ``loop_replica`` at every corner and crossing, ``startup``
+   * - 20
+     - At fs, 1.62 and 1.98 V and 125 C with 0.5 uA ambient, the integrator's output stops
+       at 0.69 V and the W 0.42 / L 8 sink cannot take the ambient, so ``vout`` sits 91 mV
+       below ``vstar`` and both the canceller and the TIA loop benches read -180 deg.
+     - serious
+     - The sink is W 0.84 / L 4, four times the W/L at the same area. Its higher gm doubled
+       the canceller's crossover, so the integrator's tail is halved to 11 nA.
+     - ``loop_canceller`` and ``loop_tia`` at every corner and crossing
+   * - 21
+     - With the ``vtia3`` generator gone, the pass devices (26 : 9) no longer match the
+       rail loads (14 : 4 uA). Stage 3 drew 15 to 22% more than stage 2 and 0.2 uA ran
+       through the rail tie.
+     - minor
+     - ``vtia3``'s pass device is W 7.5.
+     - ``loop_rail``, ``power``
+
+Checked by the reviewer and found to hold: stage 3's shunt made against ``vtia`` closes a
+local loop that is negative, and inside the TIA loop it forms a pole and zero near 220 and
+860 kHz that cost about 9 degrees at the crossover; the loop at the drooped bias and the
+first dark chip at ss, 1.98 V, -40 C and sf, 1.62 V, -40 C; the headroom of the ``vstar``
+copies, the shunts and the pass devices at ff_hot and ss_cold; the coupled pair after runs
+of equal chips and after a 0.5 uA ambient step. Not checked by the reviewer: mismatch
+together with the drooped bias or the crossings, start-up with charge left on the coupling
+capacitor, and the noise of the doubled servo tail (measured since, see Input noise by
+device).

@@ -111,3 +111,15 @@ The new stages took start-up at ss_cold to 10.7 us against 10, mostly vtia3 sett
 ## Power
 
 The larger post amplifier pair brought the pixel to 67.1 uW at tt. The stage-current reference is now three input units fed 3 uA, at the stage density, instead of a full stage at 4 uA, so the pixel reads 65.2 uW. That widened the loop margin's spread over mismatch (worst 52.1 deg at tt against 54.8 deg with the full reference).
+
+## Replica loop with low resistors when hot
+
+At the crossing of ss, 1.62 V and 125 C with resistors low, Rf's reference is about 368 kohm, and its copy needed more overdrive than the replica OTA could give. vfb sat 187 mV below vdd with the OTA's output device in triode, the loop had no gain (-1 dB) and Rf read 22% high. Rf and its copy are now L 9 instead of 13, so every corner needs about 30% less overdrive, and vfb keeps 293 mV of room at that crossing. The copy's gain from vfb to its drain grows as the overdrive falls, so the replica loop then read 40 deg at ss_cold. The capacitance on vfb went to W 30 / L 15 (59 deg), which slowed vfb's start-up to 9.5 us at ff_hot, and it is now W 26 / L 15, which gives 55 deg at ss_cold and start-up within 8.2 us. An L of 11 left the loop only 6 dB of gain at the crossing and was not kept. Rf's overdrive at ss_cold is now about 0.13 V by the model's threshold, under the plan's 0.2 V floor.
+
+## Canceller range at fs hot
+
+At fs, 125 C, with 0.5 uA ambient, the integrator's output stopped at 0.69 V, which is vout plus the pair's Vsg less its saturation voltage, and the W 0.42 / L 8 sink could not take the ambient at that gate voltage. vout sat 91 mV below vstar, and the canceller and TIA loop benches read -180 deg there. The sink is now W 0.84 / L 4, four times the W/L in the same area, and needs a lower gate. Its higher gm doubled the canceller's crossover to 14 to 22 kHz, which let the canceller take more of a 1 uA burst's mean, so the integrator's tail is halved to 11 nA (four L 20 devices in series) and the crossover is back at 6 to 11 kHz.
+
+## Overload at sf cold with ambient (open)
+
+At sf, -40 C and 1.62 V (and 1.98 V), with 1 uA peak and 0.5 uA ambient, the width distortion reads above 20%. The canceller takes part of the burst's mean, so in dark chips vout rises well above vstar, where Rf does not compress, and it rises slowly while vtia3 sags, because stage 3's shunt gives up its current then (see TIA loop at the bias that a burst leaves). Dark chips decide late and come out short. The faster canceller of the previous note made it 31%, and halving its tail brought it to 25%. It is listed in signoff/pending with its figure. Note that at ss_cold with 0.5 uA ambient the binding row reads 19.98%, on the edge of its limit, from the same cause.

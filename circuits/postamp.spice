@@ -3,11 +3,11 @@
 .subckt postamp vdd vss vin vstar outp outn post_tail_gate post_shunt_gate
 
 * average
-* The capacitor holds vout's 2 us average and the pair sees vout less that average, about
-* vstar. Both pair gates then stay at vstar in overload, where vout's own average falls by
-* half the compressed swing and starved both sides of a pair that took the average directly.
-xcavg vin vac sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
-xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau 2 us
+* The capacitor holds vout's average and the pair sees vout less that average, about vstar.
+* Both pair gates then stay at vstar in overload, where vout's own average falls by half the
+* compressed swing and starved both sides of a pair that took the average directly.
+xcavg vin vac sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, passes 0.81 of vout to the pair's 0.22 pF gate
+xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau about 2.6 us with the gate
 
 * stage A shunt gate
 * The gate is made from 0.85 of a copy of the pair at vstar, so the shunts stay at 0.85 of the
@@ -16,11 +16,10 @@ xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=7 ad=1.48 as=1.48 pd
 xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for the shunts, 1 : 1
 
 * stage A pseudo-differential pair
-* The tables have no L 7. At vstar (0.61 V, tt) they give gm/ID 10.6 and 0.90 uA/um at L 4 and
-* gm/ID 10.3 and 0.48 uA/um at L 8, so the pair runs near gm/ID 10 at about 1.8 uA a side.
-* The load devices are large so that their current spread, referred through the pair's gm,
-* stays near 1 mV.
-xma1 a1 vac vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; WL 21 um2 for 1.4 mV of threshold spread
+* The tables have no L 7. The pair sits at vstar (0.545 V, tt), where the operating point
+* gives 1.86 uA a side at gm/ID 13. The load devices are large so that their current spread,
+* referred through the pair's gm, stays near 1 mV.
+xma1 a1 vac vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; WL 42 um2 for about 1 mV of threshold spread
 xma2 a2 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the remaining 0.15 of the pair current, gm/ID 14 at L 2, 0.096 uA/um (tt), gain about 4
 xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -238,8 +238,10 @@ Its five findings are below, with the fix made for each. No requirement was ease
        while ``vtia3`` sags, because stage 3's shunt then gives up its current.
      - serious
      - Not mended. Halving the canceller integrator's tail (see finding 20) brought it to
-       25% from the 31% that the faster canceller gave. Listed with its figure.
-     - ``make crossings`` (``doc/crossings.md``), ``crossing_sf_cold_overload`` in
+       25% from the 31% that the faster canceller gave. A stiffer rail tie did not move it.
+       It also misses at sf, 1.98 V, -40 C (23%) and at ss, 1.62 V, -40 C with resistors
+       low (22%), and the locked ss_cold corner reads 19.98%. Listed with its figures.
+     - ``make crossings`` (``doc/crossings.md``), ``crossing_cold_overload`` in
        ``signoff/pending``
    * - 18
      - The pair's gate capacitance loads the 1 pF coupling capacitor, so ``vac`` carries

@@ -35,18 +35,18 @@ Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 20
 | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
-| Half-bit width distortion at 1 uA | 20% | 10.0% | 19.0% (ss_cold) | met |
+| Half-bit width distortion at 1 uA | 20% | 10.0% | 20.0% (ss_cold, 0.5 uA ambient) | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 65.2 uW | | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.47 nA | 2.85 nA (ss_hot) | met |
-| Phase margin, TIA loop | 50 deg | 68.0 deg | 62.3 deg (ff_hot) | met |
-| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 52.1 deg | | met |
-| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 73.1 deg | 57.2 deg (ss_cold) | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.0% (ss_cold) | met |
-| Phase margin, Rf replica loop | 50 deg | 79.9 deg | 51.3 deg (ss_cold) | met |
-| Phase margin, rail servo | 50 deg | 85.1 deg | 63.3 deg (ss_cold) | met |
-| Phase margin, ambient canceller | 50 deg | 90.3 deg | 90.1 deg (ss_cold) | met |
-| Start-up after vdd reaches 90% | 10 us | 5.6 us | 8.3 us (ss_cold) | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 64.3 uW | | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.45 nA | 2.84 nA (ss_hot) | met |
+| Phase margin, TIA loop | 50 deg | 67.8 deg | 63.0 deg (ff_hot) | met |
+| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 53.3 deg | 56.1 deg (ss_hot) | met |
+| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 72.3 deg | 62.0 deg (ss_cold) | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 7.0% | 13.0% (ss_cold) | met |
+| Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.3 deg (ss_cold) | met |
+| Phase margin, rail servo | 50 deg | 86.6 deg | 65.0 deg (ss_cold) | met |
+| Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | met |
+| Start-up after vdd reaches 90% | 10 us | 6.2 us | 8.1 us (ss_cold) | met |
 | Self-test pass, no light | 1 | 1 | 1 | met |
 | Sequencer bench failures | 0 | 0 | | met |
 | Sequencer reset unknowns | 0 | 0 | | met |
@@ -55,7 +55,7 @@ Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 20
 | Routed sequencer, routing DRC violations | 0 | 0 | | met |
 | Model noise against .noise | 20% | | | model not built |
 | Model chip error rate against the transistors' | 0.33 to 3 | | | model not built |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 5.6 mV | | not met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 7.5 mV | | not met |
 | Stretch: bit errors at 4 uA | 0 | no preamble edge | | not met |
 
 The rows on mismatch, the drooped bias and the first dark chip are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.

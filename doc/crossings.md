@@ -23,7 +23,7 @@ Each block's shortest bench is run once at the crossings that the specification'
 
 ## Summary
 
-140 runs at 14 crossings, 15 with a failure.
+140 runs at 14 crossings, 10 with a failure.
 
 | Crossing | rx | droop | loop_tia | loop_replica | loop_rail | loop_canceller | noise | startup | trip | selftest |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -32,15 +32,15 @@ Each block's shortest bench is run once at the crossings that the specification'
 | sf_cold_high | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | sf_hot_high | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | fs_cold_low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| fs_hot_low | failed | ok | failed | ok | ok | failed | ok | ok | ok | ok |
+| fs_hot_low | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | fs_cold_high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| fs_hot_high | failed | ok | failed | ok | ok | failed | ok | ok | ok | ok |
+| fs_hot_high | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | ff_hot_low | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | ss_cold_high | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | ff_hot_high_passives_high | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 | ff_hot_low_passives_high | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| ss_cold_low_passives_low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok |
-| ss_hot_low_passives_low | failed | ok | ok | failed | ok | ok | ok | ok | ok | ok |
+| ss_cold_low_passives_low | failed | ok | ok | ok | ok | ok | ok | ok | ok | ok |
+| ss_hot_low_passives_low | ok | ok | ok | ok | ok | ok | ok | ok | ok | ok |
 
 Failed runs:
 
@@ -55,112 +55,98 @@ Failed runs:
 | ff_hot_low | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
 | ff_hot_high_passives_high | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
 | ff_hot_low_passives_high | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
-| ss_hot_low_passives_low | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ss_hot_low_passives_low.rx/spec/rx/ss_hot_low_passives_low_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
-| fs_hot_low | loop_tia | signoff sim exited with 1 |
-| fs_hot_high | loop_tia | signoff sim exited with 1 |
-| ss_hot_low_passives_low | loop_replica | signoff sim exited with 1 |
-| fs_hot_low | loop_canceller | signoff sim exited with 1 |
-| fs_hot_high | loop_canceller | signoff sim exited with 1 |
+| ss_cold_low_passives_low | rx | signoff sim exited with 1 |
 
 Rows not met, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | overload_distortion | missed: 21.98 % (at most 20) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 17.76 to 21.98, 1 outside |
-| sf_cold_low | stretch_4u | missed: 54 (at most 0) at sf_cold_low iamb=0 isig=4e-06 |
+| sf_cold_low | overload_distortion | missed: 24.98 % (at most 20) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 17.81 to 24.98, 1 outside |
 | sf_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_low.rx/spec/rx/sf_hot_low_iamb_0_isig_4e-06/post.log |
-| sf_cold_high | overload_distortion | missed: 20.98 % (at most 20) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 15.99 to 20.98, 1 outside |
-| sf_cold_high | stretch_4u | missed: 54 (at most 0) at sf_cold_high iamb=0 isig=4e-06 |
+| sf_cold_high | overload_distortion | missed: 22.99 % (at most 20) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 16.9 to 22.99, 1 outside |
 | sf_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_high.rx/spec/rx/sf_hot_high_iamb_0_isig_4e-06/post.log |
-| fs_cold_low | stretch_4u | missed: 3 (at most 0) at fs_cold_low iamb=0 isig=4e-06 |
 | fs_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_low.rx/spec/rx/fs_hot_low_iamb_0_isig_4e-06/post.log |
 | fs_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_high.rx/spec/rx/fs_hot_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |
-| ss_cold_high | stretch_4u | missed: 52 (at most 0) at ss_cold_high iamb=0 isig=4e-06 |
 | ff_hot_high_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_high_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |
-| ss_cold_low_passives_low | stretch_4u | missed: 43 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-06 |
-| ss_hot_low_passives_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ss_hot_low_passives_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ss_hot_low_passives_low.rx/spec/rx/ss_hot_low_passives_low_iamb_0_isig_4e-06/post.log |
-| fs_hot_low | pm_tia | missed: -180 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from -180 to 66.409, 1 outside |
-| fs_hot_high | pm_tia | missed: -180 deg (at least 50) at fs_hot_high iamb=5e-07; 2 values from -180 to 65.029, 1 outside |
-| ss_hot_low_passives_low | pm_replica | missed: -180 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from -180 to -180, 2 outside |
-| fs_hot_low | pm_canceller | missed: -180 deg (at least 50) at fs_hot_low iamb=5e-07 |
-| fs_hot_high | pm_canceller | missed: -180 deg (at least 50) at fs_hot_high iamb=5e-07 |
+| ss_cold_low_passives_low | overload_distortion | missed: 21.98 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.07 to 21.98, 1 outside |
+| ss_hot_low_passives_low | stretch_4u | missed: 64 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-06 |
 
 ## rx
 
 | Crossing | Point | ivdd | vsupply | power_uw | errors | pwd_pct | latency_ns | vtia3_sag_mv | vtia_sag_mv | vout_swing_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | iamb=0 isig=4e-08 | -3.5199e-05 | 1.62 | 57.022 | 0 | 16.98 | 89.09 | 8.97 | 0.42 | 25.29 |
-| sf_cold_low | iamb=5e-07 isig=4e-08 | -3.5307e-05 | 1.62 | 57.197 | 0 | 9.98 | 85.21 | 6.69 | 0.41 | 28.61 |
-| sf_cold_low | iamb=0 isig=1e-06 | -3.9943e-05 | 1.62 | 64.707 | 0 | 17.76 | 77.2 | 193.36 | 11.02 | 427.04 |
-| sf_cold_low | iamb=5e-07 isig=1e-06 | -4.0911e-05 | 1.62 | 66.275 | 0 | 21.98 | 74.88 | 181.14 | 14.75 | 694.16 |
-| sf_cold_low | iamb=0 isig=4e-06 | -6.7785e-05 | 1.62 | 109.81 | 54 | 100 | 188.05 | 347.7 | 98.3 | 676.44 |
-| sf_hot_low | iamb=0 isig=4e-08 | -3.4673e-05 | 1.62 | 56.17 | 0 | 6.99 | 85.11 | 5.97 | 0.39 | 19 |
-| sf_hot_low | iamb=5e-07 isig=4e-08 | -3.4838e-05 | 1.62 | 56.438 | 0 | 4.98 | 83.78 | 5.29 | 0.38 | 22.57 |
-| sf_hot_low | iamb=0 isig=1e-06 | -3.8263e-05 | 1.62 | 61.986 | 0 | 11.99 | 76.28 | 174.1 | 10.91 | 390 |
-| sf_hot_low | iamb=5e-07 isig=1e-06 | -3.83e-05 | 1.62 | 62.046 | 0 | 11.99 | 76.19 | 166.05 | 11.48 | 449.28 |
+| sf_cold_low | iamb=0 isig=4e-08 | -3.4686e-05 | 1.62 | 56.191 | 0 | 16.98 | 87.24 | 7.91 | 0.43 | 22.57 |
+| sf_cold_low | iamb=5e-07 isig=4e-08 | -3.4767e-05 | 1.62 | 56.323 | 0 | 9.81 | 83.69 | 5.97 | 0.41 | 25.53 |
+| sf_cold_low | iamb=0 isig=1e-06 | -3.8297e-05 | 1.62 | 62.041 | 0 | 17.81 | 74.71 | 160.33 | 9.82 | 346.78 |
+| sf_cold_low | iamb=5e-07 isig=1e-06 | -3.9617e-05 | 1.62 | 64.18 | 0 | 24.98 | 72.87 | 148.92 | 14.43 | 681.71 |
+| sf_cold_low | iamb=0 isig=4e-06 | -6.0777e-05 | 1.62 | 98.458 | 0 | 71.01 | 121.21 | 348.56 | 96.01 | 1000.9 |
+| sf_hot_low | iamb=0 isig=4e-08 | -3.4236e-05 | 1.62 | 55.463 | 0 | 6.93 | 85.01 | 5.46 | 0.38 | 17.77 |
+| sf_hot_low | iamb=5e-07 isig=4e-08 | -3.4362e-05 | 1.62 | 55.667 | 0 | 4.01 | 83.45 | 4.76 | 0.37 | 20.81 |
+| sf_hot_low | iamb=0 isig=1e-06 | -3.72e-05 | 1.62 | 60.264 | 0 | 9.99 | 72.22 | 147.32 | 9.59 | 338.73 |
+| sf_hot_low | iamb=5e-07 isig=1e-06 | -3.7232e-05 | 1.62 | 60.316 | 0 | 9.99 | 71.54 | 138.67 | 10.68 | 434.91 |
 | sf_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_low.rx/spec/rx/sf_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| sf_cold_high | iamb=0 isig=4e-08 | -3.6462e-05 | 1.98 | 72.195 | 0 | 15.98 | 82.53 | 8.9 | 0.42 | 24.56 |
-| sf_cold_high | iamb=5e-07 isig=4e-08 | -3.6569e-05 | 1.98 | 72.406 | 0 | 8.99 | 79.53 | 6.64 | 0.41 | 27.84 |
-| sf_cold_high | iamb=0 isig=1e-06 | -4.1079e-05 | 1.98 | 81.336 | 0 | 15.99 | 73.7 | 192.23 | 10.95 | 417.7 |
-| sf_cold_high | iamb=5e-07 isig=1e-06 | -4.194e-05 | 1.98 | 83.04 | 0 | 20.98 | 71.7 | 180.16 | 14.38 | 649.62 |
-| sf_cold_high | iamb=0 isig=4e-06 | -6.7994e-05 | 1.98 | 134.63 | 54 | 100 | 180.03 | 357.68 | 100.22 | 700.71 |
-| sf_hot_high | iamb=0 isig=4e-08 | -3.555e-05 | 1.98 | 70.388 | 0 | 5.99 | 81.69 | 5.7 | 0.37 | 17.96 |
-| sf_hot_high | iamb=5e-07 isig=4e-08 | -3.5711e-05 | 1.98 | 70.708 | 0 | 4 | 80.66 | 5.07 | 0.37 | 21.44 |
-| sf_hot_high | iamb=0 isig=1e-06 | -3.8997e-05 | 1.98 | 77.215 | 0 | 10.99 | 73.04 | 167.65 | 10.52 | 375.89 |
-| sf_hot_high | iamb=5e-07 isig=1e-06 | -3.9005e-05 | 1.98 | 77.23 | 0 | 10.99 | 72.37 | 159.81 | 10.98 | 437.54 |
+| sf_cold_high | iamb=0 isig=4e-08 | -3.5925e-05 | 1.98 | 71.132 | 0 | 15.99 | 81.37 | 7.85 | 0.42 | 21.98 |
+| sf_cold_high | iamb=5e-07 isig=4e-08 | -3.6004e-05 | 1.98 | 71.289 | 0 | 8.27 | 77.7 | 5.92 | 0.41 | 24.91 |
+| sf_cold_high | iamb=0 isig=1e-06 | -3.9456e-05 | 1.98 | 78.123 | 0 | 16.9 | 71.37 | 159.56 | 9.78 | 340.18 |
+| sf_cold_high | iamb=5e-07 isig=1e-06 | -4.059e-05 | 1.98 | 80.369 | 0 | 22.99 | 69.63 | 148.45 | 13.84 | 631.9 |
+| sf_cold_high | iamb=0 isig=4e-06 | -6.24e-05 | 1.98 | 123.55 | 0 | 66.99 | 115.55 | 356.82 | 101.64 | 1016.4 |
+| sf_hot_high | iamb=0 isig=4e-08 | -3.51e-05 | 1.98 | 69.498 | 0 | 5.99 | 81.55 | 5.24 | 0.37 | 16.9 |
+| sf_hot_high | iamb=5e-07 isig=4e-08 | -3.5217e-05 | 1.98 | 69.73 | 0 | 3.01 | 80.23 | 4.59 | 0.36 | 19.86 |
+| sf_hot_high | iamb=0 isig=1e-06 | -3.7963e-05 | 1.98 | 75.167 | 0 | 9.99 | 70.07 | 142.8 | 9.32 | 328.36 |
+| sf_hot_high | iamb=5e-07 isig=1e-06 | -3.7973e-05 | 1.98 | 75.187 | 0 | 9.02 | 69.07 | 134.83 | 10.24 | 414.64 |
 | sf_hot_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_high.rx/spec/rx/sf_hot_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| fs_cold_low | iamb=0 isig=4e-08 | -3.6992e-05 | 1.62 | 59.928 | 0 | 8.99 | 64.2 | 8.46 | 0.46 | 23.2 |
-| fs_cold_low | iamb=5e-07 isig=4e-08 | -3.709e-05 | 1.62 | 60.085 | 0 | 4.99 | 61.46 | 6.07 | 0.44 | 26.43 |
-| fs_cold_low | iamb=0 isig=1e-06 | -4.1452e-05 | 1.62 | 67.153 | 0 | 8.99 | 55.54 | 180.52 | 11.05 | 427.35 |
-| fs_cold_low | iamb=5e-07 isig=1e-06 | -4.2282e-05 | 1.62 | 68.498 | 0 | 9.99 | 54.2 | 167.62 | 13.89 | 599.44 |
-| fs_cold_low | iamb=0 isig=4e-06 | -6.7695e-05 | 1.62 | 109.67 | 3 | 100 | 133.92 | 381.25 | 123.7 | 1008.7 |
-| fs_hot_low | iamb=0 isig=4e-08 | -3.7351e-05 | 1.62 | 60.508 | 0 | 3.8 | 71.19 | 6.47 | 0.46 | 19.65 |
-| fs_hot_low | iamb=5e-07 isig=4e-08 | -3.7952e-05 | 1.62 | 61.482 | 0 | 4 | 67.39 | 6.4 | 0.43 | 18.02 |
-| fs_hot_low | iamb=0 isig=1e-06 | -4.0701e-05 | 1.62 | 65.935 | 0 | 7.35 | 63.37 | 174.46 | 11.96 | 404.78 |
-| fs_hot_low | iamb=5e-07 isig=1e-06 | -4.0958e-05 | 1.62 | 66.352 | 0 | 12 | 65.72 | 175.5 | 11.53 | 375.19 |
+| fs_cold_low | iamb=0 isig=4e-08 | -3.6483e-05 | 1.62 | 59.103 | 0 | 8.98 | 63.04 | 7.47 | 0.44 | 20.84 |
+| fs_cold_low | iamb=5e-07 isig=4e-08 | -3.6561e-05 | 1.62 | 59.229 | 0 | 3.99 | 60.05 | 5.45 | 0.42 | 23.8 |
+| fs_cold_low | iamb=0 isig=1e-06 | -3.9847e-05 | 1.62 | 64.552 | 0 | 8.99 | 53.39 | 148.01 | 9.54 | 360.72 |
+| fs_cold_low | iamb=5e-07 isig=1e-06 | -4.0978e-05 | 1.62 | 66.384 | 0 | 10.99 | 52.51 | 136.72 | 13.26 | 592.84 |
+| fs_cold_low | iamb=0 isig=4e-06 | -6.0918e-05 | 1.62 | 98.688 | 0 | 39.99 | 93.54 | 393.93 | 142.26 | 1052.2 |
+| fs_hot_low | iamb=0 isig=4e-08 | -3.6892e-05 | 1.62 | 59.766 | 0 | 2.79 | 69.67 | 5.69 | 0.42 | 17.55 |
+| fs_hot_low | iamb=5e-07 isig=4e-08 | -3.7039e-05 | 1.62 | 60.002 | 0 | 4.23 | 67.62 | 4.83 | 0.39 | 20.23 |
+| fs_hot_low | iamb=0 isig=1e-06 | -3.9486e-05 | 1.62 | 63.968 | 0 | 5.99 | 59.38 | 142.65 | 9.9 | 340.69 |
+| fs_hot_low | iamb=5e-07 isig=1e-06 | -3.9532e-05 | 1.62 | 64.041 | 0 | 5 | 58.72 | 136.64 | 10.17 | 381.7 |
 | fs_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_low.rx/spec/rx/fs_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| fs_cold_high | iamb=0 isig=4e-08 | -3.8206e-05 | 1.98 | 75.648 | 0 | 7.99 | 60.86 | 8.27 | 0.44 | 22.46 |
-| fs_cold_high | iamb=5e-07 isig=4e-08 | -3.8304e-05 | 1.98 | 75.842 | 0 | 3.99 | 58.52 | 5.95 | 0.43 | 25.67 |
-| fs_cold_high | iamb=0 isig=1e-06 | -4.2562e-05 | 1.98 | 84.272 | 0 | 8.99 | 53.53 | 178.09 | 10.78 | 418.37 |
-| fs_cold_high | iamb=5e-07 isig=1e-06 | -4.3323e-05 | 1.98 | 85.779 | 0 | 8.99 | 52.03 | 165.43 | 13.4 | 571.17 |
-| fs_cold_high | iamb=0 isig=4e-06 | -6.9284e-05 | 1.98 | 137.18 | 0 | 93.99 | 129.7 | 383.62 | 124.87 | 1034.7 |
-| fs_hot_high | iamb=0 isig=4e-08 | -3.8459e-05 | 1.98 | 76.149 | 0 | 4.07 | 67.22 | 5.85 | 0.41 | 17.51 |
-| fs_hot_high | iamb=5e-07 isig=4e-08 | -3.8816e-05 | 1.98 | 76.856 | 0 | 5.96 | 65.2 | 5.49 | 0.39 | 18.08 |
-| fs_hot_high | iamb=0 isig=1e-06 | -4.1386e-05 | 1.98 | 81.944 | 0 | 6 | 60.01 | 160.28 | 11.06 | 374.28 |
-| fs_hot_high | iamb=5e-07 isig=1e-06 | -4.1593e-05 | 1.98 | 82.354 | 0 | 7 | 59.55 | 160.33 | 11.03 | 373.84 |
+| fs_cold_high | iamb=0 isig=4e-08 | -3.768e-05 | 1.98 | 74.606 | 0 | 7.99 | 60.36 | 7.33 | 0.43 | 20.27 |
+| fs_cold_high | iamb=5e-07 isig=4e-08 | -3.776e-05 | 1.98 | 74.764 | 0 | 3.98 | 57.86 | 5.36 | 0.42 | 23.22 |
+| fs_cold_high | iamb=0 isig=1e-06 | -4.0978e-05 | 1.98 | 81.136 | 0 | 8.01 | 51.53 | 146.56 | 9.38 | 354.88 |
+| fs_cold_high | iamb=5e-07 isig=1e-06 | -4.1969e-05 | 1.98 | 83.098 | 0 | 9.99 | 50.69 | 135.54 | 12.74 | 554.19 |
+| fs_cold_high | iamb=0 isig=4e-06 | -6.2282e-05 | 1.98 | 123.32 | 0 | 37 | 89.86 | 397.19 | 144.39 | 1062.5 |
+| fs_hot_high | iamb=0 isig=4e-08 | -3.8024e-05 | 1.98 | 75.288 | 0 | 4.55 | 67.11 | 5.4 | 0.4 | 16.49 |
+| fs_hot_high | iamb=5e-07 isig=4e-08 | -3.8156e-05 | 1.98 | 75.548 | 0 | 6 | 65.5 | 4.59 | 0.38 | 19.44 |
+| fs_hot_high | iamb=0 isig=1e-06 | -4.0342e-05 | 1.98 | 79.877 | 0 | 5 | 57.62 | 137.25 | 9.59 | 328.64 |
+| fs_hot_high | iamb=5e-07 isig=1e-06 | -4.038e-05 | 1.98 | 79.953 | 0 | 4.37 | 57.15 | 130.3 | 9.94 | 382.47 |
 | fs_hot_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_high.rx/spec/rx/fs_hot_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ff_hot_low | iamb=0 isig=4e-08 | -3.587e-05 | 1.62 | 58.11 | 0 | 3 | 66.22 | 5.05 | 0.36 | 16.24 |
-| ff_hot_low | iamb=5e-07 isig=4e-08 | -3.615e-05 | 1.62 | 58.564 | 0 | 3.99 | 64.7 | 4.62 | 0.35 | 17.52 |
-| ff_hot_low | iamb=0 isig=1e-06 | -3.8834e-05 | 1.62 | 62.911 | 0 | 6.99 | 58.39 | 141.79 | 9.87 | 343.51 |
-| ff_hot_low | iamb=5e-07 isig=1e-06 | -3.8976e-05 | 1.62 | 63.142 | 0 | 7 | 58.64 | 139.54 | 9.93 | 352.85 |
+| ff_hot_low | iamb=0 isig=4e-08 | -3.5456e-05 | 1.62 | 57.438 | 0 | 2.99 | 65.86 | 4.61 | 0.35 | 15.25 |
+| ff_hot_low | iamb=5e-07 isig=4e-08 | -3.5593e-05 | 1.62 | 57.661 | 0 | 3.99 | 64.56 | 3.91 | 0.33 | 18.03 |
+| ff_hot_low | iamb=0 isig=1e-06 | -3.7856e-05 | 1.62 | 61.327 | 0 | 5.99 | 56.63 | 120.45 | 8.48 | 306.02 |
+| ff_hot_low | iamb=5e-07 isig=1e-06 | -3.7837e-05 | 1.62 | 61.296 | 0 | 5.87 | 55.86 | 113.14 | 8.86 | 369.9 |
 | ff_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ss_cold_high | iamb=0 isig=4e-08 | -3.7527e-05 | 1.98 | 74.303 | 0 | 17.99 | 79.89 | 10 | 0.49 | 27.49 |
-| ss_cold_high | iamb=5e-07 isig=4e-08 | -3.764e-05 | 1.98 | 74.528 | 0 | 8.99 | 75.87 | 7.61 | 0.48 | 31.37 |
-| ss_cold_high | iamb=0 isig=1e-06 | -4.2739e-05 | 1.98 | 84.624 | 0 | 17.99 | 75.37 | 215.13 | 13.95 | 469.61 |
-| ss_cold_high | iamb=5e-07 isig=1e-06 | -4.3733e-05 | 1.98 | 86.591 | 0 | 16.99 | 72.72 | 203.34 | 17.69 | 720.05 |
-| ss_cold_high | iamb=0 isig=4e-06 | -7.0452e-05 | 1.98 | 139.49 | 52 | 100 | 170.4 | 405.13 | 129.86 | 961.71 |
-| ff_hot_high_passives_high | iamb=0 isig=4e-08 | -3.6998e-05 | 1.98 | 73.257 | 0 | 4.84 | 70.88 | 6.42 | 0.41 | 19.13 |
-| ff_hot_high_passives_high | iamb=5e-07 isig=4e-08 | -3.716e-05 | 1.98 | 73.577 | 0 | 4.14 | 69.32 | 5.52 | 0.39 | 21.97 |
-| ff_hot_high_passives_high | iamb=0 isig=1e-06 | -4.0122e-05 | 1.98 | 79.441 | 0 | 9 | 65.03 | 171.67 | 10.94 | 381.87 |
-| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | -4.0216e-05 | 1.98 | 79.628 | 0 | 9 | 65.03 | 164.69 | 11.25 | 417.26 |
+| ss_cold_high | iamb=0 isig=4e-08 | -3.6977e-05 | 1.98 | 73.214 | 0 | 16.7 | 78.54 | 8.68 | 0.49 | 24.25 |
+| ss_cold_high | iamb=5e-07 isig=4e-08 | -3.7068e-05 | 1.98 | 73.395 | 0 | 8.99 | 74.85 | 6.68 | 0.48 | 27.74 |
+| ss_cold_high | iamb=0 isig=1e-06 | -4.0921e-05 | 1.98 | 81.023 | 0 | 17.99 | 71.87 | 176.92 | 12.1 | 375.14 |
+| ss_cold_high | iamb=5e-07 isig=1e-06 | -4.2248e-05 | 1.98 | 83.65 | 0 | 17.99 | 69.53 | 165.95 | 16.65 | 686.62 |
+| ss_cold_high | iamb=0 isig=4e-06 | -6.8204e-05 | 1.98 | 135.04 | 0 | 59.99 | 116.87 | 415.19 | 132.93 | 1186.8 |
+| ff_hot_high_passives_high | iamb=0 isig=4e-08 | -3.6525e-05 | 1.98 | 72.32 | 0 | 3.99 | 70.86 | 5.91 | 0.4 | 18 |
+| ff_hot_high_passives_high | iamb=5e-07 isig=4e-08 | -3.664e-05 | 1.98 | 72.547 | 0 | 4.99 | 68.93 | 4.93 | 0.38 | 20.9 |
+| ff_hot_high_passives_high | iamb=0 isig=1e-06 | -3.9076e-05 | 1.98 | 77.371 | 0 | 6.99 | 61.5 | 144.49 | 9.44 | 331.75 |
+| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | -3.9155e-05 | 1.98 | 77.526 | 0 | 6 | 60.69 | 136.17 | 10.34 | 405.06 |
 | ff_hot_high_passives_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ff_hot_low_passives_high | iamb=0 isig=4e-08 | -3.5932e-05 | 1.62 | 58.21 | 0 | 5 | 73.48 | 6.68 | 0.42 | 20.06 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=4e-08 | -3.6196e-05 | 1.62 | 58.637 | 0 | 3.14 | 70.88 | 6.01 | 0.4 | 21.07 |
-| ff_hot_low_passives_high | iamb=0 isig=1e-06 | -3.9262e-05 | 1.62 | 63.605 | 0 | 9.99 | 67.87 | 176.83 | 11.27 | 392.96 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | -3.9319e-05 | 1.62 | 63.697 | 0 | 11.02 | 68.9 | 172.05 | 11.22 | 396.39 |
+| ff_hot_low_passives_high | iamb=0 isig=4e-08 | -3.5478e-05 | 1.62 | 57.475 | 0 | 4.99 | 73.11 | 6.12 | 0.41 | 18.78 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=4e-08 | -3.5605e-05 | 1.62 | 57.68 | 0 | 4.11 | 70.9 | 5.09 | 0.39 | 21.63 |
+| ff_hot_low_passives_high | iamb=0 isig=1e-06 | -3.8194e-05 | 1.62 | 61.874 | 0 | 7.01 | 63.38 | 147.91 | 9.65 | 339.32 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | -3.8279e-05 | 1.62 | 62.012 | 0 | 5.99 | 62.48 | 139.96 | 10.48 | 406.76 |
 | ff_hot_low_passives_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ss_cold_low_passives_low | iamb=0 isig=4e-08 | -3.6196e-05 | 1.62 | 58.637 | 0 | 11.91 | 74.88 | 7.92 | 0.43 | 22.87 |
-| ss_cold_low_passives_low | iamb=5e-07 isig=4e-08 | -3.6307e-05 | 1.62 | 58.818 | 0 | 8.99 | 72.12 | 6.09 | 0.42 | 26.49 |
-| ss_cold_low_passives_low | iamb=0 isig=1e-06 | -4.1123e-05 | 1.62 | 66.619 | 0 | 11.98 | 66.51 | 186.67 | 10.82 | 420.94 |
-| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | -4.1686e-05 | 1.62 | 67.531 | 0 | 17.98 | 64.71 | 175.09 | 13.94 | 603.25 |
-| ss_cold_low_passives_low | iamb=0 isig=4e-06 | -6.8395e-05 | 1.62 | 110.8 | 43 | 100 | 156.55 | 375.16 | 107.45 | 814.96 |
-| ss_hot_low_passives_low | iamb=0 isig=4e-08 | -3.5308e-05 | 1.62 | 57.198 | 0 | 5.94 | 78.65 | 5.72 | 0.4 | 19.2 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=4e-08 | -3.5498e-05 | 1.62 | 57.507 | 0 | 4.1 | 77.65 | 5.2 | 0.4 | 22.57 |
-| ss_hot_low_passives_low | iamb=0 isig=1e-06 | -3.9321e-05 | 1.62 | 63.7 | 0 | 9.99 | 68.53 | 174.61 | 11.57 | 410.59 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | -3.9369e-05 | 1.62 | 63.778 | 0 | 9.97 | 68.22 | 169.69 | 11.82 | 450.65 |
-| ss_hot_low_passives_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ss_hot_low_passives_low.rx/spec/rx/ss_hot_low_passives_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
+| ss_cold_low_passives_low | iamb=0 isig=4e-08 | -3.571e-05 | 1.62 | 57.85 | 0 | 11.76 | 74.05 | 7.08 | 0.43 | 20.73 |
+| ss_cold_low_passives_low | iamb=5e-07 isig=4e-08 | -3.5791e-05 | 1.62 | 57.982 | 0 | 8.91 | 71.01 | 5.44 | 0.41 | 23.99 |
+| ss_cold_low_passives_low | iamb=0 isig=1e-06 | -3.9508e-05 | 1.62 | 64.003 | 0 | 12.07 | 64.71 | 155.55 | 9.74 | 345.66 |
+| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | -4.0554e-05 | 1.62 | 65.697 | 0 | 21.98 | 63.54 | 144.27 | 14.17 | 651.11 |
+| ss_cold_low_passives_low | iamb=0 isig=4e-06 | -6.4162e-05 | 1.62 | 103.94 | 0 | 54.98 | 108.47 | 381.92 | 119.24 | 1100.5 |
+| ss_hot_low_passives_low | iamb=0 isig=4e-08 | -3.4883e-05 | 1.62 | 56.51 | 0 | 4.99 | 76.03 | 4.81 | 0.36 | 16.45 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=4e-08 | -3.501e-05 | 1.62 | 56.716 | 0 | 3.94 | 75.22 | 4.3 | 0.35 | 19.5 |
+| ss_hot_low_passives_low | iamb=0 isig=1e-06 | -3.7932e-05 | 1.62 | 61.45 | 0 | 7.99 | 64.54 | 138.45 | 9.38 | 344.54 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | -3.7889e-05 | 1.62 | 61.38 | 0 | 7.99 | 63.69 | 131.14 | 9.9 | 430.14 |
+| ss_hot_low_passives_low | iamb=0 isig=4e-06 | -5.6521e-05 | 1.62 | 91.565 | 64 | 100 | 303.95 | 222.38 | 48.88 | 273.98 |
 
 Rows, as signoff printed them:
 
@@ -169,87 +155,87 @@ Rows, as signoff printed them:
 | sf_cold_low | reception_tt | met: 0 (at most 0) at sf_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_low | reception | met: 0 (at most 0) at sf_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_low | overload | met: 0 (at most 0) at sf_cold_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| sf_cold_low | overload_distortion | missed: 21.98 % (at most 20) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 17.76 to 21.98, 1 outside |
-| sf_cold_low | power | met: 57.1969 uW (at most 100) at sf_cold_low iamb=5e-07 isig=4e-08; 2 values from 57.022 to 57.197 |
-| sf_cold_low | stretch_4u | missed: 54 (at most 0) at sf_cold_low iamb=0 isig=4e-06 |
+| sf_cold_low | overload_distortion | missed: 24.98 % (at most 20) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 17.81 to 24.98, 1 outside |
+| sf_cold_low | power | met: 56.32304 uW (at most 100) at sf_cold_low iamb=5e-07 isig=4e-08; 2 values from 56.191 to 56.323 |
+| sf_cold_low | stretch_4u | met: 0 (at most 0) at sf_cold_low iamb=0 isig=4e-06 |
 | sf_hot_low | reception_tt | met: 0 (at most 0) at sf_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_low | reception | met: 0 (at most 0) at sf_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_low | overload | met: 0 (at most 0) at sf_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| sf_hot_low | overload_distortion | met: 11.99 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 11.99 to 11.99 |
-| sf_hot_low | power | met: 56.43769 uW (at most 100) at sf_hot_low iamb=5e-07 isig=4e-08; 2 values from 56.17 to 56.438 |
+| sf_hot_low | overload_distortion | met: 9.99 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 9.99 to 9.99 |
+| sf_hot_low | power | met: 55.66697 uW (at most 100) at sf_hot_low iamb=5e-07 isig=4e-08; 2 values from 55.463 to 55.667 |
 | sf_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_low.rx/spec/rx/sf_hot_low_iamb_0_isig_4e-06/post.log |
 | sf_cold_high | reception_tt | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_high | reception | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_high | overload | met: 0 (at most 0) at sf_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| sf_cold_high | overload_distortion | missed: 20.98 % (at most 20) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 15.99 to 20.98, 1 outside |
-| sf_cold_high | power | met: 72.40587 uW (at most 100) at sf_cold_high iamb=5e-07 isig=4e-08; 2 values from 72.195 to 72.406 |
-| sf_cold_high | stretch_4u | missed: 54 (at most 0) at sf_cold_high iamb=0 isig=4e-06 |
+| sf_cold_high | overload_distortion | missed: 22.99 % (at most 20) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 16.9 to 22.99, 1 outside |
+| sf_cold_high | power | met: 71.28871 uW (at most 100) at sf_cold_high iamb=5e-07 isig=4e-08; 2 values from 71.132 to 71.289 |
+| sf_cold_high | stretch_4u | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-06 |
 | sf_hot_high | reception_tt | met: 0 (at most 0) at sf_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_high | reception | met: 0 (at most 0) at sf_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_high | overload | met: 0 (at most 0) at sf_hot_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| sf_hot_high | overload_distortion | met: 10.99 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 10.99 to 10.99 |
-| sf_hot_high | power | met: 70.70841 uW (at most 100) at sf_hot_high iamb=5e-07 isig=4e-08; 2 values from 70.388 to 70.708 |
+| sf_hot_high | overload_distortion | met: 9.99 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 9.02 to 9.99 |
+| sf_hot_high | power | met: 69.73045 uW (at most 100) at sf_hot_high iamb=5e-07 isig=4e-08; 2 values from 69.498 to 69.73 |
 | sf_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_high.rx/spec/rx/sf_hot_high_iamb_0_isig_4e-06/post.log |
 | fs_cold_low | reception_tt | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_low | reception | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_low | overload | met: 0 (at most 0) at fs_cold_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| fs_cold_low | overload_distortion | met: 9.99 % (at most 20) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 8.99 to 9.99 |
-| fs_cold_low | power | met: 60.08502 uW (at most 100) at fs_cold_low iamb=5e-07 isig=4e-08; 2 values from 59.928 to 60.085 |
-| fs_cold_low | stretch_4u | missed: 3 (at most 0) at fs_cold_low iamb=0 isig=4e-06 |
+| fs_cold_low | overload_distortion | met: 10.99 % (at most 20) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 8.99 to 10.99 |
+| fs_cold_low | power | met: 59.22871 uW (at most 100) at fs_cold_low iamb=5e-07 isig=4e-08; 2 values from 59.103 to 59.229 |
+| fs_cold_low | stretch_4u | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-06 |
 | fs_hot_low | reception_tt | met: 0 (at most 0) at fs_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_low | reception | met: 0 (at most 0) at fs_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_low | overload | met: 0 (at most 0) at fs_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| fs_hot_low | overload_distortion | met: 12 % (at most 20) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 7.35 to 12 |
-| fs_hot_low | power | met: 61.48248 uW (at most 100) at fs_hot_low iamb=5e-07 isig=4e-08; 2 values from 60.508 to 61.482 |
+| fs_hot_low | overload_distortion | met: 5.99 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 5 to 5.99 |
+| fs_hot_low | power | met: 60.00245 uW (at most 100) at fs_hot_low iamb=5e-07 isig=4e-08; 2 values from 59.766 to 60.002 |
 | fs_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_low.rx/spec/rx/fs_hot_low_iamb_0_isig_4e-06/post.log |
 | fs_cold_high | reception_tt | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_high | reception | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_high | overload | met: 0 (at most 0) at fs_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| fs_cold_high | overload_distortion | met: 8.99 % (at most 20) at fs_cold_high iamb=0 isig=1e-06; 2 values from 8.99 to 8.99 |
-| fs_cold_high | power | met: 75.84166 uW (at most 100) at fs_cold_high iamb=5e-07 isig=4e-08; 2 values from 75.648 to 75.842 |
+| fs_cold_high | overload_distortion | met: 9.99 % (at most 20) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 8.01 to 9.99 |
+| fs_cold_high | power | met: 74.76397 uW (at most 100) at fs_cold_high iamb=5e-07 isig=4e-08; 2 values from 74.606 to 74.764 |
 | fs_cold_high | stretch_4u | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-06 |
 | fs_hot_high | reception_tt | met: 0 (at most 0) at fs_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_high | reception | met: 0 (at most 0) at fs_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_high | overload | met: 0 (at most 0) at fs_hot_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| fs_hot_high | overload_distortion | met: 7 % (at most 20) at fs_hot_high iamb=5e-07 isig=1e-06; 2 values from 6 to 7 |
-| fs_hot_high | power | met: 76.85556 uW (at most 100) at fs_hot_high iamb=5e-07 isig=4e-08; 2 values from 76.149 to 76.856 |
+| fs_hot_high | overload_distortion | met: 5 % (at most 20) at fs_hot_high iamb=0 isig=1e-06; 2 values from 4.37 to 5 |
+| fs_hot_high | power | met: 75.54842 uW (at most 100) at fs_hot_high iamb=5e-07 isig=4e-08; 2 values from 75.288 to 75.548 |
 | fs_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_high.rx/spec/rx/fs_hot_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low | reception_tt | met: 0 (at most 0) at ff_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low | reception | met: 0 (at most 0) at ff_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low | overload | met: 0 (at most 0) at ff_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ff_hot_low | overload_distortion | met: 7 % (at most 20) at ff_hot_low iamb=5e-07 isig=1e-06; 2 values from 6.99 to 7 |
-| ff_hot_low | power | met: 58.56358 uW (at most 100) at ff_hot_low iamb=5e-07 isig=4e-08; 2 values from 58.11 to 58.564 |
+| ff_hot_low | overload_distortion | met: 5.99 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 5.87 to 5.99 |
+| ff_hot_low | power | met: 57.66076 uW (at most 100) at ff_hot_low iamb=5e-07 isig=4e-08; 2 values from 57.438 to 57.661 |
 | ff_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |
 | ss_cold_high | reception_tt | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_high | reception | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_high | overload | met: 0 (at most 0) at ss_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ss_cold_high | overload_distortion | met: 17.99 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 16.99 to 17.99 |
-| ss_cold_high | power | met: 74.52793 uW (at most 100) at ss_cold_high iamb=5e-07 isig=4e-08; 2 values from 74.303 to 74.528 |
-| ss_cold_high | stretch_4u | missed: 52 (at most 0) at ss_cold_high iamb=0 isig=4e-06 |
+| ss_cold_high | overload_distortion | met: 17.99 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 17.99 to 17.99 |
+| ss_cold_high | power | met: 73.39504 uW (at most 100) at ss_cold_high iamb=5e-07 isig=4e-08; 2 values from 73.214 to 73.395 |
+| ss_cold_high | stretch_4u | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-06 |
 | ff_hot_high_passives_high | reception_tt | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_high_passives_high | reception | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_high_passives_high | overload | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ff_hot_high_passives_high | overload_distortion | met: 9 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 9 to 9 |
-| ff_hot_high_passives_high | power | met: 73.57656 uW (at most 100) at ff_hot_high_passives_high iamb=5e-07 isig=4e-08; 2 values from 73.257 to 73.577 |
+| ff_hot_high_passives_high | overload_distortion | met: 6.99 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 6 to 6.99 |
+| ff_hot_high_passives_high | power | met: 72.5472 uW (at most 100) at ff_hot_high_passives_high iamb=5e-07 isig=4e-08; 2 values from 72.32 to 72.547 |
 | ff_hot_high_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_high_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low_passives_high | reception_tt | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low_passives_high | reception | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low_passives_high | overload | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ff_hot_low_passives_high | overload_distortion | met: 11.02 % (at most 20) at ff_hot_low_passives_high iamb=5e-07 isig=1e-06; 2 values from 9.99 to 11.02 |
-| ff_hot_low_passives_high | power | met: 58.63731 uW (at most 100) at ff_hot_low_passives_high iamb=5e-07 isig=4e-08; 2 values from 58.21 to 58.637 |
+| ff_hot_low_passives_high | overload_distortion | met: 7.01 % (at most 20) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 5.99 to 7.01 |
+| ff_hot_low_passives_high | power | met: 57.68042 uW (at most 100) at ff_hot_low_passives_high iamb=5e-07 isig=4e-08; 2 values from 57.475 to 57.68 |
 | ff_hot_low_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |
 | ss_cold_low_passives_low | reception_tt | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_low_passives_low | reception | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_low_passives_low | overload | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ss_cold_low_passives_low | overload_distortion | met: 17.98 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 11.98 to 17.98 |
-| ss_cold_low_passives_low | power | met: 58.81755 uW (at most 100) at ss_cold_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 58.637 to 58.818 |
-| ss_cold_low_passives_low | stretch_4u | missed: 43 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-06 |
+| ss_cold_low_passives_low | overload_distortion | missed: 21.98 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.07 to 21.98, 1 outside |
+| ss_cold_low_passives_low | power | met: 57.98194 uW (at most 100) at ss_cold_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 57.85 to 57.982 |
+| ss_cold_low_passives_low | stretch_4u | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-06 |
 | ss_hot_low_passives_low | reception_tt | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_hot_low_passives_low | reception | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_hot_low_passives_low | overload | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ss_hot_low_passives_low | overload_distortion | met: 9.99 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 9.97 to 9.99 |
-| ss_hot_low_passives_low | power | met: 57.50684 uW (at most 100) at ss_hot_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 57.198 to 57.507 |
-| ss_hot_low_passives_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ss_hot_low_passives_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ss_hot_low_passives_low.rx/spec/rx/ss_hot_low_passives_low_iamb_0_isig_4e-06/post.log |
+| ss_hot_low_passives_low | overload_distortion | met: 7.99 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 7.99 to 7.99 |
+| ss_hot_low_passives_low | power | met: 56.71612 uW (at most 100) at ss_hot_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 56.51 to 56.716 |
+| ss_hot_low_passives_low | stretch_4u | missed: 64 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-06 |
 
 Runs:
 
@@ -267,74 +253,74 @@ Runs:
 | ss_cold_high | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ss_cold_high --out build/crossings/ss_cold_high.rx` | 0 | configured |
 | ff_hot_high_passives_high | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ff_hot_high_passives_high --out build/crossings/ff_hot_high_passives_high.rx` | 1 | configured |
 | ff_hot_low_passives_high | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ff_hot_low_passives_high --out build/crossings/ff_hot_low_passives_high.rx` | 1 | configured |
-| ss_cold_low_passives_low | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ss_cold_low_passives_low --out build/crossings/ss_cold_low_passives_low.rx` | 0 | configured |
-| ss_hot_low_passives_low | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ss_hot_low_passives_low --out build/crossings/ss_hot_low_passives_low.rx` | 1 | configured |
+| ss_cold_low_passives_low | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ss_cold_low_passives_low --out build/crossings/ss_cold_low_passives_low.rx` | 1 | configured |
+| ss_hot_low_passives_low | `signoff sim crossings/crossings.toml rx -j 1 --samples 0 --corner ss_hot_low_passives_low --out build/crossings/ss_hot_low_passives_low.rx` | 0 | configured |
 
 ## droop
 
 | Crossing | Point | hold_vtia3 | hold_vdc | pm_deg | crossover_hz | gain_lf_db | balance_mv | vtia3_min_v | vtia3_sag_mv | first_dark_width_ns | first_dark_pwd | recovery_ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | iamb=0 isig=1e-06 | 1.1877 | 0.053418 | 62.484 | 1.1878e+06 | 32.307 | -14.101 | 1.1877 | 191.08 | 176.04 | 11.978 | 28.336 |
-| sf_cold_low | iamb=5e-07 isig=1e-06 | 1.1921 | 0.72367 | 60.38 | 1.074e+06 | 31.886 | -0.14107 | 1.1921 | 177 | 180.04 | 9.9785 | 25.207 |
-| sf_hot_low | iamb=0 isig=1e-06 | 0.84867 | 0.063054 | 75.754 | 1.795e+06 | 29.794 | -13.282 | 0.84867 | 174.24 | 184.03 | 7.9825 | 42.771 |
-| sf_hot_low | iamb=5e-07 isig=1e-06 | 0.84569 | 0.70346 | 77.38 | 1.809e+06 | 29.499 | -20.056 | 0.84569 | 166.6 | 188.02 | 5.989 | 40.641 |
-| sf_cold_high | iamb=0 isig=1e-06 | 1.1932 | 0.053472 | 62.752 | 1.249e+06 | 32.432 | -13.94 | 1.1932 | 189.57 | 178.03 | 10.986 | 28.08 |
-| sf_cold_high | iamb=5e-07 isig=1e-06 | 1.1973 | 0.72332 | 60.777 | 1.1478e+06 | 32.061 | -1.0375 | 1.1973 | 175.66 | 182.03 | 8.9856 | 25.015 |
-| sf_hot_high | iamb=0 isig=1e-06 | 0.85867 | 0.062525 | 74.516 | 1.9922e+06 | 30.058 | -12.627 | 0.85867 | 167.79 | 186.05 | 6.9767 | 40.046 |
-| sf_hot_high | iamb=5e-07 isig=1e-06 | 0.85598 | 0.70403 | 76.175 | 1.999e+06 | 29.779 | -18.476 | 0.85598 | 160.17 | 188.02 | 5.9892 | 37.753 |
-| fs_cold_low | iamb=0 isig=1e-06 | 0.98511 | 0.057977 | 72.874 | 1.7211e+06 | 34.401 | -9.8217 | 0.98511 | 179.75 | 186.02 | 6.9894 | 22.034 |
-| fs_cold_low | iamb=5e-07 isig=1e-06 | 0.98905 | 0.79269 | 69.45 | 1.5965e+06 | 34.05 | 3.5817 | 0.98905 | 166.42 | 190.01 | 4.9926 | 20.053 |
-| fs_hot_low | iamb=0 isig=1e-06 | 0.65409 | 0.067558 | 79.795 | 1.7372e+06 | 28.777 | -11.933 | 0.65409 | 174.6 | 196 | 1.9976 | 37.792 |
-| fs_hot_low | iamb=5e-07 isig=1e-06 | 0.61478 | 0.68651 | 74.657 | 2.4333e+06 | 31.114 | -100.58 | 0.61478 | 176.67 | 186.03 | 6.9877 | 45.385 |
-| fs_cold_high | iamb=0 isig=1e-06 | 0.9912 | 0.058074 | 73.519 | 1.8826e+06 | 34.635 | -9.6081 | 0.9912 | 177.41 | 186.02 | 6.9882 | 21.759 |
-| fs_cold_high | iamb=5e-07 isig=1e-06 | 0.99499 | 0.79251 | 70.595 | 1.7463e+06 | 34.314 | 3.0635 | 0.99499 | 164.32 | 190.01 | 4.9925 | 19.805 |
-| fs_hot_high | iamb=0 isig=1e-06 | 0.67213 | 0.066417 | 75.655 | 2.1854e+06 | 29.711 | -10.565 | 0.67214 | 160.44 | 196 | 1.9974 | 34.977 |
-| fs_hot_high | iamb=5e-07 isig=1e-06 | 0.6498 | 0.73032 | 74.117 | 2.5298e+06 | 30.744 | -58.25 | 0.6498 | 161.32 | 196 | 2.0007 | 35.02 |
-| ff_hot_low | iamb=0 isig=1e-06 | 0.67443 | 0.067876 | 69.46 | 2.7246e+06 | 30.683 | -8.6732 | 0.67443 | 141.96 | 194.08 | 2.9587 | 32.957 |
-| ff_hot_low | iamb=5e-07 isig=1e-06 | 0.65951 | 0.66192 | 70.925 | 2.8924e+06 | 30.943 | -42.779 | 0.65951 | 140.94 | 194.09 | 2.956 | 33.002 |
-| ss_cold_high | iamb=0 isig=1e-06 | 1.1723 | 0.055079 | 59.113 | 1.0214e+06 | 33.327 | -15.508 | 1.1723 | 213.96 | 176.4 | 11.799 | 29.375 |
-| ss_cold_high | iamb=5e-07 isig=1e-06 | 1.1756 | 0.79961 | 57.578 | 9.2843e+05 | 32.903 | -5.3461 | 1.1756 | 200.78 | 182.02 | 8.9915 | 26.58 |
-| ff_hot_high_passives_high | iamb=0 isig=1e-06 | 0.6497 | 0.062939 | 74.618 | 2.0758e+06 | 30.758 | -10.973 | 0.6497 | 171.69 | 191.99 | 4.0076 | 37.961 |
-| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | 0.64272 | 0.68393 | 75.73 | 2.1679e+06 | 30.796 | -27.033 | 0.64272 | 165.71 | 191.25 | 4.376 | 37.478 |
-| ff_hot_low_passives_high | iamb=0 isig=1e-06 | 0.64089 | 0.063451 | 76.242 | 1.8807e+06 | 30.407 | -11.492 | 0.64089 | 176.84 | 189.96 | 5.0211 | 40.331 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | 0.62582 | 0.66541 | 76.309 | 2.1322e+06 | 30.859 | -48.515 | 0.62582 | 173.06 | 184.58 | 7.7078 | 43.633 |
-| ss_cold_low_passives_low | iamb=0 isig=1e-06 | 1.1952 | 0.058701 | 68.208 | 1.2827e+06 | 31.9 | -13.578 | 1.1952 | 186.35 | 184.03 | 7.9841 | 27.12 |
-| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | 1.1992 | 0.80096 | 66.361 | 1.1943e+06 | 31.607 | -2.1732 | 1.1991 | 173.32 | 186.04 | 6.9819 | 24.472 |
-| ss_hot_low_passives_low | iamb=0 isig=1e-06 | 0.85415 | 0.066371 | 73.859 | 1.9037e+06 | 29.665 | -13.107 | 0.85415 | 174.75 | 194 | 2.9977 | 38.482 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | 0.84705 | 0.78269 | 75.843 | 1.9377e+06 | 29.4 | -28.528 | 0.84705 | 171 | 194.01 | 2.9952 | 37.133 |
+| sf_cold_low | iamb=0 isig=1e-06 | 1.209 | 0.044115 | 66.95 | 1.4411e+06 | 32.04 | -12.438 | 1.209 | 158.42 | 174.04 | 12.978 | 28.194 |
+| sf_cold_low | iamb=5e-07 isig=1e-06 | 1.2143 | 0.58658 | 64.447 | 1.3008e+06 | 31.215 | 5.9657 | 1.2143 | 145.04 | 178.04 | 10.978 | 25.15 |
+| sf_hot_low | iamb=0 isig=1e-06 | 0.86244 | 0.050441 | 74.282 | 2.0607e+06 | 30 | -11.975 | 0.86243 | 147.43 | 188.02 | 5.9884 | 37.38 |
+| sf_hot_low | iamb=5e-07 isig=1e-06 | 0.86309 | 0.5179 | 74.287 | 2.0531e+06 | 29.775 | -10.116 | 0.86309 | 137.95 | 190.03 | 4.9877 | 34.362 |
+| sf_cold_high | iamb=0 isig=1e-06 | 1.2135 | 0.044064 | 67.1 | 1.5009e+06 | 32.222 | -12.342 | 1.2135 | 157.43 | 176.03 | 11.985 | 27.935 |
+| sf_cold_high | iamb=5e-07 isig=1e-06 | 1.2185 | 0.58625 | 64.71 | 1.3778e+06 | 31.471 | 4.4301 | 1.2185 | 144.39 | 180.03 | 9.9854 | 24.99 |
+| sf_hot_high | iamb=0 isig=1e-06 | 0.87035 | 0.050279 | 73.216 | 2.2315e+06 | 30.254 | -11.525 | 0.87035 | 142.9 | 188.04 | 5.9775 | 36.069 |
+| sf_hot_high | iamb=5e-07 isig=1e-06 | 0.87058 | 0.51738 | 73.265 | 2.2277e+06 | 30.045 | -10.772 | 0.87058 | 134 | 190.02 | 4.9906 | 33.191 |
+| fs_cold_low | iamb=0 isig=1e-06 | 1.0049 | 0.048742 | 70.745 | 2.3992e+06 | 34.734 | -8.5303 | 1.005 | 147.27 | 186.02 | 6.9903 | 21.032 |
+| fs_cold_low | iamb=5e-07 isig=1e-06 | 1.0098 | 0.64842 | 69.77 | 2.1383e+06 | 33.89 | 9.4924 | 1.0098 | 134.49 | 188.02 | 5.9897 | 19.071 |
+| fs_hot_low | iamb=0 isig=1e-06 | 0.67248 | 0.053978 | 75.982 | 2.1885e+06 | 29.696 | -10.291 | 0.67248 | 142 | 196.01 | 1.9954 | 33.885 |
+| fs_hot_low | iamb=5e-07 isig=1e-06 | 0.66777 | 0.57445 | 75.96 | 2.3142e+06 | 29.994 | -22.227 | 0.66777 | 136.27 | 198 | 0.99971 | 32.106 |
+| fs_cold_high | iamb=0 isig=1e-06 | 1.0099 | 0.048691 | 69.789 | 2.5539e+06 | 34.984 | -8.3946 | 1.0099 | 145.81 | 186.02 | 6.9913 | 20.775 |
+| fs_cold_high | iamb=5e-07 isig=1e-06 | 1.0145 | 0.64813 | 68.815 | 2.3263e+06 | 34.202 | 8.0999 | 1.0145 | 133.43 | 188.02 | 5.9917 | 18.881 |
+| fs_hot_high | iamb=0 isig=1e-06 | 0.68165 | 0.053475 | 74.105 | 2.4304e+06 | 30.179 | -9.7472 | 0.68165 | 136.53 | 196 | 1.9977 | 32.647 |
+| fs_hot_high | iamb=5e-07 isig=1e-06 | 0.67949 | 0.57764 | 74.845 | 2.4809e+06 | 30.203 | -15.032 | 0.67949 | 129.33 | 198 | 0.99841 | 30.657 |
+| ff_hot_low | iamb=0 isig=1e-06 | 0.68334 | 0.053097 | 68.522 | 2.9833e+06 | 31.015 | -7.9391 | 0.68334 | 120.05 | 196.03 | 1.9832 | 30.051 |
+| ff_hot_low | iamb=5e-07 isig=1e-06 | 0.68206 | 0.51893 | 69.831 | 3.0006e+06 | 30.908 | -11.131 | 0.68206 | 112.43 | 198.01 | 0.99517 | 27.939 |
+| ss_cold_high | iamb=0 isig=1e-06 | 1.1984 | 0.047365 | 64.257 | 1.2978e+06 | 32.941 | -13.581 | 1.1985 | 175.48 | 175.99 | 12.005 | 29.183 |
+| ss_cold_high | iamb=5e-07 isig=1e-06 | 1.2031 | 0.64312 | 62.217 | 1.1753e+06 | 32.19 | 1.9122 | 1.2031 | 162.81 | 180.03 | 9.9871 | 26.472 |
+| ff_hot_high_passives_high | iamb=0 isig=1e-06 | 0.66269 | 0.050282 | 72.714 | 2.3559e+06 | 31.197 | -9.8631 | 0.66269 | 144.25 | 192.01 | 3.9943 | 33.501 |
+| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | 0.66242 | 0.52046 | 74.07 | 2.351e+06 | 30.994 | -10.287 | 0.66241 | 135.11 | 196 | 1.9994 | 31.121 |
+| ff_hot_low_passives_high | iamb=0 isig=1e-06 | 0.65573 | 0.050532 | 73.936 | 2.1908e+06 | 30.895 | -10.205 | 0.65573 | 147.73 | 192.01 | 3.9932 | 34.586 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | 0.65435 | 0.51915 | 75.085 | 2.2146e+06 | 30.771 | -13.641 | 0.65435 | 139.29 | 194.01 | 2.9926 | 32.31 |
+| ss_cold_low_passives_low | iamb=0 isig=1e-06 | 1.2153 | 0.049701 | 72.166 | 1.5804e+06 | 31.76 | -12.033 | 1.2153 | 155.17 | 182.03 | 8.9833 | 27.059 |
+| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | 1.2212 | 0.64466 | 69.228 | 1.4315e+06 | 31.102 | 7.1181 | 1.2212 | 141.78 | 186.01 | 6.997 | 24.381 |
+| ss_hot_low_passives_low | iamb=0 isig=1e-06 | 0.87802 | 0.053148 | 70.401 | 2.4223e+06 | 30.17 | -10.976 | 0.87802 | 138.33 | 194 | 2.9981 | 33.647 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | 0.87796 | 0.57716 | 71.574 | 2.4152e+06 | 29.985 | -11.005 | 0.87796 | 130.27 | 194.01 | 2.9927 | 31.115 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_tia_droop | met: 60.3796 deg (at least 50) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 60.38 to 62.484 |
-| sf_cold_low | first_dark_pwd | met: 11.9784 % (at most 20) at sf_cold_low iamb=0 isig=1e-06; 2 values from 9.9785 to 11.978 |
-| sf_hot_low | pm_tia_droop | met: 75.7544 deg (at least 50) at sf_hot_low iamb=0 isig=1e-06; 2 values from 75.754 to 77.38 |
-| sf_hot_low | first_dark_pwd | met: 7.98255 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 5.989 to 7.9825 |
-| sf_cold_high | pm_tia_droop | met: 60.7773 deg (at least 50) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 60.777 to 62.752 |
-| sf_cold_high | first_dark_pwd | met: 10.9855 % (at most 20) at sf_cold_high iamb=0 isig=1e-06; 2 values from 8.9856 to 10.986 |
-| sf_hot_high | pm_tia_droop | met: 74.5162 deg (at least 50) at sf_hot_high iamb=0 isig=1e-06; 2 values from 74.516 to 76.175 |
-| sf_hot_high | first_dark_pwd | met: 6.97666 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 5.9892 to 6.9767 |
-| fs_cold_low | pm_tia_droop | met: 69.4498 deg (at least 50) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 69.45 to 72.874 |
-| fs_cold_low | first_dark_pwd | met: 6.98936 % (at most 20) at fs_cold_low iamb=0 isig=1e-06; 2 values from 4.9926 to 6.9894 |
-| fs_hot_low | pm_tia_droop | met: 74.6575 deg (at least 50) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 74.657 to 79.795 |
-| fs_hot_low | first_dark_pwd | met: 6.98774 % (at most 20) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 1.9976 to 6.9877 |
-| fs_cold_high | pm_tia_droop | met: 70.5948 deg (at least 50) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 70.595 to 73.519 |
-| fs_cold_high | first_dark_pwd | met: 6.98822 % (at most 20) at fs_cold_high iamb=0 isig=1e-06; 2 values from 4.9925 to 6.9882 |
-| fs_hot_high | pm_tia_droop | met: 74.1169 deg (at least 50) at fs_hot_high iamb=5e-07 isig=1e-06; 2 values from 74.117 to 75.655 |
-| fs_hot_high | first_dark_pwd | met: 2.00068 % (at most 20) at fs_hot_high iamb=5e-07 isig=1e-06; 2 values from 1.9974 to 2.0007 |
-| ff_hot_low | pm_tia_droop | met: 69.4599 deg (at least 50) at ff_hot_low iamb=0 isig=1e-06; 2 values from 69.46 to 70.925 |
-| ff_hot_low | first_dark_pwd | met: 2.95868 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 2.956 to 2.9587 |
-| ss_cold_high | pm_tia_droop | met: 57.5777 deg (at least 50) at ss_cold_high iamb=5e-07 isig=1e-06; 2 values from 57.578 to 59.113 |
-| ss_cold_high | first_dark_pwd | met: 11.7992 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 8.9915 to 11.799 |
-| ff_hot_high_passives_high | pm_tia_droop | met: 74.6177 deg (at least 50) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 74.618 to 75.73 |
-| ff_hot_high_passives_high | first_dark_pwd | met: 4.37596 % (at most 20) at ff_hot_high_passives_high iamb=5e-07 isig=1e-06; 2 values from 4.0076 to 4.376 |
-| ff_hot_low_passives_high | pm_tia_droop | met: 76.2422 deg (at least 50) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 76.242 to 76.309 |
-| ff_hot_low_passives_high | first_dark_pwd | met: 7.70781 % (at most 20) at ff_hot_low_passives_high iamb=5e-07 isig=1e-06; 2 values from 5.0211 to 7.7078 |
-| ss_cold_low_passives_low | pm_tia_droop | met: 66.3614 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 66.361 to 68.208 |
-| ss_cold_low_passives_low | first_dark_pwd | met: 7.98413 % (at most 20) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 6.9819 to 7.9841 |
-| ss_hot_low_passives_low | pm_tia_droop | met: 73.859 deg (at least 50) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 73.859 to 75.843 |
-| ss_hot_low_passives_low | first_dark_pwd | met: 2.99774 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 2.9952 to 2.9977 |
+| sf_cold_low | pm_tia_droop | met: 64.4467 deg (at least 50) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 64.447 to 66.95 |
+| sf_cold_low | first_dark_pwd | met: 12.9783 % (at most 20) at sf_cold_low iamb=0 isig=1e-06; 2 values from 10.978 to 12.978 |
+| sf_hot_low | pm_tia_droop | met: 74.2824 deg (at least 50) at sf_hot_low iamb=0 isig=1e-06; 2 values from 74.282 to 74.287 |
+| sf_hot_low | first_dark_pwd | met: 5.98837 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 4.9877 to 5.9884 |
+| sf_cold_high | pm_tia_droop | met: 64.7097 deg (at least 50) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 64.71 to 67.1 |
+| sf_cold_high | first_dark_pwd | met: 11.9854 % (at most 20) at sf_cold_high iamb=0 isig=1e-06; 2 values from 9.9854 to 11.985 |
+| sf_hot_high | pm_tia_droop | met: 73.2155 deg (at least 50) at sf_hot_high iamb=0 isig=1e-06; 2 values from 73.216 to 73.265 |
+| sf_hot_high | first_dark_pwd | met: 5.97746 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 4.9906 to 5.9775 |
+| fs_cold_low | pm_tia_droop | met: 69.7699 deg (at least 50) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 69.77 to 70.745 |
+| fs_cold_low | first_dark_pwd | met: 6.99032 % (at most 20) at fs_cold_low iamb=0 isig=1e-06; 2 values from 5.9897 to 6.9903 |
+| fs_hot_low | pm_tia_droop | met: 75.9604 deg (at least 50) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 75.96 to 75.982 |
+| fs_hot_low | first_dark_pwd | met: 1.99541 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 0.99971 to 1.9954 |
+| fs_cold_high | pm_tia_droop | met: 68.8148 deg (at least 50) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 68.815 to 69.789 |
+| fs_cold_high | first_dark_pwd | met: 6.99129 % (at most 20) at fs_cold_high iamb=0 isig=1e-06; 2 values from 5.9917 to 6.9913 |
+| fs_hot_high | pm_tia_droop | met: 74.1051 deg (at least 50) at fs_hot_high iamb=0 isig=1e-06; 2 values from 74.105 to 74.845 |
+| fs_hot_high | first_dark_pwd | met: 1.99775 % (at most 20) at fs_hot_high iamb=0 isig=1e-06; 2 values from 0.99841 to 1.9977 |
+| ff_hot_low | pm_tia_droop | met: 68.5219 deg (at least 50) at ff_hot_low iamb=0 isig=1e-06; 2 values from 68.522 to 69.831 |
+| ff_hot_low | first_dark_pwd | met: 1.98324 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 0.99517 to 1.9832 |
+| ss_cold_high | pm_tia_droop | met: 62.2171 deg (at least 50) at ss_cold_high iamb=5e-07 isig=1e-06; 2 values from 62.217 to 64.257 |
+| ss_cold_high | first_dark_pwd | met: 12.0054 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 9.9871 to 12.005 |
+| ff_hot_high_passives_high | pm_tia_droop | met: 72.714 deg (at least 50) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 72.714 to 74.07 |
+| ff_hot_high_passives_high | first_dark_pwd | met: 3.99432 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 1.9994 to 3.9943 |
+| ff_hot_low_passives_high | pm_tia_droop | met: 73.9356 deg (at least 50) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 73.936 to 75.085 |
+| ff_hot_low_passives_high | first_dark_pwd | met: 3.99322 % (at most 20) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 2.9926 to 3.9932 |
+| ss_cold_low_passives_low | pm_tia_droop | met: 69.2276 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 69.228 to 72.166 |
+| ss_cold_low_passives_low | first_dark_pwd | met: 8.98333 % (at most 20) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 6.997 to 8.9833 |
+| ss_hot_low_passives_low | pm_tia_droop | met: 70.4009 deg (at least 50) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 70.401 to 71.574 |
+| ss_hot_low_passives_low | first_dark_pwd | met: 2.99806 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 2.9927 to 2.9981 |
 
 Runs:
 
@@ -359,53 +345,53 @@ Runs:
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=0 | 73.192 | 2.9522e+06 | 39.501 | 1.4046 |
-| sf_cold_low | iamb=5e-07 | 72.379 | 3.1421e+06 | -38.911 | -21.186 |
-| sf_hot_low | iamb=0 | 66.817 | 3.3805e+06 | 35.723 | 1.6029 |
-| sf_hot_low | iamb=5e-07 | 69.552 | 3.4102e+06 | -30.616 | -27.248 |
-| sf_cold_high | iamb=0 | 73.149 | 3.0799e+06 | 40.189 | 1.371 |
-| sf_cold_high | iamb=5e-07 | 72.374 | 3.2627e+06 | -38.806 | -20.924 |
-| sf_hot_high | iamb=0 | 66.312 | 3.5746e+06 | 35.869 | 1.5636 |
-| sf_hot_high | iamb=5e-07 | 69.107 | 3.5956e+06 | -32.855 | -26.332 |
-| fs_cold_low | iamb=0 | 67.122 | 4.3144e+06 | 42.422 | 0.68956 |
-| fs_cold_low | iamb=5e-07 | 66.016 | 4.5985e+06 | -38.165 | -21.276 |
-| fs_hot_low | iamb=0 | 66.409 | 3.4899e+06 | 36.709 | 1.0558 |
-| fs_hot_low | iamb=5e-07 | -180 | 3.829e+06 | 11.991 | -91.278 |
-| fs_cold_high | iamb=0 | 66.769 | 4.4969e+06 | 42.66 | 0.65676 |
-| fs_cold_high | iamb=5e-07 | 65.732 | 4.7747e+06 | -38.513 | -20.962 |
-| fs_hot_high | iamb=0 | 65.029 | 3.8861e+06 | 36.918 | 1.0248 |
-| fs_hot_high | iamb=5e-07 | -180 | 4.0824e+06 | 1.1911 | -53.6 |
-| ff_hot_low | iamb=0 | 63.267 | 4.2763e+06 | 36.017 | 1.458 |
-| ff_hot_low | iamb=5e-07 | 65.704 | 4.4335e+06 | -4.424 | -42.516 |
-| ss_cold_high | iamb=0 | 72.582 | 2.9683e+06 | 41.36 | 0.89224 |
-| ss_cold_high | iamb=5e-07 | 71.867 | 3.1316e+06 | -38.994 | -21.316 |
-| ff_hot_high_passives_high | iamb=0 | 64.883 | 3.7671e+06 | 37.456 | 1.507 |
-| ff_hot_high_passives_high | iamb=5e-07 | 67.405 | 3.8947e+06 | -17.391 | -31.371 |
-| ff_hot_low_passives_high | iamb=0 | 65.41 | 3.5813e+06 | 37.287 | 1.5461 |
-| ff_hot_low_passives_high | iamb=5e-07 | 67.615 | 3.7745e+06 | -4.2717 | -45.816 |
-| ss_cold_low_passives_low | iamb=0 | 71.512 | 3.3786e+06 | 38.986 | 0.86569 |
-| ss_cold_low_passives_low | iamb=5e-07 | 71.03 | 3.5216e+06 | -37.54 | -21.56 |
-| ss_hot_low_passives_low | iamb=0 | 65.803 | 3.5064e+06 | 35.471 | 1.0475 |
-| ss_hot_low_passives_low | iamb=5e-07 | 68.73 | 3.5262e+06 | -20.439 | -30.473 |
+| sf_cold_low | iamb=0 | 73.925 | 3.0596e+06 | 39.108 | 0.56582 |
+| sf_cold_low | iamb=5e-07 | 73.022 | 3.3103e+06 | -41.793 | -18.464 |
+| sf_hot_low | iamb=0 | 67.782 | 3.4062e+06 | 35.074 | 0.63978 |
+| sf_hot_low | iamb=5e-07 | 69.623 | 3.5052e+06 | -37.959 | -23.733 |
+| sf_cold_high | iamb=0 | 73.879 | 3.1835e+06 | 39.672 | 0.51198 |
+| sf_cold_high | iamb=5e-07 | 73.003 | 3.4276e+06 | -41.713 | -18.216 |
+| sf_hot_high | iamb=0 | 67.298 | 3.5864e+06 | 35.219 | 0.59312 |
+| sf_hot_high | iamb=5e-07 | 69.195 | 3.6766e+06 | -37.999 | -23.26 |
+| fs_cold_low | iamb=0 | 66.587 | 4.4877e+06 | 41.982 | 0.06558 |
+| fs_cold_low | iamb=5e-07 | 65.269 | 4.8565e+06 | -41.844 | -18.799 |
+| fs_hot_low | iamb=0 | 66.627 | 3.6825e+06 | 36.224 | 0.15576 |
+| fs_hot_low | iamb=5e-07 | 67.685 | 3.8944e+06 | -24.539 | -27.355 |
+| fs_cold_high | iamb=0 | 66.27 | 4.66e+06 | 42.207 | 0.028527 |
+| fs_cold_high | iamb=5e-07 | 65.012 | 5.0249e+06 | -41.846 | -18.567 |
+| fs_hot_high | iamb=0 | 65.819 | 3.9271e+06 | 36.425 | 0.12101 |
+| fs_hot_high | iamb=5e-07 | 67.028 | 4.1121e+06 | -31.946 | -24.479 |
+| ff_hot_low | iamb=0 | 63.844 | 4.352e+06 | 35.477 | 0.64553 |
+| ff_hot_low | iamb=5e-07 | 65.357 | 4.542e+06 | -31.773 | -24.701 |
+| ss_cold_high | iamb=0 | 73.138 | 3.0994e+06 | 40.839 | 0.047782 |
+| ss_cold_high | iamb=5e-07 | 72.362 | 3.3158e+06 | -42.228 | -18.197 |
+| ff_hot_high_passives_high | iamb=0 | 65.791 | 3.7912e+06 | 36.771 | 0.61147 |
+| ff_hot_high_passives_high | iamb=5e-07 | 67.293 | 3.9894e+06 | -36.57 | -23.725 |
+| ff_hot_low_passives_high | iamb=0 | 66.302 | 3.6161e+06 | 36.605 | 0.65512 |
+| ff_hot_low_passives_high | iamb=5e-07 | 67.716 | 3.8282e+06 | -33.422 | -24.8 |
+| ss_cold_low_passives_low | iamb=0 | 71.925 | 3.4675e+06 | 38.618 | 0.096072 |
+| ss_cold_low_passives_low | iamb=5e-07 | 71.344 | 3.6727e+06 | -40.973 | -18.44 |
+| ss_hot_low_passives_low | iamb=0 | 65.481 | 3.815e+06 | 35.052 | 0.1607 |
+| ss_hot_low_passives_low | iamb=5e-07 | 67.542 | 3.8846e+06 | -36.506 | -23.882 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_tia | met: 72.3792 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 72.379 to 73.192 |
-| sf_hot_low | pm_tia | met: 66.8165 deg (at least 50) at sf_hot_low iamb=0; 2 values from 66.817 to 69.552 |
-| sf_cold_high | pm_tia | met: 72.374 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 72.374 to 73.149 |
-| sf_hot_high | pm_tia | met: 66.3117 deg (at least 50) at sf_hot_high iamb=0; 2 values from 66.312 to 69.107 |
-| fs_cold_low | pm_tia | met: 66.016 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 66.016 to 67.122 |
-| fs_hot_low | pm_tia | missed: -180 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from -180 to 66.409, 1 outside |
-| fs_cold_high | pm_tia | met: 65.7319 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 65.732 to 66.769 |
-| fs_hot_high | pm_tia | missed: -180 deg (at least 50) at fs_hot_high iamb=5e-07; 2 values from -180 to 65.029, 1 outside |
-| ff_hot_low | pm_tia | met: 63.2674 deg (at least 50) at ff_hot_low iamb=0; 2 values from 63.267 to 65.704 |
-| ss_cold_high | pm_tia | met: 71.8673 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 71.867 to 72.582 |
-| ff_hot_high_passives_high | pm_tia | met: 64.8833 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 64.883 to 67.405 |
-| ff_hot_low_passives_high | pm_tia | met: 65.4098 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 65.41 to 67.615 |
-| ss_cold_low_passives_low | pm_tia | met: 71.0302 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 71.03 to 71.512 |
-| ss_hot_low_passives_low | pm_tia | met: 65.8032 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 65.803 to 68.73 |
+| sf_cold_low | pm_tia | met: 73.022 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 73.022 to 73.925 |
+| sf_hot_low | pm_tia | met: 67.7817 deg (at least 50) at sf_hot_low iamb=0; 2 values from 67.782 to 69.623 |
+| sf_cold_high | pm_tia | met: 73.0034 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 73.003 to 73.879 |
+| sf_hot_high | pm_tia | met: 67.2976 deg (at least 50) at sf_hot_high iamb=0; 2 values from 67.298 to 69.195 |
+| fs_cold_low | pm_tia | met: 65.2693 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 65.269 to 66.587 |
+| fs_hot_low | pm_tia | met: 66.6266 deg (at least 50) at fs_hot_low iamb=0; 2 values from 66.627 to 67.685 |
+| fs_cold_high | pm_tia | met: 65.012 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 65.012 to 66.27 |
+| fs_hot_high | pm_tia | met: 65.8194 deg (at least 50) at fs_hot_high iamb=0; 2 values from 65.819 to 67.028 |
+| ff_hot_low | pm_tia | met: 63.844 deg (at least 50) at ff_hot_low iamb=0; 2 values from 63.844 to 65.357 |
+| ss_cold_high | pm_tia | met: 72.3618 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 72.362 to 73.138 |
+| ff_hot_high_passives_high | pm_tia | met: 65.7906 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 65.791 to 67.293 |
+| ff_hot_low_passives_high | pm_tia | met: 66.3016 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 66.302 to 67.716 |
+| ss_cold_low_passives_low | pm_tia | met: 71.3439 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 71.344 to 71.925 |
+| ss_hot_low_passives_low | pm_tia | met: 65.4813 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 65.481 to 67.542 |
 
 Runs:
 
@@ -416,9 +402,9 @@ Runs:
 | sf_cold_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner sf_cold_high --out build/crossings/sf_cold_high.loop_tia` | 0 | configured |
 | sf_hot_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner sf_hot_high --out build/crossings/sf_hot_high.loop_tia` | 0 | configured |
 | fs_cold_low | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_cold_low --out build/crossings/fs_cold_low.loop_tia` | 0 | configured |
-| fs_hot_low | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_hot_low --out build/crossings/fs_hot_low.loop_tia` | 1 | configured |
+| fs_hot_low | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_hot_low --out build/crossings/fs_hot_low.loop_tia` | 0 | configured |
 | fs_cold_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_cold_high --out build/crossings/fs_cold_high.loop_tia` | 0 | configured |
-| fs_hot_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_hot_high --out build/crossings/fs_hot_high.loop_tia` | 1 | configured |
+| fs_hot_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner fs_hot_high --out build/crossings/fs_hot_high.loop_tia` | 0 | configured |
 | ff_hot_low | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner ff_hot_low --out build/crossings/ff_hot_low.loop_tia` | 0 | configured |
 | ss_cold_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner ss_cold_high --out build/crossings/ss_cold_high.loop_tia` | 0 | configured |
 | ff_hot_high_passives_high | `signoff sim crossings/crossings.toml loop_tia -j 1 --samples 0 --corner ff_hot_high_passives_high --out build/crossings/ff_hot_high_passives_high.loop_tia` | 0 | configured |
@@ -430,53 +416,53 @@ Runs:
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=0 | 61.626 | 5.8296e+05 | 38.291 | 3.5456 |
-| sf_cold_low | iamb=5e-07 | 61.595 | 5.8322e+05 | 38.292 | 3.5455 |
-| sf_hot_low | iamb=0 | 91.155 | 69191 | 20.396 | 2.1242 |
-| sf_hot_low | iamb=5e-07 | 91.14 | 69255 | 20.397 | 2.1241 |
-| sf_cold_high | iamb=0 | 64.238 | 5.4487e+05 | 38.387 | 0.71339 |
-| sf_cold_high | iamb=5e-07 | 64.203 | 5.4514e+05 | 38.388 | 0.71337 |
-| sf_hot_high | iamb=0 | 89.984 | 62239 | 23.293 | -0.54318 |
-| sf_hot_high | iamb=5e-07 | 89.974 | 62289 | 23.293 | -0.54324 |
-| fs_cold_low | iamb=0 | 59.939 | 5.9386e+05 | 34.62 | 2.9318 |
-| fs_cold_low | iamb=5e-07 | 59.92 | 5.9401e+05 | 34.621 | 2.9317 |
-| fs_hot_low | iamb=0 | 118.46 | 60201 | 5.4272 | 4.0281 |
-| fs_hot_low | iamb=5e-07 | 118.34 | 60425 | 5.441 | 4.0214 |
-| fs_cold_high | iamb=0 | 62.261 | 5.5464e+05 | 38.673 | -0.15751 |
-| fs_cold_high | iamb=5e-07 | 62.234 | 5.548e+05 | 38.674 | -0.15754 |
-| fs_hot_high | iamb=0 | 90.614 | 58696 | 21.902 | -1.5226 |
-| fs_hot_high | iamb=5e-07 | 90.582 | 58778 | 21.911 | -1.5234 |
-| ff_hot_low | iamb=0 | 96.794 | 53488 | 14.982 | 1.0973 |
-| ff_hot_low | iamb=5e-07 | 96.776 | 53554 | 14.985 | 1.0967 |
-| ss_cold_high | iamb=0 | 54.121 | 6.7349e+05 | 40.559 | 1.2672 |
-| ss_cold_high | iamb=5e-07 | 54.108 | 6.7376e+05 | 40.56 | 1.2672 |
-| ff_hot_high_passives_high | iamb=0 | 87.439 | 87733 | 26.176 | -2.5009 |
-| ff_hot_high_passives_high | iamb=5e-07 | 87.406 | 87832 | 26.177 | -2.5011 |
-| ff_hot_low_passives_high | iamb=0 | 87.739 | 96276 | 24.005 | 0.065383 |
-| ff_hot_low_passives_high | iamb=5e-07 | 87.679 | 96438 | 24.01 | 0.065045 |
-| ss_cold_low_passives_low | iamb=0 | 74.216 | 3.6852e+05 | 30.691 | 4.6254 |
-| ss_cold_low_passives_low | iamb=5e-07 | 74.159 | 3.6874e+05 | 30.692 | 4.6254 |
-| ss_hot_low_passives_low | iamb=0 | -180 | 0 | -1.0452 | 8.3834 |
-| ss_hot_low_passives_low | iamb=5e-07 | -180 | 0 | -1.0447 | 8.3829 |
+| sf_cold_low | iamb=0 | 66.113 | 5.1802e+05 | 41.934 | 3.2235 |
+| sf_cold_low | iamb=5e-07 | 66.101 | 5.179e+05 | 41.937 | 3.2235 |
+| sf_hot_low | iamb=0 | 89.906 | 60738 | 26.421 | 1.0296 |
+| sf_hot_low | iamb=5e-07 | 89.893 | 60778 | 26.421 | 1.0295 |
+| sf_cold_high | iamb=0 | 68.635 | 4.8223e+05 | 41.777 | 0.40458 |
+| sf_cold_high | iamb=5e-07 | 68.616 | 4.8215e+05 | 41.779 | 0.40457 |
+| sf_hot_high | iamb=0 | 90.094 | 54784 | 26.738 | -1.4435 |
+| sf_hot_high | iamb=5e-07 | 90.085 | 54815 | 26.738 | -1.4435 |
+| fs_cold_low | iamb=0 | 64.078 | 5.3265e+05 | 39.886 | 2.4734 |
+| fs_cold_low | iamb=5e-07 | 64.074 | 5.3244e+05 | 39.888 | 2.4734 |
+| fs_hot_low | iamb=0 | 93.055 | 58379 | 19.655 | 0.51784 |
+| fs_hot_low | iamb=5e-07 | 93.031 | 58420 | 19.658 | 0.51721 |
+| fs_cold_high | iamb=0 | 66.565 | 4.9606e+05 | 42.19 | -0.46275 |
+| fs_cold_high | iamb=5e-07 | 66.551 | 4.9589e+05 | 42.192 | -0.46277 |
+| fs_hot_high | iamb=0 | 90.275 | 51847 | 25.997 | -2.5048 |
+| fs_hot_high | iamb=5e-07 | 90.26 | 51876 | 25.998 | -2.5051 |
+| ff_hot_low | iamb=0 | 91.633 | 46547 | 23.406 | -0.30848 |
+| ff_hot_low | iamb=5e-07 | 91.624 | 46574 | 23.407 | -0.30866 |
+| ss_cold_high | iamb=0 | 58.28 | 6.1568e+05 | 44.274 | 0.96745 |
+| ss_cold_high | iamb=5e-07 | 58.292 | 6.1554e+05 | 44.277 | 0.96744 |
+| ff_hot_high_passives_high | iamb=0 | 88.163 | 77779 | 29.655 | -3.2302 |
+| ff_hot_high_passives_high | iamb=5e-07 | 88.137 | 77837 | 29.656 | -3.2303 |
+| ff_hot_low_passives_high | iamb=0 | 87.87 | 85057 | 29.254 | -0.7979 |
+| ff_hot_low_passives_high | iamb=5e-07 | 87.836 | 85127 | 29.255 | -0.79803 |
+| ss_cold_low_passives_low | iamb=0 | 77.557 | 3.1973e+05 | 35.755 | 4.093 |
+| ss_cold_low_passives_low | iamb=5e-07 | 77.507 | 3.1976e+05 | 35.756 | 4.0929 |
+| ss_hot_low_passives_low | iamb=0 | 98.577 | 39950 | 14.741 | 2.9531 |
+| ss_hot_low_passives_low | iamb=5e-07 | 98.573 | 39969 | 14.742 | 2.953 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_replica | met: 61.5949 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 61.595 to 61.626 |
-| sf_hot_low | pm_replica | met: 91.1402 deg (at least 50) at sf_hot_low iamb=5e-07; 2 values from 91.14 to 91.155 |
-| sf_cold_high | pm_replica | met: 64.2031 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 64.203 to 64.238 |
-| sf_hot_high | pm_replica | met: 89.9743 deg (at least 50) at sf_hot_high iamb=5e-07; 2 values from 89.974 to 89.984 |
-| fs_cold_low | pm_replica | met: 59.9197 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 59.92 to 59.939 |
-| fs_hot_low | pm_replica | met: 118.336 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from 118.34 to 118.46 |
-| fs_cold_high | pm_replica | met: 62.2345 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 62.234 to 62.261 |
-| fs_hot_high | pm_replica | met: 90.5815 deg (at least 50) at fs_hot_high iamb=5e-07; 2 values from 90.582 to 90.614 |
-| ff_hot_low | pm_replica | met: 96.7761 deg (at least 50) at ff_hot_low iamb=5e-07; 2 values from 96.776 to 96.794 |
-| ss_cold_high | pm_replica | met: 54.1076 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 54.108 to 54.121 |
-| ff_hot_high_passives_high | pm_replica | met: 87.406 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07; 2 values from 87.406 to 87.439 |
-| ff_hot_low_passives_high | pm_replica | met: 87.679 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07; 2 values from 87.679 to 87.739 |
-| ss_cold_low_passives_low | pm_replica | met: 74.1588 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 74.159 to 74.216 |
-| ss_hot_low_passives_low | pm_replica | missed: -180 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from -180 to -180, 2 outside |
+| sf_cold_low | pm_replica | met: 66.1012 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 66.101 to 66.113 |
+| sf_hot_low | pm_replica | met: 89.8934 deg (at least 50) at sf_hot_low iamb=5e-07; 2 values from 89.893 to 89.906 |
+| sf_cold_high | pm_replica | met: 68.6158 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 68.616 to 68.635 |
+| sf_hot_high | pm_replica | met: 90.0852 deg (at least 50) at sf_hot_high iamb=5e-07; 2 values from 90.085 to 90.094 |
+| fs_cold_low | pm_replica | met: 64.0743 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 64.074 to 64.078 |
+| fs_hot_low | pm_replica | met: 93.0314 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from 93.031 to 93.055 |
+| fs_cold_high | pm_replica | met: 66.5514 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 66.551 to 66.565 |
+| fs_hot_high | pm_replica | met: 90.2603 deg (at least 50) at fs_hot_high iamb=5e-07; 2 values from 90.26 to 90.275 |
+| ff_hot_low | pm_replica | met: 91.6244 deg (at least 50) at ff_hot_low iamb=5e-07; 2 values from 91.624 to 91.633 |
+| ss_cold_high | pm_replica | met: 58.2804 deg (at least 50) at ss_cold_high iamb=0; 2 values from 58.28 to 58.292 |
+| ff_hot_high_passives_high | pm_replica | met: 88.1373 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07; 2 values from 88.137 to 88.163 |
+| ff_hot_low_passives_high | pm_replica | met: 87.8359 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07; 2 values from 87.836 to 87.87 |
+| ss_cold_low_passives_low | pm_replica | met: 77.5071 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 77.507 to 77.557 |
+| ss_hot_low_passives_low | pm_replica | met: 98.573 deg (at least 50) at ss_hot_low_passives_low iamb=5e-07; 2 values from 98.573 to 98.577 |
 
 Runs:
 
@@ -495,59 +481,59 @@ Runs:
 | ff_hot_high_passives_high | `signoff sim crossings/crossings.toml loop_replica -j 1 --samples 0 --corner ff_hot_high_passives_high --out build/crossings/ff_hot_high_passives_high.loop_replica` | 0 | configured |
 | ff_hot_low_passives_high | `signoff sim crossings/crossings.toml loop_replica -j 1 --samples 0 --corner ff_hot_low_passives_high --out build/crossings/ff_hot_low_passives_high.loop_replica` | 0 | configured |
 | ss_cold_low_passives_low | `signoff sim crossings/crossings.toml loop_replica -j 1 --samples 0 --corner ss_cold_low_passives_low --out build/crossings/ss_cold_low_passives_low.loop_replica` | 0 | configured |
-| ss_hot_low_passives_low | `signoff sim crossings/crossings.toml loop_replica -j 1 --samples 0 --corner ss_hot_low_passives_low --out build/crossings/ss_hot_low_passives_low.loop_replica` | 1 | configured |
+| ss_hot_low_passives_low | `signoff sim crossings/crossings.toml loop_replica -j 1 --samples 0 --corner ss_hot_low_passives_low --out build/crossings/ss_hot_low_passives_low.loop_replica` | 0 | configured |
 
 ## loop_rail
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=0 | 63.831 | 1.3069e+06 | 38.05 | 0.73539 |
-| sf_cold_low | iamb=5e-07 | 63.127 | 1.3207e+06 | 38.081 | 0.7325 |
-| sf_hot_low | iamb=0 | 100.28 | 4.4891e+05 | 38.884 | 0.86942 |
-| sf_hot_low | iamb=5e-07 | 100.38 | 4.5586e+05 | 38.928 | 0.86296 |
-| sf_cold_high | iamb=0 | 61.43 | 1.3662e+06 | 38.87 | 0.75011 |
-| sf_cold_high | iamb=5e-07 | 60.753 | 1.3797e+06 | 38.898 | 0.74735 |
-| sf_hot_high | iamb=0 | 100.02 | 4.5845e+05 | 39.13 | 0.87873 |
-| sf_hot_high | iamb=5e-07 | 100.08 | 4.6522e+05 | 39.171 | 0.87273 |
-| fs_cold_low | iamb=0 | 76.289 | 9.0939e+05 | 37.272 | 0.72218 |
-| fs_cold_low | iamb=5e-07 | 76.004 | 9.1721e+05 | 37.297 | 0.71886 |
-| fs_hot_low | iamb=0 | 113.62 | 2.4931e+05 | 23.155 | 2.5304 |
-| fs_hot_low | iamb=5e-07 | 114.24 | 2.5495e+05 | 23.807 | 2.4021 |
-| fs_cold_high | iamb=0 | 75.952 | 9.263e+05 | 37.718 | 0.71801 |
-| fs_cold_high | iamb=5e-07 | 75.662 | 9.341e+05 | 37.742 | 0.71492 |
-| fs_hot_high | iamb=0 | 113.83 | 2.4942e+05 | 22.729 | 2.6612 |
-| fs_hot_high | iamb=5e-07 | 114.22 | 2.5251e+05 | 23.103 | 2.5861 |
-| ff_hot_low | iamb=0 | 107.55 | 3.0647e+05 | 29.984 | 1.5803 |
-| ff_hot_low | iamb=5e-07 | 108.08 | 3.0967e+05 | 30.254 | 1.5504 |
-| ss_cold_high | iamb=0 | 61.289 | 1.2365e+06 | 38.689 | 0.64934 |
-| ss_cold_high | iamb=5e-07 | 60.687 | 1.2478e+06 | 38.713 | 0.64686 |
-| ff_hot_high_passives_high | iamb=0 | 103.45 | 4.37e+05 | 29.655 | 1.6348 |
-| ff_hot_high_passives_high | iamb=5e-07 | 103.47 | 4.4336e+05 | 29.81 | 1.6159 |
-| ff_hot_low_passives_high | iamb=0 | 103.4 | 4.3178e+05 | 30.005 | 1.5759 |
-| ff_hot_low_passives_high | iamb=5e-07 | 103.42 | 4.4093e+05 | 30.263 | 1.5488 |
-| ss_cold_low_passives_low | iamb=0 | 82.067 | 9.3386e+05 | 37.801 | 0.63621 |
-| ss_cold_low_passives_low | iamb=5e-07 | 81.576 | 9.4608e+05 | 37.834 | 0.63276 |
-| ss_hot_low_passives_low | iamb=0 | 104.96 | 3.1071e+05 | 38.467 | 0.83086 |
-| ss_hot_low_passives_low | iamb=5e-07 | 105.45 | 3.1334e+05 | 38.529 | 0.82263 |
+| sf_cold_low | iamb=0 | 65.468 | 1.3094e+06 | 38.043 | 0.72521 |
+| sf_cold_low | iamb=5e-07 | 64.815 | 1.3226e+06 | 38.065 | 0.72308 |
+| sf_hot_low | iamb=0 | 101.1 | 4.4163e+05 | 38.888 | 0.85259 |
+| sf_hot_low | iamb=5e-07 | 101.22 | 4.4715e+05 | 38.92 | 0.84771 |
+| sf_cold_high | iamb=0 | 63.04 | 1.3709e+06 | 38.863 | 0.74036 |
+| sf_cold_high | iamb=5e-07 | 62.402 | 1.3839e+06 | 38.883 | 0.73834 |
+| sf_hot_high | iamb=0 | 100.84 | 4.5131e+05 | 39.136 | 0.86231 |
+| sf_hot_high | iamb=5e-07 | 100.94 | 4.5697e+05 | 39.166 | 0.85773 |
+| fs_cold_low | iamb=0 | 77.832 | 9.0581e+05 | 37.263 | 0.71074 |
+| fs_cold_low | iamb=5e-07 | 77.572 | 9.1328e+05 | 37.282 | 0.70818 |
+| fs_hot_low | iamb=0 | 113.65 | 2.4782e+05 | 23.454 | 2.433 |
+| fs_hot_low | iamb=5e-07 | 113.91 | 2.4885e+05 | 23.6 | 2.4012 |
+| fs_cold_high | iamb=0 | 77.476 | 9.233e+05 | 37.71 | 0.70706 |
+| fs_cold_high | iamb=5e-07 | 77.215 | 9.306e+05 | 37.728 | 0.70468 |
+| fs_hot_high | iamb=0 | 113.9 | 2.4857e+05 | 23.03 | 2.559 |
+| fs_hot_high | iamb=5e-07 | 114.13 | 2.4956e+05 | 23.151 | 2.5298 |
+| ff_hot_low | iamb=0 | 107.83 | 3.033e+05 | 30.218 | 1.5328 |
+| ff_hot_low | iamb=5e-07 | 108.18 | 3.0479e+05 | 30.329 | 1.5179 |
+| ss_cold_high | iamb=0 | 62.913 | 1.2402e+06 | 38.68 | 0.63977 |
+| ss_cold_high | iamb=5e-07 | 62.356 | 1.251e+06 | 38.697 | 0.63799 |
+| ff_hot_high_passives_high | iamb=0 | 104.17 | 4.3209e+05 | 29.88 | 1.5898 |
+| ff_hot_high_passives_high | iamb=5e-07 | 104.24 | 4.3652e+05 | 29.972 | 1.5776 |
+| ff_hot_low_passives_high | iamb=0 | 104.12 | 4.2662e+05 | 30.219 | 1.5327 |
+| ff_hot_low_passives_high | iamb=5e-07 | 104.21 | 4.3105e+05 | 30.315 | 1.5201 |
+| ss_cold_low_passives_low | iamb=0 | 83.741 | 9.2477e+05 | 37.794 | 0.62509 |
+| ss_cold_low_passives_low | iamb=5e-07 | 83.344 | 9.3535e+05 | 37.817 | 0.62255 |
+| ss_hot_low_passives_low | iamb=0 | 105.26 | 3.0514e+05 | 38.478 | 0.81204 |
+| ss_hot_low_passives_low | iamb=5e-07 | 105.65 | 3.0693e+05 | 38.512 | 0.80645 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_rail | met: 63.1274 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 63.127 to 63.831 |
-| sf_hot_low | pm_rail | met: 100.284 deg (at least 50) at sf_hot_low iamb=0; 2 values from 100.28 to 100.38 |
-| sf_cold_high | pm_rail | met: 60.7529 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 60.753 to 61.43 |
-| sf_hot_high | pm_rail | met: 100.015 deg (at least 50) at sf_hot_high iamb=0; 2 values from 100.02 to 100.08 |
-| fs_cold_low | pm_rail | met: 76.0045 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 76.004 to 76.289 |
-| fs_hot_low | pm_rail | met: 113.619 deg (at least 50) at fs_hot_low iamb=0; 2 values from 113.62 to 114.24 |
-| fs_cold_high | pm_rail | met: 75.6625 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 75.662 to 75.952 |
-| fs_hot_high | pm_rail | met: 113.827 deg (at least 50) at fs_hot_high iamb=0; 2 values from 113.83 to 114.22 |
-| ff_hot_low | pm_rail | met: 107.545 deg (at least 50) at ff_hot_low iamb=0; 2 values from 107.55 to 108.08 |
-| ss_cold_high | pm_rail | met: 60.6874 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 60.687 to 61.289 |
-| ff_hot_high_passives_high | pm_rail | met: 103.454 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 103.45 to 103.47 |
-| ff_hot_low_passives_high | pm_rail | met: 103.397 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 103.4 to 103.42 |
-| ss_cold_low_passives_low | pm_rail | met: 81.5756 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 81.576 to 82.067 |
-| ss_hot_low_passives_low | pm_rail | met: 104.96 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 104.96 to 105.45 |
+| sf_cold_low | pm_rail | met: 64.8149 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 64.815 to 65.468 |
+| sf_hot_low | pm_rail | met: 101.101 deg (at least 50) at sf_hot_low iamb=0; 2 values from 101.1 to 101.22 |
+| sf_cold_high | pm_rail | met: 62.4022 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 62.402 to 63.04 |
+| sf_hot_high | pm_rail | met: 100.842 deg (at least 50) at sf_hot_high iamb=0; 2 values from 100.84 to 100.94 |
+| fs_cold_low | pm_rail | met: 77.5719 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 77.572 to 77.832 |
+| fs_hot_low | pm_rail | met: 113.653 deg (at least 50) at fs_hot_low iamb=0; 2 values from 113.65 to 113.91 |
+| fs_cold_high | pm_rail | met: 77.2148 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 77.215 to 77.476 |
+| fs_hot_high | pm_rail | met: 113.896 deg (at least 50) at fs_hot_high iamb=0; 2 values from 113.9 to 114.13 |
+| ff_hot_low | pm_rail | met: 107.828 deg (at least 50) at ff_hot_low iamb=0; 2 values from 107.83 to 108.18 |
+| ss_cold_high | pm_rail | met: 62.3558 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 62.356 to 62.913 |
+| ff_hot_high_passives_high | pm_rail | met: 104.169 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 104.17 to 104.24 |
+| ff_hot_low_passives_high | pm_rail | met: 104.123 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 104.12 to 104.21 |
+| ss_cold_low_passives_low | pm_rail | met: 83.3438 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 83.344 to 83.741 |
+| ss_hot_low_passives_low | pm_rail | met: 105.261 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 105.26 to 105.65 |
 
 Runs:
 
@@ -572,39 +558,39 @@ Runs:
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=5e-07 | 90.078 | 14356 | 40.628 | -21.186 |
-| sf_hot_low | iamb=5e-07 | 91.175 | 7216.6 | 31.688 | -27.248 |
-| sf_cold_high | iamb=5e-07 | 90.099 | 14440 | 40.517 | -20.924 |
-| sf_hot_high | iamb=5e-07 | 90.795 | 7093.4 | 34.38 | -26.332 |
-| fs_cold_low | iamb=5e-07 | 90.165 | 15885 | 39.375 | -21.276 |
-| fs_hot_low | iamb=5e-07 | -180 | 0 | -12.491 | -91.278 |
-| fs_cold_high | iamb=5e-07 | 90.151 | 15902 | 39.792 | -20.962 |
-| fs_hot_high | iamb=5e-07 | -180 | 0 | -1.3723 | -53.6 |
-| ff_hot_low | iamb=5e-07 | 127.3 | 5113.6 | 4.3092 | -42.516 |
-| ss_cold_high | iamb=5e-07 | 90.121 | 12686 | 40.52 | -21.316 |
-| ff_hot_high_passives_high | iamb=5e-07 | 97.36 | 7570.2 | 17.507 | -31.371 |
-| ff_hot_low_passives_high | iamb=5e-07 | 128.01 | 4679.7 | 4.1699 | -45.816 |
-| ss_cold_low_passives_low | iamb=5e-07 | 90.205 | 13352 | 39.061 | -21.56 |
-| ss_hot_low_passives_low | iamb=5e-07 | 95.007 | 6614.8 | 20.649 | -30.473 |
+| sf_cold_low | iamb=5e-07 | 89.737 | 12585 | 45.081 | -18.464 |
+| sf_hot_low | iamb=5e-07 | 90.022 | 6875.6 | 41.608 | -23.733 |
+| sf_cold_high | iamb=5e-07 | 89.756 | 12699 | 44.989 | -18.216 |
+| sf_hot_high | iamb=5e-07 | 90.033 | 6771.3 | 41.824 | -23.26 |
+| fs_cold_low | iamb=5e-07 | 89.794 | 13469 | 44.335 | -18.799 |
+| fs_hot_low | iamb=5e-07 | 92.765 | 6852.4 | 25.078 | -27.355 |
+| fs_cold_high | iamb=5e-07 | 89.809 | 13534 | 44.353 | -18.567 |
+| fs_hot_high | iamb=5e-07 | 90.793 | 6959.4 | 33.514 | -24.479 |
+| ff_hot_low | iamb=5e-07 | 90.796 | 7665.1 | 33.384 | -24.701 |
+| ss_cold_high | iamb=5e-07 | 89.759 | 11434 | 45.306 | -18.197 |
+| ff_hot_high_passives_high | iamb=5e-07 | 90.21 | 7560.6 | 39.094 | -23.725 |
+| ff_hot_low_passives_high | iamb=5e-07 | 90.576 | 7561.5 | 35.01 | -24.8 |
+| ss_cold_low_passives_low | iamb=5e-07 | 89.77 | 12244 | 44.036 | -18.44 |
+| ss_hot_low_passives_low | iamb=5e-07 | 90.146 | 6298.9 | 39.638 | -23.882 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_canceller | met: 90.0776 deg (at least 50) at sf_cold_low iamb=5e-07 |
-| sf_hot_low | pm_canceller | met: 91.1751 deg (at least 50) at sf_hot_low iamb=5e-07 |
-| sf_cold_high | pm_canceller | met: 90.0987 deg (at least 50) at sf_cold_high iamb=5e-07 |
-| sf_hot_high | pm_canceller | met: 90.7951 deg (at least 50) at sf_hot_high iamb=5e-07 |
-| fs_cold_low | pm_canceller | met: 90.1649 deg (at least 50) at fs_cold_low iamb=5e-07 |
-| fs_hot_low | pm_canceller | missed: -180 deg (at least 50) at fs_hot_low iamb=5e-07 |
-| fs_cold_high | pm_canceller | met: 90.1506 deg (at least 50) at fs_cold_high iamb=5e-07 |
-| fs_hot_high | pm_canceller | missed: -180 deg (at least 50) at fs_hot_high iamb=5e-07 |
-| ff_hot_low | pm_canceller | met: 127.295 deg (at least 50) at ff_hot_low iamb=5e-07 |
-| ss_cold_high | pm_canceller | met: 90.1206 deg (at least 50) at ss_cold_high iamb=5e-07 |
-| ff_hot_high_passives_high | pm_canceller | met: 97.3596 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07 |
-| ff_hot_low_passives_high | pm_canceller | met: 128.014 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07 |
-| ss_cold_low_passives_low | pm_canceller | met: 90.2048 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 |
-| ss_hot_low_passives_low | pm_canceller | met: 95.0072 deg (at least 50) at ss_hot_low_passives_low iamb=5e-07 |
+| sf_cold_low | pm_canceller | met: 89.7373 deg (at least 50) at sf_cold_low iamb=5e-07 |
+| sf_hot_low | pm_canceller | met: 90.0221 deg (at least 50) at sf_hot_low iamb=5e-07 |
+| sf_cold_high | pm_canceller | met: 89.7563 deg (at least 50) at sf_cold_high iamb=5e-07 |
+| sf_hot_high | pm_canceller | met: 90.0333 deg (at least 50) at sf_hot_high iamb=5e-07 |
+| fs_cold_low | pm_canceller | met: 89.7943 deg (at least 50) at fs_cold_low iamb=5e-07 |
+| fs_hot_low | pm_canceller | met: 92.7651 deg (at least 50) at fs_hot_low iamb=5e-07 |
+| fs_cold_high | pm_canceller | met: 89.8093 deg (at least 50) at fs_cold_high iamb=5e-07 |
+| fs_hot_high | pm_canceller | met: 90.7928 deg (at least 50) at fs_hot_high iamb=5e-07 |
+| ff_hot_low | pm_canceller | met: 90.7963 deg (at least 50) at ff_hot_low iamb=5e-07 |
+| ss_cold_high | pm_canceller | met: 89.7591 deg (at least 50) at ss_cold_high iamb=5e-07 |
+| ff_hot_high_passives_high | pm_canceller | met: 90.2096 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07 |
+| ff_hot_low_passives_high | pm_canceller | met: 90.5755 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07 |
+| ss_cold_low_passives_low | pm_canceller | met: 89.7702 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 |
+| ss_hot_low_passives_low | pm_canceller | met: 90.1456 deg (at least 50) at ss_hot_low_passives_low iamb=5e-07 |
 
 Runs:
 
@@ -615,9 +601,9 @@ Runs:
 | sf_cold_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner sf_cold_high --out build/crossings/sf_cold_high.loop_canceller` | 0 | configured |
 | sf_hot_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner sf_hot_high --out build/crossings/sf_hot_high.loop_canceller` | 0 | configured |
 | fs_cold_low | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_cold_low --out build/crossings/fs_cold_low.loop_canceller` | 0 | configured |
-| fs_hot_low | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_hot_low --out build/crossings/fs_hot_low.loop_canceller` | 1 | configured |
+| fs_hot_low | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_hot_low --out build/crossings/fs_hot_low.loop_canceller` | 0 | configured |
 | fs_cold_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_cold_high --out build/crossings/fs_cold_high.loop_canceller` | 0 | configured |
-| fs_hot_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_hot_high --out build/crossings/fs_hot_high.loop_canceller` | 1 | configured |
+| fs_hot_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner fs_hot_high --out build/crossings/fs_hot_high.loop_canceller` | 0 | configured |
 | ff_hot_low | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner ff_hot_low --out build/crossings/ff_hot_low.loop_canceller` | 0 | configured |
 | ss_cold_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner ss_cold_high --out build/crossings/ss_cold_high.loop_canceller` | 0 | configured |
 | ff_hot_high_passives_high | `signoff sim crossings/crossings.toml loop_canceller -j 1 --samples 0 --corner ff_hot_high_passives_high --out build/crossings/ff_hot_high_passives_high.loop_canceller` | 0 | configured |
@@ -629,39 +615,39 @@ Runs:
 
 | Crossing | Point | in_rms_na | out_rms_mv | balance_mv |
 |---|---|---|---|---|
-| sf_cold_low |  | 2.7763 | 1.3959 | 1.4046 |
-| sf_hot_low |  | 2.8689 | 1.1842 | 1.6029 |
-| sf_cold_high |  | 2.8733 | 1.4154 | 1.371 |
-| sf_hot_high |  | 2.8669 | 1.1414 | 1.5636 |
-| fs_cold_low |  | 2.1198 | 1.1513 | 0.68956 |
-| fs_hot_low |  | 2.6274 | 1.1301 | 1.0558 |
-| fs_cold_high |  | 2.1319 | 1.1269 | 0.65676 |
-| fs_hot_high |  | 2.6185 | 1.0454 | 1.0248 |
-| ff_hot_low |  | 2.649 | 1.0073 | 1.458 |
-| ss_cold_high |  | 2.714 | 1.4967 | 0.89224 |
-| ff_hot_high_passives_high |  | 2.7362 | 1.1942 | 1.507 |
-| ff_hot_low_passives_high |  | 2.7424 | 1.2356 | 1.5461 |
-| ss_cold_low_passives_low |  | 2.3149 | 1.11 | 0.86569 |
-| ss_hot_low_passives_low |  | 2.75 | 1.1664 | 1.0476 |
+| sf_cold_low |  | 2.714 | 1.2513 | 0.56582 |
+| sf_hot_low |  | 2.8546 | 1.112 | 0.63978 |
+| sf_cold_high |  | 2.8052 | 1.2679 | 0.51198 |
+| sf_hot_high |  | 2.8521 | 1.0752 | 0.59312 |
+| fs_cold_low |  | 2.104 | 1.0524 | 0.06558 |
+| fs_hot_low |  | 2.632 | 1.0399 | 0.15576 |
+| fs_cold_high |  | 2.1158 | 1.0328 | 0.028527 |
+| fs_hot_high |  | 2.6223 | 0.99399 | 0.12101 |
+| ff_hot_low |  | 2.6488 | 0.94854 | 0.64553 |
+| ss_cold_high |  | 2.6581 | 1.3348 | 0.047782 |
+| ff_hot_high_passives_high |  | 2.7322 | 1.1314 | 0.61147 |
+| ff_hot_low_passives_high |  | 2.7384 | 1.1676 | 0.65511 |
+| ss_cold_low_passives_low |  | 2.2797 | 1.016 | 0.096072 |
+| ss_hot_low_passives_low |  | 2.7458 | 1.0368 | 0.1607 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | noise | met: 2.776328 nA (at most 4) at sf_cold_low |
-| sf_hot_low | noise | met: 2.868919 nA (at most 4) at sf_hot_low |
-| sf_cold_high | noise | met: 2.873304 nA (at most 4) at sf_cold_high |
-| sf_hot_high | noise | met: 2.866887 nA (at most 4) at sf_hot_high |
-| fs_cold_low | noise | met: 2.119822 nA (at most 4) at fs_cold_low |
-| fs_hot_low | noise | met: 2.627438 nA (at most 4) at fs_hot_low |
-| fs_cold_high | noise | met: 2.131857 nA (at most 4) at fs_cold_high |
-| fs_hot_high | noise | met: 2.618495 nA (at most 4) at fs_hot_high |
-| ff_hot_low | noise | met: 2.649039 nA (at most 4) at ff_hot_low |
-| ss_cold_high | noise | met: 2.714006 nA (at most 4) at ss_cold_high |
-| ff_hot_high_passives_high | noise | met: 2.736201 nA (at most 4) at ff_hot_high_passives_high |
-| ff_hot_low_passives_high | noise | met: 2.742407 nA (at most 4) at ff_hot_low_passives_high |
-| ss_cold_low_passives_low | noise | met: 2.314944 nA (at most 4) at ss_cold_low_passives_low |
-| ss_hot_low_passives_low | noise | met: 2.749979 nA (at most 4) at ss_hot_low_passives_low |
+| sf_cold_low | noise | met: 2.714039 nA (at most 4) at sf_cold_low |
+| sf_hot_low | noise | met: 2.854609 nA (at most 4) at sf_hot_low |
+| sf_cold_high | noise | met: 2.805177 nA (at most 4) at sf_cold_high |
+| sf_hot_high | noise | met: 2.852115 nA (at most 4) at sf_hot_high |
+| fs_cold_low | noise | met: 2.103965 nA (at most 4) at fs_cold_low |
+| fs_hot_low | noise | met: 2.632049 nA (at most 4) at fs_hot_low |
+| fs_cold_high | noise | met: 2.115774 nA (at most 4) at fs_cold_high |
+| fs_hot_high | noise | met: 2.622333 nA (at most 4) at fs_hot_high |
+| ff_hot_low | noise | met: 2.648768 nA (at most 4) at ff_hot_low |
+| ss_cold_high | noise | met: 2.658115 nA (at most 4) at ss_cold_high |
+| ff_hot_high_passives_high | noise | met: 2.73218 nA (at most 4) at ff_hot_high_passives_high |
+| ff_hot_low_passives_high | noise | met: 2.738405 nA (at most 4) at ff_hot_low_passives_high |
+| ss_cold_low_passives_low | noise | met: 2.279734 nA (at most 4) at ss_cold_low_passives_low |
+| ss_hot_low_passives_low | noise | met: 2.745804 nA (at most 4) at ss_hot_low_passives_low |
 
 Runs:
 
@@ -686,39 +672,39 @@ Runs:
 
 | Crossing | Point | t90_us | settle_vtia_us | settle_vtia3_us | settle_vfb_us | settle_vdc_us | settle_us |
 |---|---|---|---|---|---|---|---|
-| sf_cold_low |  | 1.905 | 4.1823 | 7.0223 | 3.9823 | 0 | 7.0223 |
-| sf_hot_low |  | 1.9092 | 4.1318 | 5.1718 | 5.8218 | 0 | 5.8218 |
-| sf_cold_high |  | 1.905 | 3.7867 | 6.9467 | 3.8967 | 0 | 6.9467 |
-| sf_hot_high |  | 1.905 | 4.0369 | 5.0869 | 6.7069 | 0 | 6.7069 |
-| fs_cold_low |  | 1.905 | 3.9644 | 6.1744 | 2.9744 | 0 | 6.1744 |
-| fs_hot_low |  | 1.905 | 3.4015 | 4.1615 | 3.6615 | 0 | 4.1615 |
-| fs_cold_high |  | 1.905 | 3.8262 | 6.0962 | 3.0162 | 0 | 6.0962 |
-| fs_hot_high |  | 1.909 | 3.3295 | 4.0795 | 5.5795 | 0 | 5.5795 |
-| ff_hot_low |  | 1.9085 | 3.313 | 3.853 | 6.023 | 0 | 6.023 |
-| ss_cold_high |  | 1.905 | 4.0026 | 8.2726 | 3.8726 | 0 | 8.2726 |
-| ff_hot_high_passives_high |  | 1.9097 | 2.8272 | 4.3072 | 2.0972 | 0 | 4.3072 |
-| ff_hot_low_passives_high |  | 1.905 | 2.9052 | 4.3752 | 2.0188 | 0 | 4.3752 |
-| ss_cold_low_passives_low |  | 1.905 | 5.3794 | 6.6094 | 4.7494 | 0 | 6.6094 |
-| ss_hot_low_passives_low |  | 1.9078 | 4.4298 | 4.9298 | 5.2498 | 0 | 5.2498 |
+| sf_cold_low |  | 1.905 | 4.8074 | 7.0874 | 5.1174 | 0 | 7.0874 |
+| sf_hot_low |  | 1.9015 | 4.4693 | 5.4393 | 3.3993 | 0 | 5.4393 |
+| sf_cold_high |  | 1.905 | 4.3223 | 6.8923 | 4.9723 | 0 | 6.8923 |
+| sf_hot_high |  | 1.905 | 4.3921 | 5.3521 | 4.2021 | 0 | 5.3521 |
+| fs_cold_low |  | 1.905 | 5.0351 | 6.7451 | 4.4751 | 0 | 6.7451 |
+| fs_hot_low |  | 1.905 | 3.9797 | 4.6897 | 4.8797 | 0 | 4.8797 |
+| fs_cold_high |  | 1.905 | 4.7126 | 6.5526 | 4.4826 | 0 | 6.5526 |
+| fs_hot_high |  | 1.905 | 3.874 | 4.5941 | 5.734 | 0 | 5.734 |
+| ff_hot_low |  | 1.9016 | 3.7987 | 4.3087 | 6.4887 | 0 | 6.4887 |
+| ss_cold_high |  | 1.905 | 4.4032 | 8.0832 | 4.5832 | 0 | 8.0832 |
+| ff_hot_high_passives_high |  | 1.9044 | 3.485 | 4.815 | 3.505 | 0 | 4.815 |
+| ff_hot_low_passives_high |  | 1.9009 | 3.5811 | 4.8911 | 3.6611 | 0 | 4.8911 |
+| ss_cold_low_passives_low |  | 1.905 | 5.8406 | 6.8906 | 5.8006 | 0 | 6.8906 |
+| ss_hot_low_passives_low |  | 1.9078 | 4.8913 | 5.3513 | 7.9413 | 0 | 7.9413 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | startup | met: 7.0223 us (at most 10) at sf_cold_low |
-| sf_hot_low | startup | met: 5.82177 us (at most 10) at sf_hot_low |
-| sf_cold_high | startup | met: 6.94669 us (at most 10) at sf_cold_high |
-| sf_hot_high | startup | met: 6.70693 us (at most 10) at sf_hot_high |
-| fs_cold_low | startup | met: 6.17441 us (at most 10) at fs_cold_low |
-| fs_hot_low | startup | met: 4.16151 us (at most 10) at fs_hot_low |
-| fs_cold_high | startup | met: 6.09618 us (at most 10) at fs_cold_high |
-| fs_hot_high | startup | met: 5.57948 us (at most 10) at fs_hot_high |
-| ff_hot_low | startup | met: 6.02301 us (at most 10) at ff_hot_low |
-| ss_cold_high | startup | met: 8.27262 us (at most 10) at ss_cold_high |
-| ff_hot_high_passives_high | startup | met: 4.30718 us (at most 10) at ff_hot_high_passives_high |
-| ff_hot_low_passives_high | startup | met: 4.37521 us (at most 10) at ff_hot_low_passives_high |
-| ss_cold_low_passives_low | startup | met: 6.60941 us (at most 10) at ss_cold_low_passives_low |
-| ss_hot_low_passives_low | startup | met: 5.24983 us (at most 10) at ss_hot_low_passives_low |
+| sf_cold_low | startup | met: 7.08743 us (at most 10) at sf_cold_low |
+| sf_hot_low | startup | met: 5.43926 us (at most 10) at sf_hot_low |
+| sf_cold_high | startup | met: 6.89234 us (at most 10) at sf_cold_high |
+| sf_hot_high | startup | met: 5.35213 us (at most 10) at sf_hot_high |
+| fs_cold_low | startup | met: 6.74509 us (at most 10) at fs_cold_low |
+| fs_hot_low | startup | met: 4.87973 us (at most 10) at fs_hot_low |
+| fs_cold_high | startup | met: 6.55262 us (at most 10) at fs_cold_high |
+| fs_hot_high | startup | met: 5.73405 us (at most 10) at fs_hot_high |
+| ff_hot_low | startup | met: 6.48868 us (at most 10) at ff_hot_low |
+| ss_cold_high | startup | met: 8.08324 us (at most 10) at ss_cold_high |
+| ff_hot_high_passives_high | startup | met: 4.81504 us (at most 10) at ff_hot_high_passives_high |
+| ff_hot_low_passives_high | startup | met: 4.89107 us (at most 10) at ff_hot_low_passives_high |
+| ss_cold_low_passives_low | startup | met: 6.89059 us (at most 10) at ss_cold_low_passives_low |
+| ss_hot_low_passives_low | startup | met: 7.9413 us (at most 10) at ss_hot_low_passives_low |
 
 Runs:
 
@@ -741,22 +727,22 @@ Runs:
 
 ## trip
 
-| Crossing | Point | light1 | dark1 | light2 | offset_mv | hysteresis_mv | gain_1m | gain |
-|---|---|---|---|---|---|---|---|---|
-| sf_cold_low |  | -0.00050417 | 0.00051387 | -0.00049883 | 0.0061854 | 1.0154 | 24.799 | 17.376 |
-| sf_hot_low |  | -0.00062229 | 0.00062285 | -0.00061086 | 0.0031362 | 1.2394 | 22.963 | 14.065 |
-| sf_cold_high |  | -0.00046684 | 0.00047919 | -0.00050048 | -0.0022347 | 0.96285 | 24.402 | 16.6 |
-| sf_hot_high |  | -0.00062185 | 0.00058913 | -0.00061073 | -0.013579 | 1.2054 | 22.976 | 14.087 |
-| fs_cold_low |  | -0.00037312 | 0.00038006 | -0.00038475 | 0.00056235 | 0.75899 | 24.676 | 17.131 |
-| fs_hot_low |  | -0.00050893 | 0.00016714 | -0.00052144 | -0.17402 | 0.68233 | 14.054 | 5.0429 |
-| fs_cold_high |  | -0.00037362 | 0.00038212 | -0.0003523 | 0.009583 | 0.74508 | 24.576 | 16.935 |
-| fs_hot_high |  | -0.00082771 | -0.00019108 | -0.00082745 | -0.50933 | 0.6365 | 14.232 | 5.1474 |
-| ff_hot_low |  | -0.00044945 | 0.00024966 | -0.00043179 | -0.095478 | 0.69028 | 17.073 | 7.1393 |
-| ss_cold_high |  | -0.0004917 | 0.00047548 | -0.00048391 | -0.0061626 | 0.96329 | 23.146 | 14.365 |
-| ff_hot_high_passives_high |  | -0.00055822 | 0.00013046 | -0.00057129 | -0.21715 | 0.69521 | 17.591 | 7.578 |
-| ff_hot_low_passives_high |  | -0.0004524 | 0.00028192 | -0.00045351 | -0.085517 | 0.73488 | 17.504 | 7.5021 |
-| ss_cold_low_passives_low |  | -0.00046883 | 0.00048757 | -0.00045998 | 0.011585 | 0.95197 | 22.838 | 13.865 |
-| ss_hot_low_passives_low |  | -0.0005539 | 0.00056391 | -0.00056633 | 0.0018998 | 1.124 | 20.235 | 10.274 |
+| Crossing | Point | light1 | dark1 | light2 | gain_1m | coupling_1m | offset_mv | hysteresis_mv | coupling | gain |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_low |  | -0.00050431 | 0.00051398 | -0.00049898 | 24.8 | -1.9066 | 0.0076833 | 1.2649 | 0.80291 | 17.377 |
+| sf_hot_low |  | -0.00062268 | 0.0006232 | -0.00061124 | 22.963 | -1.8212 | 0.0038523 | 1.5295 | 0.81085 | 14.065 |
+| sf_cold_high |  | -0.00046698 | 0.00047929 | -0.00050062 | 24.402 | -1.9056 | -0.0028064 | 1.1994 | 0.80301 | 16.601 |
+| sf_hot_high |  | -0.00062229 | 0.00058714 | -0.00061133 | 22.976 | -1.8211 | -0.018295 | 1.4848 | 0.81085 | 14.087 |
+| fs_cold_low |  | -0.00037335 | 0.00038025 | -0.00038189 | 24.675 | -1.923 | 0.0016434 | 0.94568 | 0.8014 | 17.131 |
+| fs_hot_low |  | -0.00050841 | 0.00016797 | -0.00052219 | 14.057 | -1.8219 | -0.2142 | 0.84273 | 0.81078 | 5.0449 |
+| fs_cold_high |  | -0.00037384 | 0.0003823 | -0.0003525 | 24.575 | -1.9229 | 0.011939 | 0.9302 | 0.80141 | 16.935 |
+| fs_hot_high |  | -0.00082606 | -0.00019028 | -0.00082818 | 14.235 | -1.8228 | -0.62748 | 0.78554 | 0.8107 | 5.1496 |
+| ff_hot_low |  | -0.0004492 | 0.00025026 | -0.00043234 | 17.077 | -2.0357 | -0.12041 | 0.87354 | 0.79107 | 7.1423 |
+| ss_cold_high |  | -0.00049185 | 0.0004756 | -0.00048406 | 23.146 | -1.7234 | -0.0075321 | 1.175 | 0.82003 | 14.365 |
+| ff_hot_high_passives_high |  | -0.00055874 | 0.00013091 | -0.00057189 | 17.595 | -1.6249 | -0.26188 | 0.83944 | 0.82938 | 7.5812 |
+| ff_hot_low_passives_high |  | -0.000452 | 0.00028108 | -0.00045417 | 17.509 | -1.6242 | -0.10369 | 0.88512 | 0.82945 | 7.5067 |
+| ss_cold_low_passives_low |  | -0.000469 | 0.00048769 | -0.00046014 | 22.838 | -2.1455 | 0.014799 | 1.2191 | 0.78113 | 13.864 |
+| ss_hot_low_passives_low |  | -0.00055427 | 0.00056425 | -0.00056669 | 20.235 | -2.0577 | 0.0023917 | 1.4254 | 0.78907 | 10.275 |
 
 Runs:
 

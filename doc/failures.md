@@ -80,7 +80,7 @@ A mismatch run of 90 further seeds at tt still found 4 in which the whole pixel 
 - the replica in bias is an instance of `tia_stage` itself, so it matches by construction;
 - the shunt currents come from a stage input unit with its gate at vstar, so the shunts take a fixed share of whatever current the replica sets.
 
-The shunt gate generators and shunts moved to W 3 L 2 for matching. An attempt with strong-inversion sinks fed from pbias (L 16) instead of the vstar copies was not kept. It cut the shunt spread from 10% to 6% but left the diode spread at 18%, because most of the diode error comes through vtia from the replica's own current. Over 100 mismatch samples at tt the diode current now spreads by 14% (one sigma) against 17%, and the loop margin stays at 52.1 deg or more at tt and 54.3 deg or more at ss_hot (the row pm_tia_mismatch). The crossover at tt is 3.8 MHz against 2.2 MHz before.
+The shunt gate generators and shunts moved to W 3 L 2 for matching. An attempt with strong-inversion sinks fed from pbias (L 16) instead of the vstar copies was not kept. It cut the shunt spread from 10% to 6% but left the diode spread at 18%, because most of the diode error comes through vtia from the replica's own current. Over 100 mismatch samples at tt (an operating-point deck outside CI) the diode current spreads by 15% (one sigma) against 17% in the first cut of this rework with the full reference, each stage's gain by 8%, and the loop margin stays at 53.3 deg or more at tt and 56.1 deg or more at ss_hot (the row pm_tia_mismatch, in the sign-off run of 2026-12-23 on the schematic). The crossover at tt is 3.9 MHz against 2.2 MHz before.
 
 One seed first gave a false operating point (vtia at -9.8 V), the res_xhigh_po overflow of an earlier note, because the nodesets still held the old levels. The nodesets in bias and tia now hold the new ones, and no seed of the 100 shows it.
 
@@ -106,11 +106,11 @@ With the post amplifier's pair behind the coupling capacitor, vout carries about
 
 ## Start-up at ss_cold
 
-The new stages took start-up at ss_cold to 10.7 us against 10, mostly vtia3 settling after the servo let the rails rise 2.5 us after vdd. The servo OTA's tail is now 0.4 uA, and start-up reads 8.3 us. This widens the servo's bandwidth, and its pair and the pass-gate zero resistor now make about a third of the input noise power at tt (see Input noise by device). The noise still reads 2.47 to 2.85 nA against the 3.0 nA aimed at for the layout.
+The new stages took start-up at ss_cold to 10.7 us against 10, mostly vtia3 settling after the servo let the rails rise 2.5 us after vdd. The servo OTA's tail is now 0.4 uA, and start-up reads 8.1 us at ss_cold. This widens the servo's bandwidth, and its pair and the pass-gate zero resistor now make about a third of the input noise power at tt (see Input noise by device). The noise still reads 2.45 to 2.84 nA against the 3.0 nA aimed at for the layout.
 
 ## Power
 
-The larger post amplifier pair brought the pixel to 67.1 uW at tt. The stage-current reference is now three input units fed 3 uA, at the stage density, instead of a full stage at 4 uA, so the pixel reads 65.2 uW. That widened the loop margin's spread over mismatch (worst 52.1 deg at tt against 54.8 deg with the full reference).
+The larger post amplifier pair brought the pixel to 67.1 uW at tt. The stage-current reference is now three input units fed 3 uA, at the stage density, instead of a full stage at 4 uA, so the pixel reads 64.3 uW in the last sign-off run (with the later changes of the next notes). That widened the loop margin's spread over mismatch (worst 52.1 deg at tt against 54.8 deg with the full reference, in the runs of that step).
 
 ## Replica loop with low resistors when hot
 
@@ -120,6 +120,14 @@ At the crossing of ss, 1.62 V and 125 C with resistors low, Rf's reference is ab
 
 At fs, 125 C, with 0.5 uA ambient, the integrator's output stopped at 0.69 V, which is vout plus the pair's Vsg less its saturation voltage, and the W 0.42 / L 8 sink could not take the ambient at that gate voltage. vout sat 91 mV below vstar, and the canceller and TIA loop benches read -180 deg there. The sink is now W 0.84 / L 4, four times the W/L in the same area, and needs a lower gate. Its higher gm doubled the canceller's crossover to 14 to 22 kHz, which let the canceller take more of a 1 uA burst's mean, so the integrator's tail is halved to 11 nA (four L 20 devices in series) and the crossover is back at 6 to 11 kHz.
 
-## Overload at sf cold with ambient (open)
+## Overload at cold crossings with ambient (open)
 
-At sf, -40 C and 1.62 V (and 1.98 V), with 1 uA peak and 0.5 uA ambient, the width distortion reads above 20%. The canceller takes part of the burst's mean, so in dark chips vout rises well above vstar, where Rf does not compress, and it rises slowly while vtia3 sags, because stage 3's shunt gives up its current then (see TIA loop at the bias that a burst leaves). Dark chips decide late and come out short. The faster canceller of the previous note made it 31%, and halving its tail brought it to 25%. It is listed in signoff/pending with its figure. Note that at ss_cold with 0.5 uA ambient the binding row reads 19.98%, on the edge of its limit, from the same cause.
+At -40 C with 1 uA peak and 0.5 uA ambient, the width distortion reads above 20% at three crossings (make crossings of 2026-12-23, schematic): 24.98% at sf and 1.62 V, 22.99% at sf and 1.98 V, and 21.98% at ss and 1.62 V with resistors and capacitors low. The locked ss_cold corner reads 19.98%, on the edge of its limit, from the same cause. The canceller takes part of the burst's mean, so in dark chips vout rises well above vstar, where Rf does not compress, and it rises slowly (about 1.4 V/us at sf, 1.62 V, -40 C) while vtia3 sags, because stage 3's shunt gives up its current then (see TIA loop at the bias that a burst leaves). Dark chips are decided late and come out short.
+
+Attempt 1 (kept): the canceller's tail halved, for the reason of the previous note. It took sf, 1.62 V, -40 C from 31% to 25%.
+
+Attempt 2 (not kept): the rail tie at 30 kohm instead of 60 kohm. The sag fell from 160 to 140 mV and the distortion did not move (24.9%).
+
+Attempt 3 (not kept): the canceller's tail halved again (eight L 20 devices in series, crossover 6 kHz at ss_cold). It read 19.98% at sf, 1.62 V, -40 C, but only because the 34 us bench then sees less of the canceller's drift onto the burst's mean. The steady state, with the mean fully cancelled, would be no better, so this was not kept as a fix.
+
+The case is listed in signoff/pending. The reception bench does not measure the steady state with the canceller fully settled on a burst's mean.

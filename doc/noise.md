@@ -8,27 +8,27 @@ Each generator's share is its input-referred power over the input total, and a g
 
 ## tt
 
-The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 2.46 nA rms at the input and 1.204 mV rms at `vout`. Its 1863 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.1 mV from `vstar`. Flicker makes 0.8% of the input power.
+The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 2.45 nA rms at the input and 1.131 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.8% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.504 | 37.4 |
-| rail servo and pass devices | 1.463 | 35.3 |
-| stage 1 diode | 0.592 | 5.8 |
-| stage 2 | 0.572 | 5.4 |
-| stage 1 shunt | 0.546 | 4.9 |
-| reference mirrors | 0.509 | 4.3 |
-| stage replica and current reference | 0.496 | 4.1 |
-| Rf | 0.364 | 2.2 |
-| stage 3 | 0.176 | 0.5 |
-| Rf replica loop | 0.074 | 0.1 |
-| shunt-gate filter resistor | 0.063 | 0.1 |
-| ambient canceller | 0.029 | 0.0 |
+| stage 1 input | 1.506 | 37.9 |
+| rail servo and pass devices | 1.437 | 34.5 |
+| stage 1 diode | 0.590 | 5.8 |
+| stage 2 | 0.560 | 5.2 |
+| stage 1 shunt | 0.550 | 5.0 |
+| stage replica and current reference | 0.505 | 4.3 |
+| reference mirrors | 0.505 | 4.2 |
+| Rf | 0.372 | 2.3 |
+| stage 3 | 0.186 | 0.6 |
+| Rf replica loop | 0.068 | 0.1 |
+| shunt-gate filter resistor | 0.065 | 0.1 |
 | shunt-gate generator | 0.023 | 0.0 |
-| post amplifier | 0.014 | 0.0 |
-| other | 0.000 | 0.0 |
+| other | 0.021 | 0.0 |
+| ambient canceller | 0.015 | 0.0 |
+| post amplifier | 0.013 | 0.0 |
 | injector | 0.000 | 0.0 |
 | ambient sink | 0.000 | 0.0 |
 
@@ -36,54 +36,54 @@ The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.857 | 12.1 |
-| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.789 | 10.3 |
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.751 | 9.3 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.751 | 9.3 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.751 | 9.3 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.751 | 9.3 |
-| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.558 | 5.1 |
-| `xbias.xm4s` | channel thermal | rail servo and pass devices | 0.451 | 3.4 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.412 | 2.8 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.412 | 2.8 |
+| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.842 | 11.8 |
+| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.774 | 10.0 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.752 | 9.4 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.752 | 9.4 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.752 | 9.4 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.752 | 9.4 |
+| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.549 | 5.0 |
+| `xbias.xm4s` | channel thermal | rail servo and pass devices | 0.444 | 3.3 |
+| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.411 | 2.8 |
+| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.411 | 2.8 |
 
 ## ss_hot
 
-The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.85 nA rms at the input and 1.336 mV rms at `vout`. Its 1863 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.1 mV from `vstar`. Flicker makes 0.5% of the input power.
+The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.84 nA rms at the input and 1.240 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.993 | 49.0 |
-| rail servo and pass devices | 1.307 | 21.1 |
-| stage 2 | 0.809 | 8.1 |
-| stage 1 diode | 0.791 | 7.7 |
-| stage 1 shunt | 0.731 | 6.6 |
-| Rf | 0.423 | 2.2 |
-| stage replica and current reference | 0.417 | 2.1 |
-| reference mirrors | 0.415 | 2.1 |
-| stage 3 | 0.264 | 0.9 |
-| shunt-gate filter resistor | 0.073 | 0.1 |
-| Rf replica loop | 0.059 | 0.0 |
-| ambient canceller | 0.024 | 0.0 |
-| shunt-gate generator | 0.023 | 0.0 |
-| post amplifier | 0.013 | 0.0 |
-| ambient sink | 0.001 | 0.0 |
-| other | 0.000 | 0.0 |
+| stage 1 input | 1.998 | 49.6 |
+| rail servo and pass devices | 1.282 | 20.4 |
+| stage 2 | 0.792 | 7.8 |
+| stage 1 diode | 0.790 | 7.7 |
+| stage 1 shunt | 0.738 | 6.8 |
+| Rf | 0.436 | 2.4 |
+| stage replica and current reference | 0.424 | 2.2 |
+| reference mirrors | 0.410 | 2.1 |
+| stage 3 | 0.279 | 1.0 |
+| shunt-gate filter resistor | 0.076 | 0.1 |
+| Rf replica loop | 0.053 | 0.0 |
+| shunt-gate generator | 0.024 | 0.0 |
+| other | 0.016 | 0.0 |
+| post amplifier | 0.014 | 0.0 |
+| ambient canceller | 0.012 | 0.0 |
+| ambient sink | 0.005 | 0.0 |
 | injector | 0.000 | 0.0 |
 
 ### The 10 largest generators
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.996 | 12.2 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.996 | 12.2 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.996 | 12.2 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.996 | 12.2 |
-| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.744 | 6.8 |
-| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.680 | 5.7 |
-| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.568 | 4.0 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.553 | 3.8 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.553 | 3.8 |
-| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.516 | 3.3 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.998 | 12.4 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.998 | 12.4 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.998 | 12.4 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.998 | 12.4 |
+| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.729 | 6.6 |
+| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.666 | 5.5 |
+| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.558 | 3.9 |
+| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.552 | 3.8 |
+| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.552 | 3.8 |
+| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.520 | 3.4 |

@@ -39,7 +39,11 @@ Every block that uses res_xhigh_po is affected.
 | bias | W 0.35 / L 80 | Rf replica reference, so Rf itself follows |
 | bias | W 0.35 / L 75 | rail servo zero |
 | bias | W 0.35 / L 10 | tie between `vtia` and `vtia3` |
-| tia | W 0.35 / L 290, two | shunt-gate filters |
-| postamp | W 0.35 / L 292 | the 2 us average |
+| tia | W 0.35 / L 290 | shunt-gate filter |
+| postamp | W 0.35 / L 292 | the 2 us average, returning the coupled pair gate to `vstar` |
 
-Rf follows the reference through the replica loop. The honpixelreceiver architecture (Decision margin) estimates it at about +36% at ss_cold to -32% at ff_hot against 500 kohm with the coefficient restored. That is the plan's calculation, not a simulation result.
+Rf follows the reference through the replica loop. The honpixelreceiver architecture (Decision margin) estimates it at about +36% at ss_cold to -32% at ff_hot against 500 kohm with the coefficient restored, which is the plan's calculation. The simulation reads Rf's small-signal resistance at zero bias at 583 kohm at ss_cold, 496 kohm at tt and 349 kohm at ff_hot (schematic, Rf at L 9). The reading at ss_cold is lower than the plan's because Rf's copy runs there with only about 0.13 V of overdrive against its 50 mV drop, so its large-signal resistance sits further above the small-signal one than the 9% the reference allows for.
+
+## Shared stage
+
+`circuits/tia_stage.spice` holds the TIA's stage, and both `tia.spice` and `bias.spice` include it, because the bias block's replica is an instance of that very stage. Each block's file must define every subcircuit it uses. In the whole pixel ngspice therefore reads the stage twice and warns "redefinition of .subckt tia_stage, ignored". The two definitions are the same file.

@@ -1,0 +1,19 @@
+# Reception over 100 mismatch samples
+
+The specification's mismatch row runs the reception bench over 20 fixed-seed samples at tt. Because the first TIA oscillated in seeds that those 20 happened to miss, the reworked pixel was also run once over 100 samples at tt, outside CI:
+
+    signoff sim signoff/honpixelreceiver.toml rx --corner tt --samples 100 --at isig=4e-8 --at iamb=0 -j 7 --out build/mismatch100
+
+The run is on the schematic netlists (restored res_xhigh_po coefficient, estimated wire loads) of 2026-12-23, at 40 nA peak and zero ambient, and took 30 CPU minutes. The figures below were labelled by reading each sample's record.
+
+| Figure | Value |
+| --- | --- |
+| samples with a bit error | none of 100 |
+| half-bit width distortion, median | 11.0% |
+| half-bit width distortion, 90th percentile | 20.0% |
+| samples above 20% | 9 |
+| samples above 30% | 5 (seeds 12, 97, 70, 56 and 81) |
+| worst half-bit width distortion | 42.0% (seed 81) |
+| power, range | 57.0 to 70.7 uW |
+
+No sample failed, so there is no failing seed to list. The wide pulses are most likely the post amplifier's offset, which reads 7.5 mV at 3 sigma at the TIA output against a half signal of 10 mV at 40 nA (the stretch row offset, in signoff/pending). That was not checked sample by sample, since the trip bench draws its own mismatch. The loop's margin over the same 100 seeds stays at 53.3 deg or more at tt and 56.1 deg or more at ss_hot (row pm_tia_mismatch). The noiseless transient cannot show what this offset costs in bit errors once noise is added. That is the model's work, which is not built yet.

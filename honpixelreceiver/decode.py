@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver.wrdata import read_table
+
 from honpixelreceiver import tia_waveform
 from honpixelreceiver.tia_waveform import TiaWaveformError, read_tia_waveform, summarise
 
@@ -147,48 +149,8 @@ def transmitted_edges(pattern, first_boundary, last_boundary):
 # Waveform file
 
 def read_waveform(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DecodeError(f"cannot read the waveform {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise DecodeError(f"{path} is not a text file")
-    if not text.strip():
-        raise DecodeError(f"{path} is empty")
-
-    # wrdata ends every row with a line end, so a missing one means a cut file
-    if not text.endswith("\n"):
-        raise DecodeError(f"{path} is truncated: its last line has no line end")
-
-    lines = text.splitlines()
-    header = [name.lower() for name in lines[0].split()]
-    if header != ["time", "v(rxd)", "v(vdd)"]:
-        raise DecodeError(f"{path} line 1: expected the header 'time v(rxd) v(vdd)', "
-                          f"found {lines[0].strip()!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise DecodeError(f"{path} line {number}: expected 3 columns, found {len(fields)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise DecodeError(f"{path} line {number}: not a number in {line.strip()!r}")
-        if not all(math.isfinite(value) for value in row):
-            raise DecodeError(f"{path} line {number}: value is not finite in {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise DecodeError(f"{path} has fewer than two data rows")
-
-    table = np.array(rows)
+    table = read_table(path, ["time", "v(rxd)", "v(vdd)"], DecodeError, what="waveform")
     time_ns = table[:, 0] * 1e9
-    if np.any(np.diff(time_ns) < 0):
-        step = int(np.argmax(np.diff(time_ns) < 0))
-        raise DecodeError(f"{path}: time goes backwards after data row {step + 1}")
 
     # Decision threshold is half the supply at each point
     return Waveform(time_ns, table[:, 1] - table[:, 2] / 2)

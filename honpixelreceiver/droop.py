@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver.wrdata import read_table
+
 from honpixelreceiver import loop
 
 WAVEFORM_NAME = "droop.txt"
@@ -32,35 +34,7 @@ class DroopError(Exception):
 # Files
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DroopError(f"{path}: no such file")
-    text = path.read_text()
-    if not text.strip():
-        raise DroopError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise DroopError(f"{path}: truncated, its last line has no line end")
-
-    lines = text.splitlines()
-    if [name.lower() for name in lines[0].split()] != HEADER:
-        raise DroopError(f"{path}: header is not '{' '.join(HEADER)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise DroopError(f"{path}:{number}: expected {len(HEADER)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DroopError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise DroopError(f"{path}: fewer than two time points")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise DroopError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise DroopError(f"{path}: time goes backwards")
+    table = read_table(path, HEADER, DroopError, what="waveform")
     waveform = {name: table[:, column] for column, name in enumerate(HEADER)}
     waveform["time_ns"] = waveform.pop("time") * 1e9
     return waveform

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver.wrdata import read_table
+
 FAIL_MARGIN_DEG = -180.0
 BALANCE_LIMIT_MV = 50.0
 
@@ -22,31 +24,10 @@ class LoopError(Exception):
 
 
 def read_loop(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise LoopError(f"{path}: empty")
-    if lines[0].split() != ["frequency", "tre", "tim"]:
-        raise LoopError(f"{path}: header is not 'frequency tre tim'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 3:
-            raise LoopError(f"{path}:{number}: expected 3 columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise LoopError(f"{path}: fewer than two frequencies")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise LoopError(f"{path}: a value is not finite")
+    table = read_table(path, ["frequency", "tre", "tim"], LoopError, what="return ratio", strictly_rising=True)
     frequency = table[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise LoopError(f"{path}: frequencies are not positive and rising")
+    if np.any(frequency <= 0):
+        raise LoopError(f"{path}: frequencies are not positive")
     return frequency, table[:, 1] + 1j * table[:, 2]
 
 

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver.wrdata import read_table
+
 NODES = {
     "vtia": "v(xdut.xcore.vtia)",
     "vtia3": "v(xdut.vtia3)",
@@ -35,30 +37,8 @@ class StartupError(Exception):
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise StartupError(f"{path}: empty")
-    names = lines[0].split()
-    expected = ["time", SUPPLY, *NODES.values()]
-    if names != expected:
-        raise StartupError(f"{path}: header is not '{' '.join(expected)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StartupError(f"{path}:{number}: expected {len(names)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise StartupError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise StartupError(f"{path}: fewer than two points")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise StartupError(f"{path}: times are not rising or a value is not finite")
+    names = ["time", SUPPLY, *NODES.values()]
+    table = read_table(path, names, StartupError, what="waveforms", strictly_rising=True)
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

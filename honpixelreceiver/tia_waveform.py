@@ -1,10 +1,10 @@
 """TIA rails and output through the reception bench's payload, from its tia.txt."""
 
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from honpixelreceiver.wrdata import read_table
 
 WAVEFORM_NAME = "tia.txt"
 COLUMNS = {
@@ -29,46 +29,7 @@ class TiaSummary:
 
 
 def read_tia_waveform(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TiaWaveformError(f"cannot read the TIA waveform {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise TiaWaveformError(f"{path} is not a text file")
-    if not text.strip():
-        raise TiaWaveformError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise TiaWaveformError(f"{path} is truncated: its last line has no line end")
-
-    lines = text.splitlines()
-    expected = ["time", *COLUMNS.values()]
-    header = [name.lower() for name in lines[0].split()]
-    if header != expected:
-        raise TiaWaveformError(f"{path} line 1: expected the header '{' '.join(expected)}', "
-                               f"found {lines[0].strip()!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(expected):
-            raise TiaWaveformError(f"{path} line {number}: expected {len(expected)} columns, "
-                                   f"found {len(fields)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise TiaWaveformError(f"{path} line {number}: not a number in {line.strip()!r}")
-        if not all(math.isfinite(value) for value in row):
-            raise TiaWaveformError(f"{path} line {number}: value is not finite in {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise TiaWaveformError(f"{path} has fewer than two data rows")
-
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise TiaWaveformError(f"{path}: time goes backwards")
+    table = read_table(path, ["time", *COLUMNS.values()], TiaWaveformError, what="TIA waveform")
     waves = {"time_ns": table[:, 0] * 1e9}
     for index, name in enumerate(COLUMNS, 1):
         waves[name] = table[:, index]

@@ -4,9 +4,8 @@
 import argparse
 from pathlib import Path
 
-T0_NS = 2000
-CHIP_NS = 200
-EDGE_NS = 5
+from make_rx_pattern import CHIP_NS, EDGE_NS, T0_NS, manchester_chips, pwl_points
+
 DARK_TAIL_CHIPS = 4
 
 # Sixteen ones (lone chips) let vtia3 sag to its burst level (0.7 us tie). Bits 0, 1, 1 then give
@@ -18,29 +17,11 @@ SCRIPT = "tests/cases/make_droop_pattern.py"
 POINTS_PER_LINE = 4
 
 
-def manchester_chips(bits):
-    chips = []
-    for bit in bits:
-        chips += [1, 0] if bit == "1" else [0, 1]
-    return chips
-
-
 def first_dark_chip(chips):
     for index in range(2, len(chips)):
         if chips[index - 2:index + 1] == [1, 1, 0]:
             return index
     raise SystemExit("the bits give no two-chip light run")
-
-
-def pwl_points(chips):
-    points = [(0, 0)]
-    level = 0
-    for index, chip in enumerate(chips + [0]):
-        if chip != level:
-            start = T0_NS + index * CHIP_NS
-            points += [(start, level), (start + EDGE_NS, chip)]
-            level = chip
-    return points
 
 
 def include_text(chips):

@@ -1,0 +1,56 @@
+"""Tables written by ngspice's wrdata: one header line of names, then rows of numbers."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def read_table(path, header, error, *, what="table", strictly_rising=False):
+    """The table as a numpy array, its first column rising; anything else raises error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no such file, so cannot read the {what}") from None
+    except OSError as failure:
+        raise error(f"cannot read the {what} {path}: {failure.strerror}") from None
+    except UnicodeDecodeError:
+        raise error(f"{path} is not a text file") from None
+    if not text.strip():
+        raise error(f"{path} is empty")
+
+    # wrdata ends every row with a line end, so a missing one means a cut file
+    if not text.endswith("\n"):
+        raise error(f"{path} is truncated: its last line has no line end")
+
+    lines = text.splitlines()
+    names = [name.lower() for name in lines[0].split()]
+    expected = [name.lower() for name in header]
+    if names != expected:
+        raise error(f"{path} line 1: expected the header '{' '.join(header)}', "
+                    f"found {lines[0].strip()!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise error(f"{path} line {number}: expected {len(header)} columns, found {len(fields)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path} line {number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path} line {number}: value is not finite in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise error(f"{path} has fewer than two data rows")
+
+    table = np.array(rows)
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0 if strictly_rising else steps < 0):
+        row = int(np.argmax(steps <= 0 if strictly_rising else steps < 0)) + 1
+        raise error(f"{path}: the first column does not rise after data row {row}")
+    return table

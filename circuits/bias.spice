@@ -86,7 +86,7 @@ xm3r replica_mirror replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 a
 xm4r vfb replica_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtr1 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA, vfb slews 0.5 V/us at start-up
 xmtr2 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; holds vfb against the charge that Rf's channel couples in
+xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; holds vfb against the charge that Rf's channel couples in, and gives the replica loop 55 deg at ss_cold
 
 * ambient canceller integrator
 * The vstar side is 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honpixelreceiver.wrdata import read_table
+from honpixelreceiver.wrdata import read_table, read_value
 
 from honpixelreceiver import loop
 
@@ -41,19 +41,7 @@ def read_waveform(path):
 
 
 def read_hold(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DroopError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "vtia3_op_v":
-        raise DroopError(f"{path}: expected 'vtia3_op_v VALUE'")
-    try:
-        value = float(fields[1])
-    except ValueError:
-        raise DroopError(f"{path}: not a number") from None
-    if not math.isfinite(value):
-        raise DroopError(f"{path}: not finite")
-    return value
+    return read_value(path, "vtia3_op_v", DroopError)
 
 
 # Edges

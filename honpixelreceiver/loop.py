@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honpixelreceiver.wrdata import read_table
+from honpixelreceiver.wrdata import read_table, read_value
 
 FAIL_MARGIN_DEG = -180.0
 BALANCE_LIMIT_MV = 50.0
@@ -32,19 +32,7 @@ def read_loop(path):
 
 
 def read_balance(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "balance_mv":
-        raise LoopError(f"{path}: expected 'balance_mv VALUE'")
-    try:
-        value = float(fields[1])
-    except ValueError:
-        raise LoopError(f"{path}: not a number") from None
-    if not math.isfinite(value):
-        raise LoopError(f"{path}: not finite")
-    return value
+    return read_value(path, "balance_mv", LoopError)
 
 
 def wrap_degrees(angle):

@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from fnmatch import fnmatchcase
 from pathlib import Path
 
+from honpixelreceiver.wrdata import read_value
+
 GENERATORS_FILE = "generators.txt"
 BALANCE_FILE = "balance.txt"
 DECK_FILE = "run.sp"
@@ -191,19 +193,7 @@ def group_of(instance):
 
 
 def read_balance(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseDevicesError(f"{path}: no such file")
-    fields = path.read_text().split()
-    if len(fields) != 2 or fields[0] != "balance_mv":
-        raise NoiseDevicesError(f"{path}: expected 'balance_mv VALUE'")
-    try:
-        value = float(fields[1])
-    except ValueError:
-        raise NoiseDevicesError(f"{path}: not a number") from None
-    if not math.isfinite(value):
-        raise NoiseDevicesError(f"{path}: not finite")
-    return value
+    return read_value(path, "balance_mv", NoiseDevicesError)
 
 
 def read_description(path):

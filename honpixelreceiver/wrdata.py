@@ -1,4 +1,4 @@
-"""Tables written by ngspice's wrdata: one header line of names, then rows of numbers."""
+"""Files that the benches' control sections write: wrdata tables and single named values."""
 
 import math
 from pathlib import Path
@@ -54,3 +54,20 @@ def read_table(path, header, error, *, what="table", strictly_rising=False):
         row = int(np.argmax(steps <= 0 if strictly_rising else steps < 0)) + 1
         raise error(f"{path}: the first column does not rise after data row {row}")
     return table
+
+
+def read_value(path, name, error):
+    """The number in a file of one line 'NAME VALUE', as the benches echo it."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != name:
+        raise error(f"{path}: expected '{name} VALUE'")
+    try:
+        value = float(fields[1])
+    except ValueError:
+        raise error(f"{path}: not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{path}: not finite")
+    return value

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from honpixelreceiver.wrdata import read_table
+from honpixelreceiver.wrdata import read_table, read_value
 
 
 class TableError(Exception):
@@ -48,3 +48,24 @@ def test_garbled_table_fails(tmp_path, text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TableError, match="absent.txt: no such file, so cannot read the waveform"):
         read_table(tmp_path / "absent.txt", HEADER, TableError, what="waveform")
+
+
+def test_named_value(tmp_path):
+    path = tmp_path / "balance.txt"
+    path.write_text("balance_mv -23.5\n")
+    assert read_value(path, "balance_mv", TableError) == -23.5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("balance_mv\n", "expected 'balance_mv VALUE'"),
+    ("other_mv 1\n", "expected 'balance_mv VALUE'"),
+    ("balance_mv x\n", "not a number"),
+    ("balance_mv inf\n", "not finite"),
+])
+def test_garbled_value_fails(tmp_path, text, message):
+    path = tmp_path / "balance.txt"
+    path.write_text(text)
+    with pytest.raises(TableError, match=message):
+        read_value(path, "balance_mv", TableError)
+    with pytest.raises(TableError, match="no such file"):
+        read_value(tmp_path / "absent.txt", "balance_mv", TableError)

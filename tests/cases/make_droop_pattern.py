@@ -4,7 +4,7 @@
 import argparse
 from pathlib import Path
 
-from make_rx_pattern import CHIP_NS, EDGE_NS, T0_NS, manchester_chips, pwl_points
+from make_rx_pattern import CHIP_NS, EDGE_NS, T0_NS, manchester_chips, source_lines
 
 DARK_TAIL_CHIPS = 4
 
@@ -14,7 +14,6 @@ DARK_TAIL_CHIPS = 4
 BITS = "1" * 16 + "011"
 
 SCRIPT = "tests/cases/make_droop_pattern.py"
-POINTS_PER_LINE = 4
 
 
 def first_dark_chip(chips):
@@ -39,12 +38,7 @@ def include_text(chips):
         f"* Chip stream, 0 V dark and 1 V light, each {EDGE_NS} ns ramp starting on its chip boundary.",
     ]
     lines += [f".csparam {name} = {time}e-9" for name, time in times.items()]
-    lines.append("vchips chips 0 pwl(")
-    points = [f"{time}n {level}" for time, level in pwl_points(chips)]
-    for start in range(0, len(points), POINTS_PER_LINE):
-        lines.append("+ " + "  ".join(points[start:start + POINTS_PER_LINE]))
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + source_lines(chips)) + "\n"
 
 
 def main():

@@ -1,10 +1,10 @@
-* honpixelreceiver bias: mirrors, rail servo, Rf replica loop, ambient canceller integrator
+* honpixelreceiver bias: mirrors, rail servo, shunt-gate filter, Rf replica loop, ambient canceller integrator
 * Sizing figures are from the gm/ID tables at tt unless a corner is named.
 * servo/vpass and vfb/vfbcopy are the two halves of the rail and replica loops, which pixel joins.
 
 .include tia_stage.spice
 
-.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
+.subckt bias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics vcs post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy
 
 * reference mirrors
 * Every mirror is built from repeated W 1 / L 4 units of 0.5 uA, so that ratios hold across the width bins.
@@ -36,6 +36,12 @@ xmcsr vcsr vcsr vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd
 * the replica sets and the diodes' share holds over mismatch and corners.
 xmncsr vcsr vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; a quarter of the stage current, for the replica
 xmnics ics vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; for the TIA
+
+* shunt gate filter
+* The generator's noise would reach each shunt doubled and take a large share of the
+* input noise, so the TIA's shunt gate goes through 2 Mohm and 1 pF to vtia (80 kHz).
+xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
+xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rail servo OTA
 xm1s servo_mirror vstar servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.2 uA a side, gm/ID 24 at L 4, offset near 2 mV
@@ -121,4 +127,5 @@ xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * the operating point starts near the real one (tt).
 .nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie.t1)=1.12 v(xrtie.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 .nodeset v(vstar)=0.545 v(vref)=0.545 v(vcsr)=0.55 v(rc)=0.6 v(ra)=0.6 v(xrref.t1)=0.6 v(xrref.t2)=0.545 v(vfb)=1.25 v(pbias)=1.05 v(ibias)=0.68
+.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55
 .ends

@@ -3,16 +3,11 @@
 
 .include tia_stage.spice
 
-.subckt tia vtia vtia3 vss pd vout vfb vdc ics vrf
+.subckt tia vtia vtia3 vss pd vout vfb vdc ics vcs vrf
 
 * shunt gate generator
+* Its gate returns through the filter in the bias block as vcs.
 xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA, the shunts' density, mirrored 1 : 2 into each stage
-
-* shunt gate filter
-* The generator's noise would reach each shunt doubled and take a large share of the
-* input noise, so the gate goes through 2 Mohm and 1 pF to vtia (80 kHz).
-xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
-xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stages, the third on its own rail
 * Stage 3's shunt gate is made against vtia, not vtia3. When a light burst drags vtia3
@@ -36,9 +31,4 @@ xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=
 cw1 o1 vss 3f
 cw2 o2 vss 3f
 cwrf vrf vss 2f
-
-* operating point
-* The poly body expression overflows when gmin stepping passes through large voltages,
-* so the operating point starts near the real one.
-.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55
 .ends

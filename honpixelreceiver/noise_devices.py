@@ -35,7 +35,7 @@ GROUPS = (
     ("stage 3", ("xtia.xs3.*",)),
     ("Rf", ("xtia.xmrf",)),
     ("shunt-gate generator", ("xtia.xmcs1", "xbias.xmnics")),
-    ("shunt-gate filter resistor", ("xtia.xrcs",)),
+    ("shunt-gate filter resistor", ("xbias.xrcs",)),
     ("rail servo and pass devices", ("xbias.xm[1234]s", "xbias.xmts", "xbias.xmts2", "xbias.xmpass",
                                      "xbias.xmpass3", "xbias.xmcpass", "xbias.xrzpass",
                                      "xbias.xrtie", "xbias.xmcr*")),
@@ -163,7 +163,7 @@ def split_generator(name):
 
     MOS generators read m.xdut.xcore.xtia.xs1.xmn1.msky130_fd_pr__nfet_01v8_lvt.id, and the
     resistors that the simulation netlists put inside res_xhigh_po read
-    r.xdut.xcore.xtia.r.xrcs.rnoise_thermal.
+    r.xdut.xcore.xbias.r.xrcs.rnoise_thermal.
     """
     for separator in (".", "_"):
         device, mark, kind = name.rpartition(separator)

@@ -3,10 +3,12 @@
 SHELL := /bin/bash
 
 CONFIG := signoff/honpixelreceiver.toml
+TIA_CONFIG := signoff/tia.toml
+GDS := build/gds/tia.gds
 SIM    := signoff sim $(CONFIG)
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all test unit signoff netlists typ corners mismatch selftest layout datasheet crossings noise-devices clean
+.PHONY: all test unit signoff netlists gds extract layout layout-plot typ corners mismatch selftest datasheet crossings noise-devices extraction-compare clean
 
 all: cosim
 
@@ -15,6 +17,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/crossings.mk
 include mk/noise.mk
+include mk/extraction.mk
 
 # simulation netlists with res_xhigh_po's temperature coefficient restored
 netlists:
@@ -34,8 +37,18 @@ mismatch: netlists
 selftest: cosim netlists
 	$(SIM) selftest --corner tt
 
-layout:
-	@echo "layout: the TIA core is not drawn yet (signoff/pending)" >&2; exit 1
+# TIA core drawn by script, then extracted by Magic
+gds:
+	python3 layout/tia.py $(GDS)
+
+extract: gds
+	signoff extract $(TIA_CONFIG) tia
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/tia_layout.png
+
+# DRC, LVS and the core's own row, then every whole-pixel bench on the extracted core
+layout: signoff
 
 datasheet:
 	@echo "datasheet: not built yet (signoff/pending)" >&2; exit 1
@@ -43,7 +56,8 @@ datasheet:
 unit:
 	python3 -m pytest -q tests
 
-signoff: cosim netlists
+signoff: cosim netlists extract
+	signoff run $(TIA_CONFIG)
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -3,6 +3,13 @@ honpixelreceiver input noise: .noise at vout, referred to a current into pd, 100
 
 .include circuits/pixel.spice
 
+* every block, for a configuration that lists only some of them
+.include build/netlists/bias.spice
+.include build/netlists/tia.spice
+.include build/netlists/postamp.spice
+.include build/netlists/comparator.spice
+.include build/netlists/injector.spice
+
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 

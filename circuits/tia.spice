@@ -17,18 +17,10 @@ xs1 o1 pd vtia vcs vss tia_stage
 xs2 o2 o1 vtia vcs vss tia_stage
 xs3 vout o2 vtia3 vcs vss tia_stage
 
-* stage 1 pole
-xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage 1's pole, sized for 63 deg or more at ff_hot with the coupled post amplifier on vout
-
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
 xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 500 kohm at zero bias (tt), about 0.2 V of overdrive, short enough that vfb keeps its room with low resistors when hot
 
 * ambient sink
 xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; takes 0.5 uA with its gate under the integrator's 0.69 V limit at fs, 1.62 V and 125 C
-
-* estimated wire loads
-cw1 o1 vss 3f
-cw2 o2 vss 3f
-cwrf vrf vss 2f
 .ends

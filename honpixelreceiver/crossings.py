@@ -18,7 +18,7 @@ BENCHES = ("rx", "droop", "loop_tia", "loop_replica", "loop_rail", "loop_cancell
 
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 ROW = re.compile(r"row ([A-Za-z0-9_]+), ([a-z][a-z ]*): (.+)$")
-TRAILER = re.compile(r"Not a sign-off\. (\w+) netlists; runs in (\S+)$")
+TRAILER = re.compile(r"Not a sign-off\. (Configured netlists|Schematic of [\w, ]+); runs in (\S+)$")
 EXIT = re.compile(r"exit (\d+)$")
 
 
@@ -122,7 +122,7 @@ def parse_printout(text, corner, bench):
                 continue
             run.rows.append(match.groups())
         elif TRAILER.match(line):
-            run.netlists = TRAILER.match(line).group(1).lower()
+            run.netlists = TRAILER.match(line).group(1).lower().removesuffix(" netlists")
         elif line.startswith("note:"):
             run.notes.append(line)
         elif line.startswith("SIGNOFF ERROR"):

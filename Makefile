@@ -2,11 +2,12 @@
 
 SHELL := /bin/bash
 
-CONFIG := signoff/honpixelreceiver.toml
+CONFIG     := signoff/honpixelreceiver.toml
 TIA_CONFIG := signoff/tia.toml
-GDS := build/gds/tia.gds
-SIM    := signoff sim $(CONFIG)
-CORNERS := tt ss_cold ss_hot ff_hot
+GDS        := build/gds/tia.gds
+PYTHON_EXE ?= python3
+SIM        := signoff sim $(CONFIG)
+CORNERS    := tt ss_cold ss_hot ff_hot
 
 .PHONY: all test unit signoff netlists gds extract layout layout-plot typ corners mismatch selftest datasheet crossings noise-devices extraction-compare clean
 

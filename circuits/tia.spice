@@ -17,6 +17,11 @@ xs1 o1 pd vtia vcs vss tia_stage
 xs2 o2 o1 vtia vcs vss tia_stage
 xs3 vout o2 vtia3 vcs vss tia_stage
 
+* stage 1 pole
+* It widens the closed-loop bandwidth up to the step overshoot of a maximally flat pole
+* pair (4.3%) at ff_hot, the fastest corner, where every other corner stays flatter.
+xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1.7 um2 of gate, about the largest that keeps ff_hot within 4.3%
+
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.
 xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 500 kohm at zero bias (tt), about 0.2 V of overdrive, short enough that vfb keeps its room with low resistors when hot

@@ -54,9 +54,8 @@ that now covers the case. Findings 1 to 8 come from the first reading of the pla
        own lag leave 41 to 49 degrees of TIA margin.
      - serious
      - Stage 1 pole near 4 fc with a MOS capacitor, Rf channel near 50 fF, the line's lag
-       counted in the budget.
-     - ``loop_tia`` at every corner, and on the extracted core once the TIA is drawn
-       (pending)
+       counted in the budget. Since the core was drawn the capacitor is W 0.84 L 2 (finding 22).
+     - ``loop_tia`` at every corner on the extracted core
    * - 6
      - ``vfb`` runs out of headroom at ss_cold (1.49 to 1.66 V) and at ff, 1.62 V, 125 C.
      - moderate
@@ -197,9 +196,10 @@ either reading of the plan.
        a configuration of kind models never simulates extracted layout, so wiring that
        halves the stage 2 and 3 poles would pass unseen.
      - serious
-     - A configuration of kind analog for ``tia`` that reruns the reception, overload, noise
-       and loop benches on the extracted core at the same limits. The TIA is not drawn yet.
-     - ``tia_extracted`` in ``signoff/pending`` until the layout exists
+     - The TIA core is drawn. The sign-off configuration takes its layout, so the reception,
+       overload, noise and loop benches all run on the extracted core at the same limits, and
+       a configuration of kind analog for ``tia`` judges its DRC, LVS and noise row.
+     - Every row of ``signoff/honpixelreceiver.toml`` and ``signoff/tia.toml``
 
 Review of the TIA rework
 ------------------------
@@ -289,3 +289,52 @@ of equal chips and after a 0.5 uA ambient step. Not checked by the reviewer: mis
 together with the drooped bias or the crossings, start-up with charge left on the coupling
 capacitor, and the noise of the doubled servo tail (measured since, see Input noise by
 device).
+
+Review of the drawn core
+------------------------
+
+The first sign-off run on the extracted core missed the TIA margin over mismatch (49.9 deg
+at tt), and the stage 1 MOS capacitor was then taken out of the schematic and the layout.
+That change was given with the specification and the plan to a reviewer who had no part in
+it, who ran the loop, noise, droop and reception benches and a closed-loop response deck at
+the four corners on the extracted core, with and without the capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The specification asks for a MOS capacitor on the first stage that gives a maximally
+       flat response, and the design no longer had one. Without it the 40 nA step at ff_hot
+       overshoots 2.4% at zero ambient and 3.6% at 0.5 uA, on the damped side of a
+       maximally flat pole pair (4.3%).
+     - minor
+     - The capacitor is back at W 0.84 L 2, the largest that keeps the step overshoot at
+       ff_hot within 4.3% (4.2% at 0.5 uA ambient). The TIA margin over the mismatch
+       samples reads 51.8 deg at tt.
+     - ``tia_overshoot`` (bench ``response``) at every corner and both ambient levels,
+       ``pm_tia_mismatch``
+   * - 23
+     - Finding 5 pointed at a finding 22 that did not exist yet.
+     - minor
+     - This section.
+     -
+   * - 24
+     - Not a failure: at ss_cold with 1 uA and zero ambient the width distortion reads
+       18.98% without the capacitor and 17.98% with the W 2 one, one 2 ns step of the bench
+       under the 20% limit.
+     - minor
+     - None. The row holds at every corner on the extracted core.
+     - ``overload_distortion``
+
+Checked by the reviewer and found to hold without the capacitor: the TIA margin at the four
+corners and both ambient levels (63.1 to 73.3 deg), its gain margin (15.3 dB or more), the
+margin over 100 mismatch samples at tt, ss_hot and ff_hot, the noise, the rail, replica and
+canceller loops, the drooped-bias loop and first dark chip, and reception at 40 nA and 1 uA.
+Not checked by the reviewer: self-test, start-up, the trip bench, the planted faults, the
+loop at the sf and fs crossings, and reception over mismatch samples.

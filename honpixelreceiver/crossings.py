@@ -253,8 +253,8 @@ def render(corners, runs_by_bench, config):
              f"of `{config}` and run outside CI. Every figure below was printed by `signoff sim` "
              "in the run named beside it, with the rows' own signal and ambient levels and no "
              "mismatch samples. The netlists column says which netlists it simulated (configured "
-             f"is the schematic netlists in {read_netlists(config)}, with estimated wire loads). No "
-             "extracted layout and no model is run here. A row judged at a crossing that its "
+             "is the TIA core extracted from its layout, capacitance only, and the other blocks' "
+             f"schematic netlists in {read_netlists(config)}). No model is run here. A row judged at a crossing that its "
              "locked corners leave out (reception_tt and power name tt alone) is shown for "
              "information.",
              ""]

@@ -299,8 +299,10 @@ def render(runs, root):
              "`benches/noise_devices.sp` runs the same circuit, operating point and .noise as that bench "
              "and keeps every generator's integral, at the output and referred to the current into `pd`. "
              f"The figures come from the schematic at {corners}, with res_xhigh_po's temperature coefficient "
-             "restored in the simulation netlists and the wire loads that the block files estimate. "
-             "No extracted layout and no model is run here, and no mismatch sample.",
+             "restored in the simulation netlists. The TIA core is its schematic, which carries no wire load "
+             "since the layout was drawn, because the split needs the schematic's device names. The "
+             "extracted core's noise is within 0.4% of the schematic's (see Schematic and extracted TIA "
+             "core). No model is run here, and no mismatch sample.",
              "",
              "Each generator's share is its input-referred power over the input total, and a group's "
              "rms current is the root of its generators' summed power. The res_xhigh_po bodies make noise here, because the simulation "

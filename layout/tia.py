@@ -247,6 +247,17 @@ def draw(path):
     top.box("nsdm", sink.x - 0.125, NMOS_TOP - 0.84 - 0.125, 2.0 - 0.125, NMOS_TOP + 0.125)
     cover(top, "lvtn", [sink], 0.18)
 
+    # stage 1 MOS capacitor, its diffusion tied to the vss strip
+    nmos_right = rows[0][0][-1].x + rows[0][0][-1].length
+    cap = Mos(top, nmos_right + GAP, NMOS_TOP, 1, 0.84, 2.0)
+    for column in (cap.left, cap.right):
+        cap.extend(column, -CUT / 2)
+        contact(top, sum(column) / 2, 0.0)
+    cap.gate_to(OUT_Y + CUT / 2)
+    contact(top, cap.gate_x, OUT_Y)
+    top.box("nsdm", nmos_right + 0.125, NMOS_TOP - 0.84 - 0.125, cap.x + cap.length + 0.125, NMOS_TOP + 0.125)
+    cover(top, "lvtn", [cap], 0.18)
+
     # Rf in its own p-well on deep n-well under stage 1, its source under the pd track
     # The deep n-well keeps 4.5 um from the stage n-wells, so it goes below stage 1.
     pd_x = 4.0

@@ -11,11 +11,11 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
        |                                        |  |           tailed pair
        |                                        |  |
  [ injector ]<-- test_en, test_data          [ bias ]<-- ibias
-                                             mirrors, rail servo (vtia, vtia3),
+                                             mirrors, rail servo (vtia, vtia3), shunt-gate filter (vcs),
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias). As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. A comparator with cross-coupled hysteresis drives `rxd`.
+The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a small MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. A comparator with cross-coupled hysteresis drives `rxd`.
 
 ## Ports
 
@@ -29,44 +29,54 @@ The transimpedance amplifier has three identical NMOS common-source stages of ga
 
 ## Results
 
-Every figure below is from one `signoff run signoff/honpixelreceiver.toml` of 2026-12-23 (the run `make test` makes), on the schematic netlists with junction areas, estimated wire loads and res_xhigh_po's temperature coefficient restored, since no layout is drawn yet. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `make test` of 2026-12-23, which runs `signoff run` on both configurations. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
-| Row | Limit | tt | Worst | Status |
-| --- | --- | --- | --- | --- |
-| Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | met |
-| Bit errors in 64, 1 uA overload | 0 | 0 | 0 | met |
-| Half-bit width distortion at 1 uA | 20% | 10.0% | 20.0% (ss_cold, 0.5 uA ambient) | met |
-| Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 64.3 uW | | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.45 nA | 2.84 nA (ss_hot) | met |
-| Phase margin, TIA loop | 50 deg | 67.8 deg | 63.0 deg (ff_hot) | met |
-| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 53.3 deg | 56.1 deg (ss_hot) | met |
-| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 72.3 deg | 62.0 deg (ss_cold) | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 7.0% | 13.0% (ss_cold) | met |
-| Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.3 deg (ss_cold) | met |
-| Phase margin, rail servo | 50 deg | 86.6 deg | 65.0 deg (ss_cold) | met |
-| Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | met |
-| Start-up after vdd reaches 90% | 10 us | 6.2 us | 8.1 us (ss_cold) | met |
-| Self-test pass, no light | 1 | 1 | 1 | met |
-| Sequencer bench failures | 0 | 0 | | met |
-| Sequencer reset unknowns | 0 | 0 | | met |
-| Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | met |
-| Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | met |
-| Routed sequencer, routing DRC violations | 0 | 0 | | met |
-| Model noise against .noise | 20% | | | model not built |
-| Model chip error rate against the transistors' | 0.33 to 3 | | | model not built |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 7.5 mV | | not met |
-| Stretch: bit errors at 4 uA | 0 | no preamble edge | | not met |
+| Row | Limit | tt | Worst | From | Status |
+| --- | --- | --- | --- | --- | --- |
+| Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
+| Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
+| Half-bit width distortion at 1 uA | 20% | 10.0% | 19.0% (ss_cold) | extracted core | met |
+| Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 64.3 uW | | extracted core | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
+| Phase margin, TIA loop | 50 deg | 67.3 deg | 62.3 deg (ff_hot) | extracted core | met |
+| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 51.8 deg | 51.8 deg (tt, sample 69) | extracted core | met |
+| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 72.1 deg | 61.5 deg (ss_cold) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.2% (ss_cold) | extracted core | met |
+| TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.9% | 4.2% (ff_hot, 0.5 uA ambient) | extracted core | met |
+| Phase margin, Rf replica loop | 50 deg | 82.5 deg | 55.3 deg (ss_cold) | extracted core | met |
+| Phase margin, rail servo | 50 deg | 86.8 deg | 65.1 deg (ss_cold) | extracted core | met |
+| Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
+| Start-up after vdd reaches 90% | 10 us | 6.3 us | 8.2 us (ss_cold) | extracted core | met |
+| Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
+| TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
+| TIA core: LVS | match | 28 devices, 10 ports | | layout | met |
+| TIA core: input noise, own configuration | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
+| Sequencer bench failures | 0 | 0 | | RTL | met |
+| Sequencer reset unknowns | 0 | 0 | | RTL | met |
+| Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | routed netlist | met |
+| Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | routed netlist | met |
+| Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
+| Model noise against .noise | 20% | | | | model not built |
+| Model chip error rate against the transistors' | 0.33 to 3 | | | | model not built |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 7.6 mV | | extracted core | not met |
+| Stretch: bit errors at 4 uA | 0 | 54 | 64 (ff_hot), no preamble edge at ss_hot | extracted core | not met |
 
-The rows on mismatch, the drooped bias and the first dark chip are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
+The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
+
+## Layout
+
+The TIA core is drawn by `layout/tia.py` with gdstk, 22.8 by 33.3 um. `signoff/tia.toml` judges it alone: DRC, LVS, extraction and its input noise row. The sign-off configuration takes the same drawing through `layout`, so every whole-pixel bench simulates the extracted core. The floorplan and the comparison with the schematic are described in `doc/layout.md`.
+
+![TIA core](doc/tia_layout.png)
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which runs the benches at every corner of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy and pytest. `.ci/run` installs the Python packages and checks that the tools are present.
+It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, Magic, netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy, pytest and gdstk. The layout picture is drawn with the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Python packages and checks that the tools are present.
 
 ## Use
 
@@ -77,14 +87,17 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `make corners` | the same at tt, ss_cold, ss_hot and ff_hot |
 | `make mismatch` | the reception bench at tt with the 20 fixed-seed mismatch samples |
 | `make selftest` | whole pixel in ngspice with the sequencer co-simulated through d_cosim and Verilator |
-| `make test` | unit tests, then `signoff run` of the whole configuration, then the pending list |
+| `make test` | unit tests, then `signoff run` of `signoff/tia.toml` and of the whole configuration, then the pending list |
+| `make layout` | draws the TIA core, extracts it, and runs the sign-off of the drawn core and then of the whole pixel on it |
+| `make gds`, `make extract`, `make layout-plot` | the TIA core's GDS in `build/gds/`, its extraction in `build/extracted/`, and `doc/tia_layout.png` |
+| `make extraction-compare` | noise, loops and reception on the TIA schematic and on the extracted core at the four corners, recorded in `doc/extraction.md` |
 | `make gmid` | rebuilds the gm/ID tables in `gmid/` from ngspice sweeps |
 | `make cosim` | builds the sequencer's d_cosim library from source |
 | `make logic-bench`, `make logic-reset` | the sequencer's self-checking bench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
 | `make crossings` | each block's shortest bench and the reception bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make noise-devices` | the input noise split by device at tt and ss_hot, recorded in `doc/noise.md` |
-| `make layout`, `make datasheet` | not built yet (they fail and say so) |
+| `make datasheet` | not built yet (it fails and says so) |
 
 `python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. The Python model (`python -m honpixelreceiver.model`) is not built yet.
 
@@ -92,13 +105,14 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 
 | Folder | Contents |
 | --- | --- |
+| `layout/` | the TIA core's drawing script and the script that renders its picture |
 | `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector), `tia_stage.spice` (the TIA's stage, which the bias replica also uses) and `pixel.spice`, which joins them |
 | `benches/` | ngspice decks: rx, noise, trip, the four loop benches, droop, startup, selftest, and noise_devices (outside CI) |
-| `honpixelreceiver/` | Python package: the posts that read the reception, loop, droop and start-up benches' waveforms, the simulation netlists' generator, the records of the crossings and the noise by device, and the gm/ID tables' generator and lookup |
+| `honpixelreceiver/` | Python package: the posts that read the reception, loop, droop and start-up benches' waveforms, the simulation netlists' generator, the records of the crossings, the noise by device and the schematic against the extracted core, and the gm/ID tables' generator and lookup |
 | `gmid/` | generated gm/ID tables with their description |
 | `rtl/`, `tb/` | the self-test sequencer, its d_cosim wrapper, its benches |
 | `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the two configurations and the pending list |
 | `crossings/`, `noise/` | configurations for the runs outside CI, which include the sign-off configuration |
-| `tests/` | unit tests; `tests/cases/` holds inputs written by the project |
-| `doc/` | design review, failure notes, how the benches are simulated, the crossings, the noise by device, the mismatch run |
+| `tests/` | unit tests; `tests/cases/` holds inputs written by the project, `tests/faults/` the planted faults' patches |
+| `doc/` | design review, failure notes, how the benches are simulated, the layout, the schematic and extracted core side by side, the crossings, the noise by device, the mismatch run |

@@ -120,6 +120,26 @@ At the crossing of ss, 1.62 V and 125 C with resistors low, Rf's reference is ab
 
 At fs, 125 C, with 0.5 uA ambient, the integrator's output stopped at 0.69 V, which is vout plus the pair's Vsg less its saturation voltage, and the W 0.42 / L 8 sink could not take the ambient at that gate voltage. vout sat 91 mV below vstar, and the canceller and TIA loop benches read -180 deg there. The sink is now W 0.84 / L 4, four times the W/L in the same area, and needs a lower gate. Its higher gm doubled the canceller's crossover to 14 to 22 kHz, which let the canceller take more of a 1 uA burst's mean, so the integrator's tail is halved to 11 nA (four L 20 devices in series) and the crossover is back at 6 to 11 kHz.
 
+## Estimated wire loads in the drawn block
+
+The first LVS of the TIA core failed with "the schematic holds ideal elements, which can't be drawn: cw1, cw2, cwrf". The estimated wire loads on the stage outputs and `vrf` were still in `circuits/tia.spice`. They are gone, since the extracted core now carries its own wiring.
+
+## Poly contact beside the sink's substrate tap
+
+Magic's full rules reported one error (licon.9 with psdm.5a, poly contact to p+ diffusion under 0.235 um) at the sink's gate contact, which faced the substrate tap strip. The tap strip under the sink now stops short of the gate contact.
+
+## Schematic runs beside the extraction
+
+A TIA loop run with `--schematic` read 66.4 deg at ff_hot where the configured netlists read 63.5 deg. That flag replaces every block with its plain schematic, so the bias block also lost res_xhigh_po's restored temperature coefficient, and the two runs differed in more than the layout. The configuration now takes the TIA core's layout from a variable, and `-D tia_layout=` runs the TIA schematic with the other blocks' simulation netlists unchanged (`make extraction-compare`).
+
+## TIA margin over mismatch on the extracted core
+
+The first sign-off run on the extracted core read 49.9 deg at tt over the 100 mismatch samples (sample 69), against 50 deg, and 61.2 deg at ff_hot. With the estimated loads the schematic had read 53.3 and 63.0 deg. The drawn outputs of stages 1 and 2 carry 10.0 and 9.5 fF of wiring, three times the 3 fF estimates, which lowers their poles.
+
+Attempt 1 (not kept): the stage 1 MOS capacitor (W 2 L 2) taken out. A sweep of its width on the schematic showed that it cost margin at every corner (W 0.5 to 2 at ff_hot gave 65.0 to 63.5 deg), and without it the extracted core read 54.2 deg over the samples. The specification asks for that capacitor, to give a maximally flat response, so it could not go (design review, finding 22).
+
+Attempt 2 (kept): the capacitor sized by the new response bench, which measures the overshoot of a 40 nA step. Without it the step at ff_hot overshoots 3.6% at 0.5 uA ambient, and each um of width adds about 0.75 points. At W 0.84 L 2 it reads 4.2% against the 4.3% of a maximally flat pole pair, and every other corner stays under 2.1%. The margin over the samples reads 51.8 deg at tt and 56.7 deg at ss_hot.
+
 ## Overload at cold crossings with ambient (open)
 
 At -40 C with 1 uA peak and 0.5 uA ambient, the width distortion reads above 20% at three crossings (make crossings of 2026-12-23, schematic): 24.98% at sf and 1.62 V, 22.99% at sf and 1.98 V, and 21.98% at ss and 1.62 V with resistors and capacitors low. The locked ss_cold corner reads 19.98%, on the edge of its limit, from the same cause. The canceller takes part of the burst's mean, so in dark chips vout rises well above vstar, where Rf does not compress, and it rises slowly (about 1.4 V/us at sf, 1.62 V, -40 C) while vtia3 sags, because stage 3's shunt gives up its current then (see TIA loop at the bias that a burst leaves). Dark chips are decided late and come out short.
@@ -130,4 +150,11 @@ Attempt 2 (not kept): the rail tie at 30 kohm instead of 60 kohm. The sag fell f
 
 Attempt 3 (not kept): the canceller's tail halved again (eight L 20 devices in series, crossover 6 kHz at ss_cold). It read 19.98% at sf, 1.62 V, -40 C, but only because the 34 us bench then sees less of the canceller's drift onto the burst's mean. The steady state, with the mean fully cancelled, would be no better, so this was not kept as a fix.
 
+On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossings read 24.98%, 21.99% and 21.98% (make crossings of 2026-12-23), and ss_cold reads 18.98%.
+
 The case is listed in signoff/pending. The reception bench does not measure the steady state with the canceller fully settled on a burst's mean.
+
+## False operating point of the canceller bench at a cold crossing (open)
+
+At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run read -180 deg, with `vout` 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run by hand without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
+

@@ -1,6 +1,6 @@
 # Simulating the benches
 
-The benches do not simulate the block files in `circuits/` directly. `python3 -m honpixelreceiver.netlists` (or `make netlists`) writes a simulation copy of each of them to `build/netlists/`, and signoff/honpixelreceiver.toml points every cell there with `netlist = "build/netlists/{cell}.spice"`. The copies differ from the block files in one device only, the kit's res_xhigh_po, which gets its temperature coefficient back. The block files keep the kit's device unchanged, so LVS sees exactly what is drawn. Every make target that simulates builds the netlists first, and a bench run by hand with `signoff sim` needs them built once after any change in `circuits/`.
+The benches do not simulate the block files in `circuits/` directly. `python3 -m honpixelreceiver.netlists` (or `make netlists`) writes a simulation copy of each of them to `build/netlists/`, and signoff/honpixelreceiver.toml points every cell there with `netlist = "build/netlists/{cell}.spice"`, except the TIA core, which is simulated as extracted from its layout (see Extracted TIA core below). The copies differ from the block files in one device only, the kit's res_xhigh_po, which gets its temperature coefficient back. The block files keep the kit's device unchanged, so LVS sees exactly what is drawn. Every make target that simulates builds the netlists first, and a bench run by hand with `signoff sim` needs them built once after any change in `circuits/`.
 
 ## Why the resistor is replaced
 
@@ -39,11 +39,15 @@ Every block that uses res_xhigh_po is affected.
 | bias | W 0.35 / L 80 | Rf replica reference, so Rf itself follows |
 | bias | W 0.35 / L 75 | rail servo zero |
 | bias | W 0.35 / L 10 | tie between `vtia` and `vtia3` |
-| tia | W 0.35 / L 290 | shunt-gate filter |
+| bias | W 0.35 / L 290 | the TIA's shunt-gate filter |
 | postamp | W 0.35 / L 292 | the 2 us average, returning the coupled pair gate to `vstar` |
 
 Rf follows the reference through the replica loop. The honpixelreceiver architecture (Decision margin) estimates it at about +36% at ss_cold to -32% at ff_hot against 500 kohm with the coefficient restored, which is the plan's calculation. The simulation reads Rf's small-signal resistance at zero bias at 583 kohm at ss_cold, 496 kohm at tt and 349 kohm at ff_hot (schematic, Rf at L 9). The reading at ss_cold is lower than the plan's because Rf's copy runs there with only about 0.13 V of overdrive against its 50 mV drop, so its large-signal resistance sits further above the small-signal one than the 9% the reference allows for.
 
+## Extracted TIA core
+
+The configuration gives the cell `tia` the layout `build/gds/tia.gds` through the variable `tia_layout`, so `signoff` extracts it with Magic (capacitance only) and every bench includes the extracted netlist in place of the schematic. `-D tia_layout=` empties the variable, and the bench then runs the TIA schematic with the other blocks' simulation netlists unchanged. `make extraction-compare` runs both this way. `--schematic` is not used for that, because it would also put the plain kit resistor back in the other blocks. The noise split by device (`make noise-devices`) runs the TIA schematic too, because it names the schematic's devices.
+
 ## Shared stage
 
-`circuits/tia_stage.spice` holds the TIA's stage, and both `tia.spice` and `bias.spice` include it, because the bias block's replica is an instance of that very stage. Each block's file must define every subcircuit it uses. In the whole pixel ngspice therefore reads the stage twice and warns "redefinition of .subckt tia_stage, ignored". The two definitions are the same file.
+`circuits/tia_stage.spice` holds the TIA's stage, and both `tia.spice` and `bias.spice` include it, because the bias block's replica is an instance of that very stage. Each block's file must define every subcircuit it uses. When the TIA schematic is simulated, ngspice therefore reads the stage twice and warns "redefinition of .subckt tia_stage, ignored". The two definitions are the same file. The extracted core is flat, so with it the stage is read once, from the bias block.

@@ -13,6 +13,13 @@ CORNERS    := tt ss_cold ss_hot ff_hot
 
 all: cosim
 
+# One signoff sim, with $$log and $$command set before it, into a printout that starts with
+# its command and ends with its exit status, so a record can tell a crashed run from a
+# finished one. The runs outside CI (crossings, extraction-compare) share it.
+PRINTOUT := echo "$$ $$command" > $$log; \
+  $$command >> $$log 2>&1; \
+  echo "exit $$?" >> $$log
+
 include mk/gmid.mk
 include mk/logic.mk
 include mk/flow.mk

@@ -5,14 +5,11 @@ CROSSINGS_DIR    := build/crossings
 CROSSINGS_RECORD := doc/crossings.md
 CROSSINGS_JOBS   := 3
 
-# One signoff sim per line of 'runs', each on one core. Every printout starts with its
-# command and ends with its exit status, so the record can tell a crashed run from a
-# finished one. The record is written before the target fails on any failed run.
+# One signoff sim per line of 'runs', each on one core. The record is written before the
+# target fails on any failed run.
 CROSSINGS_RUN := log=$(CROSSINGS_DIR)/$$1.$$2.log; \
   command="signoff sim $(CROSSINGS_CONFIG) $$2 -j 1 --samples 0 --corner $$1 --out $(CROSSINGS_DIR)/$$1.$$2"; \
-  echo "$$ $$command" > $$log; \
-  $$command >> $$log 2>&1; \
-  echo "exit $$?" >> $$log
+  $(PRINTOUT)
 
 crossings: cosim netlists
 	rm -rf $(CROSSINGS_DIR)

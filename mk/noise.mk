@@ -8,8 +8,9 @@ NOISE_CORNERS := tt ss_hot
 noise-devices: netlists
 	rm -rf $(NOISE_DIR)
 	@for corner in $(NOISE_CORNERS); do \
-	  echo "signoff sim $(NOISE_CONFIG) noise_devices --corner $$corner -j 1 --samples 0 -D tia_layout= --out $(NOISE_DIR)/$$corner"; \
-	  signoff sim $(NOISE_CONFIG) noise_devices --corner $$corner -j 1 --samples 0 -D tia_layout= --out $(NOISE_DIR)/$$corner || exit 1; \
+	  command="signoff sim $(NOISE_CONFIG) noise_devices --corner $$corner -j 1 --samples 0 -D tia_layout= --out $(NOISE_DIR)/$$corner"; \
+	  echo "$$command"; \
+	  $$command || exit 1; \
 	done
 	python3 -m honpixelreceiver.noise_devices record --root $(NOISE_DIR) --corners $(NOISE_CORNERS) \
 	  --out $(NOISE_RECORD)

@@ -31,18 +31,20 @@ include mk/extraction.mk
 netlists:
 	python3 -m honpixelreceiver.netlists > /dev/null
 
+# The whole-pixel benches below simulate the TIA core extracted from the drawn GDS.
+
 # whole channel at typical, 40 nA with 0 and 0.5 uA ambient
 # The sweep is set here, so the tool's row verdicts (which name other signal levels) are left out.
-typ: netlists
+typ: netlists gds
 	set -o pipefail; $(SIM) rx --corner tt --samples 0 --at isig=4e-8 --at iamb=0,5e-7 | grep -v '^row '
 
-corners: netlists
+corners: netlists gds
 	@for corner in $(CORNERS); do $(SIM) rx --corner $$corner --samples 0 || exit 1; done
 
-mismatch: netlists
+mismatch: netlists gds
 	$(SIM) rx --corner tt
 
-selftest: cosim netlists
+selftest: cosim netlists gds
 	$(SIM) selftest --corner tt
 
 # TIA core drawn by script, then extracted by Magic

@@ -11,7 +11,7 @@ CROSSINGS_RUN := log=$(CROSSINGS_DIR)/$$1.$$2.log; \
   command="signoff sim $(CROSSINGS_CONFIG) $$2 -j 1 --samples 0 --corner $$1 --out $(CROSSINGS_DIR)/$$1.$$2"; \
   $(PRINTOUT)
 
-crossings: cosim netlists
+crossings: cosim netlists gds
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
 	set -o pipefail; python3 -m honpixelreceiver.crossings --config $(CROSSINGS_CONFIG) runs \

@@ -14,6 +14,7 @@ cwout vout vss 15f
 cwfb vfb vss 10f
 cwdc vdcgate vss 10f
 cwcs ics vss 5f
+cwcsf vcs vss 5f
 cwstar vstar vss 10f
 cwrxd rxd vss 5f
 .ends

@@ -71,7 +71,7 @@ Rows not met, as signoff printed them:
 | ff_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |
 | ff_hot_high_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_high_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |
-| ss_cold_low_passives_low | overload_distortion | missed: 21.98 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.07 to 21.98, 1 outside |
+| ss_cold_low_passives_low | overload_distortion | missed: 21.97 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.08 to 21.97, 1 outside |
 | ss_hot_low_passives_low | stretch_4u | missed: 64 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-06 |
 | ss_cold_low_passives_low | pm_canceller | missed: -180 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 |
 
@@ -79,76 +79,76 @@ Rows not met, as signoff printed them:
 
 | Crossing | Point | ivdd | vsupply | power_uw | errors | pwd_pct | latency_ns | vtia3_sag_mv | vtia_sag_mv | vout_swing_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | iamb=0 isig=4e-08 | -3.4685e-05 | 1.62 | 56.19 | 0 | 17.97 | 87.67 | 7.91 | 0.43 | 22.56 |
+| sf_cold_low | iamb=0 isig=4e-08 | -3.4685e-05 | 1.62 | 56.19 | 0 | 17.97 | 87.67 | 7.91 | 0.43 | 22.57 |
 | sf_cold_low | iamb=5e-07 isig=4e-08 | -3.4768e-05 | 1.62 | 56.323 | 0 | 9.97 | 84.04 | 5.97 | 0.41 | 25.53 |
-| sf_cold_low | iamb=0 isig=1e-06 | -3.8308e-05 | 1.62 | 62.059 | 0 | 16.98 | 75.11 | 160.3 | 9.82 | 351.56 |
-| sf_cold_low | iamb=5e-07 isig=1e-06 | -3.9613e-05 | 1.62 | 64.173 | 0 | 24.98 | 73.21 | 148.9 | 14.4 | 683.68 |
-| sf_cold_low | iamb=0 isig=4e-06 | -6.1269e-05 | 1.62 | 99.257 | 0 | 71.98 | 122.38 | 348.25 | 96.7 | 1012.6 |
-| sf_hot_low | iamb=0 isig=4e-08 | -3.4239e-05 | 1.62 | 55.468 | 0 | 6.01 | 85.72 | 5.46 | 0.38 | 17.77 |
-| sf_hot_low | iamb=5e-07 isig=4e-08 | -3.4362e-05 | 1.62 | 55.667 | 0 | 4.51 | 83.71 | 4.76 | 0.37 | 20.81 |
-| sf_hot_low | iamb=0 isig=1e-06 | -3.7207e-05 | 1.62 | 60.275 | 0 | 9.99 | 72.88 | 147.3 | 9.57 | 339.75 |
-| sf_hot_low | iamb=5e-07 isig=1e-06 | -3.7245e-05 | 1.62 | 60.336 | 0 | 8.99 | 71.89 | 138.67 | 10.66 | 434.97 |
+| sf_cold_low | iamb=0 isig=1e-06 | -3.8308e-05 | 1.62 | 62.058 | 0 | 16.98 | 75.13 | 160.3 | 9.81 | 351.73 |
+| sf_cold_low | iamb=5e-07 isig=1e-06 | -3.9612e-05 | 1.62 | 64.172 | 0 | 24.98 | 73.21 | 148.9 | 14.38 | 684.04 |
+| sf_cold_low | iamb=0 isig=4e-06 | -6.1248e-05 | 1.62 | 99.222 | 0 | 71.98 | 122.38 | 348.28 | 96.51 | 1009.2 |
+| sf_hot_low | iamb=0 isig=4e-08 | -3.4239e-05 | 1.62 | 55.468 | 0 | 6.02 | 85.72 | 5.46 | 0.38 | 17.78 |
+| sf_hot_low | iamb=5e-07 isig=4e-08 | -3.4362e-05 | 1.62 | 55.667 | 0 | 4.55 | 83.72 | 4.76 | 0.37 | 20.81 |
+| sf_hot_low | iamb=0 isig=1e-06 | -3.7206e-05 | 1.62 | 60.274 | 0 | 9.99 | 72.88 | 147.31 | 9.56 | 339.74 |
+| sf_hot_low | iamb=5e-07 isig=1e-06 | -3.7244e-05 | 1.62 | 60.336 | 0 | 8.99 | 71.89 | 138.67 | 10.65 | 434.87 |
 | sf_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_low.rx/spec/rx/sf_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| sf_cold_high | iamb=0 isig=4e-08 | -3.5921e-05 | 1.98 | 71.124 | 0 | 15.98 | 81.87 | 7.85 | 0.42 | 21.97 |
-| sf_cold_high | iamb=5e-07 isig=4e-08 | -3.6008e-05 | 1.98 | 71.295 | 0 | 8.99 | 78.04 | 5.92 | 0.41 | 24.91 |
-| sf_cold_high | iamb=0 isig=1e-06 | -3.9467e-05 | 1.98 | 78.145 | 0 | 15.99 | 71.87 | 159.54 | 9.78 | 344.7 |
-| sf_cold_high | iamb=5e-07 isig=1e-06 | -4.0588e-05 | 1.98 | 80.363 | 0 | 21.99 | 69.96 | 148.43 | 13.82 | 634.06 |
-| sf_cold_high | iamb=0 isig=4e-06 | -6.2931e-05 | 1.98 | 124.6 | 0 | 67.99 | 116.65 | 356.7 | 101.6 | 1029 |
-| sf_hot_high | iamb=0 isig=4e-08 | -3.5104e-05 | 1.98 | 69.506 | 0 | 5.99 | 81.88 | 5.24 | 0.37 | 16.9 |
-| sf_hot_high | iamb=5e-07 isig=4e-08 | -3.5218e-05 | 1.98 | 69.732 | 0 | 3.99 | 80.71 | 4.59 | 0.36 | 19.86 |
-| sf_hot_high | iamb=0 isig=1e-06 | -3.797e-05 | 1.98 | 75.181 | 0 | 9.99 | 70.37 | 142.79 | 9.3 | 330.61 |
-| sf_hot_high | iamb=5e-07 isig=1e-06 | -3.7988e-05 | 1.98 | 75.217 | 0 | 8.99 | 69.53 | 134.83 | 10.21 | 414.83 |
+| sf_cold_high | iamb=0 isig=4e-08 | -3.5921e-05 | 1.98 | 71.124 | 0 | 15.98 | 81.87 | 7.85 | 0.42 | 21.98 |
+| sf_cold_high | iamb=5e-07 isig=4e-08 | -3.6007e-05 | 1.98 | 71.295 | 0 | 8.99 | 78.04 | 5.92 | 0.41 | 24.91 |
+| sf_cold_high | iamb=0 isig=1e-06 | -3.9467e-05 | 1.98 | 78.145 | 0 | 15.99 | 71.87 | 159.54 | 9.77 | 344.86 |
+| sf_cold_high | iamb=5e-07 isig=1e-06 | -4.0588e-05 | 1.98 | 80.363 | 0 | 21.99 | 70.03 | 148.43 | 13.79 | 634.42 |
+| sf_cold_high | iamb=0 isig=4e-06 | -6.2898e-05 | 1.98 | 124.54 | 0 | 67.99 | 116.62 | 356.72 | 101.46 | 1024.7 |
+| sf_hot_high | iamb=0 isig=4e-08 | -3.5104e-05 | 1.98 | 69.505 | 0 | 5.99 | 81.88 | 5.24 | 0.37 | 16.9 |
+| sf_hot_high | iamb=5e-07 isig=4e-08 | -3.5218e-05 | 1.98 | 69.731 | 0 | 3.99 | 80.71 | 4.59 | 0.36 | 19.86 |
+| sf_hot_high | iamb=0 isig=1e-06 | -3.797e-05 | 1.98 | 75.18 | 0 | 9.99 | 70.37 | 142.79 | 9.29 | 330.59 |
+| sf_hot_high | iamb=5e-07 isig=1e-06 | -3.7988e-05 | 1.98 | 75.216 | 0 | 8.99 | 69.53 | 134.83 | 10.2 | 414.76 |
 | sf_hot_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_high.rx/spec/rx/sf_hot_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| fs_cold_low | iamb=0 isig=4e-08 | -3.6483e-05 | 1.62 | 59.103 | 0 | 7.99 | 63.33 | 7.47 | 0.44 | 20.84 |
+| fs_cold_low | iamb=0 isig=4e-08 | -3.6483e-05 | 1.62 | 59.103 | 0 | 7.99 | 63.34 | 7.47 | 0.44 | 20.84 |
 | fs_cold_low | iamb=5e-07 isig=4e-08 | -3.6561e-05 | 1.62 | 59.229 | 0 | 3.99 | 60.55 | 5.45 | 0.42 | 23.8 |
-| fs_cold_low | iamb=0 isig=1e-06 | -3.9858e-05 | 1.62 | 64.571 | 0 | 8.99 | 53.87 | 147.99 | 9.55 | 365.02 |
-| fs_cold_low | iamb=5e-07 isig=1e-06 | -4.0983e-05 | 1.62 | 66.392 | 0 | 10.99 | 52.7 | 136.73 | 13.23 | 594.81 |
-| fs_cold_low | iamb=0 isig=4e-06 | -6.1245e-05 | 1.62 | 99.218 | 0 | 40.97 | 94.36 | 393.52 | 143.33 | 1053.3 |
-| fs_hot_low | iamb=0 isig=4e-08 | -3.6896e-05 | 1.62 | 59.772 | 0 | 2.99 | 70.07 | 5.69 | 0.42 | 17.55 |
-| fs_hot_low | iamb=5e-07 isig=4e-08 | -3.7043e-05 | 1.62 | 60.01 | 0 | 4.97 | 68.19 | 4.83 | 0.39 | 20.29 |
-| fs_hot_low | iamb=0 isig=1e-06 | -3.9492e-05 | 1.62 | 63.977 | 0 | 5.3 | 60.2 | 142.64 | 9.88 | 342.52 |
-| fs_hot_low | iamb=5e-07 isig=1e-06 | -3.9542e-05 | 1.62 | 64.058 | 0 | 5 | 59.38 | 136.68 | 10.14 | 383.27 |
+| fs_cold_low | iamb=0 isig=1e-06 | -3.9858e-05 | 1.62 | 64.57 | 0 | 8.99 | 53.87 | 147.99 | 9.54 | 364.97 |
+| fs_cold_low | iamb=5e-07 isig=1e-06 | -4.0982e-05 | 1.62 | 66.391 | 0 | 10.99 | 52.7 | 136.73 | 13.21 | 594.69 |
+| fs_cold_low | iamb=0 isig=4e-06 | -6.1226e-05 | 1.62 | 99.187 | 0 | 40.9 | 94.54 | 393.54 | 143.07 | 1053 |
+| fs_hot_low | iamb=0 isig=4e-08 | -3.6896e-05 | 1.62 | 59.772 | 0 | 2.99 | 70.16 | 5.69 | 0.42 | 17.55 |
+| fs_hot_low | iamb=5e-07 isig=4e-08 | -3.7043e-05 | 1.62 | 60.01 | 0 | 4.97 | 68.19 | 4.83 | 0.39 | 20.28 |
+| fs_hot_low | iamb=0 isig=1e-06 | -3.9492e-05 | 1.62 | 63.977 | 0 | 5.31 | 60.2 | 142.64 | 9.87 | 342.5 |
+| fs_hot_low | iamb=5e-07 isig=1e-06 | -3.9542e-05 | 1.62 | 64.058 | 0 | 5 | 59.38 | 136.68 | 10.14 | 383.28 |
 | fs_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_low.rx/spec/rx/fs_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| fs_cold_high | iamb=0 isig=4e-08 | -3.7684e-05 | 1.98 | 74.615 | 0 | 6.99 | 60.66 | 7.33 | 0.43 | 20.27 |
-| fs_cold_high | iamb=5e-07 isig=4e-08 | -3.776e-05 | 1.98 | 74.765 | 0 | 3.01 | 57.93 | 5.36 | 0.41 | 23.25 |
-| fs_cold_high | iamb=0 isig=1e-06 | -4.0994e-05 | 1.98 | 81.168 | 0 | 7.99 | 52.03 | 146.55 | 9.39 | 359.18 |
-| fs_cold_high | iamb=5e-07 isig=1e-06 | -4.1978e-05 | 1.98 | 83.116 | 0 | 9.99 | 51.03 | 135.54 | 12.72 | 556.29 |
-| fs_cold_high | iamb=0 isig=4e-06 | -6.2604e-05 | 1.98 | 123.96 | 0 | 36.99 | 91.36 | 396.76 | 145.63 | 1065.2 |
-| fs_hot_high | iamb=0 isig=4e-08 | -3.7995e-05 | 1.98 | 75.231 | 0 | 4.02 | 67.58 | 5.4 | 0.4 | 16.49 |
-| fs_hot_high | iamb=5e-07 isig=4e-08 | -3.815e-05 | 1.98 | 75.537 | 0 | 5.98 | 66.04 | 4.59 | 0.37 | 19.55 |
-| fs_hot_high | iamb=0 isig=1e-06 | -4.0348e-05 | 1.98 | 79.89 | 0 | 5 | 58.1 | 137.24 | 9.57 | 330.95 |
-| fs_hot_high | iamb=5e-07 isig=1e-06 | -4.038e-05 | 1.98 | 79.953 | 0 | 4.87 | 57.46 | 130.32 | 9.92 | 384.81 |
+| fs_cold_high | iamb=0 isig=4e-08 | -3.7684e-05 | 1.98 | 74.615 | 0 | 6.99 | 60.67 | 7.33 | 0.43 | 20.27 |
+| fs_cold_high | iamb=5e-07 isig=4e-08 | -3.776e-05 | 1.98 | 74.765 | 0 | 3.01 | 57.94 | 5.36 | 0.41 | 23.25 |
+| fs_cold_high | iamb=0 isig=1e-06 | -4.0994e-05 | 1.98 | 81.168 | 0 | 7.99 | 52.03 | 146.55 | 9.38 | 359.13 |
+| fs_cold_high | iamb=5e-07 isig=1e-06 | -4.1978e-05 | 1.98 | 83.117 | 0 | 9.99 | 51.03 | 135.54 | 12.7 | 556.21 |
+| fs_cold_high | iamb=0 isig=4e-06 | -6.2579e-05 | 1.98 | 123.91 | 0 | 36.99 | 91.37 | 396.77 | 145.36 | 1064.9 |
+| fs_hot_high | iamb=0 isig=4e-08 | -3.7995e-05 | 1.98 | 75.231 | 0 | 4.02 | 67.55 | 5.4 | 0.4 | 16.49 |
+| fs_hot_high | iamb=5e-07 isig=4e-08 | -3.815e-05 | 1.98 | 75.537 | 0 | 5.98 | 66.05 | 4.59 | 0.37 | 19.55 |
+| fs_hot_high | iamb=0 isig=1e-06 | -4.0348e-05 | 1.98 | 79.889 | 0 | 5 | 58.11 | 137.24 | 9.56 | 330.93 |
+| fs_hot_high | iamb=5e-07 isig=1e-06 | -4.038e-05 | 1.98 | 79.953 | 0 | 4.87 | 57.47 | 130.32 | 9.91 | 384.79 |
 | fs_hot_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_high.rx/spec/rx/fs_hot_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ff_hot_low | iamb=0 isig=4e-08 | -3.5454e-05 | 1.62 | 57.435 | 0 | 2.99 | 66.48 | 4.61 | 0.35 | 15.39 |
+| ff_hot_low | iamb=0 isig=4e-08 | -3.5453e-05 | 1.62 | 57.435 | 0 | 2.99 | 66.49 | 4.61 | 0.35 | 15.38 |
 | ff_hot_low | iamb=5e-07 isig=4e-08 | -3.5593e-05 | 1.62 | 57.661 | 0 | 4 | 65.11 | 3.92 | 0.33 | 18.17 |
-| ff_hot_low | iamb=0 isig=1e-06 | -3.7857e-05 | 1.62 | 61.329 | 0 | 5 | 57.04 | 120.45 | 8.46 | 309.28 |
-| ff_hot_low | iamb=5e-07 isig=1e-06 | -3.7842e-05 | 1.62 | 61.304 | 0 | 4.99 | 56.54 | 113.16 | 8.84 | 372.79 |
+| ff_hot_low | iamb=0 isig=1e-06 | -3.7857e-05 | 1.62 | 61.329 | 0 | 5 | 57.04 | 120.45 | 8.45 | 309.23 |
+| ff_hot_low | iamb=5e-07 isig=1e-06 | -3.7842e-05 | 1.62 | 61.304 | 0 | 4.99 | 56.54 | 113.16 | 8.83 | 372.73 |
 | ff_hot_low | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ss_cold_high | iamb=0 isig=4e-08 | -3.6976e-05 | 1.98 | 73.212 | 0 | 16.99 | 78.87 | 8.67 | 0.49 | 24.24 |
-| ss_cold_high | iamb=5e-07 isig=4e-08 | -3.7068e-05 | 1.98 | 73.395 | 0 | 8.99 | 75.14 | 6.67 | 0.48 | 27.73 |
-| ss_cold_high | iamb=0 isig=1e-06 | -4.0931e-05 | 1.98 | 81.043 | 0 | 16.99 | 72.03 | 176.88 | 12.11 | 380.25 |
-| ss_cold_high | iamb=5e-07 isig=1e-06 | -4.2248e-05 | 1.98 | 83.65 | 0 | 17.99 | 69.87 | 165.93 | 16.64 | 689.74 |
-| ss_cold_high | iamb=0 isig=4e-06 | -6.8735e-05 | 1.98 | 136.09 | 0 | 59.99 | 118.2 | 415 | 135.6 | 1175.8 |
-| ff_hot_high_passives_high | iamb=0 isig=4e-08 | -3.6525e-05 | 1.98 | 72.32 | 0 | 3.95 | 71.54 | 5.91 | 0.4 | 17.99 |
+| ss_cold_high | iamb=0 isig=4e-08 | -3.6976e-05 | 1.98 | 73.212 | 0 | 16.99 | 78.87 | 8.67 | 0.49 | 24.25 |
+| ss_cold_high | iamb=5e-07 isig=4e-08 | -3.7068e-05 | 1.98 | 73.395 | 0 | 8.99 | 75.16 | 6.68 | 0.48 | 27.74 |
+| ss_cold_high | iamb=0 isig=1e-06 | -4.093e-05 | 1.98 | 81.042 | 0 | 16.99 | 72.03 | 176.88 | 12.09 | 380.44 |
+| ss_cold_high | iamb=5e-07 isig=1e-06 | -4.2247e-05 | 1.98 | 83.648 | 0 | 17.99 | 69.87 | 165.93 | 16.61 | 690.16 |
+| ss_cold_high | iamb=0 isig=4e-06 | -6.8687e-05 | 1.98 | 136 | 0 | 59.99 | 118.2 | 415.04 | 135 | 1174.1 |
+| ff_hot_high_passives_high | iamb=0 isig=4e-08 | -3.6525e-05 | 1.98 | 72.32 | 0 | 3.95 | 71.54 | 5.91 | 0.4 | 18 |
 | ff_hot_high_passives_high | iamb=5e-07 isig=4e-08 | -3.6625e-05 | 1.98 | 72.518 | 0 | 4.06 | 69.37 | 4.93 | 0.38 | 20.96 |
-| ff_hot_high_passives_high | iamb=0 isig=1e-06 | -3.9064e-05 | 1.98 | 77.347 | 0 | 6.99 | 62.2 | 144.48 | 9.43 | 333.88 |
-| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | -3.9157e-05 | 1.98 | 77.531 | 0 | 5.99 | 61.19 | 136.18 | 10.32 | 406.89 |
+| ff_hot_high_passives_high | iamb=0 isig=1e-06 | -3.9064e-05 | 1.98 | 77.347 | 0 | 6.99 | 62.2 | 144.48 | 9.42 | 333.85 |
+| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | -3.9157e-05 | 1.98 | 77.53 | 0 | 5.99 | 61.19 | 136.18 | 10.31 | 406.84 |
 | ff_hot_high_passives_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ff_hot_low_passives_high | iamb=0 isig=4e-08 | -3.5474e-05 | 1.62 | 57.467 | 0 | 4.98 | 73.62 | 6.12 | 0.41 | 18.78 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=4e-08 | -3.5601e-05 | 1.62 | 57.674 | 0 | 4.01 | 71.55 | 5.09 | 0.39 | 21.66 |
-| ff_hot_low_passives_high | iamb=0 isig=1e-06 | -3.8202e-05 | 1.62 | 61.887 | 0 | 6.99 | 63.87 | 147.9 | 9.63 | 340.87 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | -3.8296e-05 | 1.62 | 62.04 | 0 | 5.99 | 62.79 | 139.96 | 10.46 | 407.12 |
+| ff_hot_low_passives_high | iamb=0 isig=4e-08 | -3.5474e-05 | 1.62 | 57.467 | 0 | 4.98 | 73.63 | 6.12 | 0.41 | 18.78 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=4e-08 | -3.5601e-05 | 1.62 | 57.674 | 0 | 4.01 | 71.55 | 5.09 | 0.39 | 21.65 |
+| ff_hot_low_passives_high | iamb=0 isig=1e-06 | -3.8202e-05 | 1.62 | 61.887 | 0 | 6.99 | 63.87 | 147.9 | 9.63 | 340.84 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | -3.8296e-05 | 1.62 | 62.04 | 0 | 5.99 | 62.79 | 139.97 | 10.45 | 407.09 |
 | ff_hot_low_passives_high | iamb=0 isig=4e-06 | failed: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |  |  |  |  |  |  |  |  |
-| ss_cold_low_passives_low | iamb=0 isig=4e-08 | -3.571e-05 | 1.62 | 57.85 | 0 | 10.98 | 74.67 | 7.08 | 0.43 | 20.73 |
+| ss_cold_low_passives_low | iamb=0 isig=4e-08 | -3.571e-05 | 1.62 | 57.85 | 0 | 10.98 | 74.68 | 7.08 | 0.43 | 20.74 |
 | ss_cold_low_passives_low | iamb=5e-07 isig=4e-08 | -3.5791e-05 | 1.62 | 57.982 | 0 | 7.99 | 71.55 | 5.44 | 0.41 | 23.99 |
-| ss_cold_low_passives_low | iamb=0 isig=1e-06 | -3.9517e-05 | 1.62 | 64.018 | 0 | 12.07 | 65.05 | 155.53 | 9.73 | 350.44 |
-| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | -4.0554e-05 | 1.62 | 65.697 | 0 | 21.98 | 63.84 | 144.25 | 14.11 | 652.83 |
-| ss_cold_low_passives_low | iamb=0 isig=4e-06 | -6.4833e-05 | 1.62 | 105.03 | 0 | 55.96 | 109.71 | 381.49 | 120.62 | 1105.9 |
-| ss_hot_low_passives_low | iamb=0 isig=4e-08 | -3.4883e-05 | 1.62 | 56.51 | 0 | 4.4 | 76.9 | 4.81 | 0.36 | 16.52 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=4e-08 | -3.5008e-05 | 1.62 | 56.713 | 0 | 3.01 | 75.58 | 4.3 | 0.35 | 19.58 |
-| ss_hot_low_passives_low | iamb=0 isig=1e-06 | -3.7942e-05 | 1.62 | 61.467 | 0 | 7.99 | 65.1 | 138.44 | 9.35 | 348.34 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | -3.7895e-05 | 1.62 | 61.39 | 0 | 7.98 | 64.68 | 131.14 | 9.87 | 433.58 |
-| ss_hot_low_passives_low | iamb=0 isig=4e-06 | -5.6513e-05 | 1.62 | 91.551 | 64 | 100 | 304.31 | 222.41 | 48.85 | 274.01 |
+| ss_cold_low_passives_low | iamb=0 isig=1e-06 | -3.9517e-05 | 1.62 | 64.018 | 0 | 12.08 | 65.05 | 155.54 | 9.72 | 350.55 |
+| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | -4.0553e-05 | 1.62 | 65.696 | 0 | 21.97 | 63.84 | 144.25 | 14.09 | 653.03 |
+| ss_cold_low_passives_low | iamb=0 isig=4e-06 | -6.4784e-05 | 1.62 | 104.95 | 0 | 55.9 | 109.71 | 381.56 | 119.71 | 1100.5 |
+| ss_hot_low_passives_low | iamb=0 isig=4e-08 | -3.4883e-05 | 1.62 | 56.51 | 0 | 4.36 | 76.9 | 4.81 | 0.36 | 16.52 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=4e-08 | -3.5008e-05 | 1.62 | 56.713 | 0 | 3.01 | 75.58 | 4.3 | 0.35 | 19.57 |
+| ss_hot_low_passives_low | iamb=0 isig=1e-06 | -3.7942e-05 | 1.62 | 61.467 | 0 | 7.99 | 65.1 | 138.44 | 9.34 | 348.32 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | -3.7895e-05 | 1.62 | 61.39 | 0 | 7.98 | 64.68 | 131.14 | 9.86 | 433.49 |
+| ss_hot_low_passives_low | iamb=0 isig=4e-06 | -5.6513e-05 | 1.62 | 91.551 | 64 | 100 | 304.77 | 222.4 | 48.83 | 274.45 |
 
 Rows, as signoff printed them:
 
@@ -158,85 +158,85 @@ Rows, as signoff printed them:
 | sf_cold_low | reception | met: 0 (at most 0) at sf_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_low | overload | met: 0 (at most 0) at sf_cold_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | sf_cold_low | overload_distortion | missed: 24.98 % (at most 20) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 16.98 to 24.98, 1 outside |
-| sf_cold_low | power | met: 56.32341 uW (at most 100) at sf_cold_low iamb=5e-07 isig=4e-08; 2 values from 56.19 to 56.323 |
+| sf_cold_low | power | met: 56.32338 uW (at most 100) at sf_cold_low iamb=5e-07 isig=4e-08; 2 values from 56.19 to 56.323 |
 | sf_cold_low | stretch_4u | met: 0 (at most 0) at sf_cold_low iamb=0 isig=4e-06 |
 | sf_hot_low | reception_tt | met: 0 (at most 0) at sf_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_low | reception | met: 0 (at most 0) at sf_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_low | overload | met: 0 (at most 0) at sf_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | sf_hot_low | overload_distortion | met: 9.99 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 8.99 to 9.99 |
-| sf_hot_low | power | met: 55.66696 uW (at most 100) at sf_hot_low iamb=5e-07 isig=4e-08; 2 values from 55.468 to 55.667 |
+| sf_hot_low | power | met: 55.66694 uW (at most 100) at sf_hot_low iamb=5e-07 isig=4e-08; 2 values from 55.468 to 55.667 |
 | sf_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_low.rx/spec/rx/sf_hot_low_iamb_0_isig_4e-06/post.log |
 | sf_cold_high | reception_tt | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_high | reception | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_cold_high | overload | met: 0 (at most 0) at sf_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | sf_cold_high | overload_distortion | missed: 21.99 % (at most 20) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 15.99 to 21.99, 1 outside |
-| sf_cold_high | power | met: 71.29497 uW (at most 100) at sf_cold_high iamb=5e-07 isig=4e-08; 2 values from 71.124 to 71.295 |
+| sf_cold_high | power | met: 71.29467 uW (at most 100) at sf_cold_high iamb=5e-07 isig=4e-08; 2 values from 71.124 to 71.295 |
 | sf_cold_high | stretch_4u | met: 0 (at most 0) at sf_cold_high iamb=0 isig=4e-06 |
 | sf_hot_high | reception_tt | met: 0 (at most 0) at sf_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_high | reception | met: 0 (at most 0) at sf_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | sf_hot_high | overload | met: 0 (at most 0) at sf_hot_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | sf_hot_high | overload_distortion | met: 9.99 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 8.99 to 9.99 |
-| sf_hot_high | power | met: 69.7316 uW (at most 100) at sf_hot_high iamb=5e-07 isig=4e-08; 2 values from 69.506 to 69.732 |
+| sf_hot_high | power | met: 69.73128 uW (at most 100) at sf_hot_high iamb=5e-07 isig=4e-08; 2 values from 69.505 to 69.731 |
 | sf_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at sf_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/sf_hot_high.rx/spec/rx/sf_hot_high_iamb_0_isig_4e-06/post.log |
 | fs_cold_low | reception_tt | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_low | reception | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_low | overload | met: 0 (at most 0) at fs_cold_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | fs_cold_low | overload_distortion | met: 10.99 % (at most 20) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 8.99 to 10.99 |
-| fs_cold_low | power | met: 59.22908 uW (at most 100) at fs_cold_low iamb=5e-07 isig=4e-08; 2 values from 59.103 to 59.229 |
+| fs_cold_low | power | met: 59.2291 uW (at most 100) at fs_cold_low iamb=5e-07 isig=4e-08; 2 values from 59.103 to 59.229 |
 | fs_cold_low | stretch_4u | met: 0 (at most 0) at fs_cold_low iamb=0 isig=4e-06 |
 | fs_hot_low | reception_tt | met: 0 (at most 0) at fs_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_low | reception | met: 0 (at most 0) at fs_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_low | overload | met: 0 (at most 0) at fs_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| fs_hot_low | overload_distortion | met: 5.3 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 5 to 5.3 |
-| fs_hot_low | power | met: 60.00976 uW (at most 100) at fs_hot_low iamb=5e-07 isig=4e-08; 2 values from 59.772 to 60.01 |
+| fs_hot_low | overload_distortion | met: 5.31 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 5 to 5.31 |
+| fs_hot_low | power | met: 60.00981 uW (at most 100) at fs_hot_low iamb=5e-07 isig=4e-08; 2 values from 59.772 to 60.01 |
 | fs_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_low.rx/spec/rx/fs_hot_low_iamb_0_isig_4e-06/post.log |
 | fs_cold_high | reception_tt | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_high | reception | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_cold_high | overload | met: 0 (at most 0) at fs_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | fs_cold_high | overload_distortion | met: 9.99 % (at most 20) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 7.99 to 9.99 |
-| fs_cold_high | power | met: 74.7651 uW (at most 100) at fs_cold_high iamb=5e-07 isig=4e-08; 2 values from 74.615 to 74.765 |
+| fs_cold_high | power | met: 74.76482 uW (at most 100) at fs_cold_high iamb=5e-07 isig=4e-08; 2 values from 74.615 to 74.765 |
 | fs_cold_high | stretch_4u | met: 0 (at most 0) at fs_cold_high iamb=0 isig=4e-06 |
 | fs_hot_high | reception_tt | met: 0 (at most 0) at fs_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_high | reception | met: 0 (at most 0) at fs_hot_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | fs_hot_high | overload | met: 0 (at most 0) at fs_hot_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | fs_hot_high | overload_distortion | met: 5 % (at most 20) at fs_hot_high iamb=0 isig=1e-06; 2 values from 4.87 to 5 |
-| fs_hot_high | power | met: 75.53724 uW (at most 100) at fs_hot_high iamb=5e-07 isig=4e-08; 2 values from 75.231 to 75.537 |
+| fs_hot_high | power | met: 75.53728 uW (at most 100) at fs_hot_high iamb=5e-07 isig=4e-08; 2 values from 75.231 to 75.537 |
 | fs_hot_high | stretch_4u | not measured: 1 of 1 runs gave no value: at fs_hot_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/fs_hot_high.rx/spec/rx/fs_hot_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low | reception_tt | met: 0 (at most 0) at ff_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low | reception | met: 0 (at most 0) at ff_hot_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low | overload | met: 0 (at most 0) at ff_hot_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | ff_hot_low | overload_distortion | met: 5 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 4.99 to 5 |
-| ff_hot_low | power | met: 57.66142 uW (at most 100) at ff_hot_low iamb=5e-07 isig=4e-08; 2 values from 57.435 to 57.661 |
+| ff_hot_low | power | met: 57.66137 uW (at most 100) at ff_hot_low iamb=5e-07 isig=4e-08; 2 values from 57.435 to 57.661 |
 | ff_hot_low | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low.rx/spec/rx/ff_hot_low_iamb_0_isig_4e-06/post.log |
 | ss_cold_high | reception_tt | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_high | reception | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_high | overload | met: 0 (at most 0) at ss_cold_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | ss_cold_high | overload_distortion | met: 17.99 % (at most 20) at ss_cold_high iamb=5e-07 isig=1e-06; 2 values from 16.99 to 17.99 |
-| ss_cold_high | power | met: 73.39504 uW (at most 100) at ss_cold_high iamb=5e-07 isig=4e-08; 2 values from 73.212 to 73.395 |
+| ss_cold_high | power | met: 73.39535 uW (at most 100) at ss_cold_high iamb=5e-07 isig=4e-08; 2 values from 73.212 to 73.395 |
 | ss_cold_high | stretch_4u | met: 0 (at most 0) at ss_cold_high iamb=0 isig=4e-06 |
 | ff_hot_high_passives_high | reception_tt | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_high_passives_high | reception | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_high_passives_high | overload | met: 0 (at most 0) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | ff_hot_high_passives_high | overload_distortion | met: 6.99 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 5.99 to 6.99 |
-| ff_hot_high_passives_high | power | met: 72.51815 uW (at most 100) at ff_hot_high_passives_high iamb=5e-07 isig=4e-08; 2 values from 72.32 to 72.518 |
+| ff_hot_high_passives_high | power | met: 72.51786 uW (at most 100) at ff_hot_high_passives_high iamb=5e-07 isig=4e-08; 2 values from 72.32 to 72.518 |
 | ff_hot_high_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_high_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log |
 | ff_hot_low_passives_high | reception_tt | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low_passives_high | reception | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ff_hot_low_passives_high | overload | met: 0 (at most 0) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | ff_hot_low_passives_high | overload_distortion | met: 6.99 % (at most 20) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 5.99 to 6.99 |
-| ff_hot_low_passives_high | power | met: 57.67398 uW (at most 100) at ff_hot_low_passives_high iamb=5e-07 isig=4e-08; 2 values from 57.467 to 57.674 |
+| ff_hot_low_passives_high | power | met: 57.67391 uW (at most 100) at ff_hot_low_passives_high iamb=5e-07 isig=4e-08; 2 values from 57.467 to 57.674 |
 | ff_hot_low_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |
 | ss_cold_low_passives_low | reception_tt | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_low_passives_low | reception | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_cold_low_passives_low | overload | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
-| ss_cold_low_passives_low | overload_distortion | missed: 21.98 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.07 to 21.98, 1 outside |
-| ss_cold_low_passives_low | power | met: 57.98178 uW (at most 100) at ss_cold_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 57.85 to 57.982 |
+| ss_cold_low_passives_low | overload_distortion | missed: 21.97 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.08 to 21.97, 1 outside |
+| ss_cold_low_passives_low | power | met: 57.98176 uW (at most 100) at ss_cold_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 57.85 to 57.982 |
 | ss_cold_low_passives_low | stretch_4u | met: 0 (at most 0) at ss_cold_low_passives_low iamb=0 isig=4e-06 |
 | ss_hot_low_passives_low | reception_tt | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_hot_low_passives_low | reception | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-08; 2 values from 0 to 0 |
 | ss_hot_low_passives_low | overload | met: 0 (at most 0) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 0 to 0 |
 | ss_hot_low_passives_low | overload_distortion | met: 7.99 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 7.98 to 7.99 |
-| ss_hot_low_passives_low | power | met: 56.71257 uW (at most 100) at ss_hot_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 56.51 to 56.713 |
+| ss_hot_low_passives_low | power | met: 56.71256 uW (at most 100) at ss_hot_low_passives_low iamb=5e-07 isig=4e-08; 2 values from 56.51 to 56.713 |
 | ss_hot_low_passives_low | stretch_4u | missed: 64 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-06 |
 
 Runs:
@@ -262,67 +262,67 @@ Runs:
 
 | Crossing | Point | hold_vtia3 | hold_vdc | pm_deg | crossover_hz | gain_lf_db | balance_mv | vtia3_min_v | vtia3_sag_mv | first_dark_width_ns | first_dark_pwd | recovery_ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_low | iamb=0 isig=1e-06 | 1.209 | 0.044105 | 66.48 | 1.4309e+06 | 32.04 | -12.437 | 1.209 | 158.41 | 174.05 | 12.975 | 27.929 |
-| sf_cold_low | iamb=5e-07 isig=1e-06 | 1.2143 | 0.58657 | 63.992 | 1.2915e+06 | 31.216 | 5.9296 | 1.2143 | 145.04 | 180.03 | 9.9848 | 24.963 |
-| sf_hot_low | iamb=0 isig=1e-06 | 0.86245 | 0.050427 | 74.073 | 2.0382e+06 | 30 | -11.974 | 0.86245 | 147.41 | 188.02 | 5.9882 | 37.796 |
-| sf_hot_low | iamb=5e-07 isig=1e-06 | 0.86309 | 0.51789 | 74.082 | 2.0307e+06 | 29.776 | -10.141 | 0.86309 | 137.95 | 191.66 | 4.1701 | 34.74 |
-| sf_cold_high | iamb=0 isig=1e-06 | 1.2135 | 0.044054 | 66.622 | 1.4905e+06 | 32.223 | -12.342 | 1.2135 | 157.42 | 176.03 | 11.985 | 27.698 |
-| sf_cold_high | iamb=5e-07 isig=1e-06 | 1.2185 | 0.58624 | 64.249 | 1.3679e+06 | 31.472 | 4.3953 | 1.2185 | 144.39 | 180.03 | 9.9848 | 24.816 |
-| sf_hot_high | iamb=0 isig=1e-06 | 0.87037 | 0.050267 | 73.013 | 2.208e+06 | 30.255 | -11.524 | 0.87037 | 142.89 | 188.02 | 5.9906 | 36.339 |
-| sf_hot_high | iamb=5e-07 isig=1e-06 | 0.87058 | 0.51737 | 73.064 | 2.2042e+06 | 30.045 | -10.799 | 0.87058 | 134 | 190.02 | 4.9887 | 33.481 |
-| fs_cold_low | iamb=0 isig=1e-06 | 1.005 | 0.048723 | 70.684 | 2.3602e+06 | 34.734 | -8.529 | 1.005 | 147.25 | 186.02 | 6.9904 | 21.11 |
-| fs_cold_low | iamb=5e-07 isig=1e-06 | 1.0098 | 0.6484 | 69.646 | 2.1012e+06 | 33.893 | 9.4136 | 1.0098 | 134.49 | 188.02 | 5.99 | 19.126 |
-| fs_hot_low | iamb=0 isig=1e-06 | 0.67248 | 0.053965 | 75.644 | 2.171e+06 | 29.696 | -10.29 | 0.67248 | 142 | 196 | 1.9974 | 34.286 |
-| fs_hot_low | iamb=5e-07 isig=1e-06 | 0.66774 | 0.57441 | 75.599 | 2.2972e+06 | 29.998 | -22.323 | 0.66774 | 136.31 | 197.99 | 1.0038 | 32.536 |
-| fs_cold_high | iamb=0 isig=1e-06 | 1.01 | 0.048669 | 69.741 | 2.5162e+06 | 34.985 | -8.3933 | 1.01 | 145.79 | 188.01 | 5.9927 | 20.821 |
-| fs_cold_high | iamb=5e-07 isig=1e-06 | 1.0145 | 0.64811 | 68.781 | 2.2877e+06 | 34.205 | 8.0124 | 1.0145 | 133.43 | 188.02 | 5.9916 | 18.95 |
-| fs_hot_high | iamb=0 isig=1e-06 | 0.68165 | 0.053454 | 73.754 | 2.4114e+06 | 30.179 | -9.7466 | 0.68165 | 136.52 | 196.01 | 1.9972 | 32.995 |
-| fs_hot_high | iamb=5e-07 isig=1e-06 | 0.67948 | 0.57761 | 74.474 | 2.462e+06 | 30.206 | -15.087 | 0.67948 | 129.34 | 198 | 0.99974 | 31.023 |
-| ff_hot_low | iamb=0 isig=1e-06 | 0.68334 | 0.053083 | 68.174 | 2.957e+06 | 31.015 | -7.9387 | 0.68334 | 120.05 | 197.03 | 1.4862 | 30.353 |
-| ff_hot_low | iamb=5e-07 isig=1e-06 | 0.68205 | 0.51891 | 69.471 | 2.9746e+06 | 30.909 | -11.171 | 0.68205 | 112.44 | 198.01 | 0.99388 | 28.255 |
-| ss_cold_high | iamb=0 isig=1e-06 | 1.1985 | 0.047356 | 63.742 | 1.2892e+06 | 32.941 | -13.579 | 1.1985 | 175.45 | 176.02 | 11.989 | 28.935 |
-| ss_cold_high | iamb=5e-07 isig=1e-06 | 1.2031 | 0.64311 | 61.718 | 1.1676e+06 | 32.191 | 1.8802 | 1.2031 | 162.8 | 182.02 | 8.9894 | 26.253 |
-| ff_hot_high_passives_high | iamb=0 isig=1e-06 | 0.6627 | 0.050263 | 72.409 | 2.3339e+06 | 31.197 | -9.8625 | 0.6627 | 144.24 | 194 | 3.0027 | 33.88 |
-| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | 0.6624 | 0.52043 | 73.752 | 2.3297e+06 | 30.996 | -10.344 | 0.6624 | 135.12 | 194.97 | 2.5132 | 31.498 |
-| ff_hot_low_passives_high | iamb=0 isig=1e-06 | 0.65574 | 0.050514 | 73.635 | 2.1697e+06 | 30.896 | -10.204 | 0.65574 | 147.72 | 192.02 | 3.9919 | 35.01 |
-| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | 0.65431 | 0.51909 | 74.769 | 2.1953e+06 | 30.775 | -13.777 | 0.65431 | 139.33 | 195.92 | 2.0392 | 32.764 |
-| ss_cold_low_passives_low | iamb=0 isig=1e-06 | 1.2153 | 0.049693 | 71.669 | 1.5654e+06 | 31.76 | -12.031 | 1.2153 | 155.15 | 182.04 | 8.982 | 26.886 |
-| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | 1.2212 | 0.64465 | 68.751 | 1.4181e+06 | 31.102 | 7.0853 | 1.2212 | 141.77 | 184.04 | 7.9821 | 24.24 |
-| ss_hot_low_passives_low | iamb=0 isig=1e-06 | 0.87803 | 0.053138 | 70.193 | 2.3983e+06 | 30.17 | -10.975 | 0.87803 | 138.32 | 192.07 | 3.967 | 33.836 |
-| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | 0.87797 | 0.57715 | 71.358 | 2.3912e+06 | 29.985 | -11.027 | 0.87797 | 130.27 | 194.02 | 2.9919 | 31.328 |
+| sf_cold_low | iamb=0 isig=1e-06 | 1.209 | 0.044106 | 66.487 | 1.4288e+06 | 32.04 | -12.437 | 1.209 | 158.41 | 174.05 | 12.975 | 27.927 |
+| sf_cold_low | iamb=5e-07 isig=1e-06 | 1.2143 | 0.58657 | 63.997 | 1.2894e+06 | 31.216 | 5.9332 | 1.2143 | 145.04 | 180.04 | 9.9815 | 24.961 |
+| sf_hot_low | iamb=0 isig=1e-06 | 0.86245 | 0.050426 | 74.153 | 2.0363e+06 | 30 | -11.974 | 0.86245 | 147.42 | 188.02 | 5.9885 | 37.801 |
+| sf_hot_low | iamb=5e-07 isig=1e-06 | 0.86309 | 0.51789 | 74.163 | 2.0288e+06 | 29.776 | -10.141 | 0.86309 | 137.95 | 191.86 | 4.0678 | 34.744 |
+| sf_cold_high | iamb=0 isig=1e-06 | 1.2135 | 0.044055 | 66.629 | 1.4883e+06 | 32.223 | -12.342 | 1.2135 | 157.42 | 176.03 | 11.985 | 27.697 |
+| sf_cold_high | iamb=5e-07 isig=1e-06 | 1.2185 | 0.58624 | 64.255 | 1.3657e+06 | 31.472 | 4.3988 | 1.2185 | 144.39 | 180.03 | 9.9847 | 24.813 |
+| sf_hot_high | iamb=0 isig=1e-06 | 0.87036 | 0.050267 | 73.087 | 2.2064e+06 | 30.255 | -11.524 | 0.87036 | 142.89 | 188.02 | 5.9906 | 36.343 |
+| sf_hot_high | iamb=5e-07 isig=1e-06 | 0.87057 | 0.51737 | 73.14 | 2.2026e+06 | 30.045 | -10.8 | 0.87057 | 134 | 190.02 | 4.9886 | 33.484 |
+| fs_cold_low | iamb=0 isig=1e-06 | 1.005 | 0.048723 | 70.792 | 2.3572e+06 | 34.734 | -8.529 | 1.005 | 147.25 | 186.02 | 6.9903 | 21.108 |
+| fs_cold_low | iamb=5e-07 isig=1e-06 | 1.0098 | 0.6484 | 69.763 | 2.0973e+06 | 33.893 | 9.4173 | 1.0098 | 134.49 | 188.02 | 5.99 | 19.124 |
+| fs_hot_low | iamb=0 isig=1e-06 | 0.67248 | 0.053965 | 75.684 | 2.17e+06 | 29.696 | -10.291 | 0.67248 | 142 | 196 | 1.9974 | 34.289 |
+| fs_hot_low | iamb=5e-07 isig=1e-06 | 0.66773 | 0.57441 | 75.637 | 2.2964e+06 | 29.998 | -22.323 | 0.66773 | 136.31 | 197.99 | 1.0039 | 32.539 |
+| fs_cold_high | iamb=0 isig=1e-06 | 1.01 | 0.048669 | 69.843 | 2.5138e+06 | 34.985 | -8.3933 | 1.01 | 145.79 | 188.01 | 5.9927 | 20.819 |
+| fs_cold_high | iamb=5e-07 isig=1e-06 | 1.0145 | 0.64811 | 68.896 | 2.2841e+06 | 34.205 | 8.016 | 1.0145 | 133.44 | 188.02 | 5.9916 | 18.948 |
+| fs_hot_high | iamb=0 isig=1e-06 | 0.68165 | 0.053454 | 73.79 | 2.4106e+06 | 30.179 | -9.7469 | 0.68165 | 136.52 | 196 | 1.9973 | 32.998 |
+| fs_hot_high | iamb=5e-07 isig=1e-06 | 0.67947 | 0.57761 | 74.51 | 2.4612e+06 | 30.206 | -15.085 | 0.67947 | 129.35 | 198 | 0.99975 | 31.025 |
+| ff_hot_low | iamb=0 isig=1e-06 | 0.68334 | 0.053083 | 68.212 | 2.9564e+06 | 31.015 | -7.9388 | 0.68334 | 120.05 | 196.9 | 1.5499 | 30.356 |
+| ff_hot_low | iamb=5e-07 isig=1e-06 | 0.68204 | 0.51891 | 69.507 | 2.974e+06 | 30.909 | -11.171 | 0.68204 | 112.44 | 198.01 | 0.99387 | 28.258 |
+| ss_cold_high | iamb=0 isig=1e-06 | 1.1985 | 0.047357 | 63.747 | 1.2874e+06 | 32.941 | -13.579 | 1.1985 | 175.46 | 176.02 | 11.989 | 28.933 |
+| ss_cold_high | iamb=5e-07 isig=1e-06 | 1.2031 | 0.64311 | 61.72 | 1.1658e+06 | 32.191 | 1.8839 | 1.2031 | 162.8 | 182.02 | 8.9895 | 26.25 |
+| ff_hot_high_passives_high | iamb=0 isig=1e-06 | 0.66269 | 0.050264 | 72.457 | 2.3329e+06 | 31.197 | -9.8627 | 0.66269 | 144.24 | 194 | 3.0018 | 33.882 |
+| ff_hot_high_passives_high | iamb=5e-07 isig=1e-06 | 0.6624 | 0.52043 | 73.8 | 2.3287e+06 | 30.996 | -10.344 | 0.6624 | 135.12 | 194.84 | 2.578 | 31.501 |
+| ff_hot_low_passives_high | iamb=0 isig=1e-06 | 0.65573 | 0.050515 | 73.688 | 2.1686e+06 | 30.895 | -10.204 | 0.65573 | 147.72 | 192.02 | 3.9917 | 35.013 |
+| ff_hot_low_passives_high | iamb=5e-07 isig=1e-06 | 0.65431 | 0.51909 | 74.82 | 2.1942e+06 | 30.775 | -13.775 | 0.65431 | 139.34 | 195.91 | 2.0423 | 32.767 |
+| ss_cold_low_passives_low | iamb=0 isig=1e-06 | 1.2153 | 0.049692 | 71.702 | 1.5623e+06 | 31.76 | -12.031 | 1.2153 | 155.15 | 182.04 | 8.9819 | 26.885 |
+| ss_cold_low_passives_low | iamb=5e-07 isig=1e-06 | 1.2212 | 0.64465 | 68.783 | 1.4151e+06 | 31.102 | 7.0853 | 1.2212 | 141.77 | 184.04 | 7.982 | 24.237 |
+| ss_hot_low_passives_low | iamb=0 isig=1e-06 | 0.87803 | 0.053138 | 70.259 | 2.397e+06 | 30.17 | -10.975 | 0.87803 | 138.32 | 192.06 | 3.9715 | 33.84 |
+| ss_hot_low_passives_low | iamb=5e-07 isig=1e-06 | 0.87796 | 0.57715 | 71.424 | 2.3899e+06 | 29.985 | -11.029 | 0.87796 | 130.27 | 194.02 | 2.9918 | 31.332 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_tia_droop | met: 63.9915 deg (at least 50) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 63.992 to 66.48 |
-| sf_cold_low | first_dark_pwd | met: 12.975 % (at most 20) at sf_cold_low iamb=0 isig=1e-06; 2 values from 9.9848 to 12.975 |
-| sf_hot_low | pm_tia_droop | met: 74.0733 deg (at least 50) at sf_hot_low iamb=0 isig=1e-06; 2 values from 74.073 to 74.082 |
-| sf_hot_low | first_dark_pwd | met: 5.98818 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 4.1701 to 5.9882 |
-| sf_cold_high | pm_tia_droop | met: 64.2486 deg (at least 50) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 64.249 to 66.622 |
-| sf_cold_high | first_dark_pwd | met: 11.985 % (at most 20) at sf_cold_high iamb=0 isig=1e-06; 2 values from 9.9848 to 11.985 |
-| sf_hot_high | pm_tia_droop | met: 73.0125 deg (at least 50) at sf_hot_high iamb=0 isig=1e-06; 2 values from 73.013 to 73.064 |
-| sf_hot_high | first_dark_pwd | met: 5.99061 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 4.9887 to 5.9906 |
-| fs_cold_low | pm_tia_droop | met: 69.6462 deg (at least 50) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 69.646 to 70.684 |
-| fs_cold_low | first_dark_pwd | met: 6.99035 % (at most 20) at fs_cold_low iamb=0 isig=1e-06; 2 values from 5.99 to 6.9904 |
-| fs_hot_low | pm_tia_droop | met: 75.599 deg (at least 50) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 75.599 to 75.644 |
-| fs_hot_low | first_dark_pwd | met: 1.99744 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 1.0038 to 1.9974 |
-| fs_cold_high | pm_tia_droop | met: 68.7809 deg (at least 50) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 68.781 to 69.741 |
-| fs_cold_high | first_dark_pwd | met: 5.99265 % (at most 20) at fs_cold_high iamb=0 isig=1e-06; 2 values from 5.9916 to 5.9927 |
-| fs_hot_high | pm_tia_droop | met: 73.7537 deg (at least 50) at fs_hot_high iamb=0 isig=1e-06; 2 values from 73.754 to 74.474 |
-| fs_hot_high | first_dark_pwd | met: 1.99723 % (at most 20) at fs_hot_high iamb=0 isig=1e-06; 2 values from 0.99974 to 1.9972 |
-| ff_hot_low | pm_tia_droop | met: 68.1744 deg (at least 50) at ff_hot_low iamb=0 isig=1e-06; 2 values from 68.174 to 69.471 |
-| ff_hot_low | first_dark_pwd | met: 1.48615 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 0.99388 to 1.4862 |
-| ss_cold_high | pm_tia_droop | met: 61.718 deg (at least 50) at ss_cold_high iamb=5e-07 isig=1e-06; 2 values from 61.718 to 63.742 |
-| ss_cold_high | first_dark_pwd | met: 11.9887 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 8.9894 to 11.989 |
-| ff_hot_high_passives_high | pm_tia_droop | met: 72.409 deg (at least 50) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 72.409 to 73.752 |
-| ff_hot_high_passives_high | first_dark_pwd | met: 3.00274 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 2.5132 to 3.0027 |
-| ff_hot_low_passives_high | pm_tia_droop | met: 73.6355 deg (at least 50) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 73.635 to 74.769 |
-| ff_hot_low_passives_high | first_dark_pwd | met: 3.99187 % (at most 20) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 2.0392 to 3.9919 |
-| ss_cold_low_passives_low | pm_tia_droop | met: 68.7512 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 68.751 to 71.669 |
-| ss_cold_low_passives_low | first_dark_pwd | met: 8.98201 % (at most 20) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 7.9821 to 8.982 |
-| ss_hot_low_passives_low | pm_tia_droop | met: 70.1929 deg (at least 50) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 70.193 to 71.358 |
-| ss_hot_low_passives_low | first_dark_pwd | met: 3.96697 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 2.9919 to 3.967 |
+| sf_cold_low | pm_tia_droop | met: 63.9972 deg (at least 50) at sf_cold_low iamb=5e-07 isig=1e-06; 2 values from 63.997 to 66.487 |
+| sf_cold_low | first_dark_pwd | met: 12.9747 % (at most 20) at sf_cold_low iamb=0 isig=1e-06; 2 values from 9.9815 to 12.975 |
+| sf_hot_low | pm_tia_droop | met: 74.1535 deg (at least 50) at sf_hot_low iamb=0 isig=1e-06; 2 values from 74.153 to 74.163 |
+| sf_hot_low | first_dark_pwd | met: 5.98853 % (at most 20) at sf_hot_low iamb=0 isig=1e-06; 2 values from 4.0678 to 5.9885 |
+| sf_cold_high | pm_tia_droop | met: 64.2548 deg (at least 50) at sf_cold_high iamb=5e-07 isig=1e-06; 2 values from 64.255 to 66.629 |
+| sf_cold_high | first_dark_pwd | met: 11.985 % (at most 20) at sf_cold_high iamb=0 isig=1e-06; 2 values from 9.9847 to 11.985 |
+| sf_hot_high | pm_tia_droop | met: 73.0872 deg (at least 50) at sf_hot_high iamb=0 isig=1e-06; 2 values from 73.087 to 73.14 |
+| sf_hot_high | first_dark_pwd | met: 5.99062 % (at most 20) at sf_hot_high iamb=0 isig=1e-06; 2 values from 4.9886 to 5.9906 |
+| fs_cold_low | pm_tia_droop | met: 69.7627 deg (at least 50) at fs_cold_low iamb=5e-07 isig=1e-06; 2 values from 69.763 to 70.792 |
+| fs_cold_low | first_dark_pwd | met: 6.99034 % (at most 20) at fs_cold_low iamb=0 isig=1e-06; 2 values from 5.99 to 6.9903 |
+| fs_hot_low | pm_tia_droop | met: 75.6366 deg (at least 50) at fs_hot_low iamb=5e-07 isig=1e-06; 2 values from 75.637 to 75.684 |
+| fs_hot_low | first_dark_pwd | met: 1.99745 % (at most 20) at fs_hot_low iamb=0 isig=1e-06; 2 values from 1.0039 to 1.9974 |
+| fs_cold_high | pm_tia_droop | met: 68.8963 deg (at least 50) at fs_cold_high iamb=5e-07 isig=1e-06; 2 values from 68.896 to 69.843 |
+| fs_cold_high | first_dark_pwd | met: 5.99266 % (at most 20) at fs_cold_high iamb=0 isig=1e-06; 2 values from 5.9916 to 5.9927 |
+| fs_hot_high | pm_tia_droop | met: 73.7905 deg (at least 50) at fs_hot_high iamb=0 isig=1e-06; 2 values from 73.79 to 74.51 |
+| fs_hot_high | first_dark_pwd | met: 1.99727 % (at most 20) at fs_hot_high iamb=0 isig=1e-06; 2 values from 0.99975 to 1.9973 |
+| ff_hot_low | pm_tia_droop | met: 68.2119 deg (at least 50) at ff_hot_low iamb=0 isig=1e-06; 2 values from 68.212 to 69.507 |
+| ff_hot_low | first_dark_pwd | met: 1.5499 % (at most 20) at ff_hot_low iamb=0 isig=1e-06; 2 values from 0.99387 to 1.5499 |
+| ss_cold_high | pm_tia_droop | met: 61.7203 deg (at least 50) at ss_cold_high iamb=5e-07 isig=1e-06; 2 values from 61.72 to 63.747 |
+| ss_cold_high | first_dark_pwd | met: 11.9886 % (at most 20) at ss_cold_high iamb=0 isig=1e-06; 2 values from 8.9895 to 11.989 |
+| ff_hot_high_passives_high | pm_tia_droop | met: 72.4572 deg (at least 50) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 72.457 to 73.8 |
+| ff_hot_high_passives_high | first_dark_pwd | met: 3.00182 % (at most 20) at ff_hot_high_passives_high iamb=0 isig=1e-06; 2 values from 2.578 to 3.0018 |
+| ff_hot_low_passives_high | pm_tia_droop | met: 73.6877 deg (at least 50) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 73.688 to 74.82 |
+| ff_hot_low_passives_high | first_dark_pwd | met: 3.9917 % (at most 20) at ff_hot_low_passives_high iamb=0 isig=1e-06; 2 values from 2.0423 to 3.9917 |
+| ss_cold_low_passives_low | pm_tia_droop | met: 68.7832 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 68.783 to 71.702 |
+| ss_cold_low_passives_low | first_dark_pwd | met: 8.98192 % (at most 20) at ss_cold_low_passives_low iamb=0 isig=1e-06; 2 values from 7.982 to 8.9819 |
+| ss_hot_low_passives_low | pm_tia_droop | met: 70.2594 deg (at least 50) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 70.259 to 71.424 |
+| ss_hot_low_passives_low | first_dark_pwd | met: 3.97151 % (at most 20) at ss_hot_low_passives_low iamb=0 isig=1e-06; 2 values from 2.9918 to 3.9715 |
 
 Runs:
 
@@ -347,53 +347,53 @@ Runs:
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=0 | 73.636 | 3.0362e+06 | 39.108 | 0.56582 |
-| sf_cold_low | iamb=5e-07 | 72.707 | 3.2866e+06 | -41.793 | -18.464 |
-| sf_hot_low | iamb=0 | 67.288 | 3.3812e+06 | 35.074 | 0.63981 |
-| sf_hot_low | iamb=5e-07 | 69.095 | 3.4809e+06 | -37.959 | -23.733 |
-| sf_cold_high | iamb=0 | 73.589 | 3.159e+06 | 39.672 | 0.51198 |
-| sf_cold_high | iamb=5e-07 | 72.688 | 3.403e+06 | -41.713 | -18.216 |
-| sf_hot_high | iamb=0 | 66.787 | 3.5599e+06 | 35.219 | 0.59315 |
-| sf_hot_high | iamb=5e-07 | 68.651 | 3.6507e+06 | -37.999 | -23.26 |
-| fs_cold_low | iamb=0 | 66.121 | 4.4479e+06 | 41.982 | 0.06558 |
-| fs_cold_low | iamb=5e-07 | 64.766 | 4.8145e+06 | -41.844 | -18.799 |
-| fs_hot_low | iamb=0 | 66.075 | 3.6556e+06 | 36.224 | 0.15579 |
-| fs_hot_low | iamb=5e-07 | 67.087 | 3.866e+06 | -24.539 | -27.355 |
-| fs_cold_high | iamb=0 | 65.798 | 4.6183e+06 | 42.207 | 0.028527 |
-| fs_cold_high | iamb=5e-07 | 64.499 | 4.9808e+06 | -41.846 | -18.567 |
-| fs_hot_high | iamb=0 | 65.243 | 3.8977e+06 | 36.425 | 0.12104 |
-| fs_hot_high | iamb=5e-07 | 66.409 | 4.0814e+06 | -31.946 | -24.479 |
-| ff_hot_low | iamb=0 | 63.222 | 4.3162e+06 | 35.477 | 0.64556 |
-| ff_hot_low | iamb=5e-07 | 64.684 | 4.5053e+06 | -31.773 | -24.701 |
-| ss_cold_high | iamb=0 | 72.835 | 3.0761e+06 | 40.839 | 0.047782 |
-| ss_cold_high | iamb=5e-07 | 72.037 | 3.2923e+06 | -42.228 | -18.197 |
-| ff_hot_high_passives_high | iamb=0 | 65.216 | 3.7627e+06 | 36.771 | 0.6115 |
-| ff_hot_high_passives_high | iamb=5e-07 | 66.673 | 3.9599e+06 | -36.57 | -23.725 |
-| ff_hot_low_passives_high | iamb=0 | 65.743 | 3.5893e+06 | 36.605 | 0.65515 |
-| ff_hot_low_passives_high | iamb=5e-07 | 67.112 | 3.8005e+06 | -33.422 | -24.8 |
-| ss_cold_low_passives_low | iamb=0 | 71.607 | 3.4396e+06 | 38.618 | 0.096072 |
-| ss_cold_low_passives_low | iamb=5e-07 | 71.001 | 3.6453e+06 | -40.973 | -18.44 |
-| ss_hot_low_passives_low | iamb=0 | 64.943 | 3.7844e+06 | 35.052 | 0.16073 |
-| ss_hot_low_passives_low | iamb=5e-07 | 66.966 | 3.8548e+06 | -36.506 | -23.882 |
+| sf_cold_low | iamb=0 | 73.655 | 3.0355e+06 | 39.108 | 0.56582 |
+| sf_cold_low | iamb=5e-07 | 72.723 | 3.286e+06 | -41.793 | -18.464 |
+| sf_hot_low | iamb=0 | 67.299 | 3.381e+06 | 35.074 | 0.63981 |
+| sf_hot_low | iamb=5e-07 | 69.104 | 3.4806e+06 | -37.959 | -23.733 |
+| sf_cold_high | iamb=0 | 73.608 | 3.1584e+06 | 39.672 | 0.51198 |
+| sf_cold_high | iamb=5e-07 | 72.704 | 3.4024e+06 | -41.713 | -18.216 |
+| sf_hot_high | iamb=0 | 66.797 | 3.5597e+06 | 35.219 | 0.59315 |
+| sf_hot_high | iamb=5e-07 | 68.66 | 3.6505e+06 | -37.999 | -23.26 |
+| fs_cold_low | iamb=0 | 66.131 | 4.4477e+06 | 41.982 | 0.06558 |
+| fs_cold_low | iamb=5e-07 | 64.774 | 4.8143e+06 | -41.844 | -18.799 |
+| fs_hot_low | iamb=0 | 66.083 | 3.6554e+06 | 36.224 | 0.15579 |
+| fs_hot_low | iamb=5e-07 | 67.094 | 3.8658e+06 | -24.539 | -27.355 |
+| fs_cold_high | iamb=0 | 65.808 | 4.6181e+06 | 42.207 | 0.028527 |
+| fs_cold_high | iamb=5e-07 | 64.507 | 4.9807e+06 | -41.846 | -18.567 |
+| fs_hot_high | iamb=0 | 65.25 | 3.8975e+06 | 36.425 | 0.12104 |
+| fs_hot_high | iamb=5e-07 | 66.416 | 4.0812e+06 | -31.946 | -24.479 |
+| ff_hot_low | iamb=0 | 63.23 | 4.316e+06 | 35.477 | 0.64556 |
+| ff_hot_low | iamb=5e-07 | 64.691 | 4.5051e+06 | -31.773 | -24.701 |
+| ss_cold_high | iamb=0 | 72.852 | 3.0756e+06 | 40.839 | 0.047782 |
+| ss_cold_high | iamb=5e-07 | 72.051 | 3.2919e+06 | -42.228 | -18.197 |
+| ff_hot_high_passives_high | iamb=0 | 65.224 | 3.7626e+06 | 36.771 | 0.6115 |
+| ff_hot_high_passives_high | iamb=5e-07 | 66.68 | 3.9598e+06 | -36.57 | -23.725 |
+| ff_hot_low_passives_high | iamb=0 | 65.751 | 3.5891e+06 | 36.605 | 0.65515 |
+| ff_hot_low_passives_high | iamb=5e-07 | 67.12 | 3.8003e+06 | -33.422 | -24.8 |
+| ss_cold_low_passives_low | iamb=0 | 71.622 | 3.4391e+06 | 38.618 | 0.096072 |
+| ss_cold_low_passives_low | iamb=5e-07 | 71.015 | 3.6448e+06 | -40.973 | -18.44 |
+| ss_hot_low_passives_low | iamb=0 | 64.953 | 3.7842e+06 | 35.052 | 0.16073 |
+| ss_hot_low_passives_low | iamb=5e-07 | 66.974 | 3.8546e+06 | -36.506 | -23.882 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_tia | met: 72.7066 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 72.707 to 73.636 |
-| sf_hot_low | pm_tia | met: 67.2885 deg (at least 50) at sf_hot_low iamb=0; 2 values from 67.288 to 69.095 |
-| sf_cold_high | pm_tia | met: 72.6879 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 72.688 to 73.589 |
-| sf_hot_high | pm_tia | met: 66.787 deg (at least 50) at sf_hot_high iamb=0; 2 values from 66.787 to 68.651 |
-| fs_cold_low | pm_tia | met: 64.7658 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 64.766 to 66.121 |
-| fs_hot_low | pm_tia | met: 66.075 deg (at least 50) at fs_hot_low iamb=0; 2 values from 66.075 to 67.087 |
-| fs_cold_high | pm_tia | met: 64.499 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 64.499 to 65.798 |
-| fs_hot_high | pm_tia | met: 65.2428 deg (at least 50) at fs_hot_high iamb=0; 2 values from 65.243 to 66.409 |
-| ff_hot_low | pm_tia | met: 63.2216 deg (at least 50) at ff_hot_low iamb=0; 2 values from 63.222 to 64.684 |
-| ss_cold_high | pm_tia | met: 72.0367 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 72.037 to 72.835 |
-| ff_hot_high_passives_high | pm_tia | met: 65.2159 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 65.216 to 66.673 |
-| ff_hot_low_passives_high | pm_tia | met: 65.7428 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 65.743 to 67.112 |
-| ss_cold_low_passives_low | pm_tia | met: 71.001 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 71.001 to 71.607 |
-| ss_hot_low_passives_low | pm_tia | met: 64.943 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 64.943 to 66.966 |
+| sf_cold_low | pm_tia | met: 72.7226 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 72.723 to 73.655 |
+| sf_hot_low | pm_tia | met: 67.299 deg (at least 50) at sf_hot_low iamb=0; 2 values from 67.299 to 69.104 |
+| sf_cold_high | pm_tia | met: 72.7041 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 72.704 to 73.608 |
+| sf_hot_high | pm_tia | met: 66.797 deg (at least 50) at sf_hot_high iamb=0; 2 values from 66.797 to 68.66 |
+| fs_cold_low | pm_tia | met: 64.7743 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 64.774 to 66.131 |
+| fs_hot_low | pm_tia | met: 66.0829 deg (at least 50) at fs_hot_low iamb=0; 2 values from 66.083 to 67.094 |
+| fs_cold_high | pm_tia | met: 64.5073 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 64.507 to 65.808 |
+| fs_hot_high | pm_tia | met: 65.2503 deg (at least 50) at fs_hot_high iamb=0; 2 values from 65.25 to 66.416 |
+| ff_hot_low | pm_tia | met: 63.2295 deg (at least 50) at ff_hot_low iamb=0; 2 values from 63.23 to 64.691 |
+| ss_cold_high | pm_tia | met: 72.0514 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 72.051 to 72.852 |
+| ff_hot_high_passives_high | pm_tia | met: 65.224 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 65.224 to 66.68 |
+| ff_hot_low_passives_high | pm_tia | met: 65.7511 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 65.751 to 67.12 |
+| ss_cold_low_passives_low | pm_tia | met: 71.0146 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 71.015 to 71.622 |
+| ss_hot_low_passives_low | pm_tia | met: 64.9528 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 64.953 to 66.974 |
 
 Runs:
 
@@ -437,7 +437,7 @@ Runs:
 | ff_hot_low | iamb=0 | 91.634 | 46519 | 23.406 | -0.30848 |
 | ff_hot_low | iamb=5e-07 | 91.626 | 46548 | 23.407 | -0.30866 |
 | ss_cold_high | iamb=0 | 58.294 | 6.1537e+05 | 44.274 | 0.96745 |
-| ss_cold_high | iamb=5e-07 | 58.305 | 6.1525e+05 | 44.277 | 0.96744 |
+| ss_cold_high | iamb=5e-07 | 58.304 | 6.1525e+05 | 44.277 | 0.96744 |
 | ff_hot_high_passives_high | iamb=0 | 88.165 | 77733 | 29.655 | -3.2302 |
 | ff_hot_high_passives_high | iamb=5e-07 | 88.139 | 77793 | 29.656 | -3.2303 |
 | ff_hot_low_passives_high | iamb=0 | 87.872 | 85006 | 29.254 | -0.7979 |
@@ -451,18 +451,18 @@ Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_replica | met: 66.1112 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 66.111 to 66.125 |
+| sf_cold_low | pm_replica | met: 66.1111 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 66.111 to 66.125 |
 | sf_hot_low | pm_replica | met: 89.8952 deg (at least 50) at sf_hot_low iamb=5e-07; 2 values from 89.895 to 89.907 |
-| sf_cold_high | pm_replica | met: 68.6254 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 68.625 to 68.646 |
+| sf_cold_high | pm_replica | met: 68.6253 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 68.625 to 68.646 |
 | sf_hot_high | pm_replica | met: 90.0868 deg (at least 50) at sf_hot_high iamb=5e-07; 2 values from 90.087 to 90.095 |
-| fs_cold_low | pm_replica | met: 64.0853 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 64.085 to 64.091 |
-| fs_hot_low | pm_replica | met: 93.0333 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from 93.033 to 93.056 |
-| fs_cold_high | pm_replica | met: 66.5615 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 66.561 to 66.576 |
+| fs_cold_low | pm_replica | met: 64.0852 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 64.085 to 64.091 |
+| fs_hot_low | pm_replica | met: 93.0332 deg (at least 50) at fs_hot_low iamb=5e-07; 2 values from 93.033 to 93.056 |
+| fs_cold_high | pm_replica | met: 66.5614 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 66.561 to 66.576 |
 | fs_hot_high | pm_replica | met: 90.262 deg (at least 50) at fs_hot_high iamb=5e-07; 2 values from 90.262 to 90.276 |
 | ff_hot_low | pm_replica | met: 91.626 deg (at least 50) at ff_hot_low iamb=5e-07; 2 values from 91.626 to 91.634 |
-| ss_cold_high | pm_replica | met: 58.2945 deg (at least 50) at ss_cold_high iamb=0; 2 values from 58.294 to 58.305 |
+| ss_cold_high | pm_replica | met: 58.2944 deg (at least 50) at ss_cold_high iamb=0; 2 values from 58.294 to 58.304 |
 | ff_hot_high_passives_high | pm_replica | met: 88.1395 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07; 2 values from 88.139 to 88.165 |
-| ff_hot_low_passives_high | pm_replica | met: 87.8383 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07; 2 values from 87.838 to 87.872 |
+| ff_hot_low_passives_high | pm_replica | met: 87.8382 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07; 2 values from 87.838 to 87.872 |
 | ss_cold_low_passives_low | pm_replica | met: 77.5133 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 77.513 to 77.564 |
 | ss_hot_low_passives_low | pm_replica | met: 98.5743 deg (at least 50) at ss_hot_low_passives_low iamb=5e-07; 2 values from 98.574 to 98.578 |
 
@@ -489,53 +489,53 @@ Runs:
 
 | Crossing | Point | pm_deg | crossover_hz | gain_lf_db | balance_mv |
 |---|---|---|---|---|---|
-| sf_cold_low | iamb=0 | 65.588 | 1.3068e+06 | 38.043 | 0.72521 |
-| sf_cold_low | iamb=5e-07 | 64.936 | 1.32e+06 | 38.065 | 0.72308 |
-| sf_hot_low | iamb=0 | 101.19 | 4.3981e+05 | 38.888 | 0.85259 |
-| sf_hot_low | iamb=5e-07 | 101.31 | 4.4527e+05 | 38.92 | 0.84771 |
-| sf_cold_high | iamb=0 | 63.16 | 1.3683e+06 | 38.863 | 0.74036 |
-| sf_cold_high | iamb=5e-07 | 62.524 | 1.3812e+06 | 38.883 | 0.73834 |
-| sf_hot_high | iamb=0 | 100.93 | 4.4944e+05 | 39.136 | 0.86231 |
-| sf_hot_high | iamb=5e-07 | 101.03 | 4.5503e+05 | 39.166 | 0.85773 |
-| fs_cold_low | iamb=0 | 77.971 | 9.0361e+05 | 37.263 | 0.71074 |
-| fs_cold_low | iamb=5e-07 | 77.713 | 9.1105e+05 | 37.282 | 0.70818 |
-| fs_hot_low | iamb=0 | 113.62 | 2.4681e+05 | 23.454 | 2.433 |
-| fs_hot_low | iamb=5e-07 | 113.88 | 2.4782e+05 | 23.6 | 2.4012 |
-| fs_cold_high | iamb=0 | 77.613 | 9.2111e+05 | 37.71 | 0.70706 |
-| fs_cold_high | iamb=5e-07 | 77.356 | 9.2833e+05 | 37.728 | 0.70468 |
-| fs_hot_high | iamb=0 | 113.86 | 2.4756e+05 | 23.03 | 2.559 |
-| fs_hot_high | iamb=5e-07 | 114.09 | 2.4853e+05 | 23.151 | 2.5298 |
-| ff_hot_low | iamb=0 | 107.81 | 3.0197e+05 | 30.218 | 1.5328 |
-| ff_hot_low | iamb=5e-07 | 108.16 | 3.0342e+05 | 30.329 | 1.5179 |
-| ss_cold_high | iamb=0 | 63.028 | 1.2379e+06 | 38.68 | 0.63977 |
-| ss_cold_high | iamb=5e-07 | 62.474 | 1.2486e+06 | 38.697 | 0.63799 |
-| ff_hot_high_passives_high | iamb=0 | 104.26 | 4.3035e+05 | 29.88 | 1.5898 |
-| ff_hot_high_passives_high | iamb=5e-07 | 104.33 | 4.3472e+05 | 29.972 | 1.5776 |
-| ff_hot_low_passives_high | iamb=0 | 104.22 | 4.2492e+05 | 30.219 | 1.5327 |
-| ff_hot_low_passives_high | iamb=5e-07 | 104.31 | 4.2928e+05 | 30.315 | 1.5201 |
-| ss_cold_low_passives_low | iamb=0 | 83.882 | 9.223e+05 | 37.794 | 0.62509 |
-| ss_cold_low_passives_low | iamb=5e-07 | 83.49 | 9.3279e+05 | 37.817 | 0.62255 |
-| ss_hot_low_passives_low | iamb=0 | 105.25 | 3.0377e+05 | 38.478 | 0.81204 |
-| ss_hot_low_passives_low | iamb=5e-07 | 105.64 | 3.0552e+05 | 38.512 | 0.80645 |
+| sf_cold_low | iamb=0 | 65.647 | 1.306e+06 | 38.043 | 0.72521 |
+| sf_cold_low | iamb=5e-07 | 64.995 | 1.3192e+06 | 38.065 | 0.72308 |
+| sf_hot_low | iamb=0 | 101.27 | 4.3896e+05 | 38.888 | 0.85259 |
+| sf_hot_low | iamb=5e-07 | 101.39 | 4.4439e+05 | 38.92 | 0.84771 |
+| sf_cold_high | iamb=0 | 63.218 | 1.3675e+06 | 38.863 | 0.74036 |
+| sf_cold_high | iamb=5e-07 | 62.582 | 1.3805e+06 | 38.883 | 0.73834 |
+| sf_hot_high | iamb=0 | 101.01 | 4.4857e+05 | 39.136 | 0.86231 |
+| sf_hot_high | iamb=5e-07 | 101.11 | 4.5413e+05 | 39.166 | 0.85773 |
+| fs_cold_low | iamb=0 | 78.044 | 9.0292e+05 | 37.263 | 0.71074 |
+| fs_cold_low | iamb=5e-07 | 77.788 | 9.1034e+05 | 37.282 | 0.70818 |
+| fs_hot_low | iamb=0 | 113.63 | 2.4621e+05 | 23.454 | 2.433 |
+| fs_hot_low | iamb=5e-07 | 113.89 | 2.4721e+05 | 23.6 | 2.4012 |
+| fs_cold_high | iamb=0 | 77.686 | 9.2043e+05 | 37.71 | 0.70706 |
+| fs_cold_high | iamb=5e-07 | 77.43 | 9.2763e+05 | 37.728 | 0.70468 |
+| fs_hot_high | iamb=0 | 113.88 | 2.4695e+05 | 23.03 | 2.559 |
+| fs_hot_high | iamb=5e-07 | 114.1 | 2.4792e+05 | 23.151 | 2.5298 |
+| ff_hot_low | iamb=0 | 107.84 | 3.012e+05 | 30.218 | 1.5328 |
+| ff_hot_low | iamb=5e-07 | 108.19 | 3.0265e+05 | 30.329 | 1.5179 |
+| ss_cold_high | iamb=0 | 63.082 | 1.2373e+06 | 38.68 | 0.63977 |
+| ss_cold_high | iamb=5e-07 | 62.529 | 1.248e+06 | 38.697 | 0.63799 |
+| ff_hot_high_passives_high | iamb=0 | 104.34 | 4.2957e+05 | 29.88 | 1.5898 |
+| ff_hot_high_passives_high | iamb=5e-07 | 104.41 | 4.3392e+05 | 29.972 | 1.5776 |
+| ff_hot_low_passives_high | iamb=0 | 104.29 | 4.2415e+05 | 30.219 | 1.5327 |
+| ff_hot_low_passives_high | iamb=5e-07 | 104.38 | 4.2849e+05 | 30.315 | 1.5201 |
+| ss_cold_low_passives_low | iamb=0 | 83.965 | 9.2141e+05 | 37.794 | 0.62509 |
+| ss_cold_low_passives_low | iamb=5e-07 | 83.574 | 9.3188e+05 | 37.817 | 0.62255 |
+| ss_hot_low_passives_low | iamb=0 | 105.29 | 3.0297e+05 | 38.478 | 0.81204 |
+| ss_hot_low_passives_low | iamb=5e-07 | 105.67 | 3.0471e+05 | 38.512 | 0.80645 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | pm_rail | met: 64.9361 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 64.936 to 65.588 |
-| sf_hot_low | pm_rail | met: 101.192 deg (at least 50) at sf_hot_low iamb=0; 2 values from 101.19 to 101.31 |
-| sf_cold_high | pm_rail | met: 62.5236 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 62.524 to 63.16 |
-| sf_hot_high | pm_rail | met: 100.932 deg (at least 50) at sf_hot_high iamb=0; 2 values from 100.93 to 101.03 |
-| fs_cold_low | pm_rail | met: 77.7134 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 77.713 to 77.971 |
-| fs_hot_low | pm_rail | met: 113.618 deg (at least 50) at fs_hot_low iamb=0; 2 values from 113.62 to 113.88 |
-| fs_cold_high | pm_rail | met: 77.3563 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 77.356 to 77.613 |
-| fs_hot_high | pm_rail | met: 113.86 deg (at least 50) at fs_hot_high iamb=0; 2 values from 113.86 to 114.09 |
-| ff_hot_low | pm_rail | met: 107.812 deg (at least 50) at ff_hot_low iamb=0; 2 values from 107.81 to 108.16 |
-| ss_cold_high | pm_rail | met: 62.4739 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 62.474 to 63.028 |
-| ff_hot_high_passives_high | pm_rail | met: 104.262 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 104.26 to 104.33 |
-| ff_hot_low_passives_high | pm_rail | met: 104.216 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 104.22 to 104.31 |
-| ss_cold_low_passives_low | pm_rail | met: 83.4897 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 83.49 to 83.882 |
-| ss_hot_low_passives_low | pm_rail | met: 105.251 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 105.25 to 105.64 |
+| sf_cold_low | pm_rail | met: 64.9949 deg (at least 50) at sf_cold_low iamb=5e-07; 2 values from 64.995 to 65.647 |
+| sf_hot_low | pm_rail | met: 101.27 deg (at least 50) at sf_hot_low iamb=0; 2 values from 101.27 to 101.39 |
+| sf_cold_high | pm_rail | met: 62.5816 deg (at least 50) at sf_cold_high iamb=5e-07; 2 values from 62.582 to 63.218 |
+| sf_hot_high | pm_rail | met: 101.01 deg (at least 50) at sf_hot_high iamb=0; 2 values from 101.01 to 101.11 |
+| fs_cold_low | pm_rail | met: 77.7881 deg (at least 50) at fs_cold_low iamb=5e-07; 2 values from 77.788 to 78.044 |
+| fs_hot_low | pm_rail | met: 113.634 deg (at least 50) at fs_hot_low iamb=0; 2 values from 113.63 to 113.89 |
+| fs_cold_high | pm_rail | met: 77.4304 deg (at least 50) at fs_cold_high iamb=5e-07; 2 values from 77.43 to 77.686 |
+| fs_hot_high | pm_rail | met: 113.875 deg (at least 50) at fs_hot_high iamb=0; 2 values from 113.88 to 114.1 |
+| ff_hot_low | pm_rail | met: 107.84 deg (at least 50) at ff_hot_low iamb=0; 2 values from 107.84 to 108.19 |
+| ss_cold_high | pm_rail | met: 62.5295 deg (at least 50) at ss_cold_high iamb=5e-07; 2 values from 62.529 to 63.082 |
+| ff_hot_high_passives_high | pm_rail | met: 104.336 deg (at least 50) at ff_hot_high_passives_high iamb=0; 2 values from 104.34 to 104.41 |
+| ff_hot_low_passives_high | pm_rail | met: 104.29 deg (at least 50) at ff_hot_low_passives_high iamb=0; 2 values from 104.29 to 104.38 |
+| ss_cold_low_passives_low | pm_rail | met: 83.574 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07; 2 values from 83.574 to 83.965 |
+| ss_hot_low_passives_low | pm_rail | met: 105.287 deg (at least 50) at ss_hot_low_passives_low iamb=0; 2 values from 105.29 to 105.67 |
 
 Runs:
 
@@ -585,8 +585,8 @@ Rows, as signoff printed them:
 | sf_hot_high | pm_canceller | met: 90.0321 deg (at least 50) at sf_hot_high iamb=5e-07 |
 | fs_cold_low | pm_canceller | met: 89.7909 deg (at least 50) at fs_cold_low iamb=5e-07 |
 | fs_hot_low | pm_canceller | met: 92.7641 deg (at least 50) at fs_hot_low iamb=5e-07 |
-| fs_cold_high | pm_canceller | met: 89.8058 deg (at least 50) at fs_cold_high iamb=5e-07 |
-| fs_hot_high | pm_canceller | met: 90.7917 deg (at least 50) at fs_hot_high iamb=5e-07 |
+| fs_cold_high | pm_canceller | met: 89.8059 deg (at least 50) at fs_cold_high iamb=5e-07 |
+| fs_hot_high | pm_canceller | met: 90.7918 deg (at least 50) at fs_hot_high iamb=5e-07 |
 | ff_hot_low | pm_canceller | met: 90.7954 deg (at least 50) at ff_hot_low iamb=5e-07 |
 | ss_cold_high | pm_canceller | met: 89.7552 deg (at least 50) at ss_cold_high iamb=5e-07 |
 | ff_hot_high_passives_high | pm_canceller | met: 90.2082 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07 |
@@ -617,39 +617,39 @@ Runs:
 
 | Crossing | Point | in_rms_na | out_rms_mv | balance_mv |
 |---|---|---|---|---|
-| sf_cold_low |  | 2.7252 | 1.257 | 0.56582 |
-| sf_hot_low |  | 2.8617 | 1.1185 | 0.63981 |
-| sf_cold_high |  | 2.8168 | 1.2738 | 0.51198 |
-| sf_hot_high |  | 2.8591 | 1.0818 | 0.59315 |
-| fs_cold_low |  | 2.1105 | 1.058 | 0.06558 |
-| fs_hot_low |  | 2.6372 | 1.0465 | 0.15579 |
-| fs_cold_high |  | 2.1224 | 1.0383 | 0.028527 |
-| fs_hot_high |  | 2.6274 | 1.0005 | 0.12104 |
-| ff_hot_low |  | 2.6543 | 0.95522 | 0.64556 |
-| ss_cold_high |  | 2.6677 | 1.3404 | 0.047782 |
-| ff_hot_high_passives_high |  | 2.7379 | 1.1387 | 0.6115 |
-| ff_hot_low_passives_high |  | 2.7441 | 1.175 | 0.65515 |
-| ss_cold_low_passives_low |  | 2.2889 | 1.0209 | 0.096072 |
-| ss_hot_low_passives_low |  | 2.7521 | 1.0436 | 0.16073 |
+| sf_cold_low |  | 2.7319 | 1.2601 | 0.56582 |
+| sf_hot_low |  | 2.8642 | 1.1195 | 0.63981 |
+| sf_cold_high |  | 2.824 | 1.277 | 0.51198 |
+| sf_hot_high |  | 2.8618 | 1.0827 | 0.59315 |
+| fs_cold_low |  | 2.1141 | 1.0597 | 0.06558 |
+| fs_hot_low |  | 2.6386 | 1.047 | 0.15579 |
+| fs_cold_high |  | 2.126 | 1.04 | 0.028527 |
+| fs_hot_high |  | 2.6288 | 1.001 | 0.12104 |
+| ff_hot_low |  | 2.656 | 0.95578 | 0.64556 |
+| ss_cold_high |  | 2.6735 | 1.3434 | 0.047782 |
+| ff_hot_high_passives_high |  | 2.7398 | 1.1395 | 0.6115 |
+| ff_hot_low_passives_high |  | 2.746 | 1.1757 | 0.65515 |
+| ss_cold_low_passives_low |  | 2.294 | 1.0232 | 0.096072 |
+| ss_hot_low_passives_low |  | 2.7541 | 1.0443 | 0.16073 |
 
 Rows, as signoff printed them:
 
 | Crossing | Row | Verdict |
 |---|---|---|
-| sf_cold_low | noise | met: 2.725198 nA (at most 4) at sf_cold_low |
-| sf_hot_low | noise | met: 2.861658 nA (at most 4) at sf_hot_low |
-| sf_cold_high | noise | met: 2.816848 nA (at most 4) at sf_cold_high |
-| sf_hot_high | noise | met: 2.859143 nA (at most 4) at sf_hot_high |
-| fs_cold_low | noise | met: 2.110523 nA (at most 4) at fs_cold_low |
-| fs_hot_low | noise | met: 2.637222 nA (at most 4) at fs_hot_low |
-| fs_cold_high | noise | met: 2.122417 nA (at most 4) at fs_cold_high |
-| fs_hot_high | noise | met: 2.62741 nA (at most 4) at fs_hot_high |
-| ff_hot_low | noise | met: 2.654263 nA (at most 4) at ff_hot_low |
-| ss_cold_high | noise | met: 2.667722 nA (at most 4) at ss_cold_high |
-| ff_hot_high_passives_high | noise | met: 2.73786 nA (at most 4) at ff_hot_high_passives_high |
-| ff_hot_low_passives_high | noise | met: 2.744142 nA (at most 4) at ff_hot_low_passives_high |
-| ss_cold_low_passives_low | noise | met: 2.28892 nA (at most 4) at ss_cold_low_passives_low |
-| ss_hot_low_passives_low | noise | met: 2.752113 nA (at most 4) at ss_hot_low_passives_low |
+| sf_cold_low | noise | met: 2.731946 nA (at most 4) at sf_cold_low |
+| sf_hot_low | noise | met: 2.864187 nA (at most 4) at sf_hot_low |
+| sf_cold_high | noise | met: 2.824048 nA (at most 4) at sf_cold_high |
+| sf_hot_high | noise | met: 2.861752 nA (at most 4) at sf_hot_high |
+| fs_cold_low | noise | met: 2.114052 nA (at most 4) at fs_cold_low |
+| fs_hot_low | noise | met: 2.638569 nA (at most 4) at fs_hot_low |
+| fs_cold_high | noise | met: 2.126045 nA (at most 4) at fs_cold_high |
+| fs_hot_high | noise | met: 2.628786 nA (at most 4) at fs_hot_high |
+| ff_hot_low | noise | met: 2.656003 nA (at most 4) at ff_hot_low |
+| ss_cold_high | noise | met: 2.673499 nA (at most 4) at ss_cold_high |
+| ff_hot_high_passives_high | noise | met: 2.739794 nA (at most 4) at ff_hot_high_passives_high |
+| ff_hot_low_passives_high | noise | met: 2.746033 nA (at most 4) at ff_hot_low_passives_high |
+| ss_cold_low_passives_low | noise | met: 2.293996 nA (at most 4) at ss_cold_low_passives_low |
+| ss_hot_low_passives_low | noise | met: 2.754073 nA (at most 4) at ss_hot_low_passives_low |
 
 Runs:
 
@@ -676,18 +676,18 @@ Runs:
 |---|---|---|---|---|---|---|---|
 | sf_cold_low |  | 1.905 | 4.7914 | 7.1014 | 5.1014 | 0 | 7.1014 |
 | sf_hot_low |  | 1.9078 | 4.4789 | 5.4489 | 3.3789 | 0 | 5.4489 |
-| sf_cold_high |  | 1.905 | 4.3072 | 6.8972 | 4.9572 | 0 | 6.8972 |
+| sf_cold_high |  | 1.905 | 4.3071 | 6.8971 | 4.9571 | 0 | 6.8971 |
 | sf_hot_high |  | 1.9071 | 4.395 | 5.375 | 4.195 | 0 | 5.375 |
-| fs_cold_low |  | 1.905 | 5.0351 | 6.7651 | 4.4751 | 0 | 6.7651 |
-| fs_hot_low |  | 1.905 | 3.9899 | 4.7 | 4.88 | 0 | 4.88 |
-| fs_cold_high |  | 1.905 | 4.7133 | 6.5732 | 4.4832 | 0 | 6.5732 |
-| fs_hot_high |  | 1.905 | 3.8841 | 4.6141 | 5.7441 | 0 | 5.7441 |
-| ff_hot_low |  | 1.905 | 3.8065 | 4.3265 | 6.4865 | 0 | 6.4865 |
-| ss_cold_high |  | 1.905 | 4.4141 | 8.1141 | 4.5841 | 0 | 8.1141 |
-| ff_hot_high_passives_high |  | 1.9044 | 3.4949 | 4.8349 | 3.4949 | 0 | 4.8349 |
-| ff_hot_low_passives_high |  | 1.9085 | 3.5835 | 4.9035 | 3.6534 | 0 | 4.9035 |
-| ss_cold_low_passives_low |  | 1.905 | 5.8373 | 6.9073 | 5.7873 | 0 | 6.9073 |
-| ss_hot_low_passives_low |  | 1.9079 | 4.9072 | 5.3772 | 7.9272 | 0 | 7.9272 |
+| fs_cold_low |  | 1.905 | 5.0282 | 6.7582 | 4.4682 | 0 | 6.7582 |
+| fs_hot_low |  | 1.905 | 3.9899 | 4.6999 | 4.8799 | 0 | 4.8799 |
+| fs_cold_high |  | 1.905 | 4.7048 | 6.5648 | 4.4848 | 0 | 6.5648 |
+| fs_hot_high |  | 1.905 | 3.8874 | 4.6174 | 5.7374 | 0 | 5.7374 |
+| ff_hot_low |  | 1.905 | 3.8067 | 4.3267 | 6.4867 | 0 | 6.4867 |
+| ss_cold_high |  | 1.905 | 4.4112 | 8.1112 | 4.5912 | 0 | 8.1112 |
+| ff_hot_high_passives_high |  | 1.9044 | 3.4882 | 4.8282 | 3.4982 | 0 | 4.8282 |
+| ff_hot_low_passives_high |  | 1.9086 | 3.5764 | 4.8964 | 3.6364 | 0 | 4.8964 |
+| ss_cold_low_passives_low |  | 1.905 | 5.8379 | 6.9079 | 5.7879 | 0 | 6.9079 |
+| ss_hot_low_passives_low |  | 1.9079 | 4.9051 | 5.3751 | 7.9251 | 0 | 7.9251 |
 
 Rows, as signoff printed them:
 
@@ -695,18 +695,18 @@ Rows, as signoff printed them:
 |---|---|---|
 | sf_cold_low | startup | met: 7.10135 us (at most 10) at sf_cold_low |
 | sf_hot_low | startup | met: 5.44888 us (at most 10) at sf_hot_low |
-| sf_cold_high | startup | met: 6.89718 us (at most 10) at sf_cold_high |
-| sf_hot_high | startup | met: 5.37503 us (at most 10) at sf_hot_high |
-| fs_cold_low | startup | met: 6.7651 us (at most 10) at fs_cold_low |
-| fs_hot_low | startup | met: 4.87995 us (at most 10) at fs_hot_low |
-| fs_cold_high | startup | met: 6.57325 us (at most 10) at fs_cold_high |
-| fs_hot_high | startup | met: 5.74407 us (at most 10) at fs_hot_high |
-| ff_hot_low | startup | met: 6.4865 us (at most 10) at ff_hot_low |
-| ss_cold_high | startup | met: 8.11408 us (at most 10) at ss_cold_high |
-| ff_hot_high_passives_high | startup | met: 4.83492 us (at most 10) at ff_hot_high_passives_high |
-| ff_hot_low_passives_high | startup | met: 4.90345 us (at most 10) at ff_hot_low_passives_high |
-| ss_cold_low_passives_low | startup | met: 6.90726 us (at most 10) at ss_cold_low_passives_low |
-| ss_hot_low_passives_low | startup | met: 7.92722 us (at most 10) at ss_hot_low_passives_low |
+| sf_cold_high | startup | met: 6.8971 us (at most 10) at sf_cold_high |
+| sf_hot_high | startup | met: 5.37502 us (at most 10) at sf_hot_high |
+| fs_cold_low | startup | met: 6.75817 us (at most 10) at fs_cold_low |
+| fs_hot_low | startup | met: 4.87994 us (at most 10) at fs_hot_low |
+| fs_cold_high | startup | met: 6.56478 us (at most 10) at fs_cold_high |
+| fs_hot_high | startup | met: 5.73739 us (at most 10) at fs_hot_high |
+| ff_hot_low | startup | met: 6.48667 us (at most 10) at ff_hot_low |
+| ss_cold_high | startup | met: 8.1112 us (at most 10) at ss_cold_high |
+| ff_hot_high_passives_high | startup | met: 4.82819 us (at most 10) at ff_hot_high_passives_high |
+| ff_hot_low_passives_high | startup | met: 4.89644 us (at most 10) at ff_hot_low_passives_high |
+| ss_cold_low_passives_low | startup | met: 6.90789 us (at most 10) at ss_cold_low_passives_low |
+| ss_hot_low_passives_low | startup | met: 7.92511 us (at most 10) at ss_hot_low_passives_low |
 
 Runs:
 

@@ -6,38 +6,38 @@ Each bench below was run twice with `signoff sim` at the four locked corners, wi
 
 | Figure | Corner | Point | Schematic | Extracted | Change (%) |
 |---|---|---|---|---|---|
-| input noise (nA) | tt | - | 2.4478 | 2.455 | +0.3 |
-| input noise (nA) | ss_cold | - | 2.5718 | 2.582 | +0.4 |
-| input noise (nA) | ss_hot | - | 2.8386 | 2.8453 | +0.2 |
-| input noise (nA) | ff_hot | - | 2.6438 | 2.6485 | +0.2 |
-| TIA phase margin (deg) | tt | iamb=0 | 69.786 | 67.954 | -2.6 |
-| TIA phase margin (deg) | tt | iamb=5e-07 | 69.21 | 67.281 | -2.8 |
-| TIA phase margin (deg) | ss_cold | iamb=0 | 74.049 | 72.849 | -1.6 |
-| TIA phase margin (deg) | ss_cold | iamb=5e-07 | 73.309 | 72.021 | -1.8 |
-| TIA phase margin (deg) | ss_hot | iamb=0 | 68.567 | 66.849 | -2.5 |
-| TIA phase margin (deg) | ss_hot | iamb=5e-07 | 70.566 | 68.792 | -2.5 |
-| TIA phase margin (deg) | ff_hot | iamb=0 | 64.632 | 62.332 | -3.6 |
-| TIA phase margin (deg) | ff_hot | iamb=5e-07 | 66.275 | 63.875 | -3.6 |
-| TIA crossover (Hz) | tt | iamb=0 | 3.9141e+06 | 3.8843e+06 | -0.8 |
-| TIA crossover (Hz) | tt | iamb=5e-07 | 4.1332e+06 | 4.1023e+06 | -0.7 |
-| TIA crossover (Hz) | ss_cold | iamb=0 | 2.9908e+06 | 2.9731e+06 | -0.6 |
-| TIA crossover (Hz) | ss_cold | iamb=5e-07 | 3.212e+06 | 3.1943e+06 | -0.6 |
-| TIA crossover (Hz) | ss_hot | iamb=0 | 3.2257e+06 | 3.2038e+06 | -0.7 |
-| TIA crossover (Hz) | ss_hot | iamb=5e-07 | 3.312e+06 | 3.2903e+06 | -0.7 |
-| TIA crossover (Hz) | ff_hot | iamb=0 | 4.6252e+06 | 4.584e+06 | -0.9 |
-| TIA crossover (Hz) | ff_hot | iamb=5e-07 | 4.8018e+06 | 4.7588e+06 | -0.9 |
+| input noise (nA) | tt | - | 2.4514 | 2.4586 | +0.3 |
+| input noise (nA) | ss_cold | - | 2.5773 | 2.5874 | +0.4 |
+| input noise (nA) | ss_hot | - | 2.8408 | 2.8475 | +0.2 |
+| input noise (nA) | ff_hot | - | 2.6456 | 2.6502 | +0.2 |
+| TIA phase margin (deg) | tt | iamb=0 | 69.798 | 67.965 | -2.6 |
+| TIA phase margin (deg) | tt | iamb=5e-07 | 69.22 | 67.29 | -2.8 |
+| TIA phase margin (deg) | ss_cold | iamb=0 | 74.066 | 72.866 | -1.6 |
+| TIA phase margin (deg) | ss_cold | iamb=5e-07 | 73.325 | 72.035 | -1.8 |
+| TIA phase margin (deg) | ss_hot | iamb=0 | 68.578 | 66.859 | -2.5 |
+| TIA phase margin (deg) | ss_hot | iamb=5e-07 | 70.576 | 68.801 | -2.5 |
+| TIA phase margin (deg) | ff_hot | iamb=0 | 64.641 | 62.34 | -3.6 |
+| TIA phase margin (deg) | ff_hot | iamb=5e-07 | 66.283 | 63.881 | -3.6 |
+| TIA crossover (Hz) | tt | iamb=0 | 3.9138e+06 | 3.8841e+06 | -0.8 |
+| TIA crossover (Hz) | tt | iamb=5e-07 | 4.133e+06 | 4.1021e+06 | -0.7 |
+| TIA crossover (Hz) | ss_cold | iamb=0 | 2.9902e+06 | 2.9726e+06 | -0.6 |
+| TIA crossover (Hz) | ss_cold | iamb=5e-07 | 3.2116e+06 | 3.1938e+06 | -0.6 |
+| TIA crossover (Hz) | ss_hot | iamb=0 | 3.2254e+06 | 3.2036e+06 | -0.7 |
+| TIA crossover (Hz) | ss_hot | iamb=5e-07 | 3.3118e+06 | 3.2901e+06 | -0.7 |
+| TIA crossover (Hz) | ff_hot | iamb=0 | 4.625e+06 | 4.5839e+06 | -0.9 |
+| TIA crossover (Hz) | ff_hot | iamb=5e-07 | 4.8016e+06 | 4.7586e+06 | -0.9 |
 | replica phase margin (deg) | tt | iamb=0 | 82.502 | 82.507 | +0.0 |
 | replica phase margin (deg) | tt | iamb=5e-07 | 82.45 | 82.454 | +0.0 |
 | replica phase margin (deg) | ss_cold | iamb=0 | 55.288 | 55.303 | +0.0 |
-| replica phase margin (deg) | ss_cold | iamb=5e-07 | 55.307 | 55.32 | +0.0 |
+| replica phase margin (deg) | ss_cold | iamb=5e-07 | 55.307 | 55.319 | +0.0 |
 | replica phase margin (deg) | ss_hot | iamb=0 | 90.133 | 90.135 | +0.0 |
 | replica phase margin (deg) | ss_hot | iamb=5e-07 | 90.114 | 90.116 | +0.0 |
 | replica phase margin (deg) | ff_hot | iamb=0 | 91.487 | 91.488 | +0.0 |
 | replica phase margin (deg) | ff_hot | iamb=5e-07 | 91.482 | 91.483 | +0.0 |
-| worst half-bit width error (%) | tt | iamb=0.0 isig=4e-08 | 8.51 | 7.99 | -6.1 |
-| worst half-bit width error (%) | tt | iamb=0.0 isig=1e-06 | 8.99 | 9.12 | +1.4 |
+| worst half-bit width error (%) | tt | iamb=0.0 isig=4e-08 | 8.6 | 7.99 | -7.1 |
+| worst half-bit width error (%) | tt | iamb=0.0 isig=1e-06 | 8.99 | 9.07 | +0.9 |
 | worst half-bit width error (%) | tt | iamb=5e-07 isig=4e-08 | 4.99 | 3.99 | -20.0 |
-| worst half-bit width error (%) | tt | iamb=5e-07 isig=1e-06 | 9.99 | 9.97 | -0.2 |
+| worst half-bit width error (%) | tt | iamb=5e-07 isig=1e-06 | 9.99 | 9.88 | -1.1 |
 | worst half-bit width error (%) | ss_cold | iamb=0.0 isig=4e-08 | 18.98 | 17.98 | -5.3 |
 | worst half-bit width error (%) | ss_cold | iamb=0.0 isig=1e-06 | 18.98 | 18.97 | -0.1 |
 | worst half-bit width error (%) | ss_cold | iamb=5e-07 isig=4e-08 | 9.98 | 10 | +0.2 |
@@ -46,7 +46,7 @@ Each bench below was run twice with `signoff sim` at the four locked corners, wi
 | worst half-bit width error (%) | ss_hot | iamb=0.0 isig=1e-06 | 9.98 | 9 | -9.8 |
 | worst half-bit width error (%) | ss_hot | iamb=5e-07 isig=4e-08 | 4.01 | 3.25 | -19.0 |
 | worst half-bit width error (%) | ss_hot | iamb=5e-07 isig=1e-06 | 7.99 | 7.99 | 0 |
-| worst half-bit width error (%) | ff_hot | iamb=0.0 isig=4e-08 | 3.46 | 3 | -13.3 |
+| worst half-bit width error (%) | ff_hot | iamb=0.0 isig=4e-08 | 3.49 | 3 | -14.0 |
 | worst half-bit width error (%) | ff_hot | iamb=0.0 isig=1e-06 | 5.99 | 5 | -16.5 |
 | worst half-bit width error (%) | ff_hot | iamb=5e-07 isig=4e-08 | 4.96 | 4 | -19.4 |
 | worst half-bit width error (%) | ff_hot | iamb=5e-07 isig=1e-06 | 4.99 | 4.99 | 0 |

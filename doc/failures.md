@@ -132,6 +132,10 @@ Magic's full rules reported one error (licon.9 with psdm.5a, poly contact to p+ 
 
 A TIA loop run with `--schematic` read 66.4 deg at ff_hot where the configured netlists read 63.5 deg. That flag replaces every block with its plain schematic, so the bias block also lost res_xhigh_po's restored temperature coefficient, and the two runs differed in more than the layout. The configuration now takes the TIA core's layout from a variable, and `-D tia_layout=` runs the TIA schematic with the other blocks' simulation netlists unchanged (`make extraction-compare`).
 
+## Whole-pixel targets without the drawn core
+
+`make crossings` on a checkout without build/gds failed in 126 of its 140 runs with "layout of tia: there is no file build/gds/tia.gds". Since the configuration of kind models takes the TIA core from its layout, every make target that simulates the whole pixel (typ, corners, mismatch, selftest, crossings) needs the GDS, and only signoff had it through extract. Each of them now depends on gds.
+
 ## TIA margin over mismatch on the extracted core
 
 The first sign-off run on the extracted core read 49.9 deg at tt over the 100 mismatch samples (sample 69), against 50 deg, and 61.2 deg at ff_hot. With the estimated loads the schematic had read 53.3 and 63.0 deg. The drawn outputs of stages 1 and 2 carry 10.0 and 9.5 fF of wiring, three times the 3 fF estimates, which lowers their poles.
@@ -150,7 +154,7 @@ Attempt 2 (not kept): the rail tie at 30 kohm instead of 60 kohm. The sag fell f
 
 Attempt 3 (not kept): the canceller's tail halved again (eight L 20 devices in series, crossover 6 kHz at ss_cold). It read 19.98% at sf, 1.62 V, -40 C, but only because the 34 us bench then sees less of the canceller's drift onto the burst's mean. The steady state, with the mean fully cancelled, would be no better, so this was not kept as a fix.
 
-On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossings read 24.98%, 21.99% and 21.98% (make crossings of 2026-12-23), and ss_cold reads 18.98%.
+On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossings read 24.98%, 21.99% and 21.97% (make crossings of 2026-12-23), and ss_cold reads 18.98%.
 
 The case is listed in signoff/pending. The reception bench does not measure the steady state with the canceller fully settled on a burst's mean.
 

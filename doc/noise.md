@@ -8,22 +8,22 @@ Each generator's share is its input-referred power over the input total, and a g
 
 ## tt
 
-The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 2.45 nA rms at the input and 1.119 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.8% of the input power.
+The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 2.45 nA rms at the input and 1.120 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.8% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.507 | 37.9 |
-| rail servo and pass devices | 1.437 | 34.4 |
-| stage 1 diode | 0.591 | 5.8 |
+| stage 1 input | 1.507 | 37.8 |
+| rail servo and pass devices | 1.442 | 34.6 |
+| stage 1 diode | 0.590 | 5.8 |
 | stage 2 | 0.559 | 5.2 |
 | stage 1 shunt | 0.550 | 5.0 |
-| stage replica and current reference | 0.505 | 4.2 |
-| reference mirrors | 0.504 | 4.2 |
+| stage replica and current reference | 0.506 | 4.3 |
+| reference mirrors | 0.506 | 4.3 |
 | Rf | 0.372 | 2.3 |
 | stage 3 | 0.186 | 0.6 |
-| Rf replica loop | 0.067 | 0.1 |
+| Rf replica loop | 0.068 | 0.1 |
 | shunt-gate filter resistor | 0.065 | 0.1 |
 | shunt-gate generator | 0.023 | 0.0 |
 | other | 0.021 | 0.0 |
@@ -36,33 +36,33 @@ The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.842 | 11.8 |
-| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.773 | 10.0 |
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.753 | 9.5 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.753 | 9.5 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.753 | 9.5 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.753 | 9.5 |
-| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.549 | 5.0 |
-| `xbias.xm4s` | channel thermal | rail servo and pass devices | 0.444 | 3.3 |
+| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.845 | 11.9 |
+| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.776 | 10.0 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.753 | 9.4 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.753 | 9.4 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.753 | 9.4 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.753 | 9.4 |
+| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.551 | 5.1 |
+| `xbias.xm4s` | channel thermal | rail servo and pass devices | 0.445 | 3.3 |
 | `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.411 | 2.8 |
 | `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.411 | 2.8 |
 
 ## ss_hot
 
-The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.84 nA rms at the input and 1.223 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
+The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.84 nA rms at the input and 1.224 mV rms at `vout`. Its 1850 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.999 | 49.6 |
-| rail servo and pass devices | 1.281 | 20.4 |
+| stage 1 input | 1.999 | 49.5 |
+| rail servo and pass devices | 1.285 | 20.5 |
 | stage 2 | 0.791 | 7.8 |
 | stage 1 diode | 0.790 | 7.7 |
-| stage 1 shunt | 0.738 | 6.8 |
+| stage 1 shunt | 0.738 | 6.7 |
 | Rf | 0.436 | 2.4 |
-| stage replica and current reference | 0.423 | 2.2 |
-| reference mirrors | 0.410 | 2.1 |
+| stage replica and current reference | 0.424 | 2.2 |
+| reference mirrors | 0.411 | 2.1 |
 | stage 3 | 0.279 | 1.0 |
 | shunt-gate filter resistor | 0.076 | 0.1 |
 | Rf replica loop | 0.053 | 0.0 |
@@ -81,9 +81,9 @@ The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml 
 | `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.999 | 12.4 |
 | `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.999 | 12.4 |
 | `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.999 | 12.4 |
-| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.729 | 6.6 |
-| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.666 | 5.5 |
-| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.557 | 3.9 |
+| `xbias.xm1s` | channel thermal | rail servo and pass devices | 0.731 | 6.6 |
+| `xbias.xm2s` | channel thermal | rail servo and pass devices | 0.668 | 5.5 |
+| `xbias.xrzpass` | body thermal | rail servo and pass devices | 0.559 | 3.9 |
 | `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.552 | 3.8 |
 | `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.552 | 3.8 |
 | `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.520 | 3.4 |

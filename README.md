@@ -35,17 +35,17 @@ Every figure below is from one `make test` of 2026-12-23, which runs `signoff ru
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA | 20% | 10.0% | 19.0% (ss_cold) | extracted core | met |
+| Half-bit width distortion at 1 uA | 20% | 9.9% | 19.0% (ss_cold) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
 | Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 64.3 uW | | extracted core | met |
 | Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
 | Phase margin, TIA loop | 50 deg | 67.3 deg | 62.3 deg (ff_hot) | extracted core | met |
 | Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 51.8 deg | 51.8 deg (tt, sample 69) | extracted core | met |
 | Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 72.1 deg | 61.5 deg (ss_cold) | extracted core | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.2% (ss_cold) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.1% (ss_cold) | extracted core | met |
 | TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.9% | 4.2% (ff_hot, 0.5 uA ambient) | extracted core | met |
 | Phase margin, Rf replica loop | 50 deg | 82.5 deg | 55.3 deg (ss_cold) | extracted core | met |
-| Phase margin, rail servo | 50 deg | 86.8 deg | 65.1 deg (ss_cold) | extracted core | met |
+| Phase margin, rail servo | 50 deg | 86.9 deg | 65.1 deg (ss_cold) | extracted core | met |
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
 | Start-up after vdd reaches 90% | 10 us | 6.3 us | 8.2 us (ss_cold) | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |

@@ -51,14 +51,23 @@ def compare(runs, corners=CORNERS):
         if run.netlists and run.netlists != TRAILERS[netlist]:
             failures.append(f"{netlist} {corner} {bench}: signoff sim ran '{run.netlists}'")
 
-    for bench, name, words in FIGURES:
+    # the points of each bench and corner, where both netlists ran the same ones
+    paired = {}
+    for bench in benches():
         for corner in corners:
             schematic = points(runs["schematic", corner, bench])
             extracted = points(runs["extracted", corner, bench])
-            if list(schematic) != list(extracted):
+            if list(schematic) == list(extracted):
+                paired[corner, bench] = schematic, extracted
+            else:
                 failures.append(f"{corner} {bench}: the two netlists ran different points "
                                 f"({', '.join(schematic) or 'none'} against {', '.join(extracted) or 'none'})")
+
+    for bench, name, words in FIGURES:
+        for corner in corners:
+            if (corner, bench) not in paired:
                 continue
+            schematic, extracted = paired[corner, bench]
             for where in schematic:
                 before = schematic[where].get(name)
                 after = extracted[where].get(name)

@@ -75,22 +75,17 @@ def test_garbled_line_fails(tmp_path):
     assert any("is not read" in failure for failure in failures)
 
 
-def test_different_points_fail(tmp_path):
+@pytest.mark.parametrize("netlist, bench, old, new, message", [
+    ("extracted", "rx", "isig=1e-06", "isig=2e-06", "tt rx: the two netlists ran different points"),
+    ("schematic", "noise", "Schematic of tia", "Configured netlists", "schematic tt noise: signoff sim ran 'configured'"),
+])
+def test_mismatched_runs_fail(tmp_path, netlist, bench, old, new, message):
     write(tmp_path, "schematic")
     write(tmp_path, "extracted")
-    log = tmp_path / "extracted" / "tt.rx.log"
-    log.write_text(log.read_text().replace("isig=1e-06", "isig=2e-06"))
+    log = tmp_path / netlist / f"tt.{bench}.log"
+    log.write_text(log.read_text().replace(old, new))
     _, failures = run(tmp_path)
-    assert any("different points" in failure for failure in failures)
-
-
-def test_same_netlist_twice_fails(tmp_path):
-    write(tmp_path, "schematic")
-    write(tmp_path, "extracted")
-    log = tmp_path / "schematic" / "tt.noise.log"
-    log.write_text(log.read_text().replace("Schematic of tia", "Configured netlists"))
-    _, failures = run(tmp_path)
-    assert failures == ["schematic tt noise: signoff sim ran 'configured'"]
+    assert len(failures) == 1 and failures[0].startswith(message)
 
 
 def test_record_marks_failures(tmp_path):

@@ -240,7 +240,10 @@ Its five findings are below, with the fix made for each. No requirement was ease
      - Not mended. Halving the canceller integrator's tail (see finding 20) brought it to
        25% from the 31% that the faster canceller gave. A stiffer rail tie did not move it.
        It also misses at sf, 1.98 V, -40 C (23%) and at ss, 1.62 V, -40 C with resistors
-       low (22%), and the locked ss_cold corner reads 19.98%. Listed with its figures.
+       low (22%), and the locked ss_cold corner reads 19.98% (schematic, ``make crossings``
+       of 2026-12-23). On the extracted core the three crossings read 24.98, 21.99 and
+       21.97% and ss_cold 18.98% (``make crossings`` and ``make test`` of 2026-12-23).
+       Listed with its figures.
      - ``make crossings`` (``doc/crossings.md``), ``crossing_cold_overload`` in
        ``signoff/pending``
    * - 18
@@ -262,7 +265,8 @@ Its five findings are below, with the fix made for each. No requirement was ease
        ``vfb`` keeps 293 mV of room there. The copy's higher gain took the replica loop to
        40 deg at ss_cold, so the capacitance on ``vfb`` is raised from W 15 to W 26 (L 15). Rf's
        overdrive at ss_cold is now about 0.13 V by the model's threshold, under the plan's
-       0.2 V floor, and Rf there reads 583 kohm.
+       0.2 V floor, and Rf there reads 583 kohm (schematic; 581 kohm on the extracted
+       core, see Simulating the benches).
      - ``loop_replica`` at every corner and crossing, ``startup``
    * - 20
      - At fs, 1.62 and 1.98 V and 125 C with 0.5 uA ambient, the integrator's output stops

@@ -16,4 +16,4 @@ The run is on the schematic netlists (restored res_xhigh_po coefficient, estimat
 | worst half-bit width distortion | 42.0% (seed 81) |
 | power, range | 57.0 to 70.7 uW |
 
-No sample failed, so there is no failing seed to list. The wide pulses are most likely the post amplifier's offset, which reads 7.5 mV at 3 sigma at the TIA output against a half signal of 10 mV at 40 nA (the stretch row offset, in signoff/pending). That was not checked sample by sample, since the trip bench draws its own mismatch. The loop's margin over the same 100 seeds stays at 53.3 deg or more at tt and 56.1 deg or more at ss_hot (row pm_tia_mismatch). The noiseless transient cannot show what this offset costs in bit errors once noise is added. That is the model's work, which is not built yet.
+No sample failed, so there is no failing seed to list. The wide pulses are most likely the post amplifier's offset, which read 7.5 mV at 3 sigma at the TIA output in the schematic sign-off of that day against a half signal of 10 mV at 40 nA. On the extracted core it reads 7.6 mV (the stretch row offset, in signoff/pending). That was not checked sample by sample, since the trip bench draws its own mismatch. In that schematic sign-off, the loop's margin over the same 100 seeds stayed at 53.3 deg or more at tt and 56.1 deg or more at ss_hot (row pm_tia_mismatch). On the extracted core (`make test` of 2026-12-23) it reads 51.8 deg at tt and 56.7 deg at ss_hot, both at sample 69. The reception over 100 samples was not rerun on the extracted core. The noiseless transient cannot show what this offset costs in bit errors once noise is added. That is the model's work, which is not built yet.

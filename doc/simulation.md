@@ -42,7 +42,7 @@ Every block that uses res_xhigh_po is affected.
 | bias | W 0.35 / L 290 | the TIA's shunt-gate filter |
 | postamp | W 0.35 / L 292 | the 2 us average, returning the coupled pair gate to `vstar` |
 
-Rf follows the reference through the replica loop. The honpixelreceiver architecture (Decision margin) estimates it at about +36% at ss_cold to -32% at ff_hot against 500 kohm with the coefficient restored, which is the plan's calculation. The simulation reads Rf's small-signal resistance at zero bias at 583 kohm at ss_cold, 496 kohm at tt and 349 kohm at ff_hot (schematic, Rf at L 9). The reading at ss_cold is lower than the plan's because Rf's copy runs there with only about 0.13 V of overdrive against its 50 mV drop, so its large-signal resistance sits further above the small-signal one than the 9% the reference allows for.
+Rf follows the reference through the replica loop. The honpixelreceiver architecture (Decision margin) estimates it at about +36% at ss_cold to -32% at ff_hot against 500 kohm with the coefficient restored, which is the plan's calculation. The simulation reads Rf's small-signal resistance at zero bias (1/gds of Rf at the operating point) at 581 kohm at ss_cold, 496 kohm at tt and 349 kohm at ff_hot. These were read by running the operating point of the noise bench's deck from the `make test` of 2026-12-23 at each corner, with the extracted core and Rf at L 9. The schematic with its estimated loads had read 583 kohm at ss_cold. The reading at ss_cold is lower than the plan's because Rf's copy runs there with only about 0.13 V of overdrive (0.129 V in the same reading) against its 50 mV drop, so its large-signal resistance sits further above the small-signal one than the 9% the reference allows for.
 
 ## Extracted TIA core
 

@@ -39,12 +39,14 @@ setplot noise2
 let in_rms_na = 1e9 * inoise_total
 let out_rms_mv = 1e3 * onoise_total
 
-* an operating point off balance fails the row
+* An operating point off balance is not the receiver the row asks about, so it gives no
+* noise figure and the row reads not measured.
 let balance_mv = {$opplot}.balance_mv
 if abs(balance_mv) > 50
-  let in_rms_na = 1000
+  echo "noise: operating point off balance, so no noise figure"
+  print out_rms_mv balance_mv
+else
+  print in_rms_na out_rms_mv balance_mv
 end
-
-print in_rms_na out_rms_mv balance_mv
 .endc
 .end

@@ -83,11 +83,13 @@ def main(argv=None):
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
 
-    pm_deg, crossover_hz, gain_lf_db = margin(frequency, ratio)
-    # an operating point off balance is not the loop the row asks about
+    # an operating point off balance is not the loop the row asks about, so it gives no figure
     if abs(balance_mv) > BALANCE_LIMIT_MV:
-        print(f"loop: operating point {balance_mv:.1f} mV off balance", file=sys.stderr)
-        pm_deg = FAIL_MARGIN_DEG
+        print(f"loop: error: operating point {balance_mv:.1f} mV off balance, so no margin is read",
+              file=sys.stderr)
+        return 1
+
+    pm_deg, crossover_hz, gain_lf_db = margin(frequency, ratio)
 
     print(f"pm_deg = {pm_deg:.6g}")
     print(f"crossover_hz = {crossover_hz:.6g}")

@@ -99,11 +99,12 @@ def test_cli_prints_figures(tmp_path):
     assert values["balance_mv"] == 1.5
 
 
-def test_cli_off_balance_fails_the_margin(tmp_path):
+def test_cli_off_balance_prints_no_figure(tmp_path):
     write_run(tmp_path, two_pole(1000, 1e3, 20e6), balance="-60")
     result = run_post(tmp_path)
-    assert result.returncode == 0
-    assert figures(result.stdout)["pm_deg"] == loop.FAIL_MARGIN_DEG
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "-60.0 mV off balance" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "short", "balance"])

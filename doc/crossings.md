@@ -56,7 +56,7 @@ Failed runs:
 | ff_hot_high_passives_high | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_high_passives_high.rx/spec/rx/ff_hot_high_passives_high_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
 | ff_hot_low_passives_high | rx | iamb=0 isig=4e-06: the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log; signoff sim exited with 1 |
 | ss_cold_low_passives_low | rx | signoff sim exited with 1 |
-| ss_cold_low_passives_low | loop_canceller | signoff sim exited with 1 |
+| ss_cold_low_passives_low | loop_canceller | iamb=5e-07: the post of bench loop_canceller exited with 1: loop: error: operating point -1333.4 mV off balance, so no margin is read; see build/crossings/ss_cold_low_passives_low.loop_canceller/spec/loop_canceller/ss_cold_low_passives_low_iamb_5e-07/post.log; signoff sim exited with 1 |
 
 Rows not met, as signoff printed them:
 
@@ -73,7 +73,7 @@ Rows not met, as signoff printed them:
 | ff_hot_low_passives_high | stretch_4u | not measured: 1 of 1 runs gave no value: at ff_hot_low_passives_high iamb=0 isig=4e-06, the post of bench rx exited with 1: decode: error: no rxd edge follows the preamble's edges, so the latency cannot be measured; see build/crossings/ff_hot_low_passives_high.rx/spec/rx/ff_hot_low_passives_high_iamb_0_isig_4e-06/post.log |
 | ss_cold_low_passives_low | overload_distortion | missed: 21.97 % (at most 20) at ss_cold_low_passives_low iamb=5e-07 isig=1e-06; 2 values from 12.08 to 21.97, 1 outside |
 | ss_hot_low_passives_low | stretch_4u | missed: 64 (at most 0) at ss_hot_low_passives_low iamb=0 isig=4e-06 |
-| ss_cold_low_passives_low | pm_canceller | missed: -180 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 |
+| ss_cold_low_passives_low | pm_canceller | not measured: 1 of 1 runs gave no value: at ss_cold_low_passives_low iamb=5e-07, the post of bench loop_canceller exited with 1: loop: error: operating point -1333.4 mV off balance, so no margin is read; see build/crossings/ss_cold_low_passives_low.loop_canceller/spec/loop_canceller/ss_cold_low_passives_low_iamb_5e-07/post.log |
 
 ## rx
 
@@ -572,7 +572,7 @@ Runs:
 | ss_cold_high | iamb=5e-07 | 89.755 | 11431 | 45.306 | -18.197 |
 | ff_hot_high_passives_high | iamb=5e-07 | 90.208 | 7558.7 | 39.094 | -23.725 |
 | ff_hot_low_passives_high | iamb=5e-07 | 90.574 | 7559.6 | 35.01 | -24.8 |
-| ss_cold_low_passives_low | iamb=5e-07 | -180 | 0 | -119.67 | -1333.4 |
+| ss_cold_low_passives_low | iamb=5e-07 | failed: the post of bench loop_canceller exited with 1: loop: error: operating point -1333.4 mV off balance, so no margin is read; see build/crossings/ss_cold_low_passives_low.loop_canceller/spec/loop_canceller/ss_cold_low_passives_low_iamb_5e-07/post.log |  |  |  |
 | ss_hot_low_passives_low | iamb=5e-07 | 90.145 | 6296.9 | 39.638 | -23.882 |
 
 Rows, as signoff printed them:
@@ -591,7 +591,7 @@ Rows, as signoff printed them:
 | ss_cold_high | pm_canceller | met: 89.7552 deg (at least 50) at ss_cold_high iamb=5e-07 |
 | ff_hot_high_passives_high | pm_canceller | met: 90.2082 deg (at least 50) at ff_hot_high_passives_high iamb=5e-07 |
 | ff_hot_low_passives_high | pm_canceller | met: 90.5742 deg (at least 50) at ff_hot_low_passives_high iamb=5e-07 |
-| ss_cold_low_passives_low | pm_canceller | missed: -180 deg (at least 50) at ss_cold_low_passives_low iamb=5e-07 |
+| ss_cold_low_passives_low | pm_canceller | not measured: 1 of 1 runs gave no value: at ss_cold_low_passives_low iamb=5e-07, the post of bench loop_canceller exited with 1: loop: error: operating point -1333.4 mV off balance, so no margin is read; see build/crossings/ss_cold_low_passives_low.loop_canceller/spec/loop_canceller/ss_cold_low_passives_low_iamb_5e-07/post.log |
 | ss_hot_low_passives_low | pm_canceller | met: 90.1447 deg (at least 50) at ss_hot_low_passives_low iamb=5e-07 |
 
 Runs:

@@ -160,5 +160,5 @@ The case is listed in signoff/pending. The reception bench does not measure the 
 
 ## False operating point of the canceller bench at a cold crossing (open)
 
-At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run read -180 deg, with `vout` 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run by hand without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
+At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run by hand without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
 

@@ -1,0 +1,25 @@
+honpixelreceiver model step: the pixel's response at the comparator's input to a chip step
+.include {header}
+.include {netlist}
+.include {root}/circuits/pixel.spice
+.param iamb={ambient} istep={step}
+
+vdd vdd 0 {{vdd}}
+iref vdd ibias 1u
+cpd pd 0 2p
+iamb 0 pd {{iamb}}
+isig 0 pd pwl(0 0 {start}n 0 {edge}n {{istep}})
+xdut vdd 0 ibias pd 0 0 rxd pixel
+crxd rxd 0 5f
+
+.control
+set num_threads=1
+optran 1 1 1 100n 2m 0
+tran 2n {stop}n 0 2n
+let decision = v(xdut.xcore.outp) - v(xdut.xcore.outn)
+let vout = v(xdut.vout)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt decision vout
+.endc
+.end

@@ -1,0 +1,79 @@
+"""python -m honpixelreceiver.model ber|curve|bench"""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from honpixelreceiver.model import ModelError, bench, decision, spice
+
+CONFIG = "signoff/honpixelreceiver.toml"
+
+
+def record_for(corner, ambient):
+    """The model bench's record at a corner, simulated now into build/model/."""
+    out = spice.ROOT / "build" / "model" / f"{corner}_iamb_{ambient:g}"
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
+               "--out", str(out)]
+    if ambient not in bench.AMBIENTS:
+        command += ["--at", f"iamb={ambient:g}"]
+    result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    records = sorted(out.glob("spec/model/*/model.json"))
+    if result.returncode != 0 or len(records) != 1:
+        raise ModelError(f"{' '.join(command)} failed (exit {result.returncode}, "
+                         f"{len(records)} records):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return json.loads(records[0].read_text())
+
+
+def entry_for(record, ambient):
+    for entry in record["ambients"]:
+        if abs(entry["ambient_a"] - ambient) <= 1e-12:
+            return entry
+    raise ModelError(f"the record at {record['corner']} has no ambient of {ambient:g} A")
+
+
+def bit_error_rate(entry, signal):
+    compression = float(np.interp(signal, entry["compression"]["peak_a"],
+                                  entry["compression"]["ratio"]))
+    chip = decision.worst_chip_error(signal, entry["pattern_loss"], compression,
+                                     entry["sigma_na"] * 1e-9, entry["offset_3sigma_na"] * 1e-9,
+                                     entry["hysteresis_na"] * 1e-9)
+    return decision.bit_error(chip)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m honpixelreceiver.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    ber = commands.add_parser("ber", help="bit error rate of a pixel at 3 sigma of offset")
+    ber.add_argument("--signal", type=float, required=True, help="peak signal current (A)")
+    curve = commands.add_parser("curve", help="bit error rate against the signal")
+    for command in (ber, curve):
+        command.add_argument("--ambient", type=float, default=0.5e-6, help="ambient current (A)")
+        command.add_argument("--corner", default="tt")
+    commands.add_parser("bench", help="the model bench, run by signoff as a command bench")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "bench":
+            bench.main()
+            return 0
+        record = record_for(args.corner, args.ambient)
+        entry = entry_for(record, args.ambient)
+        if args.command == "ber":
+            print(f"ber = {bit_error_rate(entry, args.signal):.3e}")
+        else:
+            print(f"# {args.corner}, ambient {args.ambient:g} A, pixel at 3 sigma of offset")
+            print("signal_na ber")
+            for signal in bench.CURVE_SIGNALS:
+                print(f"{signal * 1e9:.4g} {bit_error_rate(entry, signal):.3e}")
+    except ModelError as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

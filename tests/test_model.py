@@ -1,0 +1,205 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from honpixelreceiver.model import ModelError, bench, decision, devices, netlist, spice
+from honpixelreceiver.model.netlist import NetlistError
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+# chip decisions
+
+def high_pass(tau_ns):
+    time_ns = np.linspace(0, 200_000, 200_001)
+    return time_ns, np.exp(-time_ns / tau_ns)
+
+
+def test_alternating_chips_through_a_high_pass_read_the_known_margin():
+    tau, sample = 2000.0, 100.0
+    time_ns, step = high_pass(tau)
+    chips = np.tile([1, 0], 1000)
+    margin, _ = decision.margins(time_ns, step, chips, sample)
+    expected = math.exp(-sample / tau) / (1 + math.exp(-decision.CHIP_NS / tau))
+    assert margin == pytest.approx(np.full(len(margin), expected), rel=1e-3)
+
+
+def test_a_step_of_half_the_height_gives_half_the_margin():
+    time_ns, step = high_pass(2000.0)
+    chips = decision.pattern_chips(300)
+    full, _ = decision.margins(time_ns, step, chips, 100.0)
+    half, _ = decision.margins(time_ns, step / 2, chips, 100.0)
+    assert half == pytest.approx(full / 2)
+
+
+def test_latency_is_read_at_half_the_peak_of_either_sign():
+    time_ns = np.linspace(0, 100, 101)
+    ramp = np.clip(time_ns / 40, 0, 1)
+    assert decision.latency_ns(time_ns, ramp) == pytest.approx(20)
+    assert decision.latency_ns(time_ns, -ramp) == pytest.approx(20)
+    with pytest.raises(ModelError):
+        decision.latency_ns(time_ns, np.zeros(101))
+
+
+def test_q_function_known_values():
+    assert decision.q_function(0) == pytest.approx(0.5)
+    assert decision.q_function(4.753424) == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_offset_towards_light_takes_from_light_chips_only():
+    sigma = 1e-9
+    light = decision.chip_error_rate([3e-9], sigma, 1e-9, 0, [1])
+    dark = decision.chip_error_rate([3e-9], sigma, 1e-9, 0, [0])
+    assert light == pytest.approx(decision.q_function(2))
+    assert dark == pytest.approx(decision.q_function(4))
+
+
+def test_hysteresis_costs_a_changed_chip_and_helps_a_repeated_one():
+    sigma, hysteresis = 1e-9, 2e-9
+    rate = decision.chip_error_rate([3e-9, 3e-9], sigma, 0, hysteresis, [1, 1])
+    assert rate == pytest.approx((decision.q_function(2) + decision.q_function(4)) / 2)
+
+
+def test_bit_error_counts_either_chip():
+    assert decision.bit_error(1e-3) == pytest.approx(2e-3 - 1e-6)
+
+
+def test_signal_search_finds_a_known_threshold_and_fails_out_of_range():
+    def rate(signal):
+        return decision.q_function(signal / 2e-9)
+    assert decision.solve_signal(rate, 1e-6) == pytest.approx(2e-9 * 4.753424, rel=1e-4)
+    with pytest.raises(ModelError):
+        decision.solve_signal(lambda signal: 0.5, 1e-6)
+
+
+@pytest.mark.parametrize("order", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_sensitivity_is_the_worst_ambient_in_either_order(order):
+    pairs = [(value, {"ambient_a": index}) for index, value in enumerate(order)]
+    assert bench.worst_sensitivity(pairs)[0] == 30e-9
+
+
+# compression
+
+def test_a_linear_transimpedance_reads_no_compression():
+    current = np.linspace(-2.5e-6, 2.5e-6, 201)
+    peaks, ratio, slope = bench.compression_curve(np.column_stack([current, 1.0 - 5e5 * current]))
+    assert slope == pytest.approx(5e5)
+    assert ratio == pytest.approx(np.ones(len(ratio)))
+
+
+def test_a_compressed_transimpedance_reads_its_known_ratio():
+    current = np.linspace(-2.5e-6, 2.5e-6, 2001)
+    vout = 1.0 - 0.1 * np.tanh(current / 0.2e-6)
+    peaks, ratio, _ = bench.compression_curve(np.column_stack([current, vout]))
+    at = np.argmin(np.abs(peaks - 0.4e-6))
+    assert ratio[at] == pytest.approx(math.tanh(1) / 1, rel=2e-3)
+
+
+def test_a_rising_output_or_a_short_sweep_fails():
+    current = np.linspace(-2.5e-6, 2.5e-6, 201)
+    with pytest.raises(ModelError):
+        bench.compression_curve(np.column_stack([current, 1.0 + 5e5 * current]))
+    short = np.linspace(-0.5e-6, 0.5e-6, 51)
+    with pytest.raises(ModelError):
+        bench.compression_curve(np.column_stack([short, 1.0 - 5e5 * short]))
+
+
+# device figures
+
+OP_TEXT = """\
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[gm] = 4.150951e-06
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[gmbs] = 8.519931e-07
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[gds] = 3.025562e-08
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[id] = 1.813383e-07
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[vdseff] = 5.262455e-02
+@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[cgg] = 7.0e-14
+      rnoia                 0.912
+      rnoib                  0.26
+    tnoimod                     1
+"""
+DEVICE = netlist.Device("xdut.x1", "sky130_fd_pr__nfet_01v8_lvt", ("d", "g", "0", "0"), {})
+
+
+def test_channel_noise_matches_ngspice_for_a_weakly_inverted_device():
+    # the .noise of one W 4 / L 4 device at 0.18 uA and 27 C read 3.0535e-13 A/rtHz
+    point = devices.OperatingPoint(OP_TEXT, ["sky130_fd_pr__nfet_01v8_lvt"], [DEVICE])
+    assert point.drain_noise("xdut.x1", 27) == pytest.approx(3.0535e-13 ** 2, rel=0.01)
+
+
+def test_a_missing_figure_or_noise_parameter_fails():
+    cut = "\n".join(line for line in OP_TEXT.splitlines() if "[gds]" not in line)
+    with pytest.raises(ModelError, match="not printed in full"):
+        devices.OperatingPoint(cut, ["sky130_fd_pr__nfet_01v8_lvt"], [DEVICE])
+    with pytest.raises(ModelError, match="noise parameters"):
+        devices.OperatingPoint(OP_TEXT.replace("rnoib", "rnoix"), ["sky130_fd_pr__nfet_01v8_lvt"],
+                               [DEVICE])
+
+
+def test_another_noise_model_is_refused():
+    with pytest.raises(ModelError, match="tnoimod"):
+        devices.OperatingPoint(OP_TEXT.replace("tnoimod                     1", "tnoimod 0"),
+                               ["sky130_fd_pr__nfet_01v8_lvt"], [DEVICE])
+
+
+def test_band_rms_of_a_flat_density():
+    freq = np.logspace(3, 8, 501)
+    assert devices.band_rms(freq, np.full(501, 4e-24), 1e5, 5e6) == pytest.approx(
+        math.sqrt(4e-24 * 4.9e6), rel=1e-9)
+    with pytest.raises(ModelError):
+        devices.band_rms(freq, np.ones(501), 1e9, 2e9)
+
+
+# netlist
+
+def small_tia(name):
+    cells = netlist.read_subckts([CASES / name])
+    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf"]
+    return netlist.flatten(cells, "tia", "xtia", nets)
+
+
+def test_the_stages_rf_and_sink_are_found_by_their_connections():
+    tia = netlist.find_tia(small_tia("tia_small.spice"))
+    assert [stage.output for stage in tia.stages] == ["xtia.o1", "xtia.o2", "vout"]
+    assert [stage.rail for stage in tia.stages] == ["vtia", "vtia", "vtia3"]
+    assert [len(stage.inputs) for stage in tia.stages] == [2, 2, 2]
+    assert tia.rf.path == "xtia.xmrf" and tia.sink.path == "xtia.xmsink"
+    assert tia.rf.spice_name == "m.xtia.xmrf.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_a_stage_without_its_shunt_fails():
+    with pytest.raises(NetlistError, match="0 shunts"):
+        netlist.find_tia(small_tia("tia_no_shunt.spice"))
+
+
+def test_a_missing_file_or_subcircuit_fails(tmp_path):
+    with pytest.raises(NetlistError):
+        netlist.read_subckts([tmp_path / "none.spice"])
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        netlist.flatten({}, "tia", "x", [])
+
+
+# decks
+
+def test_mismatch_header_switches_mismatch_on_and_sets_the_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = spice.mismatch_header(header, 7)
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=7" in text
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(ModelError):
+        spice.mismatch_header(header, 7)
+
+
+def test_a_value_not_printed_fails():
+    values = spice.printed("balance_mv = 1.5\nnoise = garbled\n")
+    assert values == {"balance_mv": 1.5}
+    with pytest.raises(ModelError, match="offset_mv"):
+        spice.printed_value(values, "offset_mv", "trip.log")
+
+
+def test_environment_outside_a_command_bench_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError, match="command bench"):
+        spice.environment()

@@ -26,6 +26,7 @@ include mk/flow.mk
 include mk/crossings.mk
 include mk/noise.mk
 include mk/extraction.mk
+include mk/datasheet.mk
 
 # simulation netlists with res_xhigh_po's temperature coefficient restored
 netlists:
@@ -59,9 +60,6 @@ layout-plot: gds
 
 # DRC, LVS and the core's own row, then every whole-pixel bench on the extracted core
 layout: signoff
-
-datasheet:
-	@echo "datasheet: not built yet (signoff/pending)" >&2; exit 1
 
 unit:
 	python3 -m pytest -q tests

@@ -142,8 +142,8 @@ def read_reception(folder, pattern_path=DEFAULT_PATTERN):
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"{folder}: no such run folder of the reception bench")
-    rxd = read_table(folder / "rxd.txt", RXD_HEADER, PlotError, what="rxd waveform", strictly_rising=True)
-    tia = read_table(folder / "tia.txt", TIA_HEADER, PlotError, what="TIA waveform", strictly_rising=True)
+    rxd = read_table(folder / "rxd.txt", RXD_HEADER, PlotError, what="rxd waveform")
+    tia = read_table(folder / "tia.txt", TIA_HEADER, PlotError, what="TIA waveform")
     if len(rxd) != len(tia) or not np.array_equal(rxd[:, 0], tia[:, 0]):
         raise PlotError(f"{folder}: rxd.txt and tia.txt have different time points")
     try:

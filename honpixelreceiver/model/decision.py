@@ -98,7 +98,7 @@ def worst_chip_error(signal, loss, compression, sigma, offset, hysteresis):
 
 def bit_error(chip_error):
     """A bit is lost when either of its chips is."""
-    return 1 - (1 - chip_error) ** 2
+    return chip_error * (2 - chip_error)
 
 
 def solve_signal(rate_of, target, low=1e-9, high=1e-5):

@@ -25,6 +25,8 @@ class StageFigures:
 
 
 def stage_figures(stage, point):
+    # The shunt gates follow vtia through their filter capacitor above its 80 kHz corner, so
+    # a rail step moves a shunt's current only through its gds.
     gm = sum(point(d.path, "gm") for d in stage.inputs)
     up = (sum(point(d.path, "gm") + point(d.path, "gds") for d in stage.diodes)
           + sum(point(d.path, "gds") for d in stage.shunts))

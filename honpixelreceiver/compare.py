@@ -24,9 +24,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CHIP_NS = 200.0
 EDGE_NS = 5.0
 T0_NS = 2000.0
-PREAMBLE_BITS = 16
 TAIL_NS = 600.0
 SEED = 1
+
+# The post amplifier's average and the canceller leave a few ns of skew on rxd until about
+# 10 us, so the preamble runs 24 bits, 8 more than the reception bench's.
+PREAMBLE_BITS = 24
 
 # The series is drawn on a 2 ns grid and ngspice draws straight lines between the points,
 # so the series carries a 1/sinc^2 boost and the transient steps at most 1 ns.
@@ -34,9 +37,9 @@ NOISE_STEP = 2e-9
 NOISE_FADE = 250
 MAX_STEP_NS = 1.0
 
-# Above about 0.3 MHz the input-referred density rises as f^2 and faster, but the chain
-# cuts it off. The band stops at 100 MHz, where the table must show that almost all of the
-# output noise lies below it, so that the injected current stays well inside the TIA's range.
+# The input-referred density climbs ever faster above 10 MHz, where the chain no longer
+# passes it, so the band stops at 100 MHz. The table must show that at least 99% of the
+# noise at the decision lies below that.
 NOISE_HIGH = 100e6
 MIN_OUTPUT_SHARE = 0.99
 BALANCE_LIMIT_MV = 50.0
@@ -189,6 +192,8 @@ def run_ngspice(folder, deck, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode

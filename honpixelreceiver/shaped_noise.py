@@ -7,7 +7,6 @@ import numpy as np
 from honpixelreceiver.wrdata import read_table
 
 
-
 class ShapedNoiseError(Exception):
     pass
 

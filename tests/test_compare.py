@@ -85,6 +85,8 @@ def test_ngspice_error_fails(tmp_path):
 
 def test_missing_output_fails(tmp_path):
     deck = "quiet deck\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\n.endc\n.end\n"
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "rxd.txt").write_text("left from an earlier run\n")
     with pytest.raises(CompareError, match="wrote no rxd.txt"):
         compare.run_ngspice(tmp_path / "run", deck, ["rxd.txt"])
     assert (tmp_path / "run" / ".spiceinit").read_text().startswith("set num_threads=1")

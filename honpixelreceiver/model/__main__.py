@@ -8,9 +8,36 @@ from pathlib import Path
 
 import numpy as np
 
+from honpixelreceiver import compare
 from honpixelreceiver.model import ModelError, bench, decision, spice
 
 CONFIG = "signoff/honpixelreceiver.toml"
+COMPARE_RATE = 1e-2
+COMPARE_CHIPS = 1600
+
+
+def compare_with_transistors():
+    """The model's chip error rate and the transistors' at the signal the model puts at 1e-2.
+
+    Both are for the nominal pixel at zero ambient. The transistors' noise is a seeded current
+    at pd shaped from the .noise density, since ngspice's devices are silent in a transient.
+    """
+    env = spice.environment()
+    result = bench.measure(env, ambients=[0.0], samples=0)[0]
+    signal = decision.solve_signal(lambda s: bench.nominal_chip_rate(result, s), COMPARE_RATE)
+    model_rate = bench.nominal_chip_rate(result, signal)
+    transistors = compare.transistor_rate(signal, chips=COMPARE_CHIPS, jobs=4,
+                                          workdir=env["folder"] / "transient",
+                                          header=env["header"], netlist=env["netlist"])
+    if transistors.errors == 0:
+        raise ModelError(f"no chip errors in {transistors.chips} chips at {signal * 1e9:.2f} nA, "
+                         "so the transistors' rate and the ratio are not measured")
+    print(f"signal_na = {signal * 1e9:.4g}")
+    print(f"model_rate = {model_rate:.4g}")
+    print(f"errors = {transistors.errors}")
+    print(f"chips = {transistors.chips}")
+    print(f"transistor_rate = {transistors.rate:.4g}")
+    print(f"rate_ratio = {model_rate / transistors.rate:.4g}")
 
 
 def record_for(corner, ambient):
@@ -54,11 +81,15 @@ def main(argv=None):
         command.add_argument("--ambient", type=float, default=0.5e-6, help="ambient current (A)")
         command.add_argument("--corner", default="tt")
     commands.add_parser("bench", help="the model bench, run by signoff as a command bench")
+    commands.add_parser("compare", help="the model against a long transient, a command bench too")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "bench":
             bench.main()
+            return 0
+        if args.command == "compare":
+            compare_with_transistors()
             return 0
         record = record_for(args.corner, args.ambient)
         entry = entry_for(record, args.ambient)
@@ -69,7 +100,7 @@ def main(argv=None):
             print("signal_na ber")
             for signal in bench.CURVE_SIGNALS:
                 print(f"{signal * 1e9:.4g} {bit_error_rate(entry, signal):.3e}")
-    except ModelError as failure:
+    except (ModelError, compare.CompareError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
     return 0

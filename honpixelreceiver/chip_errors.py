@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honpixelreceiver.wrdata import read_table
+from honpixelreceiver.wrdata import read_fields, read_table
 
 WAVEFORM_HEADER = ["time", "v(rxd)", "v(vdd)"]
 MAX_LAG_NS = 400.0
@@ -70,33 +70,8 @@ def stream_text(stream, source=""):
 
 def read_stream(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ChipErrorsError(f"{path}: no such file, so cannot read the chip stream") from None
-    except OSError as failure:
-        raise ChipErrorsError(f"cannot read the chip stream {path}: {failure.strerror}") from None
-    except UnicodeDecodeError:
-        raise ChipErrorsError(f"{path} is not a text file") from None
-
-    fields = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key, equals, value = line.partition("=")
-        key, value = key.strip(), value.strip()
-        if not equals or not key or not value:
-            raise ChipErrorsError(f"{path} line {number}: expected 'key = value', found {line!r}")
-        if key in fields:
-            raise ChipErrorsError(f"{path} line {number}: {key} is given twice")
-        fields[key] = value
-
-    expected = {"t0_ns", "chip_ns", "edge_ns", "settling_chips", "chips"}
-    if set(fields) != expected:
-        missing = ", ".join(sorted(expected - set(fields))) or "none"
-        unknown = ", ".join(sorted(set(fields) - expected)) or "none"
-        raise ChipErrorsError(f"{path}: missing keys: {missing}; unknown keys: {unknown}")
+    fields = read_fields(path, ("t0_ns", "chip_ns", "edge_ns", "settling_chips", "chips"),
+                         ChipErrorsError, "chip stream")
 
     numbers = {}
     for key in ("t0_ns", "chip_ns", "edge_ns", "settling_chips"):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honpixelreceiver.wrdata import read_table
+from honpixelreceiver.wrdata import read_fields, read_table
 
 from honpixelreceiver import tia_waveform
 from honpixelreceiver.tia_waveform import TiaWaveformError, read_tia_waveform, summarise
@@ -88,31 +88,8 @@ class Measurement:
 
 def read_pattern(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DecodeError(f"cannot read the pattern {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise DecodeError(f"{path} is not a text file")
-
-    fields = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key, equals, value = line.partition("=")
-        key, value = key.strip(), value.strip()
-        if not equals or not key or not value:
-            raise DecodeError(f"{path} line {number}: expected 'key = value', found {line!r}")
-        if key in fields:
-            raise DecodeError(f"{path} line {number}: {key} is given twice")
-        fields[key] = value
-
-    expected = {"t0_ns", "chip_ns", "edge_ns", "preamble", "payload"}
-    if set(fields) != expected:
-        missing = ", ".join(sorted(expected - set(fields))) or "none"
-        unknown = ", ".join(sorted(set(fields) - expected)) or "none"
-        raise DecodeError(f"{path}: missing keys: {missing}; unknown keys: {unknown}")
+    fields = read_fields(path, ("t0_ns", "chip_ns", "edge_ns", "preamble", "payload"),
+                         DecodeError, "pattern")
 
     numbers = {}
     for key in ("t0_ns", "chip_ns", "edge_ns"):

@@ -6,17 +6,50 @@ from pathlib import Path
 import numpy as np
 
 
-def read_table(path, header, error, *, what="table", strictly_rising=False):
-    """The table as a numpy array, its first column rising; anything else raises error."""
+def read_text(path, error, what):
+    """A text file's contents; a missing, unreadable or binary file raises error."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise error(f"{path}: no such file, so cannot read the {what}") from None
     except OSError as failure:
         raise error(f"cannot read the {what} {path}: {failure.strerror}") from None
     except UnicodeDecodeError:
         raise error(f"{path} is not a text file") from None
+
+
+def read_fields(path, expected, error, what):
+    """The 'key = value' lines of a file, which must give exactly the expected keys once each.
+
+    Lines starting with # are comments.
+    """
+    text = read_text(path, error, what)
+    fields = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, equals, value = line.partition("=")
+        key, value = key.strip(), value.strip()
+        if not equals or not key or not value:
+            raise error(f"{path} line {number}: expected 'key = value', found {line!r}")
+        if key in fields:
+            raise error(f"{path} line {number}: {key} is given twice")
+        fields[key] = value
+
+    expected = set(expected)
+    if set(fields) != expected:
+        missing = ", ".join(sorted(expected - set(fields))) or "none"
+        unknown = ", ".join(sorted(set(fields) - expected)) or "none"
+        raise error(f"{path}: missing keys: {missing}; unknown keys: {unknown}")
+    return fields
+
+
+def read_table(path, header, error, *, what="table", strictly_rising=False):
+    """The table as a numpy array, its first column rising; anything else raises error."""
+    path = Path(path)
+    text = read_text(path, error, what)
     if not text.strip():
         raise error(f"{path} is empty")
 

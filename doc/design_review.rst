@@ -127,9 +127,12 @@ by reading and calculating.
        doubles the input device's noise moves both figures together.
      - serious
      - The model computes its own density from operating-point figures (gm, loads, Ct, Rf,
-       the shunt and rail terms, flicker), and .noise is only the reference.
-     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
-       model_noise, model_compare).
+       the shunt and rail terms), and .noise is only the reference. Flicker is left out
+       (under 1% of the input power by the device split).
+     - Row ``model_noise`` at every corner, from the bench ``model``, and the planted fault
+       ``shunt_filter_on_ground``, which breaks one of the model's assumptions and parts the
+       two figures by more than 20% (32.6% at ss_cold when it was written). The device noise
+       equation is tested against a single device's .noise in ``tests/test_model.py``.
    * - 12
      - The decision margin left out baseline wander and intersymbol interference. In the
        worst Manchester pattern the average drifts by 1.4 to 2.8 nA (its time constant
@@ -141,8 +144,11 @@ by reading and calculating.
      - Wander and intersymbol interference rows for each corner in the margin table. The
        offset goes to 2 mV, the noise towards the allowance, and a longer average is used
        where it helps.
-     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
-       model_noise, model_compare).
+     - The model's bit error rate at every corner (bench ``model``, stretch row
+       ``stretch_sensitivity``), whose chip margins come from the pixel's step response
+       superposed over a long Manchester stream, so wander and intersymbol interference are
+       in every chip. The trip bench's offset row ``offset``. The margin tests (a known
+       high-pass answer, a half-height step) are in ``tests/test_model.py``.
    * - 13
      - The canceller sinks any DC input within its range (about 2 uA) and holds ``vout``
        within a few tens of millivolts of ``vstar``, so a DC sweep from 0 to 4 uA through
@@ -150,8 +156,10 @@ by reading and calculating.
      - moderate
      - Hold the canceller's gate at its zero-ambient value for the sweep, or take the curve
        from transient steps.
-     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
-       model_noise, model_compare).
+     - ``benches/model/compression.sp`` in the bench ``model``: an open copy of the pixel
+       whose canceller gate follows the closed pixel's operating point at each ambient, swept
+       from -2.5 to 2.5 uA. Its reading is tested on a linear and a tanh curve in
+       ``tests/test_model.py``.
    * - 14
      - A 90 s transient buys about 240 chips, or 2.4 errors at a chip error rate of 1e-2,
        which cannot resolve a 20% noise error. The input noise density from .noise rises
@@ -161,8 +169,11 @@ by reading and calculating.
      - A seeded PWL shaped from the .noise density, a chip error rate near 1e-2 and at
        least 1,600 chips at one corner (about 9 CPU minutes, counted in the run-time
        table).
-     - Its test comes with the model, which is not built yet (``signoff/pending``: model,
-       model_noise, model_compare).
+     - Row ``model_compare`` at tt, from the bench ``model_compare``: the model picks the
+       signal for a chip error rate of 1e-2, and four transients of 400 judged chips each,
+       with noise at ``pd`` shaped from the .noise density at the comparator's input, count
+       the transistors' errors (about 6 CPU minutes). The shaping and the chip count are
+       tested in ``tests/test_shaped_noise.py`` and ``tests/test_chip_errors.py``.
 
 Found while building the first circuit
 --------------------------------------

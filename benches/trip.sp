@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias 1u
 
 xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics vcs post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb bias
-xpost vdd 0 vin vstar outp outn post_tail_gate post_shunt_gate postamp
+xpost vdd 0 vin vstar outp outn post_tail_gate post_shunt_gate rxd postamp
 xcmp vdd 0 outp outn rxd comparator_tail_gate comparator
 crxd rxd 0 5f
 
@@ -15,7 +15,20 @@ crxd rxd 0 5f
 vramp vsrc vstar dc 0 ac 1 pwl(0 0 4u 0 8u 40m 16u -40m 24u 40m 32u -40m)
 rsrc vsrc vin 50k
 
+* offset loop hold
+* The triangle is not DC-balanced like the chips, so a free loop would follow it. The loop's
+* integrator is therefore held at the value that its own operating point settles to.
+rhold xpost.trim trim_hold 1e15
+vhold trim_hold 0 dc 0
+
 .control
+op
+let trim_settled = v(xpost.trim)
+let trim_decided = trim_settled + 20m
+set trim_decided = $&trim_decided
+alter vhold dc = $&trim_settled
+alter rhold = 1
+
 save v(rxd) v(vin) v(xpost.vac) v(vstar) v(outp) v(outn) v(vdd)
 tran 2n 32u 0 5n
 let diff = v(xpost.vac) - v(vstar)
@@ -27,6 +40,10 @@ let light = (light1 + light2) / 2
 let gate_offset = (light + dark1) / 2
 let gate_hysteresis = dark1 - light
 set tranplot = $curplot
+
+* The settled loop leaves the latch balanced, and a gain read through a balanced latch means
+* nothing, so the held trim is moved 20 mV to decide it.
+alter vhold dc = $trim_decided
 
 * The pair's gate capacitance divides the coupling capacitor's signal, so the trip points
 * at the gate are referred back to the TIA output by the coupling at the chip rate.

@@ -1,6 +1,6 @@
 * honpixelreceiver post amplifier
 
-.subckt postamp vdd vss vin vstar outp outn post_tail_gate post_shunt_gate
+.subckt postamp vdd vss vin vstar outp outn post_tail_gate post_shunt_gate rxd
 
 * average
 * The capacitor holds vout's average and the pair sees vout less that average, about vstar.
@@ -10,9 +10,9 @@ xcavg vin vac sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, passes 0.81 of vout t
 xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau about 2.6 us with the gate
 
 * stage A shunt gate
-* The gate is made from 0.85 of a copy of the pair at vstar, so the shunts stay at 0.85 of the
-* pair's pinned current at every corner.
-xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=7 ad=1.48 as=1.48 pd=10.78 ps=10.78 ; 0.85 of a pair device
+* The gate is made from a copy of the pair at vstar, so the shunts track the pair's pinned current
+* at every corner. The trim sinks add their own current to each side.
+xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=7 ad=1.80 as=1.80 pd=12.98 ps=12.98 ; 1.03 of a pair device, so the diodes keep 0.34 uA beside the trim sinks (tt)
 xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for the shunts, 1 : 1
 
 * stage A pseudo-differential pair
@@ -21,10 +21,54 @@ xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.5
 * referred through the pair's gm, stays near 1 mV.
 xma1 a1 vac vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; WL 42 um2 for about 1 mV of threshold spread
 xma2 a2 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the remaining 0.15 of the pair current, gm/ID 14 at L 2, 0.096 uA/um (tt), gain about 4
+xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair and trim current less the shunt's, 0.34 uA, gm/ID 14 at L 2 (tt), gain about 4
 xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa1 a1 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 5.6 at L 8, 0.39 uA/um (tt), strong inversion for a low current spread
 xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* offset loop
+* The pump integrates the decision onto the gate of a2's trim sink, so the loop holds the
+* chips' duty at one half. That nulls the offset of the pair, both stages and the comparator,
+* which the chips allow because Manchester code is DC-balanced. The trim slews at about
+* 0.36 mV/us at the pair's gate (tt), too slowly to follow a chip or a two-chip run. In the dark
+* there is nothing to balance, so the loop walks the threshold to and fro across the hysteresis
+* and rxd toggles with pulses of about 1.3 us (tt).
+xmir rxdb rxd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rxd's complement for the pump, small to load rxd little
+xmip rxdb rxd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pump input filters
+* A pair switched by the chips themselves pumped about a nA more one way than the other at
+* ff_hot, a tenth of its tail, so it sees rxd and its complement through RC filters instead.
+* Low-threshold transmission gates make the resistors, because a res_xhigh_po here gave gmin
+* stepping a false operating point with a filter node at 774 kV, and regular-threshold gates
+* hardly conduct at mid supply at 1.62 V.
+xmfln1 rxd vdd light_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 155 kohm (tt), three gates in series for tau near 0.8 us
+xmflp1 rxd vss light_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfln2 light_1 vdd light_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmflp2 light_1 vss light_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfln3 light_2 vdd pump_light vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmflp3 light_2 vss pump_light vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdn1 rxdb vdd dark_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdp1 rxdb vss dark_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdn2 dark_1 vdd dark_2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdp2 dark_1 vss dark_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdn3 dark_2 vdd pump_dark vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfdp3 dark_2 vss pump_dark vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcfl vss pump_light vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 1.7 pF at mid supply (tt)
+xmcfd vss pump_dark vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* pump
+xmlt pump_tail post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 11 nA (tt), 8 to 15 nA at the corners, far above the pA of leakage at 125 C
+xmlp1 trim pump_light pump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 7.7 mV of pair spread, 0.2% of duty against the filtered swing
+xmlp2 pump_mirror pump_dark pump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlm1 pump_mirror pump_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.42 mV of threshold spread
+xmlm2 trim pump_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlc1 vss trim vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 5.5 pF with its twin at the trim's 0.68 V (tt), 2 mV/us at full pump current
+xmlc2 vss trim vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* trim sinks
+xmta1 a1 post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.35 uA, gm/ID about 12.5 between L 4 and L 8 (tt), 0.18 of the pair's gm
+xmta2 a2 trim vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cut off, it moves the pair's gate 14 mV, far beyond the 3-sigma offset of 6 mV
 
 * stage B tailed pair
 xmb1 outn a1 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA a side, gm/ID 22 at L 2, 0.118 uA/um (tt)

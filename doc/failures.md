@@ -162,3 +162,29 @@ The case is listed in signoff/pending. The reception bench does not measure the 
 
 At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run by hand without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
 
+
+## Post amplifier offset over mismatch
+
+The trip bench read 7.6 mV at 3 sigma over 20 samples at tt (sign-off run of 2026-12-23, extracted core), and 8.0, 8.3 and 9.9 mV at ss_cold, ss_hot and ff_hot in a rerun of the same design. The decision margin counts 2 mV. The kit's matching constants (5.5 mV um for nfet_01v8_lvt, 10.9 mV um for pfet_01v8_lvt) put about 0.8 mV on each pair device, 0.6 to 0.7 mV on each stage A diode and shunt referred through their gm, and about 1 mV on stage B, all at the pair's gate. A rerun with every comparator device four times wider and longer took the sigma at the TIA output only from 2.52 to 2.30 mV, so the comparator adds about 1 mV there. Bringing the whole chain to 2 mV at 3 sigma by area alone would take about twenty times the area of each device, and the pair's gate would then load the coupling capacitor.
+
+The post amplifier now has an offset loop. A pump integrates the decision onto the gate of a trim sink on `a2`, and a matched sink on `a1` sits on the tail bias. The Manchester chips are DC-balanced, so the loop holds their duty at one half, which nulls the pair, both stages and the comparator together. The trip bench now reads 0.27 mV at 3 sigma at tt (mean 0.00 mV), and 0.35, 0.35 and 0.02 mV at ss_cold, ss_hot and ff_hot, over the same 20 samples on the extracted core. The loop adds about 1,450 um² of gate area, mostly the 5.5 pF on the trim (800 um²) and the two filter capacitors (480 um²).
+
+Attempt 1 (not kept): the pump's pair was switched by `rxd` and its complement directly, with a 2.6 nA tail. At ff_hot with 40 nA the reception bench gave 3 and 6 bit errors at 0 and 0.5 uA ambient. The trim walked 30 mV down during the payload while the duty stayed under one half, because the hard-switched pair pushed several nA more one way than the other, more than its own tail. The trip bench could not show this, since its loop settles in the operating point with no chips. With a 10 nA tail and W 0.42 / L 0.5 switches the walk fell to 5 mV in 30 us, still about a tenth of the tail.
+
+Attempt 2 (not kept): RC filters (res_xhigh_po of 2 Mohm and 1 pF) ahead of the pair. At ff_hot the trim then settled within 3 mV of its operating point, but in one mismatch sample of the trip bench gmin stepping found a false operating point with a filter node at 774 kV and the loop at its limit, which read -18.8 mV. PMOS filter capacitors, whose diffusions clamp the node at vdd, removed that point, but three other samples then found no operating point at all and fell back to a latched one.
+
+Attempt 3 (not kept): transmission gates of regular-threshold L 20 devices as the filter resistors. Every bench failed its operating point at ss_cold and ss_hot, where the gates hardly conduct at mid supply at 1.62 V.
+
+Attempt 4 (not kept): one low-threshold L 8 transmission gate as each filter resistor. The operating point converged everywhere, but the filter's time constant was only about 0.2 us, so each 2 pF filter capacitor swung nearly the full supply every chip and the pixel drew 74.2 uW at tt against 64.3 uW before the loop.
+
+The filters now use three such gates in series, and the pixel draws 70.1 uW at tt (reception bench, 40 nA, 0.5 uA ambient). The trim sinks and the larger shunts take most of the remaining 5.8 uW. The operating point converged in all 80 trip samples (20 at each corner) and in every other bench at every corner.
+
+## Trip bench with the offset loop
+
+With the loop free, the trip bench read hysteresis down to 0.19 mV and an offset of 0.59 mV at 3 sigma at tt. The triangle is not balanced like the chips, so the loop followed it and moved the threshold between the trip points. The AC gain read -96 dB, because the operating point leaves the latch balanced and the linearised loop through it nulled `outp` - `outn`. The bench now holds the trim at the value that its operating point settles to, and reads the gain with the held trim moved 20 mV, which decides the latch.
+
+Before the loop, no sample read a negative hysteresis. Over 20 samples at each corner the hysteresis ran from 0.80 to 3.36 mV. The bench reads the static window plus twice the comparator's delay times the ramp at the gate (about 8 mV/us), and both are positive, so the comparator alone cannot read below zero. Only a threshold that moves during the triangle can, as the free loop shows. With the triangle slowed to a quarter, the nominal hysteresis fell from 1.25 to 0.45 mV at tt and from 0.86 to 0.24 mV at ff_hot (runs of the trip deck by hand, extracted core), so the static window is only about 0.2 mV at tt and close to nothing at ff_hot. Most of what the bench calls hysteresis is about 50 ns of comparator delay.
+
+The trip bench reads the offset with the loop settled on a static input. Under chips the loop balances the duty instead, and so also works against the chain's own pulse-width distortion. In the reception bench at 40 nA and zero ambient the trim moved 5.9 mV at tt, 6.8 mV at ss_cold and 2.2 mV at ff_hot during the 36 us run and had not quite settled. Through the trim's gain (0.15 to 0.20 of the pair's gm) that moves the threshold by 1.3, 1.2 and 0.55 mV at the TIA output, away from the static null, towards equal light and dark chips.
+
+In the dark there is nothing to balance. The loop walks the threshold to and fro across the hysteresis and `rxd` toggles with pulses of about 1.3 us (tt, 150 us by hand with no signal), where before the loop it stayed at whichever level the offset chose.

@@ -97,18 +97,29 @@ isig 0 pd dc 0 ac 1
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
+* offset loop hold
+* Linearised through the comparator, which the operating point leaves balanced, the free loop
+* would null the post amplifier's output and make the density referred to pd enormous. The
+* chips' duty keeps the trim at its settled value, so it is held there.
+rhold xdut.xcore.xpost.trim trim_hold 1e15
+vhold trim_hold 0 dc 0
+
 * KLU cannot run .noise
 .option sparse
 
 .control
 optran 1 1 1 100n 2m 0
 op
+let trim_settled = v(xdut.xcore.xpost.trim)
+alter vhold dc = $&trim_settled
+alter rhold = 1
+op
 let balance_mv = 1e3 * (v(xdut.vout) - v(xdut.xcore.vstar))
 echo "balance_mv $&balance_mv" > balance.txt
 
 * the post amplifier's differential output, which the comparator decides on
 noise v(xdut.xcore.outp, xdut.xcore.outn) isig dec 20 1k 200meg
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata density.txt inoise_spectrum

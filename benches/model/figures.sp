@@ -15,6 +15,12 @@ isig 0 pd dc 0 ac 1
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
+* offset loop hold
+* The loop's integrator is held at the value that its operating point settles to, so the
+* linear readings see the post amplifier as the chips do, whose duty keeps the trim there.
+rhold xdut.xcore.xpost.trim trim_hold 1e15
+vhold trim_hold 0 dc 0
+
 * open copy for the admittance at pd
 * Its feedback end, canceller gate and pd follow the closed pixel's operating point through
 * unity VCVS copies, so only pd is driven and stage 3 runs open with nothing to move.
@@ -34,6 +40,10 @@ crxdo rxdo 0 5f
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
+op
+let trim_settled = v(xdut.xcore.xpost.trim)
+alter vhold dc = $&trim_settled
+alter rhold = 1
 op
 let balance_mv = 1e3 * (v(xdut.vout) - v(xdut.xcore.vstar))
 print balance_mv

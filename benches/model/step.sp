@@ -12,9 +12,19 @@ isig 0 pd pwl(0 0 {start}n 0 {edge}n {{istep}})
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
+* offset loop hold
+* The loop's integrator is held at the value that its operating point settles to, so the
+* linear readings see the post amplifier as the chips do, whose duty keeps the trim there.
+rhold xdut.xcore.xpost.trim trim_hold 1e15
+vhold trim_hold 0 dc 0
+
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
+op
+let trim_settled = v(xdut.xcore.xpost.trim)
+alter vhold dc = $&trim_settled
+alter rhold = 1
 tran 2n {stop}n 0 2n
 let decision = v(xdut.xcore.outp) - v(xdut.xcore.outn)
 let vout = v(xdut.vout)

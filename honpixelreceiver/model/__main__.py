@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honpixelreceiver import compare
+from honpixelreceiver import chip_errors, compare, shaped_noise
 from honpixelreceiver.model import ModelError, bench, decision, spice
 
 CONFIG = "signoff/honpixelreceiver.toml"
@@ -100,7 +100,8 @@ def main(argv=None):
             print("signal_na ber")
             for signal in bench.CURVE_SIGNALS:
                 print(f"{signal * 1e9:.4g} {bit_error_rate(entry, signal):.3e}")
-    except (ModelError, compare.CompareError) as failure:
+    except (ModelError, compare.CompareError, chip_errors.ChipErrorsError,
+            shaped_noise.ShapedNoiseError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
     return 0

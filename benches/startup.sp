@@ -1,4 +1,4 @@
-honpixelreceiver start-up: vdd and the reference ramp from zero, settling of the rails, vfb and vdc
+honpixelreceiver start-up: vdd and the reference ramp from zero, settling of the rails, vfb, vdc and the offset trim
 .param iamb=0
 
 .include circuits/pixel.spice
@@ -17,7 +17,7 @@ crxd rxd 0 5f
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save vdd xdut.xcore.vtia xdut.vtia3 xdut.vfb xdut.vdc
+save vdd xdut.xcore.vtia xdut.vtia3 xdut.vfb xdut.vdc xdut.xcore.xpost.trim
 
 * final values from the operating point at full supply
 op
@@ -25,6 +25,7 @@ let final_vtia = v(xdut.xcore.vtia)
 let final_vtia3 = v(xdut.vtia3)
 let final_vfb = v(xdut.vfb)
 let final_vdc = v(xdut.vdc)
+let final_trim = v(xdut.xcore.xpost.trim)
 let final_vdd = v(vdd)
 set opplot = $curplot
 
@@ -36,13 +37,15 @@ let final_vtia = {$opplot}.final_vtia
 let final_vtia3 = {$opplot}.final_vtia3
 let final_vfb = {$opplot}.final_vfb
 let final_vdc = {$opplot}.final_vdc
+let final_trim = {$opplot}.final_trim
 echo "vdd $&vdd_final" > finals.txt
 echo "vtia $&final_vtia" >> finals.txt
 echo "vtia3 $&final_vtia3" >> finals.txt
 echo "vfb $&final_vfb" >> finals.txt
 echo "vdc $&final_vdc" >> finals.txt
+echo "trim $&final_trim" >> finals.txt
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.vfb) v(xdut.vdc)
+wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.vfb) v(xdut.vdc) v(xdut.xcore.xpost.trim)
 .endc
 .end

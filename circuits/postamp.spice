@@ -63,8 +63,13 @@ xmlp1 trim pump_light pump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 
 xmlp2 pump_mirror pump_dark pump_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlm1 pump_mirror pump_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.42 mV of threshold spread
 xmlm2 trim pump_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlc1 vss trim vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 5.5 pF with its twin at the trim's 0.68 V (tt), 2 mV/us at full pump current
-xmlc2 vss trim vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* trim capacitor
+* The trim is held against post_tail_gate, not ground, so it rises with the fixed sink's gate
+* at power-up and stage A starts balanced. The pump then only has to take out the offset.
+* A MOS capacitor would sit at zero gate voltage there and give little capacitance.
+xclt1 trim post_tail_gate sky130_fd_pr__cap_mim_m3_1 w=37 l=37 ; 5.5 pF with its twin, 2 mV/us at full pump current
+xclt2 trim post_tail_gate sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * trim sinks
 xmta1 a1 post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.35 uA, gm/ID about 12.5 between L 4 and L 8 (tt), 0.18 of the pair's gm

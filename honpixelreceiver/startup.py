@@ -1,9 +1,10 @@
-"""Settling of the pixel's rails, vfb and vdc after power-up, from the start-up bench's waveforms.
+"""Settling of the pixel's rails, vfb, vdc and offset trim after power-up, from the start-up bench.
 
-The bench leaves startup.txt (ngspice wrdata: time, vdd and the four nodes) and finals.txt
-(each node's value in the operating point at full supply) in its run folder. A node has
-settled once it stays within 1% of its final value or 5 mV, whichever is larger; the figure
-is the latest such time after vdd reaches 90%, in us.
+The bench leaves startup.txt (ngspice wrdata: time, vdd, the four nodes and the trim) and
+finals.txt (each node's value in the operating point at full supply) in its run folder. A node
+has settled once it stays within 1% of its final value or 5 mV, whichever is larger, and
+settle_us is the latest such time after vdd reaches 90%, in us. trim_settle_us is the same
+for the post amplifier's trim, within TRIM_BAND of its final value.
 """
 import argparse
 import os
@@ -21,6 +22,7 @@ NODES = {
     "vdc": "v(xdut.vdc)",
 }
 SUPPLY = "v(vdd)"
+TRIM = "v(xdut.xcore.xpost.trim)"
 FAIL_US = 1000.0
 BAND_SHARE = 0.01
 BAND_FLOOR = 5e-3
@@ -30,6 +32,11 @@ LOW_RAIL = 0.1
 # Below this gate drive the ambient sink carries under 0.2 nA at every corner (0.16 nA at
 # ff_hot), which the input cannot tell from off, so vdc counts as settled there.
 SINK_OFF = 0.2
+# 6 mV of trim moves the threshold at the pair's gate by 1.2 mV at the trim's largest gain
+# (0.20 of the pair's gm, ff_hot) and 0.9 mV at its smallest (0.15, ss_cold), against the
+# +/-8 mV of a 40 nA signal there. In the dark the loop walks the trim about +/-5 mV across
+# the hysteresis, so a tighter band would time that walk instead of the acquisition.
+TRIM_BAND = 6e-3
 
 
 class StartupError(Exception):
@@ -37,7 +44,7 @@ class StartupError(Exception):
 
 
 def read_waves(path):
-    names = ["time", SUPPLY, *NODES.values()]
+    names = ["time", SUPPLY, *NODES.values(), TRIM]
     table = read_table(path, names, StartupError, what="waveforms", strictly_rising=True)
     return {name: table[:, index] for index, name in enumerate(names)}
 
@@ -55,7 +62,7 @@ def read_finals(path):
             finals[fields[0]] = float(fields[1])
         except ValueError:
             raise StartupError(f"{path}:{number}: not a number") from None
-    missing = {"vdd", *NODES} - set(finals)
+    missing = {"vdd", "trim", *NODES} - set(finals)
     if missing:
         raise StartupError(f"{path}: no final value for {', '.join(sorted(missing))}")
     return finals
@@ -72,6 +79,21 @@ def settle_time(time, node, final, start, supply, sink_gate=False):
     stuck = final > supply - RAIL_MARGIN or (not sink_gate and final < LOW_RAIL)
     moving = drift > band / 2 and not (sink_gate and final <= SINK_OFF)
     if outside[-1] or stuck or moving:
+        return None
+    if not outside.any():
+        return 0.0
+    return max(time[np.nonzero(outside)[0][-1]] - start, 0.0)
+
+
+def trim_settle_time(time, trim, final, start, supply):
+    """Seconds from start until the trim last leaves its band, or None when it is not settled.
+
+    The trim walks to and fro in the dark, so unlike settle_time there is no drift test.
+    """
+    if not LOW_RAIL < final < supply - RAIL_MARGIN:
+        return None
+    outside = np.abs(trim - final) > TRIM_BAND
+    if outside[-1]:
         return None
     if not outside.any():
         return 0.0
@@ -95,6 +117,10 @@ def settle(waves, finals):
             seconds = settle_time(time, waves[column], finals[name], start, supply, sink_gate=name == "vdc")
         figures[f"settle_{name}_us"] = FAIL_US if seconds is None else seconds * 1e6
     figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in NODES)
+    seconds = None
+    if start is not None:
+        seconds = trim_settle_time(time, waves[TRIM], finals["trim"], start, supply)
+    figures["trim_settle_us"] = FAIL_US if seconds is None else seconds * 1e6
     return figures
 
 

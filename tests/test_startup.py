@@ -11,7 +11,7 @@ from honpixelreceiver import startup
 
 ROOT = Path(__file__).resolve().parents[1]
 TIME = np.arange(0, 30e-6 + 1e-9, 10e-9)
-FINALS = {"vdd": 1.8, "vtia": 1.1, "vtia3": 1.1, "vfb": 1.3, "vdc": 0.03}
+FINALS = {"vdd": 1.8, "vtia": 1.1, "vtia3": 1.1, "vfb": 1.3, "vdc": 0.03, "trim": 0.68}
 RAMP_END = 2e-6  # vdd reaches 90% at 1.9 us
 
 
@@ -29,7 +29,17 @@ def expected_us(final, start, tau):
     return (start + tau * math.log(final / band) - 1.9e-6) * 1e6
 
 
-def waves(**override):
+def trim_approach(offset, start, tau):
+    """Starts offset away from the final trim at start and decays towards it with tau."""
+    held = np.where(TIME < start, offset, offset * np.exp(-(TIME - start) / tau))
+    return FINALS["trim"] + held
+
+
+def trim_expected_us(offset, start, tau):
+    return (start + tau * math.log(abs(offset) / startup.TRIM_BAND) - 1.9e-6) * 1e6
+
+
+def waves(trim=None, **override):
     nodes = {
         "vtia": settling(FINALS["vtia"], 3e-6, 0.5e-6),
         "vtia3": settling(FINALS["vtia3"], 3e-6, 0.8e-6),
@@ -39,6 +49,7 @@ def waves(**override):
     nodes.update(override)
     table = {"time": TIME, startup.SUPPLY: supply()}
     table.update({startup.NODES[name]: values for name, values in nodes.items()})
+    table[startup.TRIM] = trim_approach(-0.03, 2.5e-6, 1e-6) if trim is None else trim
     return table
 
 
@@ -89,8 +100,44 @@ def test_supply_that_never_rises_fails():
     assert figures["settle_us"] == startup.FAIL_US
 
 
+def test_trim_known_settling_from_either_side():
+    below = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6)), FINALS)
+    above = startup.settle(waves(trim=trim_approach(0.03, 2.5e-6, 1e-6)), FINALS)
+    expected = trim_expected_us(0.03, 2.5e-6, 1e-6)
+    assert below["trim_settle_us"] == pytest.approx(expected, abs=0.02)
+    assert above["trim_settle_us"] == pytest.approx(expected, abs=0.02)
+    # a band of 3 or 12 mV would read 0.69 us more or less
+    assert expected == pytest.approx(2.5 - 1.9 + math.log(5), abs=1e-9)
+
+
+def test_trim_does_not_enter_settle_us():
+    figures = startup.settle(waves(trim=trim_approach(-0.3, 2.5e-6, 3e-6)), FINALS)
+    assert figures["trim_settle_us"] == pytest.approx(trim_expected_us(-0.3, 2.5e-6, 3e-6), abs=0.05)
+    assert figures["settle_us"] == figures["settle_vtia3_us"]
+
+
+def test_trim_walk_inside_band_is_settled_but_outside_is_not():
+    walk = np.where(TIME > 10e-6, np.sin(2 * np.pi * (TIME - 10e-6) / 4e-6), 0)
+    inside = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 0.8 * startup.TRIM_BAND * walk),
+                            FINALS)
+    outside = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 1.5 * startup.TRIM_BAND * walk),
+                             FINALS)
+    assert inside["trim_settle_us"] == pytest.approx(trim_expected_us(0.03, 2.5e-6, 1e-6), abs=0.02)
+    assert outside["trim_settle_us"] > 25
+
+
+def test_trim_held_at_ground_or_off_at_the_end_fails():
+    slow = startup.settle(waves(trim=np.clip((TIME - 2e-6) * 5.5e3, 0, None)), FINALS)
+    grounded = startup.settle(waves(trim=np.zeros(len(TIME))), dict(FINALS, trim=0.0))
+    late = trim_approach(-0.03, 2.5e-6, 1e-6) + np.where(TIME > 29.9e-6, 2 * startup.TRIM_BAND, 0)
+    leaves = startup.settle(waves(trim=late), FINALS)
+    assert slow["trim_settle_us"] == startup.FAIL_US
+    assert grounded["trim_settle_us"] == startup.FAIL_US
+    assert leaves["trim_settle_us"] == startup.FAIL_US
+
+
 def write_run(folder, table, finals=FINALS):
-    names = ["time", startup.SUPPLY, *startup.NODES.values()]
+    names = ["time", startup.SUPPLY, *startup.NODES.values(), startup.TRIM]
     rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(TIME))]
     (folder / "startup.txt").write_text("\n".join(rows) + "\n")
     (folder / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
@@ -107,9 +154,10 @@ def test_cli_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["settle_us"]) == pytest.approx(expected_us(1.1, 3e-6, 0.8e-6), abs=0.02)
+    assert float(values["trim_settle_us"]) == pytest.approx(trim_expected_us(0.03, 2.5e-6, 1e-6), abs=0.02)
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final", "trim_column", "trim_final"])
 def test_cli_bad_input_prints_no_figure(tmp_path, damage):
     write_run(tmp_path, waves())
     wave_file = tmp_path / "startup.txt"
@@ -125,6 +173,12 @@ def test_cli_bad_input_prints_no_figure(tmp_path, damage):
         wave_file.write_text("\n".join(lines) + "\n")
     elif damage == "final":
         (tmp_path / "finals.txt").write_text("vdd 1.8\nvtia 1.1\n")
+    elif damage == "trim_column":
+        lines = wave_file.read_text().splitlines()
+        wave_file.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    elif damage == "trim_final":
+        finals = {name: value for name, value in FINALS.items() if name != "trim"}
+        (tmp_path / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -188,3 +188,24 @@ Before the loop, no sample read a negative hysteresis. Over 20 samples at each c
 The trip bench reads the offset with the loop settled on a static input. Under chips the loop balances the duty instead, and so also works against the chain's own pulse-width distortion. In the reception bench at 40 nA and zero ambient the trim moved 5.9 mV at tt, 6.8 mV at ss_cold and 2.2 mV at ff_hot during the 36 us run and had not quite settled. Through the trim's gain (0.15 to 0.20 of the pair's gm) that moves the threshold by 1.3, 1.2 and 0.55 mV at the TIA output, away from the static null, towards equal light and dark chips.
 
 In the dark there is nothing to balance. The loop walks the threshold to and fro across the hysteresis and `rxd` toggles with pulses of about 1.3 us (tt, 150 us by hand with no signal), where before the loop it stayed at whichever level the offset chose.
+
+## Offset loop start-up
+
+The trim was held by two MOS capacitors to ground, so it started at 0 V at power-up and the pump raised it at about 5.5 mV/us. A run of the start-up bench by hand at tt with the trim saved (extracted core) read it at 0.024 V at 10 us, 0.194 V at 40 us and 0.47 V at 119 us, against 0.684 V settled. Until then the trim sink on `a2` is nearly off and stage A is unbalanced by about 0.35 uA, about 15 mV at the pair's gate, where a 40 nA signal gives about +/-8 mV. The same power-up with 40 nA chips from the start (the reception bench's chips with the start-up bench's supply ramp, run by hand at tt, extracted core) missed 95 of the 106 sent edges, and `rxd` had not followed the chips by the end of the pattern at 34 us.
+
+The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as before) from the trim to `post_tail_gate`. As the bias comes up the trim rises with the fixed sink's gate, so stage A starts balanced and the pump only has to take out the offset. A MOS capacitor cannot be used there, because its gate would sit at about zero volts against its channel. The start-up bench now reads the trim's settling as `trim_settle_us`, the time after vdd reaches 90% from which the trim stays within 6 mV of its value in the operating point. At the trim's gain of 0.15 to 0.20 of the pair's gm, 6 mV is 0.9 to 1.2 mV at the pair's gate. In the dark the loop walks the trim about +/-5 mV across the hysteresis, so a tighter band would time that walk and not the acquisition.
+
+| Corner | settle_us | trim_settle_us |
+| --- | ---: | ---: |
+| tt | 6.26 | 0.17 |
+| ss_cold | 8.17 | 0.16 |
+| ss_hot | 6.14 | 0.22 |
+| ff_hot | 7.65 | 2.60 |
+
+These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` reached within 1 mV of its final value at 2.5 us at tt, as before the change. The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by about 1 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
+
+With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added.
+
+With the fix, the same power-up with 40 nA chips from the start gives `rxd` following every chip from 12.2 us at tt and 14.8 us at ss_cold (10.3 and 12.9 us after vdd reaches 90%). The trim is no longer the limit there, since it stays within 5 mV of `post_tail_gate`. `vout` swings about 450 mV while the rails and vfb come up (+285 mV at 4 us, -19 mV at 5 us at tt), and the coupled average then leaves the pair's gate 164 mV off `vstar` at 5 us, which recovers with its 2.6 us time constant (21 mV at 10 us, 9 mV at 12 us). This is not fixed.
+
+Attempt 1 (not kept): the pump mirror at W 2 / L 8 instead of W 4 / L 16. The mirror's gate starts at zero at power-up and is charged only by the pump's own 11 nA, so for the first 10 to 15 us the pump can raise the trim but hardly lower it, and in the dark the trim sat 2 to 5 mV above its final value. The smaller mirror removed that delay, but the trim then swung 10 to 13 mV below its final value at tt and ff_hot, because the faster pump followed the null further while `vout` and the average were still settling.

@@ -202,10 +202,10 @@ The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as
 | ss_hot | 6.14 | 0.22 |
 | ff_hot | 7.65 | 2.60 |
 
-These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` reached within 1 mV of its final value at 2.5 us at tt, as before the change. The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by about 1 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
+These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` reached within 1 mV of its final value at 2.5 us at tt, as before the change. The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
 
 With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added.
 
-With the fix, the same power-up with 40 nA chips from the start gives `rxd` following every chip from 12.2 us at tt and 14.8 us at ss_cold (10.3 and 12.9 us after vdd reaches 90%). The trim is no longer the limit there, since it stays within 5 mV of `post_tail_gate`. `vout` swings about 450 mV while the rails and vfb come up (+285 mV at 4 us, -19 mV at 5 us at tt), and the coupled average then leaves the pair's gate 164 mV off `vstar` at 5 us, which recovers with its 2.6 us time constant (21 mV at 10 us, 9 mV at 12 us). This is not fixed.
+With the fix, the same power-up with 40 nA chips from the start gives `rxd` following every chip from 12.2 us at tt and 14.8 us at ss_cold (10.3 and 12.9 us after vdd reaches 90%). The trim is no longer the limit there, since it stays within 8 mV of `post_tail_gate` (under 1.5 mV at the pair's gate). `vout` swings about 300 mV while the rails and vfb come up (+285 mV at 4 us, -19 mV at 5 us at tt), and the coupled average then leaves the pair's gate 163 mV off `vstar` at 5 us, which recovers with its 2.6 us time constant (21 mV at 10 us, 9 mV at 12 us). This is not fixed.
 
 Attempt 1 (not kept): the pump mirror at W 2 / L 8 instead of W 4 / L 16. The mirror's gate starts at zero at power-up and is charged only by the pump's own 11 nA, so for the first 10 to 15 us the pump can raise the trim but hardly lower it, and in the dark the trim sat 2 to 5 mV above its final value. The smaller mirror removed that delay, but the trim then swung 10 to 13 mV below its final value at tt and ff_hot, because the faster pump followed the null further while `vout` and the average were still settling.

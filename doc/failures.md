@@ -204,7 +204,7 @@ The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as
 
 These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` reached within 1 mV of its final value at 2.5 us at tt, as before the change. The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
 
-With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added.
+With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added. The power-up with 40 nA chips from the start (below) over the same 20 samples at tt had `rxd` following every chip from 11.2 to 13.0 us, so the samples whose trim settles late receive as early as the others.
 
 With the fix, the same power-up with 40 nA chips from the start gives `rxd` following every chip from 12.2 us at tt and 14.8 us at ss_cold (10.3 and 12.9 us after vdd reaches 90%). The trim is no longer the limit there, since it stays within 8 mV of `post_tail_gate` (under 1.5 mV at the pair's gate). `vout` swings about 300 mV while the rails and vfb come up (+285 mV at 4 us, -19 mV at 5 us at tt), and the coupled average then leaves the pair's gate 163 mV off `vstar` at 5 us, which recovers with its 2.6 us time constant (21 mV at 10 us, 9 mV at 12 us). This is not fixed.
 

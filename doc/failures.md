@@ -202,7 +202,7 @@ The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as
 | ss_hot | 6.14 | 0.22 |
 | ff_hot | 7.65 | 2.60 |
 
-These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` reached within 1 mV of its final value at 2.5 us at tt, as before the change. The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
+These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` comes within 1% of its final value by 2.0 to 2.1 us at every corner, as before the change (start-up deck with the node saved, run by hand, extracted core). At ff_hot the trim capacitor now also couples the first `rxd` edges into it, as spikes of up to 8 mV for about 50 ns (at 4.4 us). The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
 
 With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added. The power-up with 40 nA chips from the start (below) over the same 20 samples at tt had `rxd` following every chip from 11.2 to 13.0 us, so the samples whose trim settles late receive as early as the others.
 

@@ -17,13 +17,15 @@ rsrc vsrc vin 50k
 
 * offset loop hold
 * The triangle is not DC-balanced like the chips, so a free loop would follow it. The loop's
-* integrator is therefore held at the value that its own operating point settles to.
+* integrator is therefore held at the value that its own operating point settles to. Its
+* capacitor returns to post_tail_gate, so the hold follows that node too.
 rhold xpost.trim trim_hold 1e15
-vhold trim_hold 0 dc 0
+ehold trim_base 0 post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
 
 .control
 op
-let trim_settled = v(xpost.trim)
+let trim_settled = v(xpost.trim) - v(post_tail_gate)
 let trim_decided = trim_settled + 20m
 set trim_decided = $&trim_decided
 alter vhold dc = $&trim_settled

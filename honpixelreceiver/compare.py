@@ -100,9 +100,11 @@ crxd rxd 0 5f
 * offset loop hold
 * Linearised through the comparator, which the operating point leaves balanced, the free loop
 * would null the post amplifier's output and make the density referred to pd enormous. The
-* chips' duty keeps the trim at its settled value, so it is held there.
+* chips' duty keeps the trim at its settled value, so it is held there, against post_tail_gate
+* where its capacitor returns.
 rhold xdut.xcore.xpost.trim trim_hold 1e15
-vhold trim_hold 0 dc 0
+ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
 
 * KLU cannot run .noise
 .option sparse
@@ -110,7 +112,7 @@ vhold trim_hold 0 dc 0
 .control
 optran 1 1 1 100n 2m 0
 op
-let trim_settled = v(xdut.xcore.xpost.trim)
+let trim_settled = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate)
 alter vhold dc = $&trim_settled
 alter rhold = 1
 op

@@ -203,3 +203,27 @@ def test_environment_outside_a_command_bench_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ModelError, match="command bench"):
         spice.environment()
+
+
+# comparator window
+
+def test_static_window_and_delay_from_two_ramps():
+    # 0.2 mV of window and 50 ns of delay at 10 mV/us read 1.2 mV, and 0.45 mV at a quarter
+    window, delay = bench.comparator_window(1.2, 0.45)
+    assert window == pytest.approx(0.2)
+    assert delay == pytest.approx(50)
+
+
+def test_a_window_below_zero_or_a_slow_ramp_reading_more_fails():
+    with pytest.raises(ModelError):
+        bench.comparator_window(1.2, 0.2)
+    with pytest.raises(ModelError):
+        bench.comparator_window(1.0, 1.1)
+
+
+def test_slowing_the_trip_bench_needs_each_of_its_lines_once():
+    body = (spice.ROOT / "benches" / "trip.sp").read_text()
+    slow = bench.slowed(body)
+    assert "tran 2n 128u 0 5n" in slow and "from=96u" in slow
+    with pytest.raises(ModelError):
+        bench.slowed(body.replace("from=16u", "from=17u"))

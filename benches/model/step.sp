@@ -15,14 +15,16 @@ crxd rxd 0 5f
 * offset loop hold
 * The loop's integrator is held at the value that its operating point settles to, so the
 * linear readings see the post amplifier as the chips do, whose duty keeps the trim there.
+* Its capacitor returns to post_tail_gate, so the hold follows that node.
 rhold xdut.xcore.xpost.trim trim_hold 1e15
-vhold trim_hold 0 dc 0
+ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
 
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
 op
-let trim_settled = v(xdut.xcore.xpost.trim)
+let trim_settled = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate)
 alter vhold dc = $&trim_settled
 alter rhold = 1
 tran 2n {stop}n 0 2n

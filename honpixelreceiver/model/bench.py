@@ -70,10 +70,32 @@ def compression_run(env, ambient, folder):
     return read(folder / "compression.txt", ["i-sweep", "vout"])
 
 
-def trip_run(env, seed, folder):
+# the trip bench's triangle, and the same at a quarter of its slope
+SLOW_TRIP = {
+    "pwl(0 0 4u 0 8u 40m 16u -40m 24u 40m 32u -40m)":
+        "pwl(0 0 16u 0 32u 40m 64u -40m 96u 40m 128u -40m)",
+    "tran 2n 32u 0 5n": "tran 2n 128u 0 5n",
+    "from=8u": "from=32u",
+    "from=16u": "from=64u",
+    "from=24u": "from=96u",
+}
+TRIP_RAMP_MV_PER_NS = 10e-3
+
+
+def slowed(body):
+    for fast, slow in SLOW_TRIP.items():
+        if body.count(fast) != 1:
+            raise ModelError(f"the trip bench no longer has exactly one '{fast}' to slow down")
+        body = body.replace(fast, slow)
+    return body
+
+
+def trip_run(env, seed, folder, slow=False):
     """The trip bench's own deck, with mismatch on when seed is given."""
     header = Path(env["header"]).read_text() if seed is None else spice.mismatch_header(env["header"], seed)
     body = (spice.ROOT / "benches" / "trip.sp").read_text().split("\n", 1)[1]
+    if slow:
+        body = slowed(body)
     deck = f"model trip run\n{header}\n.include {env['netlist']}\n{body}"
     values = spice.printed(spice.run(deck, folder, "trip"))
     return {name: spice.printed_value(values, name, folder / "trip.log")
@@ -98,8 +120,22 @@ def compression_curve(table):
     return 2 * half, swing / (2 * half * slope), slope
 
 
-def analyse(ambient, point, transfer, admittance, reference, reference_rms, step, compression,
-            trips, temp, tia):
+def comparator_window(fast_mv, slow_mv):
+    """Static hysteresis (mV at the TIA output) and comparator delay (ns) from two ramps.
+
+    The trip bench reads the static window plus the ramp times twice the delay, so a run at a
+    quarter of the slope separates the two.
+    """
+    window = (4 * slow_mv - fast_mv) / 3
+    if window < 0 or slow_mv > fast_mv:
+        raise ModelError(f"trip hysteresis {fast_mv:.3f} mV at the bench's ramp and {slow_mv:.3f} mV "
+                         "at a quarter of it give no positive static window")
+    delay = (fast_mv - window) / 2 / TRIP_RAMP_MV_PER_NS
+    return window, delay
+
+
+def analyse(ambient, point, transfer, admittance, reference, reference_rms, window_mv, delay_ns,
+            step, compression, trips, temp, tia):
     freq = transfer[:, 0]
     z = devices.complex_column(transfer, 1, 2)
     d = devices.complex_column(transfer, 3, 4)
@@ -125,8 +161,10 @@ def analyse(ambient, point, transfer, admittance, reference, reference_rms, step
     time_ns, response = time_ns[after], response[after]
     latency = decision.latency_ns(time_ns, response)
     chips = decision.pattern_chips(PATTERN_BITS)
+    # rxd's edge comes a comparator delay after the decision crosses, and the chip is sampled
+    # a fixed time after that edge
     margin, judged = decision.margins(time_ns, response, chips,
-                                      latency + decision.SAMPLE_AFTER_EDGE_NS)
+                                      latency + delay_ns + decision.SAMPLE_AFTER_EDGE_NS)
     loss = float((0.5 - np.min(margin)) / 0.5)
 
     peaks, compressed, z_dc = compression_curve(compression)
@@ -155,7 +193,9 @@ def analyse(ambient, point, transfer, admittance, reference, reference_rms, step
         "compression_curve": compression,
         # offset positive towards light: vout falls under light, so a trip above vstar favours it
         "offset_a": -nominal["offset_mv"] * 1e-3 / z_mid,
-        "hysteresis_a": nominal["hysteresis_mv"] * 1e-3 / z_mid,
+        "hysteresis_a": window_mv * 1e-3 / z_mid,
+        "hysteresis_bench_mv": nominal["hysteresis_mv"],
+        "comparator_delay_ns": delay_ns,
         "offset_3sigma_mv": offset_3sigma_mv,
         "offset_3sigma_a": offset_3sigma_mv * 1e-3 / z_mid,
         "offset_samples_mv": offsets,
@@ -191,13 +231,15 @@ def measure(env, ambients=AMBIENTS, samples=TRIP_SAMPLES, jobs=4):
         seeds = [None] + list(range(1, samples + 1))
         for seed in seeds:
             runs[("trip", seed)] = pool.submit(trip_run, env, seed, folder / f"trip_{seed or 0}")
+        runs[("trip", "slow")] = pool.submit(trip_run, env, None, folder / "trip_slow", True)
         done = {key: future.result() for key, future in runs.items()}
     trips = [done[("trip", seed)] for seed in seeds]
+    window, delay = comparator_window(trips[0]["hysteresis_mv"], done[("trip", "slow")]["hysteresis_mv"])
     results = []
     for index, ambient in enumerate(ambients):
         point, transfer, admittance, reference, reference_rms = done[("figures", index)]
         results.append(analyse(ambient, point, transfer, admittance, reference, reference_rms,
-                               done[("step", index)],
+                               window, delay, done[("step", index)],
                                done[("compression", index)], trips, env["temp"], tia))
     return results
 
@@ -225,6 +267,7 @@ def summary(results, corner):
         "decision_sigma_na": worst["sigma_a"] * 1e9,
         "offset_3sigma_mv": worst["offset_3sigma_mv"],
         "hysteresis_mv": worst["hysteresis_a"] * worst["z_mid_ohm"] * 1e3,
+        "comparator_delay_ns": worst["comparator_delay_ns"],
         "worst_chip_pct": 100 * (1 - worst["loss"]),
         "ber_40na": worst_ber(worst, 40e-9),
     }

@@ -209,3 +209,13 @@ With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of 
 With the fix, the same power-up with 40 nA chips from the start gives `rxd` following every chip from 12.2 us at tt and 14.8 us at ss_cold (10.3 and 12.9 us after vdd reaches 90%). The trim is no longer the limit there, since it stays within 8 mV of `post_tail_gate` (under 1.5 mV at the pair's gate). `vout` swings about 300 mV while the rails and vfb come up (+285 mV at 4 us, -19 mV at 5 us at tt), and the coupled average then leaves the pair's gate 163 mV off `vstar` at 5 us, which recovers with its 2.6 us time constant (21 mV at 10 us, 9 mV at 12 us). This is not fixed.
 
 Attempt 1 (not kept): the pump mirror at W 2 / L 8 instead of W 4 / L 16. The mirror's gate starts at zero at power-up and is charged only by the pump's own 11 nA, so for the first 10 to 15 us the pump can raise the trim but hardly lower it, and in the dark the trim sat 2 to 5 mV above its final value. The smaller mirror removed that delay, but the trim then swung 10 to 13 mV below its final value at tt and ff_hot, because the faster pump followed the null further while `vout` and the average were still settling.
+
+## Decision noise above the noise row's band (open)
+
+The noise row integrates the input noise from 100 kHz to 5 MHz, but the comparator sees everything that the TIA and the post amplifier pass. The input density rises as f squared above about 0.3 MHz, so the model bench reads 1.3 to 2.4 times the in-band figure at the comparator's input: about 3.5 nA at tt and 6.9 nA at ff_hot, where the TIA is fastest (model bench of 2026-12-23, extracted core, before the offset loop). With the offset loop nulling the offset, this noise sets the model's sensitivity, and the pixel at 3 sigma misses the stretch row's 30 nA at every corner but ss_cold.
+
+Attempt 1 (not kept): a 0.17 pF MOS capacitor on each of stage A's outputs, a pole near 3.5 MHz. The decision noise fell from 4.26 to 2.69 nA at tt and from 6.69 to 4.32 nA at ff_hot, but the overload distortion at ss_cold rose from 18.98% to 28.96%, because stage A's 0.38 uA diodes slew-limit on the capacitor in overload.
+
+Attempt 2 (not kept): a 230 kohm res_xhigh_po in series with the coupling capacitor, a passive pole near 3.9 MHz. The decision noise fell about as much, but the overload distortion at ss_cold rose to 35.98%, because the compressed overload waveform is asymmetric and a slower edge moves its crossings unequally.
+
+Both attempts ran the model bench at tt and ff_hot and the reception bench at 1 uA at ss_cold on the extracted core. The case is listed in signoff/pending under stretch_sensitivity.

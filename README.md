@@ -15,7 +15,7 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a small MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. A comparator with cross-coupled hysteresis drives `rxd`.
+The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a small MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. An offset loop integrates the chips' duty onto the gate of a trim sink on the pair's second side, against a matched sink on the tail bias, and holds the duty of the DC-balanced Manchester chips at one half, which nulls the offset of the whole chain including the comparator. Its capacitor returns to that bias, so the trim rises with it at power-up and the first stage starts balanced. In the dark the loop walks the threshold across the hysteresis, so `rxd` toggles slowly (pulses of about 1.3 us at tt) when no light is received. A comparator with cross-coupled hysteresis drives `rxd`.
 
 ## Ports
 
@@ -76,7 +76,7 @@ The TIA core is drawn by `layout/tia.py` with gdstk, 22.8 by 33.3 um. `signoff/t
 
 The project needs the sign-off command `signoff`, which runs the benches at every corner of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, Magic, netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy, pytest and gdstk. The layout picture is drawn with the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Python packages and checks that the tools are present.
+It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, OpenROAD-flow-scripts with the sky130hd platform, Magic, netgen and KLayout (which `signoff` runs for DRC, LVS and extraction), the sky130A kit in `$PDK_ROOT`, and Python 3.11 with numpy, pytest, gdstk and matplotlib (for the datasheet's plots). The layout picture is drawn with the klayout module of `$PYTHON_EXE`. `.ci/run` installs the Python packages and checks that the tools are present.
 
 ## Use
 
@@ -97,9 +97,11 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
 | `make crossings` | each block's shortest bench and the reception bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make noise-devices` | the input noise split by device at tt and ss_hot, recorded in `doc/noise.md` |
-| `make datasheet` | not built yet (it fails and says so) |
+| `make datasheet` | after `make test`: every figure of the last sign-off runs in `doc/datasheet.md`, by row and corner and tagged by what was simulated, with its plots in `doc/datasheet/` |
+| `python3 -m honpixelreceiver.model ber --signal 40e-9 --ambient 0.5e-6 [--corner ss_hot]` | the model's bit error rate of a pixel at 3 sigma of offset, after running the model bench at that corner (about a minute) |
+| `python3 -m honpixelreceiver.model curve [--corner C] [--ambient A]` | the same against the signal, 5 nA to 4 uA |
 
-`python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. The Python model (`python -m honpixelreceiver.model`) is not built yet.
+`python3 -m honpixelreceiver.gmid lookup nfet_01v8_lvt --l 1 --corner tt --gmid 15` reads the sizing tables. Inside the bench model_compare, `python3 -m honpixelreceiver.compare --signal 16e-9` runs the transistor half of the comparison alone at a given signal.
 
 ## Files
 
@@ -107,12 +109,12 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | --- | --- |
 | `layout/` | the TIA core's drawing script and the script that renders its picture |
 | `circuits/` | one SPICE subcircuit per block (bias, tia, postamp, comparator, injector), `tia_stage.spice` (the TIA's stage, which the bias replica also uses) and `pixel.spice`, which joins them |
-| `benches/` | ngspice decks: rx, noise, trip, the four loop benches, droop, startup, selftest, and noise_devices (outside CI) |
-| `honpixelreceiver/` | Python package: the posts that read the reception, loop, droop and start-up benches' waveforms, the simulation netlists' generator, the records of the crossings, the noise by device and the schematic against the extracted core, and the gm/ID tables' generator and lookup |
+| `benches/` | ngspice decks: rx, noise, trip, the four loop benches, droop, response, startup, selftest, noise_devices (outside CI), and in `benches/model/` the decks that the model bench fills in |
+| `honpixelreceiver/` | Python package: the model (`model/`), the transistor half of its comparison (shaped noise, chip error count, long transient), the datasheet and its plots, the posts that read the reception, loop, droop and start-up benches' waveforms, the simulation netlists' generator, the records of the crossings, the noise by device and the schematic against the extracted core, and the gm/ID tables' generator and lookup |
 | `gmid/` | generated gm/ID tables with their description |
 | `rtl/`, `tb/` | the self-test sequencer, its d_cosim wrapper, its benches |
 | `flow/` | OpenROAD flow configuration, constraints and the timing script for the sequencer |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `crossings/`, `noise/` | configurations for the runs outside CI, which include the sign-off configuration |
 | `tests/` | unit tests; `tests/cases/` holds inputs written by the project, `tests/faults/` the planted faults' patches |
-| `doc/` | design review, failure notes, how the benches are simulated, the layout, the schematic and extracted core side by side, the crossings, the noise by device, the mismatch run |
+| `doc/` | design review, failure notes, how the benches are simulated, the layout, the schematic and extracted core side by side, the crossings, the noise by device, the mismatch run, the model and its comparison with the transistors, the datasheet |

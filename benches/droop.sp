@@ -29,10 +29,19 @@ lhold3 hold3l vtia3 1e6
 vholddc holddc 0 dc 0.5
 rholddc holddc vdc 1e12
 
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held 20 mV above the value that it settles to, which decides the comparator, as the trip
+* bench does for its gain.
+rhold xdut.xpost.trim trim_hold 1e15
+ehold trim_base 0 xdut.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
+
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save v(rxd) v(vdd) v(vout) v(vtia3) v(chips) v(vdc) vrf vprobe#branch xdut.vstar
+save v(rxd) v(vdd) v(vout) v(vtia3) v(chips) v(vdc) vrf vprobe#branch xdut.vstar xdut.xpost.trim xdut.post_tail_gate
 
 * burst and the first dark chip
 tran 1n $&tran_end 0 2n
@@ -51,6 +60,10 @@ alter gsig gain = 0
 alter vprobe acmag = 1
 
 * operating point at the drooped bias
+op
+let trim_held = v(xdut.xpost.trim) - v(xdut.post_tail_gate) + 20m
+alter vhold dc = $&trim_held
+alter rhold = 1
 op
 let balance_mv = 1e3 * (v(vout) - v(xdut.vstar))
 let vtia3_op = v(vtia3)

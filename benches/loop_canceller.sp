@@ -22,12 +22,25 @@ iprobe 0 vdcgate dc 0 ac 0
 *   tv = -v(vdc)/v(vdcgate), ti = -i(vprobe)/(i(vprobe) + 1), t = (tv*ti - 1)/(tv + ti + 2)
 * The derivation is in the TIA loop bench.
 
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held 20 mV above the value that it settles to, which decides the comparator, as the trip
+* bench does for its gain.
+rhold xdut.xpost.trim trim_hold 1e15
+ehold trim_base 0 xdut.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
+
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save vdc vdcgate vprobe#branch vout xdut.vstar
+save vdc vdcgate vprobe#branch vout xdut.vstar xdut.xpost.trim xdut.post_tail_gate
 
 * operating point: the integrator holds vout near vstar
+op
+let trim_held = v(xdut.xpost.trim) - v(xdut.post_tail_gate) + 20m
+alter vhold dc = $&trim_held
+alter rhold = 1
 op
 let balance_mv = 1e3 * (v(vout) - v(xdut.vstar))
 set opplot = $curplot

@@ -25,17 +25,30 @@ crxd rxd 0 5f
 * selects KLU.
 .option sparse
 
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held 20 mV above the value that it settles to, which decides the comparator, as the trip
+* bench does for its gain.
+rhold xdut.xcore.xpost.trim trim_hold 1e15
+ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
+
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
 
 * operating point: the canceller holds vout near vstar
 op
+let trim_held = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate) + 20m
+alter vhold dc = $&trim_held
+alter rhold = 1
+op
 let balance_mv = 1e3 * (v(xdut.vout) - v(xdut.xcore.vstar))
 set opplot = $curplot
 
 noise v(xdut.vout) isig dec 40 100k 5meg
-setplot noise2
+* the integrated totals are the current plot after the analysis
 let in_rms_na = 1e9 * inoise_total
 let out_rms_mv = 1e3 * onoise_total
 

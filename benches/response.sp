@@ -14,10 +14,23 @@ isig 0 pd dc 0 ac 1 pwl(0 0 10u 0 10.005u {isig} 10.4u {isig} 10.405u 0)
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held 20 mV above the value that it settles to, which decides the comparator, as the trip
+* bench does for its gain.
+rhold xdut.xcore.xpost.trim trim_hold 1e15
+ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
+vhold trim_hold trim_base dc 0
+
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save xdut.vout
+save xdut.vout xdut.xcore.xpost.trim xdut.xcore.post_tail_gate
+op
+let trim_held = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate) + 20m
+alter vhold dc = $&trim_held
+alter rhold = 1
 op
 
 * flatness: peaking over the in-band value, and the -3 dB frequency

@@ -97,11 +97,11 @@ isig 0 pd dc 0 ac 1
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
-* offset loop hold
-* Linearised through the comparator, which the operating point leaves balanced, the free loop
-* would null the post amplifier's output and make the density referred to pd enormous. The
-* chips' duty keeps the trim at its settled value, so it is held there, against post_tail_gate
-* where its capacitor returns.
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held 5 mV above the value that it settles to, which decides the comparator while leaving
+* the post amplifier's gain, which the model reads, as it is at the balance.
 rhold xdut.xcore.xpost.trim trim_hold 1e15
 ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
 vhold trim_hold trim_base dc 0
@@ -112,8 +112,8 @@ vhold trim_hold trim_base dc 0
 .control
 optran 1 1 1 100n 2m 0
 op
-let trim_settled = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate)
-alter vhold dc = $&trim_settled
+let trim_held = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate) + 5m
+alter vhold dc = $&trim_held
 alter rhold = 1
 op
 let balance_mv = 1e3 * (v(xdut.vout) - v(xdut.xcore.vstar))

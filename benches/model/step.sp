@@ -12,10 +12,10 @@ isig 0 pd pwl(0 0 {start}n 0 {edge}n {{istep}})
 xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
-* offset loop hold
-* The loop's integrator is held at the value that its operating point settles to, so the
-* linear readings see the post amplifier as the chips do, whose duty keeps the trim there.
-* Its capacitor returns to post_tail_gate, so the hold follows that node.
+* offset loop held
+* Under the free loop the operating point leaves the comparator balanced, and a small-signal
+* analysis through that balance sees gains that no decided comparator has. The trim is
+* held at the value that its operating point settles to, where the chips' duty keeps it.
 rhold xdut.xcore.xpost.trim trim_hold 1e15
 ehold trim_base 0 xdut.xcore.post_tail_gate 0 1
 vhold trim_hold trim_base dc 0
@@ -24,8 +24,8 @@ vhold trim_hold trim_base dc 0
 set num_threads=1
 optran 1 1 1 100n 2m 0
 op
-let trim_settled = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate)
-alter vhold dc = $&trim_settled
+let trim_held = v(xdut.xcore.xpost.trim) - v(xdut.xcore.post_tail_gate) + 0
+alter vhold dc = $&trim_held
 alter rhold = 1
 tran 2n {stop}n 0 2n
 let decision = v(xdut.xcore.outp) - v(xdut.xcore.outn)

@@ -29,7 +29,7 @@ The transimpedance amplifier has three identical NMOS common-source stages of ga
 
 ## Results
 
-Every figure below is from one `make test` of 2026-12-23, which runs `signoff run` on both configurations. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. None comes from the model, which is not built. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `make test` of 2026-12-23, which runs `signoff run` on both configurations. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core, and rows changed by the post amplifier's offset loop name the `signoff sim` runs of 2026-12-23 that gave them. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | From | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -37,7 +37,7 @@ Every figure below is from one `make test` of 2026-12-23, which runs `signoff ru
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
 | Half-bit width distortion at 1 uA | 20% | 9.9% | 19.0% (ss_cold) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 64.3 uW | | extracted core | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 70.1 uW (signoff sim, with the offset loop) | | extracted core | met |
 | Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
 | Phase margin, TIA loop | 50 deg | 67.3 deg | 62.3 deg (ff_hot) | extracted core | met |
 | Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 51.8 deg | 51.8 deg (tt, sample 69) | extracted core | met |
@@ -48,6 +48,7 @@ Every figure below is from one `make test` of 2026-12-23, which runs `signoff ru
 | Phase margin, rail servo | 50 deg | 86.9 deg | 65.1 deg (ss_cold) | extracted core | met |
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
 | Start-up after vdd reaches 90% | 10 us | 6.3 us | 8.2 us (ss_cold) | extracted core | met |
+| Offset trim settled after vdd reaches 90%, within 6 mV | 10 us | 0.17 us | 2.60 us (ff_hot) | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
 | TIA core: LVS | match | 28 devices, 10 ports | | layout | met |
@@ -57,14 +58,19 @@ Every figure below is from one `make test` of 2026-12-23, which runs `signoff ru
 | Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | routed netlist | met |
 | Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | routed netlist | met |
 | Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
-| Model noise against .noise | 20% | | | | model not built |
-| Model chip error rate against the transistors' | 0.33 to 3 | | | | model not built |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma | 3 mV | 7.6 mV | | extracted core | not met |
+| Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 5.4% | 8.0% (ss_hot) | model, from the extracted core | met |
+| Model chip error rate over the transistors', 15.6 nA at tt, 1,600 chips | 0.33 to 3 | 1.0 | | model against a transient of the extracted core | met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.27 mV | 0.36 mV (ss_cold) | extracted core | met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 44 nA | over 30 nA at every corner but ss_cold | model, from the extracted core | not met |
 | Stretch: bit errors at 4 uA | 0 | 54 | 64 (ff_hot), no preamble edge at ss_hot | extracted core | not met |
 
 The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
+
+## The model
+
+The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at tt, with a seeded noise current at `pd` shaped from the .noise density, is the one figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `signoff sim` run of 2026-12-23 the model put a chip error rate of 1e-2 at 15.6 nA, and the transistors gave 16 errors in 1,600 chips there, a ratio of 1.0.
 
 ## Layout
 

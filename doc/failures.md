@@ -219,3 +219,13 @@ Attempt 1 (not kept): a 0.17 pF MOS capacitor on each of stage A's outputs, a po
 Attempt 2 (not kept): a 230 kohm res_xhigh_po in series with the coupling capacitor, a passive pole near 3.9 MHz. The decision noise fell about as much, but the overload distortion at ss_cold rose to 35.98%, because the compressed overload waveform is asymmetric and a slower edge moves its crossings unequally.
 
 Both attempts ran the model bench at tt and ff_hot and the reception bench at 1 uA at ss_cold on the extracted core. The case is listed in signoff/pending under stretch_sensitivity.
+
+## Linear benches through a balanced comparator
+
+After the offset loop landed, the whole sign-off read pm_tia_mismatch at 5.6 deg (tt, sample 39) with 5 of 200 samples under 50 deg. The TIA had not changed. The loop's operating point is the one where the pump's two filtered inputs are equal, which holds `rxd` at mid supply and the comparator exactly at its balance. An AC analysis linearised there sees the comparator's positive feedback as a large gain, and the loop through it loaded `vout` through the coupling capacitor: sample 39's return ratio rose to 2.5 at 10 MHz. In the circuit the comparator is always decided.
+
+Attempt 1 (not kept): 1 F on the trim, which only froze the loop. Sample 39 recovered, but sample 75 then read 33.8 deg with a notch near 2.1 MHz, because the comparator still sat at its balance.
+
+Attempt 2 (not kept): the trim tied to the fixed sink's gate through 1 kohm, the state at power-up. The mismatch samples were decided by their own offset and read as before the loop (51.75 deg at tt, 56.7 deg at ss_hot), but the nominal corners have almost no offset, and pm_rail at ss_cold with 0.5 uA ambient read 44.5 deg against 64.9 deg with the trim 40 mV to either side.
+
+Every bench that linearises the pixel (the four loop benches, droop, response, noise and noise_devices) now holds the trim 20 mV above the value that its operating point settles to, as the trip bench does for its gain, so the comparator is decided, and pm_tia_mismatch reads 51.7 deg at tt and 56.7 deg at ss_hot again. The model's figures deck and the comparison's noise deck hold it 5 mV above, which decides the comparator but leaves the post amplifier's gain as at the balance, since the model reads that gain. With the comparator decided, the model's decision noise at tt rose from 3.7 to 4.3 nA, and model_compare went from 0.40 to 1.0 (15.6 nA, 16 errors in 1,600 chips). The balanced comparator had been shaping both the model's transfer and the comparison's noise. The model's step deck holds the trim at the settled value, since its transient decides the comparator by itself.

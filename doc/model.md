@@ -29,6 +29,8 @@ The admittance at `pd` is read on an open copy of the pixel. Its `vrf`, cancelle
 biased exactly as the closed pixel while only `pd` is driven, and the admittance includes
 stage 1's Miller capacitance and Rf's conductance to a held output.
 
+The operating point leaves the comparator balanced under the free offset loop, so the figures deck holds the loop's trim 5 mV above its settled value, which decides the comparator and leaves the post amplifier's gain as at the balance. The step deck holds it at the settled value, where the chips' duty keeps it.
+
 The compression curve cannot be taken through the closed pixel, because the canceller sinks
 any DC input within its range and `vout` would read flat. The open copy holds the
 canceller's gate instead.

@@ -60,11 +60,11 @@ Every figure below is from one `make test` of 2026-12-23, which runs `signoff ru
 | Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
 | Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 5.4% | 8.0% (ss_hot) | model, from the extracted core | met |
 | Model chip error rate over the transistors', 15.6 nA at tt, 1,600 chips | 0.33 to 3 | 1.0 | | model against a transient of the extracted core | met |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.27 mV | 0.36 mV (ss_cold) | extracted core | met |
-| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 44 nA | over 30 nA at every corner but ss_cold | model, from the extracted core | not met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.33 mV | | extracted core | met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 44.3 nA | 82.1 nA (ff_hot) | model, from the extracted core | not met |
 | Stretch: bit errors at 4 uA | 0 | 54 | 64 (ff_hot), no preamble edge at ss_hot | extracted core | not met |
 
-The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
+Every figure of the last fresh-clone sign-off, tagged by what was simulated, is in `doc/datasheet.md` with its plots, made by `make datasheet`. The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
 

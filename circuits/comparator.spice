@@ -8,9 +8,11 @@ xm2 y inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xmt tail comparator_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, two copies of the 0.5 uA bias diode
 
 * hysteresis loads
+* The window is kept at a tenth to a fifth of the noise at the decision, so it costs under
+* 0.1 sigma of margin. At ff_hot the loads sit under 4 UT and the latch hardly forms.
 xm3 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4 y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 1.3 times the diode width, about 1.6 mV of hysteresis at the TIA output without mismatch
+xm5 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 1.3 times the diode width, a static window of 0.2 to 0.35 mV at the TIA output (tt, ss), 0.04 mV at ff_hot
 xm6 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * single-ended output stage

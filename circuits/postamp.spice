@@ -11,8 +11,10 @@ xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau about 
 
 * stage A shunt gate
 * The gate is made from a copy of the pair at vstar, so the shunts track the pair's pinned current
-* at every corner. The trim sinks add their own current to each side.
-xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=7 ad=1.80 as=1.80 pd=12.98 ps=12.98 ; 1.03 of a pair device, so the diodes keep 0.34 uA beside the trim sinks (tt)
+* at every corner. The trim sinks add their own current to each side. The diodes keep a
+* third of it, which holds stage A's gain under 3, because a gain of 4 to 10 drove stage B
+* out of its linear range at 40 nA and the filter then slewed.
+xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=7 ad=1.48 as=1.48 pd=10.78 ps=10.78 ; 0.85 of a pair device, so the diodes keep 0.73 uA beside the trim sinks (tt)
 xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for the shunts, 1 : 1
 
 * stage A pseudo-differential pair
@@ -21,7 +23,7 @@ xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.5
 * referred through the pair's gm, stays near 1 mV.
 xma1 a1 vac vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; WL 42 um2 for about 1 mV of threshold spread
 xma2 a2 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair and trim current less the shunt's, 0.34 uA, gm/ID 14 at L 2 (tt), gain about 4
+xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair and trim current less the shunt's, 0.73 uA, gm/ID 12 at L 2 (tt), gain 2.2 to 2.8, so stage B stays linear at 40 nA
 xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa1 a1 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 5.6 at L 8, 0.39 uA/um (tt), strong inversion for a low current spread
 xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -75,18 +77,37 @@ xclt2 trim post_tail_gate sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 xmta1 a1 post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.35 uA, gm/ID about 12.5 between L 4 and L 8 (tt), 0.18 of the pair's gm
 xmta2 a2 trim vss vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cut off, it moves the pair's gate 14 mV, far beyond the 3-sigma offset of 6 mV
 
-* stage B tailed pair
-xmb1 outn a1 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA a side, gm/ID 22 at L 2, 0.118 uA/um (tt)
-xmb2 outp a2 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb tailb post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, two copies of the 0.5 uA bias diode
-xmdb1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/4 of the side current, gm/ID 15 at L 1, 0.137 uA/um (tt), gain about 5
-xmdb2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsb1 outn post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.125 uA/um like the bias diode, gm/ID 10.2 at L 4, 0.141 uA/um, Vdsat 0.15 V (tt)
-xmsb2 outp post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* stage B tailed pair, the decision filter
+* The decision band is set here, after a stage that limits symmetrically, since a band
+* limit ahead of the pair filtered the asymmetric overload waveform and moved its edges
+* unequally. Each side's pole is the diode's gm against its own gate and the MOS capacitor.
+* The diode carries half the tail in weak inversion, so its gm falls as 1/T while Rf falls
+* and the TIA widens when hot. The capacitors are MOS in inversion, which hold within 1%
+* over the corners, where a MIM's +/-11% would move the band the wrong way.
+xmb1 fn a1 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.59 uA a side, gm/ID 22 at L 2 (tt), linear to about 25 mV at its gate
+xmb2 fp a2 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtb tailb post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.18 uA, two copies of the bias diode
+xmdb1 fn fn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; whole side current, 0.038 uA/um, gm/ID 14.8 (tt), 18.1 (ss_cold), 13.0 (ss_hot), 12.5 (ff_hot)
+xmdb2 fp fp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfb1 vss fn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4.8 ad=0.81 as=0.81 pd=6.18 ps=6.18 ; 100 fF beside the diode's 165 to 205 fF, 7.5 fF/um2 in inversion; sets the band at 3.1 to 3.6 MHz
+xmfb2 vss fp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+
+* stage C tailed pair
+* Gain after the filter, so the comparator's delay, window and mismatch stay small at the
+* TIA output. Its own pole lies far above the band.
+xmc1 outn fp tailc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA a side, gm/ID 22 at L 2, 0.118 uA/um (tt)
+xmc2 outp fn tailc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc tailc post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, two copies of the 0.5 uA bias diode
+xmdc1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/4 of the side current, gm/ID 15 at L 1, 0.137 uA/um (tt), gain about 5
+xmdc2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsc1 outn post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.125 uA/um like the bias diode, gm/ID 10.2 at L 4, 0.141 uA/um, Vdsat 0.15 V (tt)
+xmsc2 outp post_shunt_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * estimated wire loads
 cwa1 a1 vss 3f
 cwa2 a2 vss 3f
+cwfp fp vss 3f
+cwfn fn vss 3f
 cwp outp vss 3f
 cwn outn vss 3f
 

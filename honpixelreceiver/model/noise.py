@@ -199,5 +199,5 @@ def post_amplifier_noise(point, temp):
         point(path, "gds") for path in names("xmsa1", "xma1", "xmta1"))
     first = point.total_noise(
         names("xma1", "xma2", "xmda1", "xmda2", "xmsa1", "xmsa2", "xmta1", "xmta2"), temp)
-    second = point.total_noise(names("xmb1", "xmb2", "xmdb1", "xmdb2", "xmsb1", "xmsb2"), temp)
+    second = point.total_noise(names("xmb1", "xmb2", "xmdb1", "xmdb2", "xmc1", "xmc2", "xmdc1", "xmdc2", "xmsc1", "xmsc2"), temp)
     return first / gm_pair ** 2 + second / (point(f"{post}.xmb1", "gm") * gm_pair / load) ** 2

@@ -89,8 +89,8 @@ xmb2 fp a2 tailb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xmtb tailb post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.18 uA, two copies of the bias diode
 xmdb1 fn fn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; whole side current, 0.038 uA/um, gm/ID 14.8 (tt), 18.1 (ss_cold), 13.0 (ss_hot), 12.5 (ff_hot)
 xmdb2 fp fp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmfb1 vss fn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4.8 ad=0.81 as=0.81 pd=6.18 ps=6.18 ; 100 fF beside the diode's 165 to 205 fF, 7.5 fF/um2 in inversion; sets the band at 3.1 to 3.6 MHz
-xmfb2 vss fp vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=4.8 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xmfb1 vss fn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=4.8 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 100 fF beside the diode's 165 to 205 fF, 7.5 fF/um2 in inversion; sets the band at 3.1 to 3.6 MHz
+xmfb2 vss fp vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=4.8 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * stage C tailed pair
 * Gain after the filter, so the comparator's delay, window and mismatch stay small at the

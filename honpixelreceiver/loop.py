@@ -3,7 +3,8 @@
 The bench leaves loop.txt (ngspice wrdata: frequency, real and imaginary part of the return
 ratio T) and balance.txt (its operating point's distance from balance, in mV) in its run
 folder. We take every unity crossing of |T|, keep the worst margin, and print pm_deg,
-crossover_hz, gain_lf_db and balance_mv.
+crossover_hz, gain_lf_db and balance_mv. A loop with no margin to read prints no figure and
+says why.
 """
 import argparse
 import math
@@ -15,11 +16,14 @@ import numpy as np
 
 from honpixelreceiver.wrdata import read_table, read_value
 
-FAIL_MARGIN_DEG = -180.0
 BALANCE_LIMIT_MV = 50.0
 
 
 class LoopError(Exception):
+    pass
+
+
+class NoMargin(Exception):
     pass
 
 
@@ -45,11 +49,14 @@ def margin(frequency, ratio):
 
     The margin is the distance of T's phase from -180 degrees, read on the wrapped phase,
     because an opened loop can hold a right-half-plane pair that turns the unwrapped phase by
-    a whole turn. No crossing, or a loop that is positive feedback at the lowest frequency,
-    gives FAIL_MARGIN_DEG.
+    a whole turn. A loop that is positive feedback at the lowest frequency, or whose |T| never
+    crosses unity, has no margin and raises NoMargin.
     """
     gain_db = 20.0 * np.log10(np.abs(ratio))
     phase = np.degrees(np.angle(ratio))
+    if ratio[0].real <= 0:
+        raise NoMargin(f"T is not negative feedback at {frequency[0]:.3g} Hz (T = {ratio[0].real:.3g} "
+                       f"{'+' if ratio[0].imag >= 0 else '-'} {abs(ratio[0].imag):.3g}j)")
     worst, worst_frequency = None, 0.0
     for k in range(1, len(frequency)):
         below, above = gain_db[k - 1], gain_db[k]
@@ -62,8 +69,9 @@ def margin(frequency, ratio):
         if worst is None or candidate < worst:
             worst = candidate
             worst_frequency = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
-    if worst is None or ratio[0].real <= 0:
-        worst = FAIL_MARGIN_DEG
+    if worst is None:
+        raise NoMargin(f"|T| never crosses unity from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz "
+                       f"({gain_db.min():.1f} to {gain_db.max():.1f} dB)")
     return worst, worst_frequency, gain_db[0]
 
 
@@ -89,7 +97,11 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    pm_deg, crossover_hz, gain_lf_db = margin(frequency, ratio)
+    try:
+        pm_deg, crossover_hz, gain_lf_db = margin(frequency, ratio)
+    except NoMargin as reason:
+        print(f"loop: error: {reason}, so no margin is read", file=sys.stderr)
+        return 1
 
     print(f"pm_deg = {pm_deg:.6g}")
     print(f"crossover_hz = {crossover_hz:.6g}")

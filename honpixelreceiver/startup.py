@@ -4,7 +4,9 @@ The bench leaves startup.txt (ngspice wrdata: time, vdd, the four nodes and the 
 finals.txt (each node's value in the operating point at full supply) in its run folder. A node
 has settled once it stays within 1% of its final value or 5 mV, whichever is larger, and
 settle_us is the latest such time after vdd reaches 90%, in us. trim_settle_us is the same
-for the post amplifier's trim, within TRIM_BAND of its final value.
+for the post amplifier's trim, within TRIM_BAND of its final value. A node that has not settled
+by the end of the run has no settling time, so the post then prints no figure and says why.
+Every row on the run then reads not measured, the trim's too, since signoff drops the whole run.
 """
 import argparse
 import os
@@ -23,7 +25,6 @@ NODES = {
 }
 SUPPLY = "v(vdd)"
 TRIM = "v(xdut.xcore.xpost.trim)"
-FAIL_US = 1000.0
 BAND_SHARE = 0.01
 BAND_FLOOR = 5e-3
 LATE_WINDOW = 5e-6
@@ -68,60 +69,88 @@ def read_finals(path):
     return finals
 
 
-def settle_time(time, node, final, start, supply, sink_gate=False):
-    """Seconds from start until node last leaves its band, or None when it is not settled."""
+class NotSettled(Exception):
+    pass
+
+
+def settle_time(time, node, final, start, supply, sink_gate=False, name="node"):
+    """Seconds from start until node last leaves its band. Raises NotSettled with the reason."""
     band = max(BAND_SHARE * abs(final), BAND_FLOOR)
+    if final > supply - RAIL_MARGIN or (not sink_gate and final < LOW_RAIL):
+        raise NotSettled(f"{name} has its final value at {final:.3f} V, against a rail")
     outside = np.abs(node - final) > band
     if sink_gate and final <= SINK_OFF:
         outside &= node > SINK_OFF
+    if outside[-1]:
+        raise NotSettled(f"{name} ends {1e3 * abs(node[-1] - final):.1f} mV from its final {final:.3f} V")
     late = time >= time[-1] - LATE_WINDOW
     drift = node[late].max() - node[late].min()
-    stuck = final > supply - RAIL_MARGIN or (not sink_gate and final < LOW_RAIL)
-    moving = drift > band / 2 and not (sink_gate and final <= SINK_OFF)
-    if outside[-1] or stuck or moving:
-        return None
+    if drift > band / 2 and not (sink_gate and final <= SINK_OFF):
+        raise NotSettled(f"{name} still moves {1e3 * drift:.1f} mV in the last {LATE_WINDOW * 1e6:g} us")
     if not outside.any():
         return 0.0
     return max(time[np.nonzero(outside)[0][-1]] - start, 0.0)
 
 
 def trim_settle_time(time, trim, final, start, supply):
-    """Seconds from start until the trim last leaves its band, or None when it is not settled.
+    """Seconds from start until the trim last leaves its band. Raises NotSettled with the reason.
 
     The trim walks to and fro in the dark, so unlike settle_time there is no drift test.
     """
     if not LOW_RAIL < final < supply - RAIL_MARGIN:
-        return None
+        raise NotSettled(f"the trim has its final value at {final:.3f} V, against a rail")
     outside = np.abs(trim - final) > TRIM_BAND
     if outside[-1]:
-        return None
+        raise NotSettled(f"the trim ends {1e3 * abs(trim[-1] - final):.1f} mV from its final {final:.3f} V")
     if not outside.any():
         return 0.0
     return max(time[np.nonzero(outside)[0][-1]] - start, 0.0)
 
 
 def settle(waves, finals):
+    """The settling figures in us, and for each figure that is not measured, the reasons."""
     time = waves["time"]
     supply = finals["vdd"]
     powered = np.nonzero(waves[SUPPLY] >= 0.9 * supply)[0]
-    figures = {}
     if len(powered) == 0:
-        start = None
-        figures["t90_us"] = FAIL_US
-    else:
-        start = time[powered[0]]
-        figures["t90_us"] = start * 1e6
+        reason = [f"vdd never reaches 90% of its final {supply:.3f} V"]
+        names = ["t90_us", *(f"settle_{name}_us" for name in NODES), "settle_us", "trim_settle_us"]
+        return {}, {name: reason for name in names}
+
+    start = time[powered[0]]
+    figures, missing = {"t90_us": start * 1e6}, {}
     for name, column in NODES.items():
-        seconds = None
-        if start is not None:
-            seconds = settle_time(time, waves[column], finals[name], start, supply, sink_gate=name == "vdc")
-        figures[f"settle_{name}_us"] = FAIL_US if seconds is None else seconds * 1e6
-    figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in NODES)
-    seconds = None
-    if start is not None:
-        seconds = trim_settle_time(time, waves[TRIM], finals["trim"], start, supply)
-    figures["trim_settle_us"] = FAIL_US if seconds is None else seconds * 1e6
-    return figures
+        try:
+            seconds = settle_time(time, waves[column], finals[name], start, supply,
+                                  sink_gate=name == "vdc", name=name)
+            figures[f"settle_{name}_us"] = seconds * 1e6
+        except NotSettled as reason:
+            missing[f"settle_{name}_us"] = [str(reason)]
+    unsettled = [reason for name in NODES for reason in missing.get(f"settle_{name}_us", [])]
+    if unsettled:
+        missing["settle_us"] = unsettled
+    else:
+        figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in NODES)
+    try:
+        figures["trim_settle_us"] = trim_settle_time(time, waves[TRIM], finals["trim"], start, supply) * 1e6
+    except NotSettled as reason:
+        missing["trim_settle_us"] = [str(reason)]
+    return figures, missing
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def explain(missing, end_s):
+    """One line that names each summary figure not measured and why, for the sign-off log."""
+    groups = {}
+    for name in ("t90_us", "settle_us", "trim_settle_us"):
+        if name in missing:
+            groups.setdefault(" and ".join(missing[name]), []).append(name)
+    parts = [f"{listed(names)} {'is' if len(names) == 1 else 'are'} not measured because {reason}"
+             for reason, names in groups.items()]
+    return f"{'; '.join(parts)} (the run ends at {end_s * 1e6:.3g} us)"
 
 
 def main(argv=None):
@@ -139,7 +168,13 @@ def main(argv=None):
     except StartupError as error:
         print(f"startup: error: {error}", file=sys.stderr)
         return 1
-    for name, value in settle(waves, finals).items():
+    figures, missing = settle(waves, finals)
+
+    # signoff takes the first line that names an error as the reason a row is not measured
+    if missing:
+        print(f"startup: error: {explain(missing, waves['time'][-1])}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -79,14 +79,20 @@ def test_right_half_plane_turn_is_read_on_wrapped_phase():
     assert pm == pytest.approx(expected, abs=0.3)
 
 
-def test_no_crossing_fails():
-    pm, crossover, _ = loop.margin(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j))
-    assert pm == loop.FAIL_MARGIN_DEG and crossover == 0
+def test_no_crossing_has_no_margin():
+    with pytest.raises(loop.NoMargin, match=r"never crosses unity from 100 to 1e\+09 Hz \(-6.0 to -6.0 dB\)"):
+        loop.margin(FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j))
 
 
-def test_positive_feedback_fails():
-    pm, _, _ = loop.margin(FREQUENCY, -two_pole(1000, 1e3, 20e6))
-    assert pm == loop.FAIL_MARGIN_DEG
+def test_positive_feedback_has_no_margin():
+    with pytest.raises(loop.NoMargin, match=r"not negative feedback at 100 Hz \(T = -990 \+ 99j\)"):
+        loop.margin(FREQUENCY, -two_pole(1000, 1e3, 20e6))
+
+
+def test_crossing_without_feedback_sign_has_no_margin():
+    # the sign test comes first, so a loop that crosses unity still gives no margin
+    with pytest.raises(loop.NoMargin, match="not negative feedback"):
+        loop.margin(FREQUENCY, -three_crossings(80.0, 30.0))
 
 
 def test_cli_prints_figures(tmp_path):
@@ -105,6 +111,21 @@ def test_cli_off_balance_prints_no_figure(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "-60.0 mV off balance" in result.stderr
+
+
+@pytest.mark.parametrize("ratio, reason", [
+    (np.full(len(FREQUENCY), 0.5 + 0j), "|T| never crosses unity from 100 to 1e+09 Hz (-6.0 to -6.0 dB)"),
+    (-two_pole(1000, 1e3, 20e6), "T is not negative feedback at 100 Hz"),
+])
+def test_cli_no_margin_prints_no_figure_and_the_reason(tmp_path, ratio, reason):
+    write_run(tmp_path, ratio)
+    result = run_post(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = [line for line in result.stderr.splitlines() if "error" in line]
+    assert len(lines) == 1
+    assert lines[0].startswith(f"loop: error: {reason}")
+    assert lines[0].endswith(", so no margin is read")
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "short", "balance"])

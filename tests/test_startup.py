@@ -53,8 +53,14 @@ def waves(trim=None, **override):
     return table
 
 
+def measured(table, finals=FINALS):
+    figures, missing = startup.settle(table, finals)
+    assert missing == {}
+    return figures
+
+
 def test_known_settling_times():
-    figures = startup.settle(waves(), FINALS)
+    figures = measured(waves())
     assert figures["t90_us"] == pytest.approx(1.9, abs=0.011)
     assert figures["settle_vtia_us"] == pytest.approx(expected_us(1.1, 3e-6, 0.5e-6), abs=0.02)
     assert figures["settle_vtia3_us"] == pytest.approx(expected_us(1.1, 3e-6, 0.8e-6), abs=0.02)
@@ -63,46 +69,58 @@ def test_known_settling_times():
 
 
 def test_latest_node_picked_in_both_orders():
-    slow_first = startup.settle(waves(vtia=settling(1.1, 3e-6, 1.5e-6)), FINALS)
-    slow_last = startup.settle(waves(vfb=settling(1.3, 2.5e-6, 1.5e-6)), FINALS)
+    slow_first = measured(waves(vtia=settling(1.1, 3e-6, 1.5e-6)))
+    slow_last = measured(waves(vfb=settling(1.3, 2.5e-6, 1.5e-6)))
     assert slow_first["settle_us"] == slow_first["settle_vtia_us"]
     assert slow_last["settle_us"] == slow_last["settle_vfb_us"]
     assert slow_first["settle_us"] > expected_us(1.1, 3e-6, 0.8e-6) + 1
 
 
 def test_band_is_one_percent_not_a_tenth():
-    figures = startup.settle(waves(), FINALS)
+    figures = measured(waves())
     # a 0.1% band would take tau * ln(1000) and a 10% band tau * ln(10)
     assert figures["settle_vtia_us"] == pytest.approx(3 - 1.9 + 0.5 * math.log(100), abs=0.02)
 
 
-def test_unsettled_drifting_and_stuck_nodes_fail():
-    never = startup.settle(waves(vtia=settling(1.1, 3e-6, 20e-6)), FINALS)
-    drift = startup.settle(waves(vfb=settling(1.3, 2.5e-6, 0.4e-6) + np.where(TIME > 25e-6, (TIME - 25e-6) * 2e3, 0)),
-                           FINALS)
-    stuck = startup.settle(waves(vtia3=np.full(len(TIME), 1.79)), dict(FINALS, vtia3=1.79))
-    assert never["settle_vtia_us"] == startup.FAIL_US
-    assert drift["settle_vfb_us"] == startup.FAIL_US
-    assert stuck["settle_vtia3_us"] == startup.FAIL_US
+@pytest.mark.parametrize("override, finals, node, reason", [
+    ({"vtia": settling(1.1, 3e-6, 20e-6)}, {}, "vtia", "vtia ends 2"),
+    ({"vfb": settling(1.3, 2.5e-6, 0.4e-6) + np.where(TIME > 25e-6, (TIME - 25e-6) * 2e3, 0)}, {}, "vfb",
+     "vfb still moves 10.0 mV in the last 5 us"),
+    ({"vtia3": np.full(len(TIME), 1.79)}, {"vtia3": 1.79}, "vtia3", "vtia3 has its final value at 1.790 V, against a rail"),
+])
+def test_unsettled_drifting_and_stuck_nodes_are_not_measured(override, finals, node, reason):
+    figures, missing = startup.settle(waves(**override), dict(FINALS, **finals))
+    assert f"settle_{node}_us" not in figures and "settle_us" not in figures
+    assert missing[f"settle_{node}_us"] == missing["settle_us"]
+    assert missing["settle_us"][0].startswith(reason)
+    assert "trim_settle_us" in figures
+
+
+def test_every_unsettled_node_is_named():
+    figures, missing = startup.settle(waves(vtia3=settling(1.1, 3e-6, 20e-6), vdc=settling(0.7, 2e-6, 30e-6)),
+                                      dict(FINALS, vdc=0.7))
+    assert [reason.split()[0] for reason in missing["settle_us"]] == ["vtia3", "vdc"]
+    assert "settle_vtia_us" in figures and "settle_vfb_us" in figures
 
 
 def test_sink_gate_off_counts_as_settled_but_on_does_not():
-    off = startup.settle(waves(vdc=0.15 * np.exp(-TIME / 3e-6)), FINALS)
+    off = measured(waves(vdc=0.15 * np.exp(-TIME / 3e-6)))
     assert off["settle_vdc_us"] == 0
-    on = startup.settle(waves(vdc=settling(0.7, 2e-6, 2e-6)), dict(FINALS, vdc=0.7))
+    on = measured(waves(vdc=settling(0.7, 2e-6, 2e-6)), dict(FINALS, vdc=0.7))
     assert on["settle_vdc_us"] == pytest.approx(expected_us(0.7, 2e-6, 2e-6), abs=0.05)
 
 
-def test_supply_that_never_rises_fails():
+def test_supply_that_never_rises_measures_nothing():
     table = waves()
     table[startup.SUPPLY] = np.full(len(TIME), 0.5)
-    figures = startup.settle(table, FINALS)
-    assert figures["settle_us"] == startup.FAIL_US
+    figures, missing = startup.settle(table, FINALS)
+    assert figures == {}
+    assert missing["settle_us"] == missing["trim_settle_us"] == ["vdd never reaches 90% of its final 1.800 V"]
 
 
 def test_trim_known_settling_from_either_side():
-    below = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6)), FINALS)
-    above = startup.settle(waves(trim=trim_approach(0.03, 2.5e-6, 1e-6)), FINALS)
+    below = measured(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6)))
+    above = measured(waves(trim=trim_approach(0.03, 2.5e-6, 1e-6)))
     expected = trim_expected_us(0.03, 2.5e-6, 1e-6)
     assert below["trim_settle_us"] == pytest.approx(expected, abs=0.02)
     assert above["trim_settle_us"] == pytest.approx(expected, abs=0.02)
@@ -111,29 +129,30 @@ def test_trim_known_settling_from_either_side():
 
 
 def test_trim_does_not_enter_settle_us():
-    figures = startup.settle(waves(trim=trim_approach(-0.3, 2.5e-6, 3e-6)), FINALS)
+    figures = measured(waves(trim=trim_approach(-0.3, 2.5e-6, 3e-6)))
     assert figures["trim_settle_us"] == pytest.approx(trim_expected_us(-0.3, 2.5e-6, 3e-6), abs=0.05)
     assert figures["settle_us"] == figures["settle_vtia3_us"]
 
 
 def test_trim_walk_inside_band_is_settled_but_outside_is_not():
     walk = np.where(TIME > 10e-6, np.sin(2 * np.pi * (TIME - 10e-6) / 4e-6), 0)
-    inside = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 0.8 * startup.TRIM_BAND * walk),
-                            FINALS)
-    outside = startup.settle(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 1.5 * startup.TRIM_BAND * walk),
-                             FINALS)
+    inside = measured(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 0.8 * startup.TRIM_BAND * walk))
+    outside = measured(waves(trim=trim_approach(-0.03, 2.5e-6, 1e-6) + 1.5 * startup.TRIM_BAND * walk))
     assert inside["trim_settle_us"] == pytest.approx(trim_expected_us(0.03, 2.5e-6, 1e-6), abs=0.02)
     assert outside["trim_settle_us"] > 25
 
 
-def test_trim_held_at_ground_or_off_at_the_end_fails():
-    slow = startup.settle(waves(trim=np.clip((TIME - 2e-6) * 5.5e3, 0, None)), FINALS)
-    grounded = startup.settle(waves(trim=np.zeros(len(TIME))), dict(FINALS, trim=0.0))
-    late = trim_approach(-0.03, 2.5e-6, 1e-6) + np.where(TIME > 29.9e-6, 2 * startup.TRIM_BAND, 0)
-    leaves = startup.settle(waves(trim=late), FINALS)
-    assert slow["trim_settle_us"] == startup.FAIL_US
-    assert grounded["trim_settle_us"] == startup.FAIL_US
-    assert leaves["trim_settle_us"] == startup.FAIL_US
+@pytest.mark.parametrize("trim, final, reason", [
+    (np.clip((TIME - 2e-6) * 5.5e3, 0, None), 0.68, "the trim ends 526.0 mV from its final 0.680 V"),
+    (np.zeros(len(TIME)), 0.0, "the trim has its final value at 0.000 V, against a rail"),
+    (trim_approach(-0.03, 2.5e-6, 1e-6) + np.where(TIME > 29.9e-6, 2 * startup.TRIM_BAND, 0), 0.68,
+     "the trim ends 12.0 mV from its final 0.680 V"),
+])
+def test_trim_held_at_ground_or_off_at_the_end_is_not_measured(trim, final, reason):
+    figures, missing = startup.settle(waves(trim=trim), dict(FINALS, trim=final))
+    assert "trim_settle_us" not in figures
+    assert missing == {"trim_settle_us": [reason]}
+    assert "settle_us" in figures
 
 
 def write_run(folder, table, finals=FINALS):
@@ -155,6 +174,31 @@ def test_cli_prints_figures(tmp_path):
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(values["settle_us"]) == pytest.approx(expected_us(1.1, 3e-6, 0.8e-6), abs=0.02)
     assert float(values["trim_settle_us"]) == pytest.approx(trim_expected_us(0.03, 2.5e-6, 1e-6), abs=0.02)
+
+
+def test_cli_unsettled_prints_no_figure_and_the_reason(tmp_path):
+    write_run(tmp_path, waves(vtia3=settling(1.1, 3e-6, 20e-6), vdc=settling(0.7, 2e-6, 30e-6)),
+              dict(FINALS, vdc=0.7))
+    result = run_post(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = [line for line in result.stderr.splitlines() if "error" in line]
+    assert len(lines) == 1
+    assert lines[0].startswith("startup: error: settle_us is not measured because vtia3 ends ")
+    assert " and vdc ends " in lines[0]
+    assert lines[0].endswith("(the run ends at 30 us)")
+    assert "trim" not in lines[0]
+    assert len(lines[0]) < 300
+
+
+def test_cli_dead_supply_names_every_figure_once(tmp_path):
+    table = waves()
+    table[startup.SUPPLY] = np.full(len(TIME), 0.5)
+    write_run(tmp_path, table)
+    result = run_post(tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.strip() == ("startup: error: t90_us, settle_us and trim_settle_us are not measured because "
+                                     "vdd never reaches 90% of its final 1.800 V (the run ends at 30 us)")
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final", "trim_column", "trim_final"])

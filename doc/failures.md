@@ -160,7 +160,7 @@ The case is listed in signoff/pending. The reception bench does not measure the 
 
 ## False operating point of the canceller bench at a cold crossing (open)
 
-At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run by hand without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
+At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run outside CI without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
 
 
 ## Post amplifier offset over mismatch
@@ -183,15 +183,15 @@ The filters now use three such gates in series, and the pixel draws 70.1 uW at t
 
 With the loop free, the trip bench read hysteresis down to 0.19 mV and an offset of 0.59 mV at 3 sigma at tt. The triangle is not balanced like the chips, so the loop followed it and moved the threshold between the trip points. The AC gain read -96 dB, because the operating point leaves the latch balanced and the linearised loop through it nulled `outp` - `outn`. The bench now holds the trim at the value that its operating point settles to, and reads the gain with the held trim moved 20 mV, which decides the latch.
 
-Before the loop, no sample read a negative hysteresis. Over 20 samples at each corner the hysteresis ran from 0.80 to 3.36 mV. The bench reads the static window plus twice the comparator's delay times the ramp at the gate (about 8 mV/us), and both are positive, so the comparator alone cannot read below zero. Only a threshold that moves during the triangle can, as the free loop shows. With the triangle slowed to a quarter, the nominal hysteresis fell from 1.25 to 0.45 mV at tt and from 0.86 to 0.24 mV at ff_hot (runs of the trip deck by hand, extracted core), so the static window is only about 0.2 mV at tt and close to nothing at ff_hot. Most of what the bench calls hysteresis is about 50 ns of comparator delay.
+Before the loop, no sample read a negative hysteresis. Over 20 samples at each corner the hysteresis ran from 0.80 to 3.36 mV. The bench reads the static window plus twice the comparator's delay times the ramp at the gate (about 8 mV/us), and both are positive, so the comparator alone cannot read below zero. Only a threshold that moves during the triangle can, as the free loop shows. With the triangle slowed to a quarter, the nominal hysteresis fell from 1.25 to 0.45 mV at tt and from 0.86 to 0.24 mV at ff_hot (runs of the trip deck outside CI, extracted core), so the static window is only about 0.2 mV at tt and close to nothing at ff_hot. Most of what the bench calls hysteresis is about 50 ns of comparator delay.
 
 The trip bench reads the offset with the loop settled on a static input. Under chips the loop balances the duty instead, and so also works against the chain's own pulse-width distortion. In the reception bench at 40 nA and zero ambient the trim moved 5.9 mV at tt, 6.8 mV at ss_cold and 2.2 mV at ff_hot during the 36 us run and had not quite settled. Through the trim's gain (0.15 to 0.20 of the pair's gm) that moves the threshold by 1.3, 1.2 and 0.55 mV at the TIA output, away from the static null, towards equal light and dark chips.
 
-In the dark there is nothing to balance. The loop walks the threshold to and fro across the hysteresis and `rxd` toggles with pulses of about 1.3 us (tt, 150 us by hand with no signal), where before the loop it stayed at whichever level the offset chose.
+In the dark there is nothing to balance. The loop walks the threshold to and fro across the hysteresis and `rxd` toggles with pulses of about 1.3 us (tt, a 150 us run outside CI with no signal), where before the loop it stayed at whichever level the offset chose.
 
 ## Offset loop start-up
 
-The trim was held by two MOS capacitors to ground, so it started at 0 V at power-up and the pump raised it at about 5.5 mV/us. A run of the start-up bench by hand at tt with the trim saved (extracted core) read it at 0.024 V at 10 us, 0.194 V at 40 us and 0.47 V at 119 us, against 0.684 V settled. Until then the trim sink on `a2` is nearly off and stage A is unbalanced by about 0.35 uA, about 15 mV at the pair's gate, where a 40 nA signal gives about +/-8 mV. The same power-up with 40 nA chips from the start (the reception bench's chips with the start-up bench's supply ramp, run by hand at tt, extracted core) missed 95 of the 106 sent edges, and `rxd` had not followed the chips by the end of the pattern at 34 us.
+The trim was held by two MOS capacitors to ground, so it started at 0 V at power-up and the pump raised it at about 5.5 mV/us. A run of the start-up bench outside CI at tt with the trim saved (extracted core) read it at 0.024 V at 10 us, 0.194 V at 40 us and 0.47 V at 119 us, against 0.684 V settled. Until then the trim sink on `a2` is nearly off and stage A is unbalanced by about 0.35 uA, about 15 mV at the pair's gate, where a 40 nA signal gives about +/-8 mV. The same power-up with 40 nA chips from the start (the reception bench's chips with the start-up bench's supply ramp, run outside CI at tt, extracted core) missed 95 of the 106 sent edges, and `rxd` had not followed the chips by the end of the pattern at 34 us.
 
 The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as before) from the trim to `post_tail_gate`. As the bias comes up the trim rises with the fixed sink's gate, so stage A starts balanced and the pump only has to take out the offset. A MOS capacitor cannot be used there, because its gate would sit at about zero volts against its channel. The start-up bench now reads the trim's settling as `trim_settle_us`, the time after vdd reaches 90% from which the trim stays within 6 mV of its value in the operating point. At the trim's gain of 0.15 to 0.20 of the pair's gm, 6 mV is 0.9 to 1.2 mV at the pair's gate. In the dark the loop walks the trim about +/-5 mV across the hysteresis, so a tighter band would time that walk and not the acquisition.
 
@@ -202,7 +202,7 @@ The trim capacitor is now two MIM capacitors of W 37 / L 37 (5.5 pF together, as
 | ss_hot | 6.14 | 0.22 |
 | ff_hot | 7.65 | 2.60 |
 
-These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` comes within 1% of its final value by 2.0 to 2.1 us at every corner, as before the change (start-up deck with the node saved, run by hand, extracted core). At ff_hot the trim capacitor now also couples the first `rxd` edges into it, as spikes of up to 8 mV for about 50 ns (at 4.4 us). The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
+These are from `signoff sim` of the start-up bench at each corner (extracted core). `post_tail_gate` comes within 1% of its final value by 2.0 to 2.1 us at every corner, as before the change (start-up deck with the node saved, run outside CI, extracted core). At ff_hot the trim capacitor now also couples the first `rxd` edges into it, as spikes of up to 8 mV for about 50 ns (at 4.4 us). The pump's current now also passes through the capacitor into `post_tail_gate`, which moves by up to about 2 mV with the pump's direction. That reaches both trim sinks and the stage B tail alike, so it is common mode.
 
 With mismatch the trim has to travel the untrimmed offset, up to about 35 mV of trim (6 mV at the pair's gate) at 3 sigma, at the pump's 2 mV/us. Over 20 mismatch samples at tt the bench read `trim_settle_us` from 0.23 to 20.5 us, with 12 samples over 10 us. In that time the pixel runs with its untrimmed offset, as it did before the loop was added. The power-up with 40 nA chips from the start (below) over the same 20 samples at tt had `rxd` following every chip from 11.2 to 13.0 us, so the samples whose trim settles late receive as early as the others.
 

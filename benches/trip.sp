@@ -18,17 +18,20 @@ rsrc vsrc vin 50k
 * offset loop hold
 * The triangle is not DC-balanced like the chips, so a free loop would follow it. The loop's
 * integrator is therefore held at the value that its own operating point settles to. Its
-* capacitor returns to post_tail_gate, so the hold follows that node too.
+* capacitor returns to post_tail_gate, so the hold follows that node too. With trim_held = 1
+* the trim is held at post_tail_gate instead, where the capacitor leaves it at power-up.
+.param trim_held = 0
+.csparam trim_held_flag = {trim_held}
 rhold xpost.trim trim_hold 1e15
 ehold trim_base 0 post_tail_gate 0 1
 vhold trim_hold trim_base dc 0
 
 .control
 op
-let trim_settled = v(xpost.trim) - v(post_tail_gate)
-let trim_decided = trim_settled + 20m
+let trim_offset = (v(xpost.trim) - v(post_tail_gate)) * (1 - trim_held_flag)
+let trim_decided = trim_offset + 20m
 set trim_decided = $&trim_decided
-alter vhold dc = $&trim_settled
+alter vhold dc = $&trim_offset
 alter rhold = 1
 
 save v(rxd) v(vin) v(xpost.vac) v(vstar) v(outp) v(outn) v(vdd)

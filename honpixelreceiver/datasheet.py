@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import os
@@ -11,6 +12,8 @@ import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
+
+import gdstk
 
 from honpixelreceiver import plots
 
@@ -41,6 +44,15 @@ TAGS = {
 # Conditions of a run as the where column spells them, in nA for the photocurrents
 CURRENTS = ("isig", "iamb")
 
+# Figures that the summary reads
+RECEPTION_ERRORS = "rx.errors"
+POWER = "rx.power_uw"
+INPUT_NOISE = "noise.in_rms_na"
+STARTUP = "startup.settle_us"
+OFFSET_ROWS = {"offset": "with the offset loop settled", "offset_held": "with the loop held at its power-up value"}
+DECISION_NOISE = "decision_sigma_na"
+LEAST_SIGNAL_A = 40e-9
+
 
 class DatasheetError(Exception):
     pass
@@ -55,6 +67,8 @@ class Row:
     min: float = None
     max: float = None
     stretch: bool = False
+    at: dict = field(default_factory=dict)
+    corners: list = None
 
     @property
     def bench(self):
@@ -102,6 +116,7 @@ class Value:
     condition: str
     value: float
     netlist: str
+    at: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -112,7 +127,7 @@ class Run:
     written: datetime
     values: list
     reasons: dict
-    inputs: list
+    inputs: dict
     checks: dict
 
     @property
@@ -167,7 +182,8 @@ def read_config(path, root=Path(".")):
             try:
                 rows.append(Row(name=entry["name"], about=entry.get("about", entry["name"]), figure=entry["figure"],
                                 unit=entry.get("unit", ""), min=entry.get("min"), max=entry.get("max"),
-                                stretch=entry.get("stretch", False)))
+                                stretch=entry.get("stretch", False), at=entry.get("at", {}),
+                                corners=entry.get("corners")))
             except KeyError as missing:
                 raise DatasheetError(f"{path}: a [[spec]] row has no {missing.args[0]}") from None
         for entry in part.get("corner", []):
@@ -211,8 +227,25 @@ def read_values(path, config):
         corner, condition = split_where(where)
         if corner not in corners:
             raise DatasheetError(f"{path} line {number}: {corner!r} is not a corner of {config.path}")
-        values.append(Value(name, corner, condition, value, netlist))
+        try:
+            at = parse_at(where)
+        except ValueError as error:
+            raise DatasheetError(f"{path} line {number}: {error}") from None
+        values.append(Value(name, corner, condition, value, netlist, at))
     return values
+
+
+def parse_at(where):
+    """{'iamb': 5e-07, 'isig': 4e-08} from 'ss_cold iamb=5e-07 isig=4e-08, 3sigma of 20 samples'."""
+    at = {}
+    for word in where.split(",")[0].split()[1:]:
+        name, equals, number = word.partition("=")
+        if equals:
+            try:
+                at[name] = float(number)
+            except ValueError:
+                raise ValueError(f"{word!r} does not give a number") from None
+    return at
 
 
 def split_where(where):
@@ -246,7 +279,9 @@ def read_run(config, runs=RUNS):
         raise DatasheetError(f"{report_path}: no such file, so {config.path} has no sign-off run; run make test first")
     try:
         report = json.loads(report_path.read_text())
-        verdict, checks, inputs = report["verdict"], report["checks"], list(report["inputs"])
+        verdict, checks, inputs = report["verdict"], report["checks"], report["inputs"]
+        if not isinstance(inputs, dict):
+            raise TypeError("inputs is not an object of files and their hashes")
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{report_path} is not a sign-off report: {error}") from None
     if verdict in ("PARTIAL", "ERROR") or report.get("not_run"):
@@ -328,6 +363,310 @@ def value_text(figure):
     return f"{figure.worst.value:.4g}{unit}"
 
 
+# Summary
+
+@dataclass
+class Area:
+    path: Path
+    cell: str
+    width_um: float
+    height_um: float
+    run: Run
+
+
+@dataclass
+class Line:
+    parameter: str
+    value: str
+    conditions: str
+    tag: str
+    source: str
+
+
+@dataclass
+class Summary:
+    lines: list
+    corners: list
+    corner_tags: dict
+
+
+def drawn_area(runs, root=Path(".")):
+    """The bounding box of the drawn TIA core, from the GDS that a drawn block's run read."""
+    drawn = [run for run in runs if "drc" in run.checks] or runs
+    for run in drawn:
+        layouts = [name for name in run.inputs if name.endswith(".gds")]
+        if not layouts:
+            continue
+        if len(layouts) > 1:
+            raise DatasheetError(f"the run of {run.config.path} read {len(layouts)} GDS files: {', '.join(layouts)}")
+        path = Path(root) / layouts[0]
+        try:
+            data = path.read_bytes()
+        except FileNotFoundError:
+            raise DatasheetError(f"{path}: no such file, though the run of {run.config.path} read it") from None
+        if hashlib.sha256(data).hexdigest() != run.inputs[layouts[0]]:
+            raise DatasheetError(f"{path} has changed since the run of {run.config.path}; run make test again")
+        try:
+            library = gdstk.read_gds(str(path))
+        except (RuntimeError, OSError) as error:
+            raise DatasheetError(f"{path} is not a GDS file gdstk can read: {error}") from None
+        tops = library.top_level()
+        if len(tops) != 1 or tops[0].bounding_box() is None:
+            raise DatasheetError(f"{path}: expected one top cell with shapes, found {len(tops)} top cells")
+        (left, bottom), (right, top) = tops[0].bounding_box()
+        return Area(Path(layouts[0]), tops[0].name, right - left, top - bottom, run)
+    raise DatasheetError("no sign-off run read a GDS file, so the drawn area is not known")
+
+
+def _tag_text(run):
+    return "extracted core" if run.extracted else "schematic"
+
+
+def _rows_with(run, figure_name):
+    return [row for row in run.config.rows if row.figure == figure_name]
+
+
+def _worst_figure(run, figure_name):
+    """The worst corner's Figure of the first row with that figure, or None and the reason."""
+    rows = _rows_with(run, figure_name)
+    if not rows:
+        return None, f"the configuration has no row on {figure_name}"
+    found = [figure for figure in figures(run) if figure.row.name == rows[0].name]
+    measured = [figure for figure in found if figure.values]
+    if not measured:
+        return None, found[0].reason or "the run gave no value"
+    return min(measured, key=lambda figure: figure.row.margin(figure.worst.value)), ""
+
+
+def _number(value, unit):
+    return f"{value:.4g} {unit}".strip()
+
+
+def _at_corner(figure):
+    worst = figure.worst
+    return figure.corner + (f", {worst.condition}" if worst.condition else "")
+
+
+def _current(amperes):
+    return f"{amperes * 1e6:g} uA" if amperes >= 1e-6 else f"{amperes * 1e9:g} nA"
+
+
+def optical_range(run):
+    """(value, conditions) of 10 log10 of the largest peak signal received without error at every
+    corner over the least signal of the specification."""
+    names = {row.name for row in _rows_with(run, RECEPTION_ERRORS)}
+    every = {corner.name for corner in run.config.corners}
+    signals = {}
+    for value in run.values:
+        if value.row in names and "isig" in value.at:
+            signals.setdefault(value.at["isig"], []).append(value)
+    clean = [signal for signal, found in signals.items()
+             if all(value.value == 0 for value in found) and {value.corner for value in found} >= every]
+    least = [signal for signal in clean if math.isclose(signal, LEAST_SIGNAL_A, rel_tol=1e-6)]
+    if not least:
+        return "not measured", (f"no run of {RECEPTION_ERRORS} at {LEAST_SIGNAL_A * 1e9:g} nA is free of errors "
+                                f"at every corner")
+    best = max(clean)
+    ambients = sorted({value.at.get("iamb", 0.0) for value in signals[best]})
+    conditions = (f"{_current(best)} peak over {_current(LEAST_SIGNAL_A)}, no bit error in 64 at every corner "
+                  f"with {' and '.join(_current(ambient) for ambient in ambients)} of ambient")
+    beyond = []
+    for row in _rows_with(run, RECEPTION_ERRORS):
+        asked = row.at.get("isig")
+        for signal in asked if isinstance(asked, list) else [asked] if asked is not None else []:
+            if signal <= best:
+                continue
+            found = [value for value in signals.get(signal, []) if value.row == row.name]
+            state = "gives bit errors" if any(value.value for value in found) else "is not measured at every corner"
+            beyond.append(f"{_current(signal)} {state} (row {row.name})")
+    if beyond:
+        conditions += ". " + ", ".join(beyond)
+    return f"{10 * math.log10(best / LEAST_SIGNAL_A):.1f} dB", conditions
+
+
+def _model_line(parameter, models, read, unit, source, conditions):
+    """Worst over the corners of a model figure, or the plain reason that a corner lacks it."""
+    found, lacking = {}, []
+    for corner, model in models.items():
+        value, reason = read(model)
+        if value is None:
+            lacking.append(reason)
+        else:
+            found[corner] = value
+    if lacking:
+        return Line(parameter, "not measured", "; ".join(lacking), "model", source)
+    corner = max(found, key=found.get)
+    return Line(parameter, _number(found[corner], unit), f"{corner}, the worst corner{conditions}", "model", source)
+
+
+def _sensitivity(model):
+    return model.sensitivity_na, ""
+
+
+def _sensitivity_1e9(model):
+    if model.sensitivity_1e9_na is None:
+        return None, model.lacks("sensitivity_1e9_na")
+    return model.sensitivity_1e9_na, ""
+
+
+def _decision_noise(model):
+    if DECISION_NOISE not in model.printed:
+        return None, f"the model bench printed no {DECISION_NOISE} at {model.corner}"
+    return model.printed[DECISION_NOISE], ""
+
+
+def _figure_line(parameter, run, figure_name, bench_name):
+    figure, reason = _worst_figure(run, figure_name)
+    source = f"{run.config.name}, bench {bench_name}"
+    if figure is None:
+        rows = _rows_with(run, figure_name)
+        if rows and "post" in run.config.benches.get(bench_name, {}):
+            return _printed_line(parameter, run, rows[0], source) or \
+                Line(parameter, "not measured", reason, _tag_text(run), source)
+        return Line(parameter, "not measured", reason, _tag_text(run), source)
+    return Line(parameter, _number(figure.worst.value, figure.row.unit), _at_corner(figure), figure.tag, source)
+
+
+def run_folders(run, row):
+    """(folder, corner, at) of each run of a row's bench whose parameters are the row's own."""
+    corners = [corner.name for corner in run.config.corners]
+    wanted = {name: value if isinstance(value, list) else [value] for name, value in row.at.items()}
+    found = []
+    for folder in sorted((run.folder / "spec" / row.bench).glob("*")):
+        corner = next((name for name in corners if folder.name == name or folder.name.startswith(name + "_")), None)
+        if corner is None or not folder.is_dir():
+            continue
+        pairs = re.findall(r"([A-Za-z]\w*?)_([-+0-9.eE]+)(?=_|$)", folder.name[len(corner) + 1:])
+        try:
+            at = {name: float(value) for name, value in pairs}
+        except ValueError:
+            continue
+        if at.keys() == wanted.keys() and all(any(math.isclose(at[name], value, rel_tol=1e-6, abs_tol=1e-15)
+                                                  for value in values) for name, values in wanted.items()):
+            found.append((folder, corner, at))
+    return found
+
+
+def _printed_line(parameter, run, row, source):
+    """A row with no value, as its post printed it run by run, naming the runs that printed nothing.
+    signoff keeps a row's values only when every run gave one, so a single failed run hides the rest."""
+    name = row.figure.split(".", 1)[1]
+    measured, failed = [], []
+    folders = run_folders(run, row)
+    for folder, corner, at in folders:
+        words = f"{corner}" + "".join(f", {key} {_scaled(key, value)}" for key, value in at.items())
+        printed = plots.read_printed(folder / plots.POST_LOG)
+        if name in printed:
+            measured.append((printed[name], words))
+        else:
+            failed.append((words, plots.last_word(folder / plots.POST_LOG)))
+    if not measured:
+        return None
+    expected = len(row.corners or run.config.corners) * math.prod(
+        len(value) if isinstance(value, list) else 1 for value in row.at.values())
+    if len(folders) != expected:
+        raise DatasheetError(f"{run.folder / 'spec' / row.bench}: {len(folders)} run folders of row {row.name}, "
+                             f"where its corners and conditions make {expected}")
+    value, words = min(measured, key=lambda pair: row.margin(pair[0]))
+    conditions = f"{words}, the worst of {len(measured)} runs that printed it"
+    if failed:
+        conditions += (f". Not measured at {'; '.join(where for where, _ in failed)}, where the post said: "
+                       f"{failed[0][1]}")
+    return Line(parameter, _number(value, row.unit), conditions, _tag_text(run),
+                f"{source} (printed, as the row has no value)")
+
+
+def _scaled(name, value):
+    return f"{value * 1e9:g} nA" if name in CURRENTS else f"{value:g}"
+
+
+def _offset_lines(run):
+    found = {figure.row.name: figure for figure in figures(run) if figure.row.name in OFFSET_ROWS}
+    parts, conditions, tags = [], [], set()
+    for name, words in OFFSET_ROWS.items():
+        figure = found.get(name)
+        if figure is None:
+            parts.append(f"no row {name} in the configuration, {words}")
+        elif not figure.values:
+            parts.append(f"not measured {words} ({figure.reason or 'the run gave no value'})")
+            tags.add(figure.tag)
+        else:
+            parts.append(f"{abs(figure.worst.value):.3g} {figure.row.unit} {words}")
+            conditions.append(f"{name} at {_at_corner(figure)}")
+            tags.add(figure.tag)
+    return Line("Offset at the TIA output, 3 sigma", ", ".join(parts), "; ".join(conditions),
+                " and ".join(sorted(tags)) or _tag_text(run), f"{run.config.name}, bench trip")
+
+
+def summarise(runs, inputs, area):
+    """The summary's lines and its table by corner, from the runs and what plots.read_inputs read."""
+    main = runs[0]
+    corners = main.config.corners
+    models = inputs.models
+    model_source = f"{main.config.name}, bench model"
+    volts = sorted(corner.vdd for corner in corners)
+    temps = sorted(corner.temp for corner in corners)
+    every = f"the run's corners ({', '.join(corner.name for corner in corners)})"
+    range_value, range_conditions = optical_range(main)
+    lines = [
+        Line("Supply", f"{volts[0]:g} to {volts[-1]:g} V", every, _tag_text(main), main.config.name),
+        Line("Temperature", f"{temps[0]:g} to {temps[-1]:g} C", every, _tag_text(main), main.config.name),
+        _model_line("Sensitivity at BER 1e-6", models, _sensitivity, "nA", f"{model_source} (model.json)",
+                    ", pixel at 3 sigma of offset"),
+        _model_line("Sensitivity at BER 1e-9", models, _sensitivity_1e9, "nA", f"{model_source} (model.json)",
+                    ", pixel at 3 sigma of offset"),
+        Line("Optical range", range_value, range_conditions, _tag_text(main), f"{main.config.name}, bench rx"),
+        _figure_line("Input noise (rms), 100 kHz to 5 MHz", main, INPUT_NOISE, "noise"),
+        _model_line("Noise at the decision (rms), referred to the input", models, _decision_noise, "nA",
+                    f"{model_source} (printed)", ""),
+        _figure_line("Power", main, POWER, "rx"),
+        _figure_line("Start-up time after vdd reaches 90%", main, STARTUP, "startup"),
+        _offset_lines(main),
+        Line("Drawn area of the TIA core", f"{area.width_um:.2f} x {area.height_um:.2f} um "
+             f"({area.width_um * area.height_um:.0f} um²)", f"bounding box of cell {area.cell} in {area.path}",
+             "layout", area.run.config.name),
+    ]
+
+    noise = {figure.corner: figure for figure in figures(main) if figure.row.figure == INPUT_NOISE and figure.values}
+    table = []
+    for corner in corners:
+        model = models[corner.name]
+        row = [corner.name]
+        for read in (_sensitivity, _sensitivity_1e9):
+            value, reason = read(model)
+            row.append(reason if value is None else _number(value, "nA"))
+        figure = noise.get(corner.name)
+        row.append(_number(figure.worst.value, figure.row.unit) if figure else "not measured")
+        value, reason = _decision_noise(model)
+        row.append(reason if value is None else _number(value, "nA"))
+        table.append(row)
+    noise_tags = {figure.tag for figure in noise.values()} or {_tag_text(main)}
+    tags = {"sensitivity": "model", "input noise": " and ".join(sorted(noise_tags)), "decision": "model"}
+    return Summary(lines, table, tags)
+
+
+def summary_markdown(summary, runs):
+    lines = ["## Summary", "",
+             "honpixelreceiver receives a 2.5 Mb/s Manchester chip stream from the current of a 2 pF photodiode "
+             "and gives the chips at `rxd`. Every figure below is from the sign-off runs listed under Sign-off "
+             "runs, named in the Run column by configuration and bench, and its tag says what was simulated. "
+             "Each line gives the worst corner, and the table by corner below it gives the rest. The model's "
+             "sensitivities are for a pixel at 3 sigma of offset.", "",
+             "| Parameter | Value | Conditions | Tag | Run |", "| --- | --- | --- | --- | --- |"]
+    lines += ["| " + " | ".join(cell(part) for part in (line.parameter, line.value, line.conditions, line.tag,
+                                                          line.source)) + " |" for line in summary.lines]
+    tags = summary.corner_tags
+    lines += ["", "By corner:", "",
+              f"| Corner | Sensitivity at BER 1e-6 ({tags['sensitivity']}) | Sensitivity at BER 1e-9 "
+              f"({tags['sensitivity']}) | Input noise (rms), 100 kHz to 5 MHz ({tags['input noise']}) | Noise at the "
+              f"decision (rms, {tags['decision']}) |",
+              "| --- | --- | --- | --- | --- |"]
+    lines += ["| " + " | ".join(cell(part) for part in row) + " |" for row in summary.corners]
+    lines += ["", f"The runs are those of {' and '.join(run.config.name for run in runs)} "
+                  f"({', '.join(f'report of {run.written:%Y-%m-%d %H:%M} UTC' for run in runs)}).", ""]
+    return lines
+
+
 # Markdown
 
 DESIGN = """\
@@ -354,17 +693,18 @@ def cell(text):
     return str(text).replace("|", r"\|")
 
 
-def markdown(runs, plots):
+def markdown(runs, summary, plots):
     """The datasheet text. runs holds the whole pixel's run first; plots holds (title, file, sentence)."""
     main = runs[0]
-    lines = ["# honpixelreceiver datasheet", "",
-             "This file is generated by `make datasheet` (honpixelreceiver/datasheet.py, with the plots from "
-             "honpixelreceiver/plots.py) from the last sign-off runs. Do not edit it by hand.", "",
+    lines = ["# honpixelreceiver datasheet", "", *summary_markdown(summary, runs),
              "## Design", "", DESIGN,
              "## Sign-off runs", "",
-             "Every figure below comes from one of these runs, which `make test` starts.", "",
-             "| Configuration | Verdict | Report written |", "| --- | --- | --- |"]
-    lines += [f"| {run.config.path} | {run.verdict} | {run.written:%Y-%m-%d %H:%M} UTC |" for run in runs]
+             "Every figure below comes from one of these runs, which `make test` starts. This file is generated "
+             "from them by `make datasheet` (honpixelreceiver/datasheet.py, with the plots from "
+             "honpixelreceiver/plots.py), so a change belongs in those scripts.", "",
+             "| Configuration | Name | Verdict | Report written |", "| --- | --- | --- | --- |"]
+    lines += [f"| {run.config.path} | {run.config.name} | {run.verdict} | {run.written:%Y-%m-%d %H:%M} UTC |"
+              for run in runs]
     lines += ["", "The corners of the specification are these.", "",
               "| Corner | Process | Supply | Temperature | Resistors and capacitors |", "| --- | --- | --- | --- | --- |"]
     lines += [f"| {corner.name} | {corner.process} | {corner.vdd:g} V | {corner.temp:g} C | {corner.res}, {corner.cap} |"
@@ -413,11 +753,14 @@ def main(argv=None):
         runs = [read_run(read_config(path), arguments.runs) for path in CONFIGS]
         if not LAYOUT_PICTURE.is_file():
             raise DatasheetError(f"{LAYOUT_PICTURE}: no such file; make layout-plot draws it")
-        drawn = plots.draw_all(runs[0], Path(arguments.plots))
+        inputs = plots.read_inputs(runs[0])
+        summary = summarise(runs, inputs, drawn_area(runs))
+        drawn = plots.draw_all(runs[0], Path(arguments.plots), inputs)
         drawn.append(("Layout of the TIA core", LAYOUT_PICTURE,
                       "The TIA core as the layout script draws it, pictured by `make layout-plot`. The picture "
                       "is committed and is not made by the sign-off run, which extracts the same drawing."))
-        text = markdown(runs, [(title, os.path.relpath(path, out.parent), sentence) for title, path, sentence in drawn])
+        text = markdown(runs, summary,
+                        [(title, os.path.relpath(path, out.parent), sentence) for title, path, sentence in drawn])
     except (DatasheetError, plots.PlotError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
-"""Datasheet plots from the model bench's model.json files and the reception bench's waveforms."""
+"""Datasheet plots from the model bench's model.json files, the model comparison's figures and the
+reception bench's waveforms."""
 
 import json
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,10 @@ from honpixelreceiver.wrdata import read_table
 
 MODEL_BENCH = "model"
 MODEL_FILE = "model.json"
+COMMAND_LOG = "command.log"
+POST_LOG = "post.log"
+COMPARE_BENCH = "model_compare"
+COMPARE_FIGURES = ("signal_na", "model_rate", "errors", "chips", "transistor_rate", "rate_ratio")
 RECEPTION_BENCH = "rx"
 RECEPTION_CORNER = "tt"
 RECEPTION_AT = {"isig": 40e-9, "iamb": 0.0}
@@ -33,6 +38,13 @@ CURVES = {
     "ber_curve": ("signal_a", "ber"),
 }
 NUMBERS = ("ambient_a", "sensitivity_na", "noise_error_pct")
+# Read where a run has them, and named as missing where it has not
+LATER_NUMBERS = ("sensitivity_1e9_na",)
+LATER_CURVES = {"chip_rate_curve": ("signal_a", "rate")}
+
+BER_FLOOR = 1e-12
+BER_MARKS = (1e-6, 1e-9)
+SIGNAL_MARK_NA = 40
 
 
 class PlotError(Exception):
@@ -48,6 +60,28 @@ class Model:
     curves: dict
     sensitivity_na: float
     noise_error_pct: float
+    sensitivity_1e9_na: float = None
+    printed: dict = field(default_factory=dict)
+
+    def lacks(self, key):
+        """The plain words for a key that this model.json does not hold."""
+        return f"no {key} in {self.path.parent.name}/{MODEL_FILE}"
+
+
+@dataclass
+class Compare:
+    corner: str
+    folder: Path
+    signal_na: float
+    model_rate: float
+    errors: int
+    chips: int
+    transistor_rate: float
+    rate_ratio: float
+
+    @property
+    def rate(self):
+        return self.errors / self.chips
 
 
 # Inputs
@@ -72,19 +106,26 @@ def read_model(path):
     for name, value in data["parameters"].items():
         _number(path, f"parameters.{name}", value)
 
-    curves = {}
-    for curve, keys in CURVES.items():
-        block = data[curve]
-        if not isinstance(block, dict) or set(block) != set(keys):
-            raise PlotError(f"{path}: {curve} must hold exactly {', '.join(keys)}")
-        arrays = {key: _array(path, f"{curve}.{key}", block[key]) for key in keys}
-        if len({len(array) for array in arrays.values()}) != 1:
-            raise PlotError(f"{path}: the lists of {curve} differ in length")
-        if np.any(np.diff(arrays[keys[0]]) <= 0):
-            raise PlotError(f"{path}: {curve}.{keys[0]} does not rise")
-        curves[curve] = arrays
+    later = {key: _number(path, key, data[key]) for key in LATER_NUMBERS if key in data}
+
+    curves = {curve: _curve(path, curve, keys, data[curve]) for curve, keys in CURVES.items()}
+    curves |= {curve: _curve(path, curve, keys, data[curve]) for curve, keys in LATER_CURVES.items() if curve in data}
+    if "chip_rate_curve" in curves and np.any((curves["chip_rate_curve"]["rate"] < 0)
+                                              | (curves["chip_rate_curve"]["rate"] > 1)):
+        raise PlotError(f"{path}: chip_rate_curve.rate holds a rate outside 0 to 1")
     return Model(path, data["corner"], numbers["ambient_a"], data["parameters"], curves,
-                 numbers["sensitivity_na"], numbers["noise_error_pct"])
+                 numbers["sensitivity_na"], numbers["noise_error_pct"], later.get("sensitivity_1e9_na"))
+
+
+def _curve(path, curve, keys, block):
+    if not isinstance(block, dict) or set(block) != set(keys):
+        raise PlotError(f"{path}: {curve} must hold exactly {', '.join(keys)}")
+    arrays = {key: _array(path, f"{curve}.{key}", block[key]) for key in keys}
+    if len({len(array) for array in arrays.values()}) != 1:
+        raise PlotError(f"{path}: the lists of {curve} differ in length")
+    if np.any(np.diff(arrays[keys[0]]) <= 0):
+        raise PlotError(f"{path}: {curve}.{keys[0]} does not rise")
+    return arrays
 
 
 def _number(path, name, value):
@@ -99,6 +140,41 @@ def _array(path, name, values):
     return np.array([_number(path, name, value) for value in values])
 
 
+def read_printed(path):
+    """The 'name = number' lines that a bench printed into its log. Other lines are not figures."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PlotError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise PlotError(f"{path} is not a text file") from None
+    printed = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, word = match[1], match[2]
+        try:
+            value = float(word)
+        except ValueError:
+            raise PlotError(f"{path} line {number}: {name} is not a number: {word!r}") from None
+        if not math.isfinite(value):
+            raise PlotError(f"{path} line {number}: {name} is not finite: {word!r}")
+        if name in printed:
+            raise PlotError(f"{path} line {number}: {name} is printed twice")
+        printed[name] = value
+    return printed
+
+
+def corner_of(folder, corners):
+    """The corner whose name a run folder starts with (tt, or tt_iamb_5e-07)."""
+    found = [corner for corner in corners if folder.name == corner or folder.name.startswith(corner + "_")]
+    if len(found) != 1:
+        raise PlotError(f"{folder}: the run folder names no corner of {', '.join(corners)}")
+    return found[0]
+
+
 def find_models(run):
     """The model of each corner of the run, at the lowest ambient where the bench ran at several."""
     folder = run.folder / "spec" / MODEL_BENCH
@@ -107,6 +183,7 @@ def find_models(run):
         model = read_model(path)
         if path.parent.name != model.corner and not path.parent.name.startswith(model.corner + "_"):
             raise PlotError(f"{path} says corner {model.corner}, but its run folder is {path.parent.name}")
+        model.printed = read_printed(path.parent / COMMAND_LOG)
         if model.corner not in models or model.ambient_a < models[model.corner].ambient_a:
             models[model.corner] = model
     wanted = [corner.name for corner in run.config.corners]
@@ -115,6 +192,63 @@ def find_models(run):
         raise PlotError(f"{folder}: no {MODEL_FILE} for {', '.join(missing)} in the run of the model bench "
                         f"(the model bench writes one in each corner's run folder)")
     return {corner: models[corner] for corner in wanted}
+
+
+def read_compare(folder, corner):
+    """The model comparison's printed figures in one run folder, checked against each other."""
+    printed = read_printed(Path(folder) / COMMAND_LOG)
+    missing = [name for name in COMPARE_FIGURES if name not in printed]
+    if missing:
+        raise PlotError(f"{folder / COMMAND_LOG}: the comparison printed no {', '.join(missing)}")
+    compare = Compare(corner, Path(folder), *(printed[name] for name in COMPARE_FIGURES))
+    for name in ("errors", "chips"):
+        value = getattr(compare, name)
+        if value != int(value) or value < 0:
+            raise PlotError(f"{folder / COMMAND_LOG}: {name} = {value:g} is not a count")
+        setattr(compare, name, int(value))
+    if compare.errors == 0 or compare.errors > compare.chips:
+        raise PlotError(f"{folder / COMMAND_LOG}: {compare.errors} errors in {compare.chips} chips")
+    if not math.isclose(compare.transistor_rate, compare.rate, rel_tol=1e-3):
+        raise PlotError(f"{folder / COMMAND_LOG}: transistor_rate = {compare.transistor_rate:g} is not "
+                        f"errors over chips ({compare.errors} / {compare.chips})")
+    if compare.signal_na <= 0:
+        raise PlotError(f"{folder / COMMAND_LOG}: signal_na = {compare.signal_na:g} is not a signal")
+    return compare
+
+
+def find_compares(run):
+    """The model comparison of each corner where it ran, and why the others have none."""
+    corners = [corner.name for corner in run.config.corners]
+    folder = run.folder / "spec" / COMPARE_BENCH
+    compares, absent = {}, {}
+    for path in sorted(folder.glob(f"*/{COMMAND_LOG}")):
+        corner = corner_of(path.parent, corners)
+        if corner in compares or corner in absent:
+            raise PlotError(f"{folder}: two runs of the comparison at {corner}")
+        if any(name in read_printed(path) for name in COMPARE_FIGURES):
+            compares[corner] = read_compare(path.parent, corner)
+        else:
+            absent[corner] = f"it printed no figures at {corner} ({last_word(path)})"
+    absent |= {corner: f"it did not run at {corner}" for corner in corners if corner not in compares | absent}
+    return compares, {corner: absent[corner] for corner in corners if corner in absent}
+
+
+def last_word(path):
+    """A log's first line that names an error, or else its last line, as signoff quotes a failed tool."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    errors = [line for line in lines if re.search(r"\berror\b", line, re.I)]
+    return (errors or lines[-1:] or ["an empty log"])[0][:200]
+
+
+def read_latency(folder):
+    """The latency that the reception bench's decoder printed in its run folder, in ns."""
+    path = Path(folder) / POST_LOG
+    printed = read_printed(path)
+    if "latency_ns" not in printed:
+        raise PlotError(f"{path}: the decoder printed no latency_ns")
+    if printed["latency_ns"] < 0:
+        raise PlotError(f"{path}: latency_ns = {printed['latency_ns']:g} is negative")
+    return printed["latency_ns"]
 
 
 def find_reception(run):
@@ -137,8 +271,18 @@ def find_reception(run):
     return found[0]
 
 
+@dataclass
+class Reception:
+    time_us: np.ndarray
+    vout: np.ndarray
+    rxd: np.ndarray
+    pattern: object
+    latency_ns: float
+
+
 def read_reception(folder, pattern_path=DEFAULT_PATTERN):
-    """Time in us, vout and rxd in V, and the chips sent, from one run of the reception bench."""
+    """Time in us, vout and rxd in V, the chips sent and the decoder's latency, from one run of the
+    reception bench."""
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"{folder}: no such run folder of the reception bench")
@@ -150,7 +294,7 @@ def read_reception(folder, pattern_path=DEFAULT_PATTERN):
         pattern = read_pattern(pattern_path)
     except DecodeError as error:
         raise PlotError(str(error)) from None
-    return rxd[:, 0] * 1e6, tia[:, 5], rxd[:, 1], pattern
+    return Reception(rxd[:, 0] * 1e6, tia[:, 5], rxd[:, 1], pattern, read_latency(folder))
 
 
 # Drawing
@@ -193,19 +337,39 @@ def plot_noise(models, path):
     return _save(figure, path)
 
 
-def plot_ber(models, path):
+def plot_ber(models, compares, path):
+    figure, _ = ber_figure(models, compares)
+    return _save(figure, path)
+
+
+def ber_figure(models, compares):
+    """The error rate plot: each corner's BER curve, and where the comparison ran, the transistors'
+    chip error rate on the model's nominal chip error rate."""
     figure, (axes,) = _figure()
     for corner, model in models.items():
         curve = model.curves["ber_curve"]
         shown = curve["ber"] > 0
-        axes.semilogy(curve["signal_a"][shown] * 1e9, curve["ber"][shown], marker=".", label=corner)
-    axes.axvline(40, color="grey", linestyle=":")
-    axes.axhline(1e-6, color="grey", linestyle=":")
+        line, = axes.semilogy(curve["signal_a"][shown] * 1e9, curve["ber"][shown], marker=".", label=corner)
+        rate = model.curves.get("chip_rate_curve")
+        if corner in compares and rate is not None:
+            shown = rate["rate"] > 0
+            axes.semilogy(rate["signal_a"][shown] * 1e9, rate["rate"][shown], color=line.get_color(),
+                          linestyle="--")
+        if corner in compares:
+            point = compares[corner]
+            axes.semilogy([point.signal_na], [point.rate], color=line.get_color(), marker="x", markersize=9,
+                          markeredgewidth=2, linestyle="none")
+    axes.axvline(SIGNAL_MARK_NA, color="grey", linestyle=":")
+    for mark in BER_MARKS:
+        axes.axhline(mark, color="grey", linestyle=":")
+    axes.set_ylim(BER_FLOOR, 1)
     axes.set_xlabel("peak signal (nA)")
-    axes.set_ylabel("bit error rate")
+    axes.set_ylabel("error rate")
+    axes.set_title("bit error rate at 3 sigma of offset (solid), nominal chip error rate (dashed), "
+                   "transistors (x)", fontsize="small")
     axes.legend(fontsize="small")
     axes.grid(True, which="both", alpha=0.3)
-    return _save(figure, path)
+    return figure, axes
 
 
 def plot_compression(model, path):
@@ -221,7 +385,7 @@ def plot_compression(model, path):
 
 def reception_window(reception):
     """Start and end in us of the payload's first chips, which the waveform must cover."""
-    time_us, _, _, pattern = reception
+    pattern, time_us = reception.pattern, reception.time_us
     start_us = (pattern.t0_ns + pattern.payload_first_chip * pattern.chip_ns) / 1e3
     end_us = start_us + RECEPTION_CHIPS * pattern.chip_ns / 1e3
     if time_us[0] > start_us or time_us[-1] < end_us:
@@ -230,33 +394,78 @@ def reception_window(reception):
     return start_us, end_us
 
 
+def received_light(pattern, latency_ns):
+    """(start, end) in us of each light chip as rxd should give it, the sent chip delayed by the
+    channel's latency. The decoder takes the latency from the light's half level, edge_ns / 2
+    after the chip boundary."""
+    spans = []
+    for index, light in enumerate(pattern.chips):
+        if light:
+            begin_ns = pattern.chip_start_ns(index) + latency_ns
+            spans.append((begin_ns / 1e3, (begin_ns + pattern.chip_ns) / 1e3))
+    return spans
+
+
 def plot_reception(reception, path):
-    time_us, vout, rxd, pattern = reception
     start_us, end_us = reception_window(reception)
+    time_us = reception.time_us
     shown = (time_us >= start_us) & (time_us <= end_us)
 
     figure, (top, bottom) = _figure(2)
-    chip_us = pattern.chip_ns / 1e3
-    for index, light in enumerate(pattern.chips):
-        begin = pattern.t0_ns / 1e3 + index * chip_us
-        if light and begin < end_us and begin + chip_us > start_us:
+    for begin, end in received_light(reception.pattern, reception.latency_ns):
+        if begin < end_us and end > start_us:
             for axes in (top, bottom):
-                axes.axvspan(max(begin, start_us), min(begin + chip_us, end_us), color="gold", alpha=0.3, linewidth=0)
-    top.plot(time_us[shown], vout[shown] * 1e3)
+                axes.axvspan(max(begin, start_us), min(end, end_us), color="gold", alpha=0.3, linewidth=0)
+    top.plot(time_us[shown], reception.vout[shown] * 1e3)
     top.set_ylabel("vout (mV)")
-    bottom.plot(time_us[shown], rxd[shown])
+    bottom.plot(time_us[shown], reception.rxd[shown])
     bottom.set_ylabel("rxd (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("40 nA peak, no ambient, tt; light chips shaded", fontsize="small")
+    top.set_title(f"40 nA peak, no ambient, tt; light chips shaded {reception.latency_ns:.0f} ns late, "
+                  "the measured latency", fontsize="small")
     return _save(figure, path)
 
 
-def draw_all(run, folder):
-    """Every plot of the datasheet as (title, path, sentence). Every input is read before the first
-    plot is drawn, so a bad one leaves the committed plots as they were."""
+@dataclass
+class Inputs:
+    models: dict
+    compares: dict
+    absent_compares: dict
+    reception: Reception
+
+
+def read_inputs(run):
+    """Everything the plots and the summary read from a run, read and checked before any drawing."""
     models = find_models(run)
+    compares, absent = find_compares(run)
     reception = read_reception(find_reception(run))
     reception_window(reception)
+    return Inputs(models, compares, absent, reception)
+
+
+def compare_sentence(inputs):
+    """What the comparison points of the error rate plot are, and where there are none."""
+    if not inputs.compares:
+        return (f"The plot has no transistor points, because {COMPARE_BENCH} gave none: "
+                f"{'; '.join(inputs.absent_compares.values())}.")
+    parts = []
+    for corner, point in inputs.compares.items():
+        curve = "" if "chip_rate_curve" in inputs.models[corner].curves else \
+            f" ({inputs.models[corner].lacks('chip_rate_curve')}, so the point stands alone)"
+        parts.append(f"{point.errors} errors in {point.chips:,} chips at {point.signal_na:.3g} nA at {corner}{curve}")
+    text = (f"The crosses are the transistors' chip error rate in the long transient of {COMPARE_BENCH} (tag "
+            f"extracted core), {'; '.join(parts)}, each drawn on the model's dashed chip error rate of the nominal "
+            f"pixel at its corner.")
+    if inputs.absent_compares:
+        text += f" {COMPARE_BENCH} gave no point at the other corners: {'; '.join(inputs.absent_compares.values())}."
+    return text
+
+
+def draw_all(run, folder, inputs=None):
+    """Every plot of the datasheet as (title, path, sentence). Every input is read before the first
+    plot is drawn, so a bad one leaves the committed plots as they were."""
+    inputs = inputs or read_inputs(run)
+    models = inputs.models
     source = run.describe()
     typical = models[RECEPTION_CORNER]
     simulated = "extracted core" if run.extracted else "schematic"
@@ -264,12 +473,14 @@ def draw_all(run, folder):
         ("Transimpedance and input noise", plot_noise(models, folder / "noise.png"),
          f"Transimpedance and input-referred noise density at every corner from the model (tag model), with the "
          f".noise density it was fitted to dashed, from the model bench of {source}."),
-        ("Bit error rate", plot_ber(models, folder / "ber.png"),
+        ("Bit error rate", plot_ber(models, inputs.compares, folder / "ber.png"),
          f"Bit error rate against peak signal at every corner from the model (tag model), from the model bench "
-         f"of {source}, with 40 nA and a rate of 1e-6 dotted."),
-        ("Reception at 40 nA", plot_reception(reception, folder / "reception.png"),
+         f"of {source}, with 40 nA and rates of 1e-6 and 1e-9 dotted. {compare_sentence(inputs)}"),
+        ("Reception at 40 nA", plot_reception(inputs.reception, folder / "reception.png"),
          f"The TIA output and `rxd` over the first {RECEPTION_CHIPS} chips of the payload at 40 nA peak with no "
-         f"ambient at tt (tag {simulated}), from the reception bench of {source}."),
+         f"ambient at tt (tag {simulated}), from the reception bench of {source}. The light chips are shaded "
+         f"as they should arrive, {inputs.reception.latency_ns:.0f} ns after they were sent, the latency that "
+         f"the decoder measured in the same run."),
         ("Compression", plot_compression(typical, folder / "compression.png"),
          f"TIA output against input current at {typical.corner} from the model (tag model), from the model bench "
          f"of {source}."),

@@ -75,3 +75,45 @@ figure = "model.sensitivity_na"
 unit = "nA"
 max = 30
 stretch = true
+
+[[spec]]
+name = "overload"
+about = "bit errors in 64, 1 uA peak"
+figure = "rx.errors"
+max = 0
+at = {isig = 1e-6, iamb = [0, 0.5e-6]}
+
+[[spec]]
+name = "power"
+about = "supply power of the whole pixel"
+figure = "rx.power_uw"
+unit = "uW"
+max = 100
+at = {isig = 40e-9, iamb = [0, 0.5e-6]}
+corners = ["tt"]
+
+[[spec]]
+name = "startup"
+about = "settling of the rails after vdd reaches 90%"
+figure = "startup.settle_us"
+unit = "us"
+max = 10
+at = {iamb = [0, 0.5e-6]}
+
+[[spec]]
+name = "stretch_4u"
+about = "bit errors in 64 at 4 uA peak"
+figure = "rx.errors"
+max = 0
+at = {isig = 4e-6, iamb = 0}
+stretch = true
+
+[[spec]]
+name = "offset_held"
+about = "post-amplifier offset, loop held"
+figure = "trip.offset_mv"
+unit = "mV"
+min = -3
+max = 3
+at = {trim_held = 1}
+stretch = true

@@ -30,3 +30,8 @@ no_corners = "RTL only"
 name = "flow"
 command = "python3 flow/run.py"
 no_corners = "own Liberty corners"
+
+[[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+post = "python3 -m honpixelreceiver.startup"

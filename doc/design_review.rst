@@ -353,3 +353,119 @@ margin over 100 mismatch samples at tt, ss_hot and ff_hot, the noise, the rail, 
 canceller loops, the drooped-bias loop and first dark chip, and reception at 40 nA and 1 uA.
 Not checked by the reviewer: self-test, start-up, the trip bench, the planted faults, the
 loop at the sf and fs crossings, and reception over mismatch samples.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With the specification built and signed off, the plan gained five sections: Decision margin,
+Decision bandwidth, Canceller slew and start-up in light, Range and signal detect, and Whole
+pixel layout. These were given with the specification and the landed netlists to one
+reviewer who had no part in them, who worked by reading and calculation. The eye closures
+were summed numerically from ideal Bessel and high-pass step responses over a random
+Manchester pattern. Its seven findings are below, numbered on from our own table. The plan
+was fixed for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A decision band held only to +/-25% suits neither the eye nor the noise. With the
+       band at 2.25 MHz, 30 nA and 0.5 uA ambient, a lone chip after a two-chip run reaches
+       0.871 of its level through the filter alone. The 2.6 us average and the 20 kHz
+       canceller take another 7.7% and 2.5%, so the eye closes by 20.7%. Against 2.61 nA of
+       circuit, shot and sink noise that leaves 4.14 sigma, a bit error rate of 3.5e-5.
+     - serious
+     - The band lies between 3.0 MHz at the slowest corner and 3.75 MHz at the fastest, set
+       by a MIM capacitor against a conductance that the bias sets, or trimmed from the Rf
+       replica's reference. The eye closure is budgeted at 10 to 12% and the noise at the
+       decision at 2.3 nA with shot and sink noise included.
+     - The project's rows ``decision_band`` (bench ``band``, 3.0 to 3.75 MHz at every
+       corner) and ``decision_noise`` (``model.decision_sigma_na`` at most 2.3 nA), and the
+       stretch row ``stretch_sensitivity`` at every corner. The bench ``model`` prints the
+       pattern loss and the decision noise of each corner.
+   * - 26
+     - A pump that the signal detect holds keeps whatever offset a packet's tail leaves. At
+       tt with no ambient, the coupled average steps 0.14 V when a 1 uA packet ends and
+       recovers over 2.6 us, while ``sd`` stays high for 10.5 us. The free pump walks 3.5 mV
+       at the pair's gate in that time and is then held about 2.5 mV off (6.2 nA at the
+       input), so a 30 nA packet that follows has only 2.6 sigma of margin.
+     - serious
+     - The pump holds once ``rxd`` has not changed for about 500 ns (a retriggerable
+       one-shot), runs free for a fixed time after power-up, and is never gated by ``sd``.
+     - Later work. It brings a reception run with a 1 uA packet, a dark gap and a 30 nA
+       packet, and a check of the trim's drift after a packet's tail. No row covers it yet.
+   * - 27
+     - The canceller cannot take up a large current within the budgets. At power-up in
+       0.5 uA of ambient ``vdc`` slews at 3.1 mV/us (11 nA into 3.5 pF) and has about 0.6 V
+       to go, about 200 us, while the ambient compresses Rf. The 4 uA bench's 2 uA mean is
+       never cancelled within its 34 us, and a step from dark to 5 uA takes over 225 us. The
+       start-up bench at 0.5 uA shows it. At the end of its 30 us ``vtia3`` is still 77.4 mV
+       and ``vdc`` 514.6 mV from their final values at tt, and 92.4 and 588.2 mV at ss_cold
+       (``signoff sim`` of the bench ``startup`` with ``--at iamb=0.5e-6`` at tt and
+       ss_cold, 2026-12-23, extracted core).
+     - serious
+     - A slew path of about 0.5 uA in either direction while a low-passed ``vout`` stays
+       more than about 50 mV from its target, the start-up row run at 0.5 uA as well, a step
+       from 0 to 5 uA settled within 10 us, and the 4 uA clamp sized for the mean that is
+       left after the preamble.
+     - The locked row ``startup``, which now runs at both ambients. At 0.5 uA its post
+       prints no figure and gives the reason, so the row reads not measured, and it stands
+       in ``signoff/pending`` until later work adds the slew path. The ambient-step row and
+       ``stretch_4u`` belong to the same work.
+   * - 28
+     - A noisy transient at 40 nA cannot show the noise fix. The model's chip error rates
+       there are 5.5e-6 at tt and 8.5e-5 at ss_hot, so 3,200 chips read no error with a
+       probability of 98% and 76% whether the noise at the decision is 2.5 or 4.5 nA.
+     - serious
+     - The model is compared with the transistors at every locked corner, at the signal
+       where it puts the chip error rate near 1e-2, with 1,600 chips or more at each. The
+       rates at 30 and 40 nA come from the model and are tagged so.
+     - Row ``model_compare`` at tt and the project's row ``model_compare_corners`` at the
+       other locked corners, both from the bench ``model_compare``. The datasheet draws the
+       transistors' rate of each corner on the model's chip error rate curve.
+   * - 29
+     - A signal-detect threshold fixed at the post amplifier's output has no room. In the
+       dark 2.3 nA of noise rectifies to 2.0 nA with a spread of 0.3 nA, so the threshold
+       must sit above 3.5 nA. A 20 nA chip, less its eye closure, gives 9 nA with a spread
+       of 0.5 nA, so it must sit under 7 nA. A fixed threshold at that output moves as 1/Rf,
+       a factor of 2 over the corners.
+     - moderate
+     - The threshold is a bias current through a res_xhigh_po matched to the Rf replica's
+       reference, so it follows Rf.
+     - Later work, with signal-detect rows at every corner in the dark with shaped noise
+       and at 20 nA. There is no signal detect in the circuit yet.
+   * - 30
+     - An RC filter on stage 1's rail alone still leaves its shunts on ``vtia``. The shared
+       ``vcs`` makes them follow ``vtia`` at 0.88 of its swing, so about 1.6 of the 1.8 nA
+       of rail noise stays. A 16 kohm, 20 pF filter would also drop 64 mV and take stage 1's
+       current and ``pd`` down by 30%.
+     - moderate
+     - A filtered rail for stage 1 only together with its own shunt-gate generator and
+       capacitor on that rail, and under 15 mV across the filter.
+     - The project's row ``rail_noise`` (``model.rail_noise_na`` at most 0.8 nA, from the
+       model's rail network) and ``make noise-devices``, which splits the input noise by
+       device outside CI.
+   * - 31
+     - The model leaves out the noise of the canceller's sink. At 0.5 uA the sink (gm about
+       5.5 uS) adds about 0.48 nA beside 0.73 nA of shot noise, and a sink sized for 7.5 uA
+       would add about 1.7 nA at 5 uA. Every noise row runs at zero ambient, where the sink
+       is off, so none of them sees it.
+     - moderate
+     - The sink's term in the model, and the model held to .noise at 0.5 uA as well.
+     - The project's row ``model_noise_ambient``, the model against .noise at 0.5 uA of
+       ambient.
+
+Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
+and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz
+Bessel pair alone closing the eye by 1.4%, the rms noise falling 4.35 times as the band of
+an f-squared density goes from 8 to 3 MHz, the TIA's crossover near 4.05 MHz, the ambient's
+shot noise (0.75 nA at 0.5 uA, 2.37 nA at 5 uA), power with room for a doubled stage 1 and
+a small detector under 80 uW, headroom of about 0.2 V on the pass devices at ss, 1.62 V and
+-40 C, stage B's compression at 40 nA (4%), and the CPU time of four long noisy runs (about
+22 minutes on 8 cores).

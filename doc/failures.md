@@ -229,3 +229,7 @@ Attempt 1 (not kept): 1 F on the trim, which only froze the loop. Sample 39 reco
 Attempt 2 (not kept): the trim tied to the fixed sink's gate through 1 kohm, the state at power-up. The mismatch samples were decided by their own offset and read as before the loop (51.75 deg at tt, 56.7 deg at ss_hot), but the nominal corners have almost no offset, and pm_rail at ss_cold with 0.5 uA ambient read 44.5 deg against 64.9 deg with the trim 40 mV to either side.
 
 Every bench that linearises the pixel (the four loop benches, droop, response, noise and noise_devices) now holds the trim 20 mV above the value that its operating point settles to, as the trip bench does for its gain, so the comparator is decided, and pm_tia_mismatch reads 51.7 deg at tt and 56.7 deg at ss_hot again. The model's figures deck and the comparison's noise deck hold it 5 mV above, which decides the comparator but leaves the post amplifier's gain as at the balance, since the model reads that gain. With the comparator decided, the model's decision noise at tt rose from 3.7 to 4.3 nA, and model_compare went from 0.40 to 1.0 (15.6 nA, 16 errors in 1,600 chips). The balanced comparator had been shaping both the model's transfer and the comparison's noise. The model's step deck holds the trim at the settled value, since its transient decides the comparator by itself.
+
+## Start-up in ambient light (open)
+
+The locked start-up row also runs at 0.5 uA of ambient, and there the rails and the canceller do not settle within the bench's 30 us. At the end of the run `vtia3` is still 77.4 mV and `vdc` 514.6 mV from their final values at tt, and 92.4 and 588.2 mV at ss_cold (`signoff sim` of the start-up bench with `--at iamb=0.5e-6`, 2026-12-23, extracted core). The trim settles there as it does in the dark. The cause is the canceller's slew. Its integrator charges `vdc` with about 11 nA into 3.5 pF, about 3.1 mV/us, and `vdc` has about 0.6 V to go, about 200 us, while the uncancelled ambient compresses Rf (calculated in Design review of the plan, finding 27). In the dark the same bench reads 6.26 us at tt. The start-up post used to print 1000 us for a node that had not settled, and now prints no figure and gives this reason, so the row reads not measured at 0.5 uA. The fix, a slew path of about 0.5 uA while `vout` stays far from its target, belongs to later work. The case is listed in signoff/pending.

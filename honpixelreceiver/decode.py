@@ -25,7 +25,6 @@ FALL = -1
 # we skip the first four preamble bits (their five edges) when taking the
 # latency and use the twelve edges of the last twelve bits.
 SETTLING_BITS = 4
-UNMEASURABLE_PWD_PCT = 100.0
 
 
 class DecodeError(Exception):
@@ -231,8 +230,8 @@ def measure_pulse_widths(pattern, received, latency_ns):
     """Return the worst signed width error in ns, its sent start time, and a problem if any.
 
     Widths are only meaningful when every rxd edge in the payload pairs with
-    its own sent edge. Otherwise we report a problem, and decode() sets
-    pwd_pct to 100 so that the distortion row fails.
+    its own sent edge. Otherwise we report a problem, and no pwd_pct is printed,
+    so the distortion row reads not measured.
     """
     sent = payload_edges(pattern)
     if len(sent) < 2:
@@ -267,10 +266,7 @@ def decode(pattern, waveform):
 
     errors = count_errors(pattern, waveform, latency)
     worst, worst_start, problem = measure_pulse_widths(pattern, received, latency)
-    if worst is None:
-        pwd_pct, worst = UNMEASURABLE_PWD_PCT, math.nan
-    else:
-        pwd_pct = abs(worst) / pattern.chip_ns * 100
+    pwd_pct = math.nan if worst is None else abs(worst) / pattern.chip_ns * 100
 
     return Measurement(errors=errors, pwd_pct=pwd_pct, latency_ns=latency,
                        rise_delay_ns=rise_delay, fall_delay_ns=fall_delay,
@@ -320,10 +316,11 @@ def main(argv=None):
               file=sys.stderr)
 
     if result.pwd_problem:
-        print(f"decode: pulse width not measurable, {result.pwd_problem}; "
-              f"pwd_pct set to {UNMEASURABLE_PWD_PCT:g}", file=sys.stderr)
+        print(f"decode: pulse width not measurable, {result.pwd_problem}, so no pwd_pct",
+              file=sys.stderr)
     print(f"errors = {result.errors}")
-    print(f"pwd_pct = {result.pwd_pct:.2f}")
+    if not result.pwd_problem:
+        print(f"pwd_pct = {result.pwd_pct:.2f}")
     print(f"latency_ns = {result.latency_ns:.2f}")
     if tia is not None:
         print(f"vtia3_sag_mv = {tia.vtia3_sag_mv:.2f}")

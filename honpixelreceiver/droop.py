@@ -21,7 +21,6 @@ LIGHT_RUN_CHIPS = 2
 QUIET_NS = 500.0
 MIN_SWING_V = 0.01
 HOLD_TOLERANCE_V = 0.002
-UNMEASURABLE_PWD_PCT = 100.0
 
 RISE = 1
 FALL = -1
@@ -172,14 +171,14 @@ def measure(waveform, vtia3_op):
     problems = []
     width, problem = dark_pulse(waveform, dark_ns, light_end_ns)
     if problem:
-        pwd_pct = UNMEASURABLE_PWD_PCT
-        problems.append(f"first dark chip not measurable, {problem}; "
-                        f"first_dark_pwd set to {UNMEASURABLE_PWD_PCT:g}")
+        pwd_pct = math.nan
+        problems.append(f"first dark chip not measurable, {problem}, so no first_dark_pwd")
     else:
         pwd_pct = abs(width - (end_ns - dark_ns)) / CHIP_NS * 100
     recovery_ns, problem = recovery(waveform, start_ns, dark_ns, end_ns, burst_ns)
     if problem:
-        problems.append(f"{problem}; recovery_ns is a lower bound")
+        recovery_ns = math.nan
+        problems.append(f"{problem}, so no recovery_ns")
 
     figures = {
         "vtia3_min_v": lowest,

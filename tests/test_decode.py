@@ -1,5 +1,6 @@
 """Tests of the reception bench decoder on synthetic rxd waveforms."""
 
+import math
 import os
 import subprocess
 import sys
@@ -195,7 +196,7 @@ def test_one_flipped_chip_is_one_error(tmp_path):
     chips[PAYLOAD_FIRST + 2 * 30 + 1] ^= 1
     result = measure(rxd_table(chips, latency_ns=150.0), tmp_path)
     assert result.errors == 1
-    assert result.pwd_pct == 100.0
+    assert math.isnan(result.pwd_pct)
     assert result.pwd_problem
 
 
@@ -208,14 +209,14 @@ def test_inverted_output(tmp_path):
     expected = sum(PAYLOAD[index] == PAYLOAD[index + 1] for index in range(63)) + 1
     assert result.latency_ns > 2 * CHIP_NS
     assert result.errors == expected
-    assert result.pwd_pct == 100.0
+    assert math.isnan(result.pwd_pct)
 
 
 def test_output_stuck_after_preamble(tmp_path, capsys):
     chips = CHIPS[:PAYLOAD_FIRST] + [0] * (len(CHIPS) - PAYLOAD_FIRST)
     code, out, err = run_main(rxd_table(chips, latency_ns=150.0), tmp_path, capsys)
     assert code == 0
-    assert out.splitlines() == ["errors = 64", "pwd_pct = 100.00", "latency_ns = 150.00"]
+    assert out.splitlines() == ["errors = 64", "latency_ns = 150.00"]
     assert "pulse width not measurable" in err
 
 

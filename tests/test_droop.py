@@ -160,14 +160,14 @@ def test_vtia3_after_the_first_dark_chip_is_left_out(tmp_path):
 
 def test_inverted_rxd_is_unmeasurable(tmp_path):
     values, errors = measured(tmp_path, inverted=True)
-    assert values["first_dark_pwd"] == droop.UNMEASURABLE_PWD_PCT
+    assert "first_dark_pwd" not in values
     assert "first_dark_width_ns" not in values
     assert "already low" in errors
 
 
 def test_lost_dark_chip_is_unmeasurable(tmp_path):
     values, errors = measured(tmp_path, rxd_chips=CHIPS[:7] + [1] + CHIPS[8:])
-    assert values["first_dark_pwd"] == droop.UNMEASURABLE_PWD_PCT
+    assert "first_dark_pwd" not in values
     assert "edges [fall]" in errors
 
 
@@ -179,14 +179,14 @@ def test_glitch_in_the_dark_chip_is_unmeasurable(tmp_path):
     write_run(tmp_path, table)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["first_dark_pwd"] == droop.UNMEASURABLE_PWD_PCT
+    assert "first_dark_pwd" not in figures(result.stdout)
     assert "edges [fall rise fall rise" in result.stderr
 
 
-def test_vout_that_stays_low_gives_a_bound(tmp_path):
+def test_vout_that_stays_low_gives_no_recovery(tmp_path):
     values, errors = measured(tmp_path, vout_delay=160.0, vout_ramp=100.0)
-    assert values["recovery_ns"] == pytest.approx(CHIP_NS, abs=0.5)
-    assert "lower bound" in errors
+    assert "recovery_ns" not in values
+    assert "no recovery_ns" in errors
 
 
 # Broken runs

@@ -1,6 +1,6 @@
 # Simulating the benches
 
-The benches do not simulate the block files in `circuits/` directly. `python3 -m honpixelreceiver.netlists` (or `make netlists`) writes a simulation copy of each of them to `build/netlists/`, and signoff/honpixelreceiver.toml points every cell there with `netlist = "build/netlists/{cell}.spice"`, except the TIA core, which is simulated as extracted from its layout (see Extracted TIA core below). The copies differ from the block files in one device only, the kit's res_xhigh_po, which gets its temperature coefficient back. The block files keep the kit's device unchanged, so LVS sees exactly what is drawn. Every make target that simulates builds the netlists first, and a bench run by hand with `signoff sim` needs them built once after any change in `circuits/`.
+The benches do not simulate the block files in `circuits/` directly. `python3 -m honpixelreceiver.netlists` (or `make netlists`) writes a simulation copy of each of them to `build/netlists/`, and signoff/honpixelreceiver.toml points every cell there with `netlist = "build/netlists/{cell}.spice"`, except the TIA core, which is simulated as extracted from its layout (see Extracted TIA core below). The copies differ from the block files in one device only, the kit's res_xhigh_po, which gets its temperature coefficient back. The block files keep the kit's device unchanged, so LVS sees exactly what is drawn. Every make target that simulates builds the netlists first, and a bench run on its own with `signoff sim` needs them built once after any change in `circuits/`.
 
 ## Why the resistor is replaced
 

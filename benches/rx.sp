@@ -1,5 +1,5 @@
 honpixelreceiver reception: 16 preamble and 64 payload bits into the whole pixel
-.param isig=40n iamb=0
+.param isig=40n iamb=0 settled=0
 
 .include circuits/pixel.spice
 .include tests/cases/rx_chips.inc
@@ -11,6 +11,10 @@ iref vdd ibias 1u
 cpd pd 0 2p
 iamb 0 pd {iamb}
 gsig 0 pd chips 0 {isig}
+
+* With settled=1 the operating point and the 2 us before the first chip carry the chips' mean,
+* so the canceller starts settled on it, as after a long burst.
+imean 0 pd pwl(0 {settled*isig/2} 2000n {settled*isig/2} 2005n 0)
 
 xdut vdd 0 ibias pd 0 0 rxd pixel
 * next-stage load: a synchroniser flop and its wire

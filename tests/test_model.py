@@ -227,3 +227,138 @@ def test_slowing_the_trip_bench_needs_each_of_its_lines_once():
     assert "tran 2n 128u 0 5n" in slow and "from=96u" in slow
     with pytest.raises(ModelError):
         bench.slowed(body.replace("from=16u", "from=17u"))
+
+
+# step response
+
+def step_table(time_ns, decision_v, rxd_v=1.8, supply_v=1.8):
+    time_ns = np.asarray(time_ns, dtype=float)
+    count = len(time_ns)
+    return np.column_stack([time_ns * 1e-9, decision_v, np.zeros(count),
+                            np.full(count, rxd_v, dtype=float), np.full(count, supply_v)])
+
+
+def test_unit_response_is_referred_by_the_step_and_the_transfer():
+    time_ns = bench.STEP_START_NS + np.linspace(-100, 1000, 1101)
+    rise = np.clip((time_ns - bench.STEP_START_NS) / 100, 0, 1)
+    # a 1 nA step read 20 mV at the decision through 10 Mohm at 1 MHz: 2 in the model's units
+    after, response = bench.unit_response(step_table(time_ns, 0.3 + 0.02 * rise), 1e-9, 1e7)
+    assert after[0] == pytest.approx(0) and response[-1] == pytest.approx(2.0)
+    _, falling = bench.unit_response(step_table(time_ns, 0.3 - 0.02 * rise), 1e-9, 1e7)
+    assert falling == pytest.approx(response)
+
+
+def test_a_scaled_copy_is_linear_and_an_expanded_one_is_not():
+    time_ns = np.linspace(0, 2000, 2001)
+    small = (time_ns, 1 - np.exp(-time_ns / 100))
+    large = (time_ns[::3], small[1][::3])
+    assert bench.linearity(small, large) == pytest.approx(0, abs=1e-3)
+    expanded = (time_ns, small[1] * (1 + 0.1 * small[1]))
+    assert bench.linearity(small, expanded) == pytest.approx(0.1, rel=1e-3)
+    assert bench.linearity(expanded, small) == pytest.approx(0.1 / 1.1, rel=1e-3)
+    with pytest.raises(ModelError):
+        bench.linearity((time_ns, np.zeros(2001)), small)
+
+
+def test_a_comparator_that_switches_during_the_step_fails():
+    time_ns = np.linspace(0, 100, 11)
+    bench.comparator_held(step_table(time_ns, np.zeros(11), rxd_v=1.62, supply_v=1.62), "high")
+    bench.comparator_held(step_table(time_ns, np.zeros(11), rxd_v=0.0), "low")
+    switching = step_table(time_ns, np.zeros(11))
+    switching[5:, 3] = 0.0
+    with pytest.raises(ModelError, match="rxd changed"):
+        bench.comparator_held(switching, "switching")
+
+
+def test_a_step_table_without_rxd_fails():
+    with pytest.raises(ModelError):
+        bench.read(CASES / "step_without_rxd.txt", ["time", "decision", "vout", "rxd", "supply"])
+
+
+# noise figures
+
+def test_the_rail_figure_sums_whatever_terms_the_rail_network_gives(monkeypatch):
+    freq = np.array([1e5, 1e6, 1e7])
+    admittance = np.array([1e-6, 2e-6, 4e-6])
+    monkeypatch.setattr(bench.noise, "rail_terms", lambda tia, point, freq, temp: {
+        "one": np.full(3, 1e-12), "another name": np.full(3, 3e-12)})
+    assert bench.rail_density(None, None, freq, 27, admittance) == pytest.approx(
+        4e-12 * admittance ** 2)
+    monkeypatch.setattr(bench.noise, "rail_terms", lambda tia, point, freq, temp: {})
+    with pytest.raises(ModelError, match="no noise terms"):
+        bench.rail_density(None, None, freq, 27, admittance)
+
+
+def test_the_noise_error_leaves_out_the_shot_noise_that_spice_does_not_make():
+    result = {"model_rms_a": 2.9e-9, "model_spice_rms_a": 2.2e-9, "reference_rms_a": 2.0e-9}
+    assert bench.noise_error_pct(result) == pytest.approx(10.0)
+    result["model_spice_rms_a"] = 1.8e-9
+    assert bench.noise_error_pct(result) == pytest.approx(-10.0)
+
+
+def test_a_missing_ambient_fails():
+    results = [{"ambient_a": 0.0}, {"ambient_a": 0.5e-6}]
+    assert bench.at_ambient(results, 0.5e-6) is results[1]
+    with pytest.raises(ModelError, match="ambient"):
+        bench.at_ambient(results, 5e-6)
+
+
+# error rates of a flat pattern
+
+def flat_result(sigma, loss=0.0):
+    peaks = np.linspace(1e-9, 5e-6, 50)
+    return {"ambient_a": 0.0, "loss": loss, "sigma_a": sigma, "offset_3sigma_a": 0.0,
+            "hysteresis_a": 0.0, "offset_a": 0.0, "compression_peak_a": peaks,
+            "compression": np.ones(50), "margins": np.full(400, 0.5 * (1 - loss)),
+            "judged_chips": np.tile([1, 0], 200)}
+
+
+@pytest.mark.parametrize("order", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_sensitivity_at_1e9_is_the_noisier_result_in_either_order(order):
+    results = [flat_result(sigma) for sigma in order]
+    signal, worst = bench.sensitivity(results, 1e-9)
+    # a bit of 1e-9 needs each chip at 5e-10, which is Q(6.1094)
+    assert signal == pytest.approx(2 * 6.1094 * 2e-9, rel=1e-3)
+    assert worst["sigma_a"] == 2e-9
+
+
+def test_chip_rate_curve_is_the_q_function_of_half_the_signal():
+    curve = bench.chip_rate_curve(flat_result(1e-9), signals=[2e-9, 4e-9, 8e-9])
+    assert curve["signal_a"] == [2e-9, 4e-9, 8e-9]
+    assert curve["rate"] == pytest.approx([decision.q_function(x) for x in (1, 2, 4)], rel=1e-6)
+
+
+# comparator
+
+def flip_table(decision_zero_ns, rxd_half_ns, start_mv=-20.0, rxd_start=0.0):
+    time_ns = bench.STEP_START_NS + np.linspace(-50, 400, 451)
+    after = time_ns - bench.STEP_START_NS
+    decision_v = (start_mv + (after - 0) * (-start_mv) / decision_zero_ns) * 1e-3
+    decision_v = np.where(after < 0, start_mv * 1e-3, decision_v)
+    rxd_v = np.where(after > rxd_half_ns, 1.8, rxd_start) if rxd_start == 0 else np.full(451, 1.8)
+    rxd_v = np.interp(after, [rxd_half_ns - 1, rxd_half_ns + 1], [0.0, 1.8]) if rxd_start == 0 else rxd_v
+    return np.column_stack([time_ns * 1e-9, decision_v, np.zeros(451), rxd_v, np.full(451, 1.8)])
+
+
+def test_comparator_delay_runs_from_the_decision_to_rxd():
+    assert bench.comparator_delay(flip_table(40.0, 58.0)) == pytest.approx(18.0, abs=0.05)
+    assert bench.comparator_delay(flip_table(30.0, 75.0)) == pytest.approx(45.0, abs=0.05)
+
+
+def test_a_comparator_that_starts_light_or_answers_early_fails():
+    with pytest.raises(ModelError, match="decided dark"):
+        bench.comparator_delay(flip_table(40.0, 58.0, rxd_start=1.8))
+    with pytest.raises(ModelError, match="before the decision"):
+        bench.comparator_delay(flip_table(60.0, 30.0))
+    with pytest.raises(ModelError, match="no rise"):
+        bench.comparator_delay(flip_table(40.0, 500.0))
+
+
+def test_one_pole_of_the_delay_on_a_step_and_on_noise():
+    grid, filtered = bench.comparator_filtered([0.0, 0.25, 1000.0], [0.0, 1.0, 1.0], 20.0)
+    assert filtered[0] == 0.0
+    assert np.interp(20.0, grid, filtered) == pytest.approx(1 - math.exp(-1), rel=5e-3)
+    assert np.interp(200.0, grid, filtered) == pytest.approx(1.0, rel=1e-4)
+    assert decision.latency_ns(grid, filtered) == pytest.approx(20.0 * math.log(2), rel=2e-2)
+    corner_hz = 1 / (2 * math.pi * 20e-9)
+    assert bench.comparator_power([corner_hz, 10 * corner_hz], 20.0) == pytest.approx([0.5, 1 / 101])

@@ -2,8 +2,10 @@
 
 import argparse
 import json
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ from honpixelreceiver.model import ModelError, bench, decision, spice
 CONFIG = "signoff/honpixelreceiver.toml"
 COMPARE_RATE = 1e-2
 COMPARE_CHIPS = 1600
+COMPARE_RUNS = 4
 
 
 def compare_with_transistors():
@@ -22,22 +25,30 @@ def compare_with_transistors():
     Both are for the nominal pixel at zero ambient. The transistors' noise is a seeded current
     at pd shaped from the .noise density, since ngspice's devices are silent in a transient.
     """
+    start = time.monotonic()
     env = spice.environment()
-    result = bench.measure(env, ambients=[0.0], samples=0)[0]
+    result = bench.measure(env, ambients=[bench.COMPARE_AMBIENT_A], samples=0)[0]
     signal = decision.solve_signal(lambda s: bench.nominal_chip_rate(result, s), COMPARE_RATE)
     model_rate = bench.nominal_chip_rate(result, signal)
-    transistors = compare.transistor_rate(signal, chips=COMPARE_CHIPS, jobs=4,
+    transistors = compare.transistor_rate(signal, chips=COMPARE_CHIPS, jobs=COMPARE_RUNS,
                                           workdir=env["folder"] / "transient",
                                           header=env["header"], netlist=env["netlist"])
+    if transistors.chips < COMPARE_CHIPS:
+        raise ModelError(f"only {transistors.chips} chips were judged, against {COMPARE_CHIPS}")
     if transistors.errors == 0:
         raise ModelError(f"no chip errors in {transistors.chips} chips at {signal * 1e9:.2f} nA, "
                          "so the transistors' rate and the ratio are not measured")
     print(f"signal_na = {signal * 1e9:.4g}")
     print(f"model_rate = {model_rate:.4g}")
+    print(f"model_sigma_na = {result['sigma_a'] * 1e9:.4g}")
+    print(f"comparator_tau_ns = {result['comparator_tau_ns']:.4g}")
     print(f"errors = {transistors.errors}")
     print(f"chips = {transistors.chips}")
     print(f"transistor_rate = {transistors.rate:.4g}")
     print(f"rate_ratio = {model_rate / transistors.rate:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"compare: the model's decks, the noise deck and {COMPARE_RUNS} transient runs took "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU in {time.monotonic() - start:.0f} s")
 
 
 def record_for(corner, ambient):

@@ -16,10 +16,24 @@ MID_HZ = 1e6
 # The noise bench asks for 40 points a decade from 100 kHz to 5 MHz, and ngspice's grid stops
 # at its last point below 5 MHz, so the band the row holds the model to ends there.
 BAND_HZ = (100e3, 100e3 * 10 ** (67 / 40))
-STEP_A = 10e-9
+# At ss_cold a 10 nA step took stage B out of its linear range and read almost three times the
+# small-signal response at the decision, so the step is small and checked against one of twice
+# its size, which must give the same response per ampere within LINEAR_TOLERANCE of its peak.
+STEP_A = 1e-9
+STEP_CHECK_A = 2e-9
+LINEAR_TOLERANCE = 0.05
 STEP_START_NS, STEP_STOP_NS = 2000, 42000
+# The comparator's delay is read on a step of about the chips' peak at the comparison's signal,
+# since it shortens as the overdrive grows.
+FLIP_STEP_A = 20e-9
+FLIP_STOP_NS = STEP_START_NS + 1000
+RESPONSE_GRID_NS = 0.25
 TRIP_SAMPLES = 20
 BER_TARGET = 1e-6
+BER_TARGET_LOW = 1e-9
+# the ambient at which the model is also held to .noise, and that of the comparison transient
+NOISE_AMBIENT_A = 0.5e-6
+COMPARE_AMBIENT_A = 0.0
 CURVE_SIGNALS = np.logspace(math.log10(5e-9), math.log10(4e-6), 41)
 PATTERN_BITS = 1200
 
@@ -56,11 +70,94 @@ def figures_run(env, pixel, ambient, folder):
     return point, transfer, admittance, reference, reference_na * 1e-9
 
 
-def step_run(env, ambient, folder):
-    deck = spice.fill("step.sp", header=env["header"], netlist=env["netlist"], ambient=ambient,
-                      step=STEP_A, start=STEP_START_NS, edge=STEP_START_NS + 5, stop=STEP_STOP_NS)
-    spice.run(deck, folder, "step")
-    return read(folder / "step.txt", ["time", "decision", "vout"])
+def step_deck(env, ambient, step, trim, stop):
+    return spice.fill("step.sp", header=env["header"], netlist=env["netlist"], ambient=ambient,
+                      step=step, trim=trim, start=STEP_START_NS, edge=STEP_START_NS + 5, stop=stop)
+
+
+def step_run(env, ambient, folder, step=STEP_A):
+    spice.run(step_deck(env, ambient, step, "5m", STEP_STOP_NS), folder, "step")
+    table = read(folder / "step.txt", ["time", "decision", "vout", "rxd", "supply"])
+    comparator_held(table, folder)
+    return table
+
+
+def flip_run(env, ambient, folder):
+    spice.run(step_deck(env, ambient, FLIP_STEP_A, "-5m", FLIP_STOP_NS), folder, "step")
+    table = read(folder / "step.txt", ["time", "decision", "vout", "rxd", "supply"])
+    try:
+        return comparator_delay(table)
+    except ModelError as failure:
+        raise ModelError(f"{folder}: {failure}") from None
+
+
+def first_rise(time_ns, values, level):
+    above = np.nonzero(values > level)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ModelError(f"no rise through {level:g} after the start")
+    index = above[0]
+    t0, t1, v0, v1 = time_ns[index - 1], time_ns[index], values[index - 1], values[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def comparator_delay(table):
+    """Time (ns) from the decision's rise through zero to rxd's rise through half the supply."""
+    time_ns = table[:, 0] * 1e9 - STEP_START_NS
+    after = time_ns >= 0
+    time_ns, decision_v = time_ns[after], table[after, 1]
+    rxd_v = table[after, 3] - table[after, 4] / 2
+    if decision_v[0] >= 0 or rxd_v[0] >= 0:
+        raise ModelError("the comparator does not start decided dark, so the step cannot time it")
+    crossing = first_rise(time_ns, decision_v, 0.0)
+    switched = first_rise(time_ns, rxd_v, 0.0)
+    if switched <= crossing:
+        raise ModelError(f"rxd rose at {switched:.1f} ns, before the decision at {crossing:.1f} ns")
+    return switched - crossing
+
+
+def comparator_power(freq, tau_ns):
+    return 1 / (1 + (2 * np.pi * np.asarray(freq) * tau_ns * 1e-9) ** 2)
+
+
+def comparator_filtered(time_ns, response, tau_ns):
+    """The response through the comparator, taken as one pole of its delay, on a fine grid."""
+    grid = np.arange(0.0, time_ns[-1], RESPONSE_GRID_NS)
+    values = np.interp(grid, time_ns, response)
+    # exact for an input that is straight between the grid points
+    keep = math.exp(-RESPONSE_GRID_NS / tau_ns)
+    ramp = tau_ns / RESPONSE_GRID_NS * (1 - keep)
+    now, before = 1 - ramp, ramp - keep
+    filtered = np.empty(len(grid))
+    state, previous = values[0], values[0]
+    for index, value in enumerate(values):
+        state = keep * state + now * value + before * previous
+        filtered[index] = state
+        previous = value
+    return grid, filtered
+
+
+def comparator_held(table, where):
+    high = table[:, 3] > table[:, 4] / 2
+    if high.any() and not high.all():
+        raise ModelError(f"{where}: rxd changed during the step, so the comparator's kickback "
+                         "is in the response at its input")
+
+
+def unit_response(table, amplitude, d_mid):
+    """Time from the step (ns) and the decision's change per ampere, referred by d_mid."""
+    time_ns = table[:, 0] * 1e9 - STEP_START_NS
+    response = (table[:, 1] - np.interp(0, time_ns, table[:, 1])) / (amplitude * d_mid)
+    response = response * (1 if np.max(response) >= -np.min(response) else -1)
+    after = time_ns >= 0
+    return time_ns[after], response[after]
+
+
+def linearity(small, large):
+    """Largest difference of two unit responses, as a share of the first one's peak."""
+    peak = np.max(np.abs(small[1]))
+    if peak <= 0:
+        raise ModelError("the step response does not move")
+    return float(np.max(np.abs(np.interp(small[0], *large) - small[1])) / peak)
 
 
 def compression_run(env, ambient, folder):
@@ -134,14 +231,25 @@ def comparator_window(fast_mv, slow_mv):
     return window, delay
 
 
+def rail_density(tia, point, freq, temp, admittance):
+    """The rail network's terms together, whatever they are, referred to the input."""
+    terms = noise.rail_terms(tia, point, freq, temp)
+    if not terms:
+        raise ModelError("the rail network gave no noise terms")
+    return sum(terms.values()) * np.abs(admittance) ** 2
+
+
 def analyse(ambient, point, transfer, admittance, reference, reference_rms, window_mv, delay_ns,
-            step, compression, trips, temp, tia):
+            steps, tau_ns, compression, trips, temp, tia):
     freq = transfer[:, 0]
     z = devices.complex_column(transfer, 1, 2)
     d = devices.complex_column(transfer, 3, 4)
     y = devices.complex_column(admittance, 1, 2)
     terms, total = noise.input_density(tia, point, freq, y, temp, ambient)
     model_rms = devices.band_rms(freq, total, *BAND_HZ)
+    # ngspice's current sources make no shot noise, so .noise is met without it
+    spice_rms = devices.band_rms(freq, total - terms[noise.SHOT], *BAND_HZ)
+    rail_rms = devices.band_rms(freq, rail_density(tia, point, freq, temp, y), *BAND_HZ)
 
     # decision: everything referred to the input through the transfer at 1 MHz
     z_mid = abs(at_frequency(freq, z, MID_HZ))
@@ -150,21 +258,25 @@ def analyse(ambient, point, transfer, admittance, reference, reference_rms, wind
     # the post amplifier's own noise reaches the decision from its pair's gate
     gate = devices.complex_column(transfer, 5, 6)
     post = noise.post_amplifier_noise(point, temp) * np.abs(d / gate / d_mid) ** 2
-    sigma = devices.band_rms(freq, total * weight + post, freq[0], freq[-1])
+    at_input = total * weight + post
+    sigma_input = devices.band_rms(freq, at_input, freq[0], freq[-1])
+    # The comparator does not follow its input's fastest noise. It is taken as one pole of its
+    # delay on a chip's edge, on the noise as on the chips.
+    sigma = devices.band_rms(freq, at_input * comparator_power(freq, tau_ns), freq[0], freq[-1])
     terms["post amplifier, at the decision"] = post
     sigma_reference = devices.band_rms(freq, reference[:, 1] ** 2 * weight, freq[0], freq[-1])
 
-    time_ns = (step[:, 0] * 1e9) - STEP_START_NS
-    after = time_ns >= 0
-    response = (step[:, 1] - np.interp(0, time_ns, step[:, 1])) / (STEP_A * d_mid)
-    response = response * (1 if np.max(response) >= -np.min(response) else -1)
-    time_ns, response = time_ns[after], response[after]
+    time_ns, response = unit_response(steps[0], STEP_A, d_mid)
+    nonlinearity = linearity((time_ns, response), unit_response(steps[1], STEP_CHECK_A, d_mid))
+    if nonlinearity > LINEAR_TOLERANCE:
+        raise ModelError(f"a {STEP_CHECK_A * 1e9:g} nA step differs from the {STEP_A * 1e9:g} nA one "
+                         f"by {nonlinearity:.1%} of its peak, so the decision is not linear there")
+    time_ns, response = comparator_filtered(time_ns, response, tau_ns)
     latency = decision.latency_ns(time_ns, response)
     chips = decision.pattern_chips(PATTERN_BITS)
-    # rxd's edge comes a comparator delay after the decision crosses, and the chip is sampled
-    # a fixed time after that edge
+    # rxd's edge comes as the comparator crosses, and the chip is sampled a fixed time later
     margin, judged = decision.margins(time_ns, response, chips,
-                                      latency + delay_ns + decision.SAMPLE_AFTER_EDGE_NS)
+                                      latency + decision.SAMPLE_AFTER_EDGE_NS)
     loss = float((0.5 - np.min(margin)) / 0.5)
 
     peaks, compressed, z_dc = compression_curve(compression)
@@ -179,9 +291,14 @@ def analyse(ambient, point, transfer, admittance, reference, reference_rms, wind
         "reference_density": reference[:, 1] ** 2,
         "transimpedance": np.abs(z),
         "model_rms_a": model_rms,
+        "model_spice_rms_a": spice_rms,
+        "rail_rms_a": rail_rms,
+        "step_nonlinearity": nonlinearity,
         "reference_rms_a": reference_rms,
         "sigma_a": sigma,
+        "decision_sigma_a": sigma_input,
         "sigma_reference_a": sigma_reference,
+        "comparator_tau_ns": tau_ns,
         "z_mid_ohm": z_mid,
         "z_dc_ohm": z_dc,
         "latency_ns": latency,
@@ -226,6 +343,9 @@ def measure(env, ambients=AMBIENTS, samples=TRIP_SAMPLES, jobs=4):
         for index, ambient in enumerate(ambients):
             runs[("figures", index)] = pool.submit(figures_run, env, pixel, ambient, folder / f"figures_{index}")
             runs[("step", index)] = pool.submit(step_run, env, ambient, folder / f"step_{index}")
+            runs[("check", index)] = pool.submit(step_run, env, ambient, folder / f"step_check_{index}",
+                                                 STEP_CHECK_A)
+            runs[("flip", index)] = pool.submit(flip_run, env, ambient, folder / f"flip_{index}")
             runs[("compression", index)] = pool.submit(compression_run, env, ambient,
                                                        folder / f"compression_{index}")
         seeds = [None] + list(range(1, samples + 1))
@@ -239,7 +359,8 @@ def measure(env, ambients=AMBIENTS, samples=TRIP_SAMPLES, jobs=4):
     for index, ambient in enumerate(ambients):
         point, transfer, admittance, reference, reference_rms = done[("figures", index)]
         results.append(analyse(ambient, point, transfer, admittance, reference, reference_rms,
-                               window, delay, done[("step", index)],
+                               window, delay, (done[("step", index)], done[("check", index)]),
+                               done[("flip", index)],
                                done[("compression", index)], trips, env["temp"], tia))
     return results
 
@@ -249,26 +370,56 @@ def worst_sensitivity(pairs):
     return max(pairs, key=lambda pair: pair[0])
 
 
+def sensitivity(results, target):
+    """The signal at which the pixel at 3 sigma reaches target at its worst ambient, and that result."""
+    return worst_sensitivity([(decision.solve_signal(lambda s: worst_ber(result, s), target), result)
+                              for result in results])
+
+
+def at_ambient(results, ambient):
+    for result in results:
+        if abs(result["ambient_a"] - ambient) <= 1e-12:
+            return result
+    raise ModelError(f"the model was not run at an ambient of {ambient:g} A")
+
+
+def noise_error_pct(result):
+    """The model's in-band noise without the ambient's shot noise, against .noise, in percent."""
+    return 100 * (result["model_spice_rms_a"] - result["reference_rms_a"]) / result["reference_rms_a"]
+
+
+def chip_rate_curve(result, signals=CURVE_SIGNALS):
+    return {"signal_a": [float(signal) for signal in signals],
+            "rate": [nominal_chip_rate(result, signal) for signal in signals]}
+
+
 def summary(results, corner):
     """The bench's figures and the record that the command line and the datasheet read."""
-    zero = next(result for result in results if result["ambient_a"] == 0)
-    error = 100 * (zero["model_rms_a"] - zero["reference_rms_a"]) / zero["reference_rms_a"]
-    sensitivities = []
-    for result in results:
-        signal = decision.solve_signal(lambda s: worst_ber(result, s), BER_TARGET)
-        sensitivities.append((signal, result))
-    sensitivity, worst = worst_sensitivity(sensitivities)
+    zero = at_ambient(results, 0.0)
+    lit = at_ambient(results, NOISE_AMBIENT_A)
+    error, error_lit = noise_error_pct(zero), noise_error_pct(lit)
+    signal, worst = sensitivity(results, BER_TARGET)
+    signal_low, _ = sensitivity(results, BER_TARGET_LOW)
     figures = {
         "noise_error_pct": abs(error),
         "noise_error_signed_pct": error,
-        "noise_model_na": zero["model_rms_a"] * 1e9,
+        "noise_model_na": zero["model_spice_rms_a"] * 1e9,
         "noise_reference_na": zero["reference_rms_a"] * 1e9,
-        "sensitivity_na": sensitivity * 1e9,
-        "decision_sigma_na": worst["sigma_a"] * 1e9,
+        "noise_error_ambient_pct": abs(error_lit),
+        "noise_error_ambient_signed_pct": error_lit,
+        "noise_model_ambient_na": lit["model_spice_rms_a"] * 1e9,
+        "noise_reference_ambient_na": lit["reference_rms_a"] * 1e9,
+        "rail_noise_na": zero["rail_rms_a"] * 1e9,
+        "sensitivity_na": signal * 1e9,
+        "sensitivity_1e9_na": signal_low * 1e9,
+        "decision_sigma_na": worst["decision_sigma_a"] * 1e9,
+        "comparator_sigma_na": worst["sigma_a"] * 1e9,
+        "comparator_tau_ns": worst["comparator_tau_ns"],
         "offset_3sigma_mv": worst["offset_3sigma_mv"],
         "hysteresis_mv": worst["hysteresis_a"] * worst["z_mid_ohm"] * 1e3,
         "comparator_delay_ns": worst["comparator_delay_ns"],
         "worst_chip_pct": 100 * (1 - worst["loss"]),
+        "step_nonlinearity_pct": 100 * max(result["step_nonlinearity"] for result in results),
         "ber_40na": worst_ber(worst, 40e-9),
     }
     record = {
@@ -277,6 +428,8 @@ def summary(results, corner):
         "figures": figures,
         "parameters": {
             "sigma_na": worst["sigma_a"] * 1e9,
+            "decision_sigma_na": worst["decision_sigma_a"] * 1e9,
+            "comparator_tau_ns": worst["comparator_tau_ns"],
             "transimpedance_mid_kohm": worst["z_mid_ohm"] / 1e3,
             "transimpedance_dc_kohm": worst["z_dc_ohm"] / 1e3,
             "offset_3sigma_na": worst["offset_3sigma_a"] * 1e9,
@@ -287,26 +440,33 @@ def summary(results, corner):
         "noise_density": {"freq_hz": list(zero["freq_hz"]),
                           "model_a2_hz": list(zero["model_density"]),
                           "spice_a2_hz": list(zero["reference_density"])},
-        "noise_terms_na": {name: devices.band_rms(zero["freq_hz"], density, *BAND_HZ) * 1e9
-                           for name, density in zero["terms"].items()},
+        "noise_terms_na": band_terms(zero),
         "transimpedance": {"freq_hz": list(zero["freq_hz"]), "ohm": list(zero["transimpedance"])},
         "compression": {"iin_a": list(worst["compression_curve"][:, 0]),
                         "vout_v": list(worst["compression_curve"][:, 1])},
         "ber_curve": {"signal_a": list(CURVE_SIGNALS),
                       "ber": [worst_ber(worst, signal) for signal in CURVE_SIGNALS]},
-        "sensitivity_na": sensitivity * 1e9,
+        "chip_rate_curve": chip_rate_curve(at_ambient(results, COMPARE_AMBIENT_A)),
+        "sensitivity_na": signal * 1e9,
+        "sensitivity_1e9_na": signal_low * 1e9,
         "noise_error_pct": abs(error),
+        "noise_error_ambient_pct": abs(error_lit),
         "ambients": [{
             "ambient_a": result["ambient_a"],
             "sigma_na": result["sigma_a"] * 1e9,
+            "decision_sigma_na": result["decision_sigma_a"] * 1e9,
             "sigma_reference_na": result["sigma_reference_a"] * 1e9,
+            "comparator_tau_ns": result["comparator_tau_ns"],
             "model_noise_na": result["model_rms_a"] * 1e9,
+            "model_noise_without_shot_na": result["model_spice_rms_a"] * 1e9,
             "reference_noise_na": result["reference_rms_a"] * 1e9,
+            "noise_terms_na": band_terms(result),
             "offset_na": result["offset_a"] * 1e9,
             "hysteresis_na": result["hysteresis_a"] * 1e9,
             "offset_3sigma_na": result["offset_3sigma_a"] * 1e9,
             "offset_samples_mv": list(result["offset_samples_mv"]),
             "pattern_loss": result["loss"],
+            "step_nonlinearity": result["step_nonlinearity"],
             "latency_ns": result["latency_ns"],
             "transimpedance_mid_kohm": result["z_mid_ohm"] / 1e3,
             "compression": {"peak_a": list(result["compression_peak_a"]),
@@ -316,6 +476,11 @@ def summary(results, corner):
         } for result in results],
     }
     return figures, record
+
+
+def band_terms(result):
+    return {name: devices.band_rms(result["freq_hz"], density, *BAND_HZ) * 1e9
+            for name, density in result["terms"].items()}
 
 
 def main():

@@ -13,6 +13,7 @@ from honpixelreceiver.model import ModelError
 from honpixelreceiver.model.devices import BOLTZMANN, CHARGE
 
 BIAS = "xdut.xcore.xbias"
+SHOT = "ambient shot"
 
 
 @dataclass
@@ -185,7 +186,7 @@ def input_density(tia, point, freq, admittance, temp, ambient):
     ones = np.ones(len(freq))
     terms["Rf"] = point.drain_noise(tia.rf.path, temp) * ones
     terms["ambient sink"] = point.drain_noise(tia.sink.path, temp) * ones
-    terms["ambient shot"] = 2 * CHARGE * ambient * ones
+    terms[SHOT] = 2 * CHARGE * ambient * ones
     total = sum(terms.values())
     return terms, total
 

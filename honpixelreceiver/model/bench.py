@@ -16,9 +16,9 @@ MID_HZ = 1e6
 # The noise bench asks for 40 points a decade from 100 kHz to 5 MHz, and ngspice's grid stops
 # at its last point below 5 MHz, so the band the row holds the model to ends there.
 BAND_HZ = (100e3, 100e3 * 10 ** (67 / 40))
-# At ss_cold a 10 nA step took stage B out of its linear range and read almost three times the
-# small-signal response at the decision, so the step is small and checked against one of twice
-# its size, which must give the same response per ampere within LINEAR_TOLERANCE of its peak.
+# At ss_cold a 10 nA step took stage B out of its linear range and read three times the 1 nA
+# step's response per ampere at the decision, so the step is small and checked against one of
+# twice its size, which must give the same response per ampere within LINEAR_TOLERANCE of its peak.
 STEP_A = 1e-9
 STEP_CHECK_A = 2e-9
 LINEAR_TOLERANCE = 0.05

@@ -229,3 +229,15 @@ Attempt 1 (not kept): 1 F on the trim, which only froze the loop. Sample 39 reco
 Attempt 2 (not kept): the trim tied to the fixed sink's gate through 1 kohm, the state at power-up. The mismatch samples were decided by their own offset and read as before the loop (51.75 deg at tt, 56.7 deg at ss_hot), but the nominal corners have almost no offset, and pm_rail at ss_cold with 0.5 uA ambient read 44.5 deg against 64.9 deg with the trim 40 mV to either side.
 
 Every bench that linearises the pixel (the four loop benches, droop, response, noise and noise_devices) now holds the trim 20 mV above the value that its operating point settles to, as the trip bench does for its gain, so the comparator is decided, and pm_tia_mismatch reads 51.7 deg at tt and 56.7 deg at ss_hot again. The model's figures deck and the comparison's noise deck hold it 5 mV above, which decides the comparator but leaves the post amplifier's gain as at the balance, since the model reads that gain. With the comparator decided, the model's decision noise at tt rose from 3.7 to 4.3 nA, and model_compare went from 0.40 to 1.0 (15.6 nA, 16 errors in 1,600 chips). The balanced comparator had been shaping both the model's transfer and the comparison's noise. The model's step deck holds the trim at the settled value, since its transient decides the comparator by itself.
+
+## Model pattern margin at ss_cold
+
+The model bench read the weakest chip of its pattern at 152.8% of half the signal at ss_cold and a BER of 1.4e-19 at 40 nA, which no channel with a coupled average and a 2.9 MHz TIA can give. The referral at 1 MHz was right, since noise, signal, offset and hysteresis all take the same one, and a 1 nA step, which the chain passes linearly, peaks at 0.94 of the transfer at 1 MHz. The pattern margin was wrong, because the model superposed the response to a 10 nA step, and at ss_cold that step takes stage B out of its linear range. One output's diode starves and that output runs up, so 300 ns after the edge the decision read three times the 1 nA step's response per ampere, while stage A's outputs read 1.18 times (step deck with `outp`, `outn`, `a1` and `a2` saved, run with `ngspice -b` at 1 and 10 nA, ss_cold, extracted core). At tt the same step peaked at 1.13 of the transfer at 1 MHz.
+
+Attempt 1 (kept): the step is 1 nA, and a 2 nA step must give the same response per ampere within 5% of its peak. The response steps hold the trim 5 mV above its settled value and go towards light, so the comparator never switches during them, and the model refuses a step in which `rxd` changes. The weakest chip read 89.0% at ss_cold and 86.5% at tt. But model_compare at tt then read 4 (18.63 nA, 4 errors in 1,600 chips), against at most 3, and 2.67 at ss_cold (13.6 nA, 6 errors), in `signoff sim` runs of 2026-12-23 on the extracted core. The model now had the right margin and too many errors.
+
+The missing part was the comparator. With the tt transients of that run at a quarter of their signal and noise, where the chain is linear, the decision's value at the sampling instant spread by 9.5 mV about chip levels of 22 mV, which by the Q function gives 16 errors in 1,600 chips, and `rxd` made none. Most of the noise at the comparator's input lies between 3 and 20 MHz, which the latch does not follow.
+
+Attempt 2 (kept): the comparator is taken as one pole whose time constant is its delay on a 20 nA step, 15.7 ns at tt, on the noise and on the step response, and the chips are sampled 100 ns after the filtered response's half-way point. model_compare then read 0.8 at tt, 0.94 at ss_cold, 1.0 at ss_hot and 0.5 at ff_hot (see Model comparison).
+
+With both attempts the model's sensitivity at BER 1e-6 reads 42.5, 36.9, 45.2 and 58.4 nA at tt, ss_cold, ss_hot and ff_hot (model bench of 2026-12-23, model on the extracted core), so ss_cold now misses the stretch row's 30 nA as well.

@@ -2,14 +2,15 @@
 
 The transistor benches are noiseless, so they pass at every corner down to about 10 nA and
 cannot say how often a pixel misses a chip at 40 nA. The Python model answers that. It turns
-the pixel's input noise, the post amplifier's offset and hysteresis, the pattern's wander and
-intersymbol interference, and Rf's compression into a chip error rate with the Q function,
-and every parameter comes from block simulations at the same corner.
+the pixel's input noise, the post amplifier's offset and hysteresis, the comparator's own
+speed, the pattern's wander and intersymbol interference, and Rf's compression into a chip
+error rate with the Q function, and every parameter comes from block simulations at the same
+corner.
 
 `python3 -m honpixelreceiver.model ber --signal 40e-9 --ambient 0.5e-6 --corner ss_hot`
 prints the bit error rate of a pixel at 3 sigma of offset, and `... curve` prints it against
 the signal. Both run the model bench first (`signoff sim signoff/honpixelreceiver.toml model
---corner C`, into `build/model/`), which takes about 40 s on four threads.
+--corner C`, into `build/model/`), which takes about 90 s on four threads (about 300 s of CPU).
 
 ## The model bench
 
@@ -20,7 +21,7 @@ schematic, exactly as the transistor benches do. At each corner it runs, in its 
 | Deck | At | What the model takes from it |
 | --- | --- | --- |
 | `benches/model/figures.sp` | 0 and 0.5 uA ambient | every device's operating point (gm, gmbs, gds, id, vdseff, cgg), the res_xhigh_po values, the kit's noise parameters, the admittance at `pd`, the transimpedance, the transfers to the comparator's input and to the post amplifier's pair, and the .noise reference |
-| `benches/model/step.sp` | both ambients | the response at the comparator's input to a 10 nA step at `pd`, over 40 us |
+| `benches/model/step.sp` | both ambients | the response at the comparator's input to a 1 nA step at `pd` over 40 us, the same for 2 nA, and the comparator's delay on a 20 nA step |
 | `benches/model/compression.sp` | both ambients | `vout` against a DC input from -2.5 to 2.5 uA, with the canceller's gate held at its value for that ambient |
 | `benches/trip.sp` | nominal and 20 fixed-seed mismatch samples | offset and hysteresis referred to the TIA output |
 
@@ -29,7 +30,12 @@ The admittance at `pd` is read on an open copy of the pixel. Its `vrf`, cancelle
 biased exactly as the closed pixel while only `pd` is driven, and the admittance includes
 stage 1's Miller capacitance and Rf's conductance to a held output.
 
-The operating point leaves the comparator balanced under the free offset loop, so the figures deck holds the loop's trim 5 mV above its settled value, which decides the comparator and leaves the post amplifier's gain as at the balance. The step deck holds it at the settled value, where the chips' duty keeps it.
+The operating point leaves the comparator balanced under the free offset loop, so the figures
+deck holds the loop's trim 5 mV above its settled value, which decides the comparator and
+leaves the post amplifier's gain as at the balance. The two response steps hold it there as
+well and go towards light, the side that the comparator is already on. The model refuses a
+step in which `rxd` changes, because a comparator that switches kicks back onto `outp` and
+`outn`. The delay step holds the trim 5 mV below instead, so that the step switches it.
 
 The compression curve cannot be taken through the closed pixel, because the canceller sinks
 any DC input within its range and `vout` would read flat. The open copy holds the
@@ -67,12 +73,39 @@ gm. The OTA's mirror has its own pole. The OTA's devices, the compensation resis
 devices, the replica and the reference chain (ibias, pbias and vref, each generator with its
 effect on both `vstar` and `vref`) are sources in this network. Each rail voltage reaches
 stage 1's gate as the stages' outputs follow the rail (`-c1/A1 + c2/(A1 A2) - c3/(A1 A2 A3)`,
-with stage 3's shunt seeing `vtia3 - vtia` because its gate is made against `vtia`).
+with stage 3's shunt seeing `vtia3 - vtia` because its gate is made against `vtia`). The
+bench prints the in-band sum of whatever terms this network gives as `rail_noise_na`.
 
 The model assumes that the shunt gates follow `vtia` above the 80 kHz corner of their filter,
 so that a rail step moves a shunt's current only through its gds. The planted fault
 `shunt_filter_on_ground` returns that filter's capacitor to ground, which breaks the
 assumption, and the model and .noise then part by more than the specification's 20%.
+
+### The canceller's sink
+
+At zero ambient the sink is off and its term reads nothing. With ambient it carries the
+ambient's whole current, and its channel noise is taken from its own operating point at that
+ambient like any other device's. At 0.5 uA it is as large as the ambient's shot noise. The
+sink runs at gm/ID near 13 there, and the kit's equation gives it about 1.8 times 4 k T gm,
+so it makes more than a long-channel estimate of two thirds of 4 k T gm would. The model's
+term agrees with ngspice's own generator for the same device. A noise-devices run at 0.5 uA
+(`signoff sim noise/noise.toml noise_devices --corner tt --at iamb=0.5e-6`, 2026-12-23,
+extracted core) read 0.899 nA for the sink in the noise row's band, against the model's
+0.894 nA. The canceller's integrator adds 0.066 nA there, which the model leaves out.
+
+| Corner | Sink, 0.5 uA | Ambient shot noise, 0.5 uA | Rf, 0.5 uA |
+| --- | ---: | ---: | ---: |
+| tt | 0.89 nA | 0.86 nA | 0.40 nA |
+| ss_cold | 0.82 nA | 0.86 nA | 0.33 nA |
+| ss_hot | 0.98 nA | 0.86 nA | 0.46 nA |
+| ff_hot | 0.98 nA | 0.86 nA | 0.54 nA |
+
+These are in-band terms (100 kHz to 4.73 MHz) from the model bench runs of 2026-12-23 listed
+under Figures below (model on the extracted core).
+
+The model is held to .noise at both ambients, in the same band. ngspice's DC current sources
+make no shot noise, so the ambient's `2 q Iamb` is left out of the model's side of that
+comparison (`noise_error_ambient_pct`), while the decision and the error rates keep it.
 
 ## Decision
 
@@ -80,15 +113,35 @@ A chip is decided at the comparator's input, so the noise that counts is the inp
 weighted by the transfer to that point, `|D(f) / D(1 MHz)|^2`, integrated from 1 kHz to
 200 MHz, with the post amplifier's own noise added at its pair. Signal, offset and
 hysteresis are referred to the input by the same transfer at 1 MHz, the frequency at which
-the trip bench refers its trip points back to the TIA output.
+the trip bench refers its trip points back to the TIA output. That noise is printed as
+`decision_sigma_na`.
+
+The comparator does not follow the fastest part of that noise. Most of it lies between 3 and
+20 MHz, and a latch near its trip point needs an overdrive held for a while before it turns.
+We take the comparator as one pole whose time constant is its delay on a chip's edge, and
+apply it to the noise and to the step response alike. The delay is read on a 20 nA step from
+the decision's rise through zero to `rxd`'s rise through half the supply, and comes to 15.7 ns
+at tt. The noise after that pole is `comparator_sigma_na`, and it sets every error rate. The
+evidence is in the model comparison: at tt, with the chips and the noise both at a quarter
+of the comparison's, the decision's value at the sampling instant spread by 9.5 mV about
+chip levels of 22 mV, which by the Q function gives 16 errors in 1,600 chips, while `rxd`
+made none (see Model comparison, The comparator's share).
 
 The pattern's wander and intersymbol interference come from the step response. The value of
 every chip of a fixed-seed random Manchester stream (1,200 bits and runs of the hardest
-patterns) is the superposition of the step response at the edges before it, sampled 100 ns
-after the half-way point of the step, as the sequencer samples each chip 100 ns after its
-measured start. The first 40 us are left out while the average and the canceller settle. A
-chip's margin is its value on its own side of the decision, and an ideal channel reads half
-the signal.
+patterns) is the superposition of the step response at the edges before it, through the
+comparator's pole, sampled 100 ns after the half-way point of that response, as the
+sequencer samples each chip 100 ns after its measured start. The first 40 us are left out
+while the average and the canceller settle. A chip's margin is its value on its own side of
+the decision, and an ideal channel reads half the signal.
+
+Superposition needs a step that the chain passes linearly. At ss_cold stage B leaves its
+linear range within a few nA: one output's diode starves and that output runs up. 300 ns
+after the step, a 10 nA step read three times the 1 nA step's response per ampere at the
+decision, against 1.18 times at stage A's outputs. The step is therefore 1 nA, and a 2 nA step must give the
+same response per ampere within 5% of its peak (`step_nonlinearity_pct`, 3.5% at ss_cold).
+With the earlier 10 nA step the weakest chip read 152.8% of half the signal at ss_cold and
+99.3% at tt. It reads 81.4% and 86.2% now.
 
 A chip of the weakest kind is lost when the noise exceeds half the signal, compressed, less
 the pattern's worst loss, the offset and half the hysteresis:
@@ -97,9 +150,44 @@ the pattern's worst loss, the offset and half the hysteresis:
 
 and a bit is lost when either of its chips is, `BER = CER (2 - CER)`. The pixel at 3 sigma
 has `|mean| + 3 sigma` of the 20 mismatch samples' offset. The sensitivity is the signal at
-which this BER reaches 1e-6, the larger of the two ambients.
+which this BER reaches 1e-6 (`sensitivity_na`) or 1e-9 (`sensitivity_1e9_na`), the larger of
+the two ambients.
 
 For the comparison with the transistors the model gives the mean chip error rate of the
 nominal pixel over the stream instead: each chip's own margin, its offset with its sign, and
 the hysteresis against it when it follows a chip of the other kind and for it when it repeats
-one.
+one. model.json holds that rate against the signal at zero ambient, the comparison's
+condition, as `chip_rate_curve` (`signal_a`, `rate`), so that the comparison's points can be
+drawn on it.
+
+## Figures
+
+The bench prints these figures at each corner, and writes them with the curves to model.json.
+
+| Figure | Meaning |
+| --- | --- |
+| `noise_error_pct`, `noise_error_ambient_pct` | model's in-band noise against .noise at zero and 0.5 uA ambient, without shot noise (rows model_noise and model_noise_ambient) |
+| `noise_model_na`, `noise_reference_na`, and the same with `_ambient` | the two sides of those comparisons |
+| `rail_noise_na` | in-band noise of every term of the rail network together, zero ambient |
+| `decision_sigma_na` | noise at the comparator's input, referred to the input, worst ambient |
+| `comparator_sigma_na`, `comparator_tau_ns` | the same through the comparator's pole, and its time constant |
+| `sensitivity_na`, `sensitivity_1e9_na` | signal for a BER of 1e-6 and 1e-9, pixel at 3 sigma of offset |
+| `worst_chip_pct` | the weakest chip of the pattern, as a share of half the signal |
+| `step_nonlinearity_pct` | how far the 2 nA step departs from the 1 nA one |
+| `ber_40na` | BER at 40 nA, pixel at 3 sigma, worst ambient |
+| `offset_3sigma_mv`, `hysteresis_mv`, `comparator_delay_ns` | from the trip bench, at the TIA output |
+
+Each line below is one `signoff sim signoff/honpixelreceiver.toml model --corner C -j 1` of
+2026-12-23 (model on the extracted core). The worst ambient is 0.5 uA at every corner.
+
+| Corner | noise_error | noise_error_ambient | rail_noise | decision_sigma | comparator_sigma | comparator_tau | sensitivity | sensitivity_1e9 | worst_chip | ber_40na |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 5.4% | 5.1% | 1.84 nA | 4.27 nA | 3.53 nA | 15.7 ns | 42.5 nA | 52.5 nA | 86.2% | 4.6e-6 |
+| ss_cold | 0.03% | 0.33% | 2.10 nA | 3.24 nA | 2.82 nA | 15.7 ns | 36.9 nA | 45.4 nA | 81.4% | 9.5e-8 |
+| ss_hot | 8.0% | 7.6% | 1.89 nA | 4.46 nA | 3.59 nA | 19.4 ns | 45.2 nA | 55.6 nA | 84.1% | 1.9e-5 |
+| ff_hot | 6.9% | 6.3% | 1.62 nA | 6.93 nA | 5.10 nA | 17.1 ns | 58.4 nA | 72.8 nA | 85.8% | 8.2e-4 |
+
+Before these changes the bench read a sensitivity of 44.2, 22.4, 51.2 and 82.1 nA at the four
+corners. The linear step costs margin at every corner, most at ss_cold, where the sensitivity
+went from 22.4 to 36.9 nA. The comparator's pole gives back most where the noise reaches the
+highest frequencies, at ff_hot (82.1 to 58.4 nA).

@@ -1,8 +1,22 @@
-# Model comparison: the transistor run
+# Model comparison
 
-The model's chip error rate is held against that of the transistors on one figure, at tt and zero ambient. The transistor side is a long transient of the whole pixel with a random Manchester chip stream at `pd` and a noise current added to it. ngspice devices make no noise in a transient, and trnoise cannot be seeded, so the noise is a seeded series drawn from the density that .noise gives at the same corner and written to a file that ngspice reads. `python3 -m honpixelreceiver.compare --signal 16e-9` runs it inside the `model_compare` command bench, which lists every block in `cell`, so the decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `circuits/pixel.spice` and simulate the extracted TIA core with the other blocks' simulation netlists. The circuit around the pixel is that of the reception bench (2 pF at `pd`, 1 uA into `ibias`, 5 fF on `rxd`, 5 ns edges on the signal).
+The model's chip error rate is held against that of the transistors at every locked corner, at zero ambient. The locked row model_compare takes tt and the project's row model_compare_corners takes ss_cold, ss_hot and ff_hot, both with a ratio of 0.33 to 3. At each corner the bench picks the signal at which the model puts the nominal pixel's mean chip error rate at 1e-2 and counts the transistors' chip errors there over 1,600 judged chips.
 
-It prints these figures.
+The transistor side is a long transient of the whole pixel with a random Manchester chip stream at `pd` and a noise current added to it. ngspice devices make no noise in a transient, and trnoise cannot be seeded, so the noise is a seeded series drawn from the density that .noise gives at the same corner and written to a file that ngspice reads. `python3 -m honpixelreceiver.compare --signal 16e-9` runs it inside the `model_compare` command bench, which lists every block in `cell`, so the decks include `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `circuits/pixel.spice` and simulate the extracted TIA core with the other blocks' simulation netlists. The circuit around the pixel is that of the reception bench (2 pF at `pd`, 1 uA into `ibias`, 5 fF on `rxd`, 5 ns edges on the signal).
+
+The bench (`python3 -m honpixelreceiver.model compare`) prints these figures.
+
+| Figure | Meaning |
+| --- | --- |
+| `signal_na` | peak signal at which the model puts the chip error rate at 1e-2 |
+| `model_rate` | the model's chip error rate there |
+| `model_sigma_na`, `comparator_tau_ns` | the model's noise through the comparator's pole, and that pole's time constant |
+| `errors`, `chips`, `transistor_rate` | the transistors' chip errors, the chips judged and their ratio |
+| `rate_ratio` | model rate over transistor rate |
+
+A count of zero errors, or fewer than 1,600 judged chips, fails the bench instead of printing a ratio.
+
+The transistor half alone prints these figures.
 
 | Figure | Meaning |
 | --- | --- |
@@ -18,7 +32,7 @@ It prints these figures.
 
 The noise deck runs .noise from 1 kHz to 200 MHz at the post amplifier's differential output (`outp` less `outn` inside the pixel), which is what the comparator decides on, and refers it to a current source at `pd`. The density therefore counts the post amplifier's noise as well as the TIA's. The noise bench refers its noise at `vout` instead. From 100 kHz to 5 MHz the two agree closely (2.545 nA referred from the decision, 2.46 nA in the noise bench at `vout`). Above 10 MHz the density at the decision climbs faster, because the post amplifier narrows the band.
 
-The comparator's own input pair adds next to nothing. The noise deck run once by hand at tt with its output at the comparator's internal nodes (`x` less `y`) refers the same input density as at the decision, within 0.3% below 30 MHz, so the decision is taken at `outp` and `outn`, whose operating point is not that of a latched stage.
+The comparator's own input pair adds next to nothing. The noise deck, run at tt with its output moved to the comparator's internal nodes (`x` less `y`), refers the same input density as at the decision, within 0.3% below 30 MHz, so the decision is taken at `outp` and `outn`, whose operating point is not that of a latched stage. The comparator does filter that noise, though, which the model takes as a pole (see The comparator's share below).
 
 The input-referred density falls to about 0.4 pA/sqrt(Hz) near 300 kHz and then rises as f squared and faster, to 3 pA/sqrt(Hz) at 10 MHz and 82 pA/sqrt(Hz) at 100 MHz. The chain cuts off that rise, so 98% of the noise power at the decision lies below 30 MHz. A white current with the same power at the decision would put 22% of it below 1 MHz, against 2.9% with the density that .noise gives.
 
@@ -36,9 +50,35 @@ Each run has its own folder, chip stream and noise series, with seeds fixed by t
 
 Any ngspice error, a missing output file, an operating point more than 50 mV off balance in the noise deck or a waveform too short for the chips fails the command with a non-zero exit.
 
-## Results at tt
+## Results at every corner
 
-Each line is from one `python3 -m honpixelreceiver.compare --signal S --parallel 2` in the `model_compare` bench's tt folder of 2026-12-23, with the extracted TIA core and the same seeds, so all signals see the same noise. The line at 16 nA is the bench itself (`signoff sim signoff/honpixelreceiver.toml model_compare --corner tt --samples 0`). None comes from the model.
+Each line is one `signoff sim signoff/honpixelreceiver.toml model_compare --corner C -j 1` of 2026-12-23, with the same seeds at every corner. The transients simulate the extracted core, and the model's side is the model on the extracted core. CPU and wall time are those of the whole command under `/usr/bin/time`, with its four transients at once, on a machine shared with other runs.
+
+| Corner | Signal | Model's noise | Comparator's pole | Errors in 1,600 chips | Transistor rate | Ratio | CPU | Wall |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 15.29 nA | 3.18 nA | 15.6 ns | 20 | 1.25e-2 | 0.80 | 659 s | 3.4 min |
+| ss_cold | 12.56 nA | 2.47 nA | 15.8 ns | 17 | 1.06e-2 | 0.94 | 670 s | 3.3 min |
+| ss_hot | 16.63 nA | 3.38 nA | 19.3 ns | 16 | 1.00e-2 | 1.00 | 691 s | 3.2 min |
+| ff_hot | 23.19 nA | 4.86 nA | 17.0 ns | 32 | 2.00e-2 | 0.50 | 661 s | 3.2 min |
+
+With 1,600 chips near a rate of 1e-2 the count has a spread of about 25%. The ratio is lowest at ff_hot, where the most noise lies at high frequencies (81% of the power at the comparator's input above 5 MHz, against 62% at tt), so that is where the one-pole picture of the comparator matters most.
+
+Before the model took the comparator's pole and a linear step, the same bench read 1.0 at tt (15.6 nA, 16 errors). With the linear step alone it read 4 at tt (18.63 nA, 4 errors) and 2.67 at ss_cold (13.6 nA, 6 errors), because the model then counted noise that the comparator never follows (see The model, Decision).
+
+## The comparator's share
+
+The four tt transients of the bench at 18.63 nA were run again with `ngspice -b run.sp` on copies of their decks that also save `outp` and `outn`, and once more with the signal and the filesource's `amplscale` both at a quarter. For each judged chip we read the decision (`outp` less `outn`) at its sampling instant, which is `rxd`'s lag less the comparator's 14 ns, and grouped the chips by their last six chips. The spread within the groups is the noise at that instant, and the group means are the chips' levels.
+
+| Run (tt, 1,600 chips) | Noise at the decision | Chip level | Errors by the Q function | Decision on the wrong side | `rxd` wrong |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| 18.63 nA, noise as in the bench | 52.8 mV | 103 mV | 40 | 11 | 4 |
+| 4.66 nA, noise at a quarter | 9.5 mV | 22 mV | 16 | 9 | 0 |
+
+At a quarter the chain is linear. The spread is what .noise gives there (9.25 mV), the levels are what the 1 nA step predicts (22.4 mV), and the spread is Gaussian (kurtosis 3.0). The decision sat on the wrong side at 9 sampling instants, and `rxd` never did, so the latch does not follow the noise that it is offered. At the bench's own signal stage B's expansion widens the spread and makes it far from Gaussian (kurtosis 4.3), so the Q function means little there. These runs are from 2026-12-23 on the extracted core.
+
+## Results at fixed signals at tt
+
+Each line is from one `python3 -m honpixelreceiver.compare --signal S --parallel 2` in the `model_compare` bench's tt folder of 2026-12-23, with the extracted TIA core and the same seeds, so all signals see the same noise. None comes from the model.
 
 | Peak signal | Errors | Light read dark | Dark read light | Chips | Chip error rate |
 | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -46,4 +86,8 @@ Each line is from one `python3 -m honpixelreceiver.compare --signal S --parallel
 | 16 nA | 21 | 8 | 13 | 1,600 | 1.3e-2 |
 | 18 nA | 8 | 3 | 5 | 1,600 | 5.0e-3 |
 
-With 1,600 chips near a rate of 1e-2 the count has a spread of about 25%. The latency is 75 to 77 ns. A run at 16 nA takes about 350 s of CPU in all, and 3 minutes with two runs at a time. With all four at once it should take about 1.5 minutes.
+The latency is 75 to 77 ns.
+
+## Run time
+
+A comparison takes 660 to 690 s of CPU and about 3.3 minutes at each corner. The three corners of model_compare_corners add about 34 minutes of CPU to a sign-off, and the model bench's four short transients for the linear check and the comparator's delay add about 4 minutes over its four corners. On 8 cores that is about 5 minutes more than the 12 to 17 minutes that CI took before, well under its 30, so both comparison rows run in CI.

@@ -55,7 +55,7 @@ its operating point,
     S_id = 4 k T ((rnoia (gm + gmbs) + gds)^2 - (rnoib (gm + gmbs + gds))^2) / (id / vdseff)
 
 which matches the .noise of a single device to 1%. Flicker noise is left out. The device
-split of the noise bench (`doc/noise.md`) puts it at 0.8% of the input power at tt and 0.5%
+split of the noise bench (Input noise by device) puts it at 0.8% of the input power at tt and 0.5%
 at ss_hot.
 
 The stages are referred in the usual way. A stage's input devices have the sum `gm` of their
@@ -122,8 +122,8 @@ We take the comparator as one pole whose time constant is its delay on a chip's 
 apply it to the noise and to the step response alike. The delay is read on a 20 nA step from
 the decision's rise through zero to `rxd`'s rise through half the supply, and comes to 15.7 ns
 at tt. The noise after that pole is `comparator_sigma_na`, and it sets every error rate. The
-evidence is in the model comparison: at tt, with the chips and the noise both at a quarter
-of the comparison's, the decision's value at the sampling instant spread by 9.5 mV about
+evidence is in the model comparison: at tt, with the chips and the noise of a run at
+18.63 nA both at a quarter, the decision's value at the sampling instant spread by 9.5 mV about
 chip levels of 22 mV, which by the Q function gives 16 errors in 1,600 chips, while `rxd`
 made none (see Model comparison, The comparator's share).
 

@@ -156,7 +156,7 @@ Attempt 3 (not kept): the canceller's tail halved again (eight L 20 devices in s
 
 On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossings read 24.98%, 21.99% and 21.97% (make crossings of 2026-12-23), and ss_cold reads 18.98%.
 
-The case is listed in signoff/pending. The reception bench does not measure the steady state with the canceller fully settled on a burst's mean.
+The reception bench does not measure the steady state with the canceller fully settled on a burst's mean. With its parameter settled=1 the operating point and the 2 us before the first chip carry the chips' mean, so the canceller starts settled on it. The locked ss_cold corner then reads 33.95% at 1 uA with no ambient and 33.94% with 0.5 uA, and the three cold crossings read 35.20%, 34.94% and 31.58% with 0.5 uA (`signoff sim crossings/crossings.toml rx` at each corner, 2026-12-23, extracted core, with the decision filter). The design before the filter read 32.86% at ss_cold and 34.68% at sf, 1.62 V, -40 C, so the filter does not cause it. With the mean cancelled the dark chips are a current out of `pd`, and Rf, a triode device whose gate-source voltage is set from `pd`'s side when the current flows that way, saturates near Vov / 2R, about 0.1 uA at ss_cold. The loop opens in every dark chip, `vout` runs up to about 1.35 V, near stage 3's rail, and comes back late. A device beside Rf that conducts beyond a set swing is the fix, and it belongs with the range work that sizes the clamp for 4 uA. The case stays listed in signoff/pending.
 
 ## False operating point of the canceller bench at a cold crossing (open)
 
@@ -218,7 +218,17 @@ Attempt 1 (not kept): a 0.17 pF MOS capacitor on each of stage A's outputs, a po
 
 Attempt 2 (not kept): a 230 kohm res_xhigh_po in series with the coupling capacitor, a passive pole near 3.9 MHz. The decision noise fell about as much, but the overload distortion at ss_cold rose to 35.98%, because the compressed overload waveform is asymmetric and a slower edge moves its crossings unequally.
 
-Both attempts ran the model bench at tt and ff_hot and the reception bench at 1 uA at ss_cold on the extracted core. The case is listed in signoff/pending under stretch_sensitivity.
+Both attempts ran the model bench at tt and ff_hot and the reception bench at 1 uA at ss_cold on the extracted core.
+
+The band must then come after stage B, the tailed pair, which steers its whole tail in overload and so limits both edges alike. It must also hold between 3.0 and 3.75 MHz at every locked corner, a spread of 1.25, while the TIA's own band runs from 4.1 MHz at ss_cold to 8.3 MHz at ff_hot (band bench, extracted core). A pole that stays put cannot do it. Rf falls as the TIA widens (res low, hot), so the filter's pole has to fall at the same corners. We took it from the gm of a diode in weak inversion at a fixed current, which falls as 1/T, against MOS capacitors in inversion, which hold within 1% over the corners by the gm/ID tables. A MIM would have moved the pole 11% the wrong way at each skewed corner. The bands below are the band bench's at tt, ss_cold, ss_hot and ff_hot with no ambient (`signoff sim ... band`, extracted core, before the rail servo changed).
+
+Attempt 3 (not kept): MOS capacitors on stage B's outputs with its load as built, a diode beside a shunt. The band read 3.73, 3.13, 3.45 and 4.96 MHz. At ff_hot the shunts of both stages sat near triode (stage B's with a gds of 0.53 uS), so the load conductance did not fall with temperature there.
+
+Attempt 4 (not kept): stage B's diode carrying the whole side current (W 8 to 24, L 1 to 4) with no shunt. With a W 16 L 4 diode the spread fell to 1.17, because the weak-inversion gm and the diode's own gate capacitance both move with the corners the right way. But stage B's gain fell from about 5 to 1.4, and the comparator's window and mismatch, referred back to the TIA output, took the trip bench's offset at tt to 0.98 mV at 3 sigma against 0.42 mV (one sample at 1.22 mV).
+
+Attempt 5 (not kept): a shunt back on stage B at half the side current (W 4 L 8, which stays saturated at ff_hot). The offsets came back near zero and the band read 3.47, 3.08, 3.06 and 3.63 MHz, but stage A's gain of 5 to 10 drove stage B out of its linear range at 40 nA at ss_cold. The side that turned off then charged its capacitor from the shunt alone, and the width distortion at ss_cold read 35% at 1 uA and 41% at 40 nA.
+
+Attempt 6 (kept): stage A's diodes carry a third of the side current (the shunt gate's copy of the pair cut from W 6.2 to W 5.1), which holds stage A's gain at 2.2 to 2.8 and stage B linear at 40 nA. Stage B has a W 16 L 4 diode carrying its whole side current and a W 2.6 L 4.8 MOS capacitor on each output. A new stage C, a copy of the old stage B with its gain of about 5, follows the filter, so the comparator sees the gain that it had before. The band reads 3.55, 3.10, 3.13 and 3.70 MHz with no ambient and 3.63, 3.25, 3.03 and 3.61 MHz at 0.5 uA (row decision_band). Stage C costs about 2 uW. At 1 uA the width distortion reads 19.95% at ss_cold, 11.2% at tt, 11.0% at ss_hot and 5.0% at ff_hot, and 40 nA is received without error at every corner. The model bench then read the noise at the decision at 3.05 nA at tt and 3.69 nA at ff_hot, against 4.27 and 6.93 nA, and the sensitivity at 34.9 and 39.2 nA, against 42.5 and 58.4 nA with the model as it stands now (model bench of 2026-12-23, extracted core, before the rail servo changed).
 
 ## Linear benches through a balanced comparator
 
@@ -245,3 +255,9 @@ The missing part was the comparator. With the tt transients of that run at a qua
 Attempt 2 (kept): the comparator is taken as one pole whose time constant is its delay on a 20 nA step, 15.7 ns at tt, on the noise and on the step response, and the chips are sampled 100 ns after the filtered response's half-way point. model_compare then read 0.8 at tt, 0.94 at ss_cold, 1.0 at ss_hot and 0.5 at ff_hot (see Model comparison).
 
 With both attempts the model's sensitivity at BER 1e-6 reads 42.5, 36.9, 45.2 and 58.4 nA at tt, ss_cold, ss_hot and ff_hot (model bench of 2026-12-23, model on the extracted core), so ss_cold now misses the stretch row's 30 nA as well.
+
+## Comparator window
+
+The comparator's comment claimed about 1.6 mV of hysteresis at the TIA output. That was the trip bench's reading before the offset loop, and most of it is the comparator's delay times the bench's ramp. The static window that the model separates from two ramp slopes reads 0.20 mV at tt, 0.35 mV at ss_cold, 0.28 mV at ss_hot and 0.04 mV at ff_hot with the decision filter and stage C (model's trip runs outside CI, 2026-12-23, extracted core). Referred to the input that is 0.4 to 0.6 nA, a tenth to a fifth of the noise at the decision, so half the window costs under 0.1 sigma of margin. At 40 nA the decision crosses the band of plus and minus one sigma in about 15 ns, shorter than the noise's own correlation time near 50 ns, so the window does not need to be larger to keep a crossing single.
+
+At ff_hot the window hardly exists. The lvt loads sit at a Vsd of 0.13 V there, under 4 UT, so the cross-coupled pair's gain stays under one. Attempt 1 (not kept): loads at four times the density (W 0.5 L 1) latched at ff_hot (0.40 mV) but gave 2.0 to 3.8 mV at the other corners before stage C existed. Attempt 2 (not kept): regular-threshold loads kept the latch at every corner (0.10 to 0.31 mV at k = 1.3), but the input pair then sat in triode at ff_hot (Vds 47 mV), the window did not grow with the cross-coupled ratio there, and the delay rose from 82 to 98 ns at tt. The comparator is kept as it was, and its comment now gives the measured window.

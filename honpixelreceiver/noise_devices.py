@@ -22,11 +22,12 @@ CONFIG = "noise/noise.toml"
 BENCH = "noise_devices"
 DEFAULT_ROOT = Path("build/noise")
 DEFAULT_RECORD = Path("doc/noise.md")
-DEFAULT_CORNERS = ("tt", "ss_hot")
+DEFAULT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 LINE = re.compile(r"^([io]noise_total)(?:[._](\S+))? = (\S+)$")
 
-# Instance paths below xdut.xcore, first match wins
+# Instance paths below xdut.xcore, first match wins. The rail's groups carry the names of
+# the model's rail terms and hold the same devices, so the two splits can be read together.
 GROUPS = (
     ("stage 1 input", ("xtia.xs1.xmn*",)),
     ("stage 1 diode", ("xtia.xs1.xmd*",)),
@@ -36,20 +37,27 @@ GROUPS = (
     ("Rf", ("xtia.xmrf",)),
     ("shunt-gate generator", ("xtia.xmcs1", "xbias.xmnics")),
     ("shunt-gate filter resistor", ("xbias.xrcs",)),
-    ("rail servo and pass devices", ("xbias.xm[1234]s", "xbias.xmts", "xbias.xmts2", "xbias.xmpass",
-                                     "xbias.xmpass3", "xbias.xmcpass", "xbias.xrzpass",
-                                     "xbias.xrtie", "xbias.xmcr*")),
-    ("stage replica and current reference", ("xbias.xreplica.*", "xbias.xmcsr", "xbias.xmncsr",
-                                             "xbias.xmpq*", "xbias.xmnq*")),
-    ("reference mirrors", ("xbias.xmnref[12]", "xbias.xmnp[12]", "xbias.xmpp[12]")),
-    ("Rf replica loop", ("xbias.xmpa", "xbias.xmpc", "xbias.xmcopy", "xbias.xrref", "xbias.xmnret",
-                         "xbias.xm[1234]r", "xbias.xmtr*", "xbias.xmcfb")),
+    ("servo pair", ("xbias.xm1s", "xbias.xm2s")),
+    ("servo mirror", ("xbias.xm3s",)),
+    ("servo output", ("xbias.xm4s",)),
+    ("servo tail", ("xbias.xmts*",)),
+    ("servo zero resistor", ("xbias.xrzpass",)),
+    ("pass devices", ("xbias.xmpass", "xbias.xmpass3")),
+    ("rail reservoirs and tie", ("xbias.xmcr*", "xbias.xmcpass", "xbias.xrtie")),
+    ("replica", ("xbias.xreplica.*", "xbias.xmcsr", "xbias.xmncsr", "xbias.xmnret", "xbias.xmpa",
+                 "xbias.xmpc")),
+    ("reference", ("xbias.xmpq*", "xbias.xmnq*", "xbias.xmnref[12]", "xbias.xmnp[12]",
+                   "xbias.xmpp[12]")),
+    ("Rf replica loop", ("xbias.xmcopy", "xbias.xrref", "xbias.xm[1234]r", "xbias.xmtr*", "xbias.xmcfb")),
     ("post amplifier", ("xpost.*", "xbias.xmpnpa", "xbias.xmnnpa", "xbias.xmnppa", "xbias.xmpppa")),
     ("ambient sink", ("xtia.xmsink",)),
-    ("ambient canceller", ("xbias.xm[1234]c*", "xbias.xmtc", "xbias.xmtc2")),
+    ("ambient canceller", ("xbias.xm[1234]c*", "xbias.xmtc*")),
     ("injector", ("xinj.*", "xbias.xmninj", "xbias.xmpinj")),
 )
+RAIL_GROUPS = ("servo pair", "servo mirror", "servo output", "servo tail", "servo zero resistor",
+               "pass devices", "replica", "reference")
 OTHER = "other"
+TESTBENCH = "testbench"
 
 GENERATOR_NAMES = {
     "id": "channel thermal",
@@ -163,7 +171,8 @@ def split_generator(name):
 
     MOS generators read m.xdut.xcore.xtia.xs1.xmn1.msky130_fd_pr__nfet_01v8_lvt.id, and the
     resistors that the simulation netlists put inside res_xhigh_po read
-    r.xdut.xcore.xbias.r.xrcs.rnoise_thermal.
+    r.xdut.xcore.xbias.r.xrcs.rnoise_thermal. The bench's own elements (rhold_thermal, the
+    resistor that holds the offset trim) keep their bare name.
     """
     for separator in (".", "_"):
         device, mark, kind = name.rpartition(separator)
@@ -171,6 +180,8 @@ def split_generator(name):
             break
     else:
         raise NoiseDevicesError(f"generator {name}: unknown kind")
+    if "." not in device:
+        return device, kind
     parts = device.split(".")
     if len(parts) < 4 or parts[1:3] != ["xdut", "xcore"]:
         raise NoiseDevicesError(f"generator {name}: not below xdut.xcore")
@@ -186,6 +197,8 @@ def kind_words(kind):
 
 
 def group_of(instance):
+    if "." not in instance:
+        return TESTBENCH
     for group, patterns in GROUPS:
         if any(fnmatchcase(instance, pattern) for pattern in patterns):
             return group
@@ -244,6 +257,12 @@ def group_shares(run):
     return sorted(rows, key=lambda row: (-row[2], row[0]))
 
 
+def rail_rms_na(run):
+    """Input rms (nA) of the rail's groups together, the figure the model's rail terms give."""
+    return 1e9 * math.sqrt(sum(generator.input_a2 for generator in run.generators
+                               if group_of(generator.instance) in RAIL_GROUPS))
+
+
 def flicker_share(run):
     return sum(generator.input_a2 for generator in run.generators
                if generator.kind.endswith("1overf")) / run.input_total_a2
@@ -280,6 +299,8 @@ def corner_section(run, root):
     lines += ["", "### By group", ""]
     lines += table(["Group", "Input noise (nA rms)", "Share of power (%)"],
                    [[group, f"{rms:.3f}", f"{100 * share:.1f}"] for group, rms, share in group_shares(run)])
+    lines += ["", f"The rail's groups ({', '.join(RAIL_GROUPS)}) make {rail_rms_na(run):.2f} nA rms "
+              "together, the figure that the model's rail terms give."]
     lines += ["", f"### The {TOP_COUNT} largest generators", ""]
     lines += table(["Instance", "Generator", "Group", "Input noise (nA rms)", "Share of power (%)"],
                    [[f"`{generator.instance}`", kind_words(generator.kind), group_of(generator.instance),

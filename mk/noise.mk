@@ -1,9 +1,9 @@
-# Input noise by device at tt and ss_hot, outside CI
+# Input noise by device at the four locked corners, outside CI
 
 NOISE_CONFIG  := noise/noise.toml
 NOISE_DIR     := build/noise
 NOISE_RECORD  := doc/noise.md
-NOISE_CORNERS := tt ss_hot
+NOISE_CORNERS := tt ss_cold ss_hot ff_hot
 
 noise-devices: netlists
 	rm -rf $(NOISE_DIR)

@@ -42,15 +42,19 @@ def copy_case(name, folder):
     ("m.xdut.xcore.xbias.xmnics.msky130_fd_pr__nfet_01v8_lvt.id", "xbias.xmnics", "id", "shunt-gate generator"),
     ("r.xdut.xcore.xbias.r.xrcs.rnoise_thermal", "xbias.xrcs", "body thermal", "shunt-gate filter resistor"),
     ("r.xdut.xcore.xbias.r.xrcs.rend2_thermal", "xbias.xrcs", "head thermal", "shunt-gate filter resistor"),
-    ("m.xdut.xcore.xbias.xm1s.msky130_fd_pr__nfet_01v8_lvt.id", "xbias.xm1s", "id", "rail servo and pass devices"),
-    ("m.xdut.xcore.xbias.xmpass3.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpass3", "id",
-     "rail servo and pass devices"),
-    ("r.xdut.xcore.xbias.r.xrzpass.rnoise_thermal", "xbias.xrzpass", "body thermal", "rail servo and pass devices"),
-    ("m.xdut.xcore.xbias.xreplica.xmn2.msky130_fd_pr__nfet_01v8_lvt.id", "xbias.xreplica.xmn2", "id",
-     "stage replica and current reference"),
-    ("m.xdut.xcore.xbias.xmpq7.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpq7", "id",
-     "stage replica and current reference"),
-    ("m.xdut.xcore.xbias.xmnref1.msky130_fd_pr__nfet_01v8.id", "xbias.xmnref1", "id", "reference mirrors"),
+    ("m.xdut.xcore.xbias.xm1s.msky130_fd_pr__nfet_01v8_lvt.id", "xbias.xm1s", "id", "servo pair"),
+    ("m.xdut.xcore.xbias.xm3s.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xm3s", "id", "servo mirror"),
+    ("m.xdut.xcore.xbias.xm4s.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xm4s", "id", "servo output"),
+    ("m.xdut.xcore.xbias.xmts4.msky130_fd_pr__nfet_01v8.id", "xbias.xmts4", "id", "servo tail"),
+    ("m.xdut.xcore.xbias.xmpass3.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpass3", "id", "pass devices"),
+    ("m.xdut.xcore.xbias.xmcr17.msky130_fd_pr__nfet_01v8.id", "xbias.xmcr17", "id", "rail reservoirs and tie"),
+    ("r.xdut.xcore.xbias.r.xrzpass.rnoise_thermal", "xbias.xrzpass", "body thermal", "servo zero resistor"),
+    ("m.xdut.xcore.xbias.xreplica.xmn2.msky130_fd_pr__nfet_01v8_lvt.id", "xbias.xreplica.xmn2", "id", "replica"),
+    ("m.xdut.xcore.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpa", "id", "replica"),
+    ("m.xdut.xcore.xbias.xmpq7.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpq7", "id", "reference"),
+    ("m.xdut.xcore.xbias.xmnref1.msky130_fd_pr__nfet_01v8.id", "xbias.xmnref1", "id", "reference"),
+    ("m.xdut.xcore.xbias.xmtc4.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmtc4", "id", "ambient canceller"),
+    ("rhold_thermal", "rhold", "thermal", "testbench"),
     ("m.xdut.xcore.xbias.xm3r.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xm3r", "id", "Rf replica loop"),
     ("r.xdut.xcore.xbias.r.xrref.rnoise_thermal", "xbias.xrref", "body thermal", "Rf replica loop"),
     ("m.xdut.xcore.xpost.xma1.msky130_fd_pr__nfet_01v8_lvt.id", "xpost.xma1", "id", "post amplifier"),
@@ -85,6 +89,22 @@ def test_device_totals_are_not_generators():
 
 
 # Sums and shares
+
+def test_rail_groups_sum_to_the_model_s_terms():
+    run = nd.read_run(CASES / "rail", "tt")
+    nd.check(run)
+    # pair 1.0, tail 0.25 and reference 0.75 of 4.5 (1e-18 A^2); stage 1 and the bench hold are not rail
+    assert nd.rail_rms_na(run) == pytest.approx(math.sqrt(2.0), rel=1e-9)
+    shares = {row[0]: row[1] for row in nd.group_shares(run)}
+    assert shares["testbench"] == pytest.approx(math.sqrt(0.5), rel=1e-9)
+    assert shares["servo tail"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_every_rail_group_is_a_group_once():
+    names = [group for group, _ in nd.GROUPS]
+    assert set(nd.RAIL_GROUPS) <= set(names)
+    assert len(set(names)) == len(names)
+
 
 def test_known_run():
     run = nd.read_run(CASES / "known", "tt")
@@ -197,6 +217,7 @@ def test_record(tmp_path):
     assert text.count("| stage 1 input | 2.000 | 57.1 |") == 2
     assert text.index("| stage 1 input | 2.000") < text.index("| Rf | 1.500 | 32.1 |")
     assert "reads 2.65 nA rms at the input" in text
+    assert "make 0.00 nA rms together" in text
     assert "--corner ss_hot -j 1 --samples 0" in text
 
 

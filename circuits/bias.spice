@@ -44,37 +44,63 @@ xrcs ics vcs vss sky130_fd_pr__res_xhigh_po w=0.35 l=290
 xccs vcs vtia sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * rail servo OTA
-xm1s servo_mirror vstar servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.2 uA a side, gm/ID 24 at L 4, offset near 2 mV
+xm1s servo_mirror vstar servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.32 uA a side, gm/ID 21 at L 4, offset near 2 mV
 xm2s servo vref servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3s servo_mirror servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 8 against drain-induced offset, the drains sit 0.3 V apart
-xm4s servo servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmts servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 0.4 uA in two units, for start-up within 10 us at ss_cold
+xm3s servo_mirror servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L 8 against drain-induced offset, W 2 keeps xm4s saturated under a high vpass at ff_hot
+xm4s servo servo_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail current and the zero resistor are set as a pair. Twice the current into half the
+* resistor keeps the crossover, lets the pass gates slew twice as fast at start-up and halves
+* the noise power that the pair's current puts across the resistor.
+xmts servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four units, 0.64 uA at tt with their drains near 0.1 V
 xmts2 servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmts3 servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmts4 servo_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pass devices
 xmpass vtia vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 26 : 7.5 like the rail loads (14 and 4 uA), about 0.25 V of Vsd at ss_cold
 xmpass3 vtia3 vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * rail tie
-* With the reservoir, 60 kohm is 0.7 us, so vtia3 stays a current source at the chip rate
+* With the reservoir, 25 kohm is 0.9 us, so vtia3 stays a current source at the chip rate
 * while the slow difference that the pass devices' mismatch and start-up leave is taken out.
-xrtie vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 60 kohm
+* At 60 kohm vtia3 held still under a 40 nA step, and the TIA's step at ff_hot overshot 4.6%
+* against 4.3%.
+xrtie vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.5 ; 25 kohm at tt
 
 * servo compensation
-* The dominant pole sits on the pass gates, and 510 kohm in series gives a zero near 100 kHz
-* that cancels the vtia pole and lets the gates slew.
-xrzpass vpass vpz vss sky130_fd_pr__res_xhigh_po w=0.35 l=75 ; 510 kohm
+* The dominant pole sits on the pass gates, and 270 kohm in series gives a zero near 170 kHz,
+* under the crossover (230 to 490 kHz over the corners), and lets the gates slew.
+xrzpass vpass vpz vss sky130_fd_pr__res_xhigh_po w=0.35 l=37 ; 270 kohm at tt
 xmcpass vdd vpz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3.4 pF to vdd
 
 * rail reservoirs
-xmcr1 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; five units on vtia, about 20 pF
+* Above the servo's crossover, noise at the pass gates reaches each rail as gm / (2 pi f C),
+* and stage 1's output follows vtia, so the reservoirs set the rail's share of the input
+* noise. Both rails move stage 1's gate in the same sense, so vtia3 grows with vtia.
+xmcr1 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 15 units on vtia, about 57 pF
 xmcr2 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmcr3 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmcr4 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmcr5 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmcr6 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; three units on vtia3, about 12 pF
-xmcr7 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmcr8 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr6 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr7 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr8 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr9 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr10 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr11 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr12 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr13 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr14 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr15 vss vtia vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr16 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; nine units on vtia3, about 34 pF
+xmcr17 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr18 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr19 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr20 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr21 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr22 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr23 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmcr24 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * Rf replica
 * The copy spans vstar to vstar + 50 mV, so its large-signal resistance reads about 9% above

@@ -61,13 +61,31 @@ def conductance(point, names, figures=("gm", "gds")):
     return sum(point(bias(name), figure) for name in names for figure in figures)
 
 
+def reservoir(point, rail):
+    """Gate capacitance of the MOS capacitors on a rail (gate on the rail, the rest on ground)."""
+    devices = [d for d in point.devices.values()
+               if "fet" in d.model and d.nets[1] == rail and d.nets[0] == d.nets[2] == d.nets[3] == "0"]
+    if not devices:
+        raise ModelError(f"no MOS reservoir on {rail}")
+    return sum(point(d.path, "cgg") for d in devices)
+
+
+def servo_tail(point):
+    """The servo OTA's tail devices, every transistor with its drain on the tail node."""
+    paths = [d.path for d in point.devices.values() if "fet" in d.model and d.nets[0] == bias("servo_tail")]
+    if not paths:
+        raise ModelError("no tail device on the rail servo's tail node")
+    return paths
+
+
 def rail_terms(tia, point, freq, temp):
     """Gate-referred densities (V^2/Hz against freq) of the rail servo and what it compares.
 
     The servo holds the replica's vstar on vref through the pass gates, so its OTA, the
     replica and the reference chain all move vtia, and the rail moves each stage's output
     through its loads. Stage 3 sits on vtia3, which has its own pass device and reservoir
-    and a tie to vtia.
+    and a tie to vtia. The reservoirs and the OTA's tail are found by their connections, so
+    their unit count is free.
     """
     s = 2j * np.pi * np.asarray(freq)
     first, second, third = (stage_figures(stage, point) for stage in tia.stages)
@@ -125,11 +143,9 @@ def rail_terms(tia, point, freq, temp):
               + 1 / (r_zero + 1 / (s * point(bias("xmcpass"), "cgg"))))
     gm_pass, gm_pass3 = point(bias("xmpass"), "gm"), point(bias("xmpass3"), "gm")
     y_tia = (sum(point(d.path, "gds") for stage in tia.stages[:2] for d in stage.inputs)
-             + point(bias("xmpass"), "gds")
-             + s * sum(point(bias(f"xmcr{index}"), "cgg") for index in range(1, 6)))
+             + point(bias("xmpass"), "gds") + s * reservoir(point, tia.stages[0].rail))
     y_tia3 = (sum(point(d.path, "gds") for d in tia.stages[2].inputs)
-              + point(bias("xmpass3"), "gds")
-              + s * sum(point(bias(f"xmcr{index}"), "cgg") for index in range(6, 9)))
+              + point(bias("xmpass3"), "gds") + s * reservoir(point, tia.stages[2].rail))
 
     def rails(into_gate, into_tia, into_tia3):
         """vtia and vtia3 for currents injected at the pass gates and the two rails."""
@@ -165,7 +181,7 @@ def rail_terms(tia, point, freq, temp):
         "servo pair": noise("xm1s", "xm2s") * np.abs(to_gate((1 + mirror) / 2)) ** 2,
         "servo mirror": noise("xm3s") * np.abs(to_gate(mirror)) ** 2,
         "servo output": noise("xm4s") * np.abs(to_gate(1)) ** 2,
-        "servo tail": noise("xmts", "xmts2") * np.abs(to_gate((1 - mirror) / 2)) ** 2,
+        "servo tail": point.total_noise(servo_tail(point), temp) * np.abs(to_gate((1 - mirror) / 2)) ** 2,
         "servo zero resistor": 4 * BOLTZMANN * (temp + 273.15) * r_zero
         * np.abs(to_gate(zero)) ** 2,
         "pass devices": noise("xmpass") * np.abs(to_gate(into_tia=1)) ** 2

@@ -218,6 +218,7 @@ def test_record(tmp_path):
     assert text.index("| stage 1 input | 2.000") < text.index("| Rf | 1.500 | 32.1 |")
     assert "reads 2.65 nA rms at the input" in text
     assert "make 0.00 nA rms together" in text
+    assert "from the schematic at tt and ss_hot," in text
     assert "--corner ss_hot -j 1 --samples 0" in text
 
 

@@ -229,3 +229,29 @@ Attempt 1 (not kept): 1 F on the trim, which only froze the loop. Sample 39 reco
 Attempt 2 (not kept): the trim tied to the fixed sink's gate through 1 kohm, the state at power-up. The mismatch samples were decided by their own offset and read as before the loop (51.75 deg at tt, 56.7 deg at ss_hot), but the nominal corners have almost no offset, and pm_rail at ss_cold with 0.5 uA ambient read 44.5 deg against 64.9 deg with the trim 40 mV to either side.
 
 Every bench that linearises the pixel (the four loop benches, droop, response, noise and noise_devices) now holds the trim 20 mV above the value that its operating point settles to, as the trip bench does for its gain, so the comparator is decided, and pm_tia_mismatch reads 51.7 deg at tt and 56.7 deg at ss_hot again. The model's figures deck and the comparison's noise deck hold it 5 mV above, which decides the comparator but leaves the post amplifier's gain as at the balance, since the model reads that gain. With the comparator decided, the model's decision noise at tt rose from 3.7 to 4.3 nA, and model_compare went from 0.40 to 1.0 (15.6 nA, 16 errors in 1,600 chips). The balanced comparator had been shaping both the model's transfer and the comparison's noise. The model's step deck holds the trim at the settled value, since its transient decides the comparator by itself.
+
+## Noise by device with the trim held
+
+`make noise-devices` stopped with "generator rhold_1overf: not below xdut.xcore" once the noise benches held the offset trim. The hold resistor belongs to the bench, so its generators carry no `xdut.xcore` path. The reader now takes a generator with a bare name as a testbench element and lists it in a group of its own, so the sum check still sees every generator.
+
+## Rail noise in band
+
+The rail servo, its reference and its zero resistor made 1.84 nA of the input noise at tt and 2.10 nA at ss_cold (model bench, extracted core), against 0.8 nA at every corner. The servo crossed over at 0.75 to 1.3 MHz, inside the band, so its OTA, its reference and the replica moved `vtia` there almost unattenuated, and the pair's noise current and the zero resistor's own noise reached the pass gates through 510 kohm. Every such generator reaches the rails above the crossover as gm / (2 pi f C) of the pass devices, so the reservoir and the current into the zero resistor are the levers. Start-up is the limit on both, since the pass gates slew on the compensation capacitor and the pixel's late settling moves the offset trim in the dark. The figures below are from `signoff sim` runs of 2026-12-23 on the extracted core, the noise from the model's rail terms.
+
+Attempt 1 (not kept): reservoirs three times larger (15 units on `vtia`, 9 on `vtia3`) with the servo unchanged. The rail terms fell to 0.71 nA at ss_cold, but start-up took 9.4 us there and the trim did not settle within 6 mV, because it walked 11 mV after `vout` crept back to `vstar`. With `vtia`'s reservoir alone tripled the rail read 0.95 nA, since `vtia3` moves stage 1's gate in the same sense as `vtia`.
+
+Attempt 2 (not kept): 0.3 pF of MIM on the pass gates, a pole near 1.5 MHz above the crossover, with both reservoirs doubled. The input noise by .noise fell from 1.89 to 1.62 nA at ss_cold, but start-up took 10.1 us, because the gates could no longer jump by the tail current across the zero resistor.
+
+Attempt 3 (not kept): 210 kohm of source degeneration on each side of the servo pair. The crossover fell to 170 kHz at ss_cold, and start-up took 11.8 us, because the rails' final approach follows the slower loop.
+
+Attempt 4 (not kept): the compensation capacitor returned to a diode-connected replica of the pass device, or split between vdd and vss, so that the gates start near their final voltage. The slewing was gone, but start-up still took 9.7 to 9.8 us at ss_cold, because `vtia3` overshot while `vfb` was rising and then settled on the slow loop.
+
+Attempt 5 (not kept): pass devices of half the width (W 13 and 3.75). The rail terms read 0.50 nA at ss_cold, but start-up took 8.5 us and the trim again walked out of its band.
+
+Attempt 6 (not kept): reservoirs tripled, twice the servo tail (four units) into half the zero resistor (270 kohm at tt) and a W 2 servo mirror, so that the output device stays saturated at ff_hot. Start-up improved to 7.4 us at ss_cold and every row was met but one: the TIA's 40 nA step at ff_hot with 0.5 uA of ambient overshot 4.64% against 4.3%. With the old rail, `vtia3` sagged about 4 mV within the 400 ns step, which added to the settled step and hid part of the TIA's own overshoot. The overshoot grew with `vtia`'s reservoir (3.6% with 8 units, 4.4% with 12 and 4.6% with 15) and much more when `vtia3`'s reservoir was small (7.1% with 3 units).
+
+Attempt 7 (not kept): 12 units on each rail with three times the servo tail. The overshoot read 4.30% and the rail terms 0.63 nA at ss_cold, but the trim walked out of its band at ss_cold.
+
+Attempt 8 (kept): attempt 6 with the rail tie at 25 kohm instead of 60 kohm, so that the tie's time constant stays near 0.9 us with the larger `vtia3` reservoir. The overshoot at ff_hot reads 4.19%, start-up 6.0 us at ss_cold, and the rail terms 0.54, 0.62, 0.57 and 0.52 nA at tt, ss_cold, ss_hot and ff_hot (`make noise-devices` on the schematic core: 0.51, 0.68, 0.45 and 0.41 nA). The overload distortion at 1 uA fell to 13.0% at ss_cold, the worst corner, against 19.0% before. The reservoirs take about 12,000 um² against 4,000 um² before, and the pixel draws 70.8 uW at tt against 70.1 uW.
+
+The trim's walk in the dark after power-up decides the start-up row of the offset loop, and it passed or failed at ss_cold from one attempt to the next. `vout` creeps back to `vstar` over about 15 us after power-up, as the shunt-gate filter (about 4 us at ss_cold) settles from the rail's rise, and while the creep lasts the decision reads dark and the pump raises the trim faster than it can lower it (see Offset loop start-up). A filter resistor of half the value shortened the creep but did not stop the walk and was not kept. This is not fixed.

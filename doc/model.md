@@ -49,8 +49,8 @@ its operating point,
     S_id = 4 k T ((rnoia (gm + gmbs) + gds)^2 - (rnoib (gm + gmbs + gds))^2) / (id / vdseff)
 
 which matches the .noise of a single device to 1%. Flicker noise is left out. The device
-split of the noise bench (`doc/noise.md`) puts it at 0.8% of the input power at tt and 0.5%
-at ss_hot.
+split of the noise bench (`doc/noise.md`) puts it at 0.7% of the input power at tt and at
+most 1.2% (ss_cold).
 
 The stages are referred in the usual way. A stage's input devices have the sum `gm` of their
 units, its output the conductance of the diodes, the shunts' gds and the inputs' gds, and its
@@ -59,15 +59,17 @@ stage 3's by `gm3 A1 A2`.
 
 The rail servo is solved as a small network at each frequency. The pass gates' node has the
 OTA's output conductance, the pass gates' capacitance and the compensation branch (its
-resistor in series with the MOS capacitor). `vtia` and `vtia3` each have their reservoir, the
-pass device's transconductance from the gate and the 60 kohm tie between them. The loop
-closes through the replica, whose `vstar` follows `vtia` by `k = g_up / g_star`, where the
-shunt generator's unit at `vstar` gives a negative conductance of about half the input units'
-gm. The OTA's mirror has its own pole. The OTA's devices, the compensation resistor, the pass
-devices, the replica and the reference chain (ibias, pbias and vref, each generator with its
-effect on both `vstar` and `vref`) are sources in this network. Each rail voltage reaches
-stage 1's gate as the stages' outputs follow the rail (`-c1/A1 + c2/(A1 A2) - c3/(A1 A2 A3)`,
-with stage 3's shunt seeing `vtia3 - vtia` because its gate is made against `vtia`).
+resistor in series with the MOS capacitor). `vtia` and `vtia3` each have their reservoir
+(every MOS capacitor with its gate on that rail and its channel on ground), the pass device's
+transconductance from the gate and the tie between them. The loop closes through the replica,
+whose `vstar` follows `vtia` by `k = g_up / g_star`, where the shunt generator's unit at
+`vstar` gives a negative conductance of about half the input units' gm. The OTA's mirror has
+its own pole. The OTA's devices (its tail is every device with its drain on the tail node),
+the compensation resistor, the pass devices, the replica and the reference chain (ibias, pbias
+and vref, each generator with its effect on both `vstar` and `vref`) are sources in this
+network. Each rail voltage reaches stage 1's gate as the stages' outputs follow the rail
+(`-c1/A1 + c2/(A1 A2) - c3/(A1 A2 A3)`, with stage 3's shunt seeing `vtia3 - vtia` because
+its gate is made against `vtia`).
 
 The model assumes that the shunt gates follow `vtia` above the 80 kHz corner of their filter,
 so that a rail step moves a shunt's current only through its gds. The planted fault

@@ -64,8 +64,11 @@ xmpass3 vtia3 vpass vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.18 as=2.1
 * With the reservoir, 25 kohm is 0.9 us, so vtia3 stays a current source at the chip rate
 * while the slow difference that the pass devices' mismatch and start-up leave is taken out.
 * At 60 kohm vtia3 held still under a 40 nA step, and the TIA's step at ff_hot overshot 4.6%
-* against 4.3%.
-xrtie vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.5 ; 25 kohm at tt
+* against 4.3%. The tie is three L 10 units in parallel, because a single L 3.5 resistor gave
+* gmin stepping a false operating point with its body at tens of volts.
+xrtie1 vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 25 kohm together at tt
+xrtie2 vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
+xrtie3 vtia vtia3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
 
 * servo compensation
 * The dominant pole sits on the pass gates, and 270 kohm in series gives a zero near 170 kHz,
@@ -151,7 +154,7 @@ xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * operating point start
 * The poly body expression overflows when gmin stepping passes through large voltages, so
 * the operating point starts near the real one (tt).
-.nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie.t1)=1.12 v(xrtie.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
+.nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie1.t1)=1.12 v(xrtie1.t2)=1.12 v(xrtie2.t1)=1.12 v(xrtie2.t2)=1.12 v(xrtie3.t1)=1.12 v(xrtie3.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 .nodeset v(vstar)=0.545 v(vref)=0.545 v(vcsr)=0.55 v(rc)=0.6 v(ra)=0.6 v(xrref.t1)=0.6 v(xrref.t2)=0.545 v(vfb)=1.25 v(pbias)=1.05 v(ibias)=0.68
 .nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55
 .ends

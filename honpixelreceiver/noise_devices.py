@@ -43,7 +43,7 @@ GROUPS = (
     ("servo tail", ("xbias.xmts*",)),
     ("servo zero resistor", ("xbias.xrzpass",)),
     ("pass devices", ("xbias.xmpass", "xbias.xmpass3")),
-    ("rail reservoirs and tie", ("xbias.xmcr*", "xbias.xmcpass", "xbias.xrtie")),
+    ("rail reservoirs and tie", ("xbias.xmcr*", "xbias.xmcpass", "xbias.xrtie*")),
     ("replica", ("xbias.xreplica.*", "xbias.xmcsr", "xbias.xmncsr", "xbias.xmnret", "xbias.xmpa",
                  "xbias.xmpc")),
     ("reference", ("xbias.xmpq*", "xbias.xmnq*", "xbias.xmnref[12]", "xbias.xmnp[12]",

@@ -54,6 +54,7 @@ def copy_case(name, folder):
     ("m.xdut.xcore.xbias.xmpq7.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmpq7", "id", "reference"),
     ("m.xdut.xcore.xbias.xmnref1.msky130_fd_pr__nfet_01v8.id", "xbias.xmnref1", "id", "reference"),
     ("m.xdut.xcore.xbias.xmtc4.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmtc4", "id", "ambient canceller"),
+    ("r.xdut.xcore.xbias.r.xrtie2.rnoise_thermal", "xbias.xrtie2", "body thermal", "rail reservoirs and tie"),
     ("rhold_thermal", "rhold", "thermal", "testbench"),
     ("m.xdut.xcore.xbias.xm3r.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xm3r", "id", "Rf replica loop"),
     ("r.xdut.xcore.xbias.r.xrref.rnoise_thermal", "xbias.xrref", "body thermal", "Rf replica loop"),

@@ -9,17 +9,21 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 
 class Point:
-    def __init__(self, devices, cgg):
+    def __init__(self, devices, cgg, resistors=None):
         self.devices = {device.path: device for device in devices}
         self.cgg = cgg
+        self.resistors = resistors or {}
 
     def __call__(self, path, figure):
         assert figure == "cgg"
         return self.cgg[path]
 
+    def resistor(self, path):
+        return self.resistors[path]
 
-def device(name, nets):
-    return Device(f"{BIAS}.{name}", NFET, tuple(nets), {})
+
+def device(name, nets, model=NFET):
+    return Device(f"{BIAS}.{name}", model, tuple(nets), {})
 
 
 RAIL = "xdut.xcore.vtia"
@@ -61,3 +65,24 @@ def test_the_tail_is_every_drain_on_the_tail_node():
 def test_a_missing_tail_fails():
     with pytest.raises(ModelError, match="no tail device"):
         noise.servo_tail(Point(DEVICES[:4], CGG))
+
+
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+TIES = [
+    device("xrtie1", (RAIL, OTHER_RAIL, "0"), RESISTOR),
+    device("xrtie2", (OTHER_RAIL, RAIL, "0"), RESISTOR),
+    # a resistor from one rail elsewhere is no part of the tie
+    device("xrload", (RAIL, "xdut.xcore.vcs", "0"), RESISTOR),
+]
+TIE_VALUES = {f"{BIAS}.xrtie1": 30e3, f"{BIAS}.xrtie2": 60e3, f"{BIAS}.xrload": 1e3}
+
+
+def test_tie_takes_its_resistors_in_parallel_either_way_round():
+    point = Point(TIES, {}, TIE_VALUES)
+    assert noise.rail_tie(point, RAIL, OTHER_RAIL) == pytest.approx(20e3, rel=1e-12)
+    assert noise.rail_tie(point, OTHER_RAIL, RAIL) == pytest.approx(20e3, rel=1e-12)
+
+
+def test_rails_without_a_tie_fail():
+    with pytest.raises(ModelError, match="no resistor ties"):
+        noise.rail_tie(Point(TIES[2:], {}, TIE_VALUES), RAIL, OTHER_RAIL)

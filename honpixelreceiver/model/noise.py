@@ -70,6 +70,15 @@ def reservoir(point, rail):
     return sum(point(d.path, "cgg") for d in devices)
 
 
+def rail_tie(point, rail, rail3):
+    """Resistance of the tie between the two rails, its resistors taken in parallel."""
+    paths = [d.path for d in point.devices.values()
+             if "res" in d.model and set(d.nets[:2]) == {rail, rail3}]
+    if not paths:
+        raise ModelError(f"no resistor ties {rail} to {rail3}")
+    return 1 / sum(1 / point.resistor(path) for path in paths)
+
+
 def servo_tail(point):
     """The servo OTA's tail devices, every transistor with its drain on the tail node."""
     paths = [d.path for d in point.devices.values() if "fet" in d.model and d.nets[0] == bias("servo_tail")]
@@ -137,7 +146,7 @@ def rail_terms(tia, point, freq, temp):
 
     # pass gates, compensation and rails
     r_zero = point.resistor(bias("xrzpass"))
-    r_tie = point.resistor(bias("xrtie"))
+    r_tie = rail_tie(point, tia.stages[0].rail, tia.stages[2].rail)
     y_gate = (point(bias("xm2s"), "gds") + point(bias("xm4s"), "gds")
               + s * (point(bias("xmpass"), "cgg") + point(bias("xmpass3"), "cgg"))
               + 1 / (r_zero + 1 / (s * point(bias("xmcpass"), "cgg"))))

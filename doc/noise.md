@@ -8,7 +8,7 @@ Each generator's share is its input-referred power over the input total, and a g
 
 ## tt
 
-The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 1.92 nA rms at the input and 0.834 mV rms at `vout`. Its 2385 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.7% of the input power.
+The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 1.92 nA rms at the input and 0.834 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.7% of the input power.
 
 ### By group
 
@@ -19,7 +19,7 @@ The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner
 | stage 2 | 0.560 | 8.5 |
 | stage 1 shunt | 0.555 | 8.4 |
 | Rf | 0.371 | 3.7 |
-| servo pair | 0.342 | 3.2 |
+| servo pair | 0.341 | 3.2 |
 | reference | 0.228 | 1.4 |
 | stage 3 | 0.183 | 0.9 |
 | servo zero resistor | 0.163 | 0.7 |
@@ -32,7 +32,7 @@ The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner
 | shunt-gate generator | 0.021 | 0.0 |
 | Rf replica loop | 0.012 | 0.0 |
 | ambient canceller | 0.009 | 0.0 |
-| rail reservoirs and tie | 0.007 | 0.0 |
+| rail reservoirs and tie | 0.008 | 0.0 |
 | post amplifier | 0.007 | 0.0 |
 | other | 0.000 | 0.0 |
 | ambient sink | 0.000 | 0.0 |
@@ -58,7 +58,7 @@ The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zer
 
 ## ss_cold
 
-The run at ss, 1.62 V, -40 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_cold -j 1 --samples 0 --out build/noise/ss_cold`) reads 1.67 nA rms at the input and 0.756 mV rms at `vout`. Its 2385 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.1 mV from `vstar`. Flicker makes 1.2% of the input power.
+The run at ss, 1.62 V, -40 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_cold -j 1 --samples 0 --out build/noise/ss_cold`) reads 1.67 nA rms at the input and 0.756 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.1 mV from `vstar`. Flicker makes 1.2% of the input power.
 
 ### By group
 
@@ -108,7 +108,7 @@ The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zer
 
 ## ss_hot
 
-The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.51 nA rms at the input and 1.027 mV rms at `vout`. Its 2385 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
+The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.51 nA rms at the input and 1.027 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
 
 ### By group
 
@@ -133,7 +133,7 @@ The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml 
 | post amplifier | 0.012 | 0.0 |
 | Rf replica loop | 0.010 | 0.0 |
 | ambient canceller | 0.008 | 0.0 |
-| rail reservoirs and tie | 0.007 | 0.0 |
+| rail reservoirs and tie | 0.008 | 0.0 |
 | ambient sink | 0.005 | 0.0 |
 | other | 0.000 | 0.0 |
 | injector | 0.000 | 0.0 |
@@ -158,7 +158,7 @@ The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zer
 
 ## ff_hot
 
-The run at ff, 1.98 V, 125 C, res low, cap low (`signoff sim noise/noise.toml noise_devices --corner ff_hot -j 1 --samples 0 --out build/noise/ff_hot`) reads 2.39 nA rms at the input and 0.786 mV rms at `vout`. Its 2385 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.6 mV from `vstar`. Flicker makes 0.4% of the input power.
+The run at ff, 1.98 V, 125 C, res low, cap low (`signoff sim noise/noise.toml noise_devices --corner ff_hot -j 1 --samples 0 --out build/noise/ff_hot`) reads 2.39 nA rms at the input and 0.786 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.6 mV from `vstar`. Flicker makes 0.4% of the input power.
 
 ### By group
 

@@ -252,6 +252,8 @@ Attempt 6 (not kept): reservoirs tripled, twice the servo tail (four units) into
 
 Attempt 7 (not kept): 12 units on each rail with three times the servo tail. The overshoot read 4.30% and the rail terms 0.63 nA at ss_cold, but the trim walked out of its band at ss_cold.
 
-Attempt 8 (kept): attempt 6 with the rail tie at 25 kohm instead of 60 kohm, so that the tie's time constant stays near 0.9 us with the larger `vtia3` reservoir. The overshoot at ff_hot reads 4.19%, start-up 6.0 us at ss_cold, and the rail terms 0.54, 0.62, 0.57 and 0.52 nA at tt, ss_cold, ss_hot and ff_hot (`make noise-devices` on the schematic core: 0.51, 0.68, 0.45 and 0.41 nA). The overload distortion at 1 uA fell to 13.0% at ss_cold, the worst corner, against 19.0% before. The reservoirs take about 12,000 um² against 4,000 um² before, and the pixel draws 70.8 uW at tt against 70.1 uW.
+Attempt 8 (not kept): attempt 6 with the rail tie at 25 kohm, one resistor of L 3.5. The rows were met, but in 3 of the 100 mismatch samples of the TIA loop at ss_hot gmin stepping found a false operating point with the tie's body at -23 and +35 V (`vout` 6.4 V from `vstar`), which the simulator's hsa compatibility mode reaches and a plain run does not.
+
+Attempt 9 (kept): the 25 kohm tie made of three L 10 units in parallel, the length of the old tie, so that the tie's time constant stays near 0.9 us with the larger `vtia3` reservoir. The overshoot at ff_hot reads 4.17%, start-up at most 6.4 us (ss_hot), and the rail terms 0.54, 0.62, 0.57 and 0.52 nA at tt, ss_cold, ss_hot and ff_hot (`make noise-devices` on the schematic core: 0.51, 0.68, 0.45 and 0.41 nA). The overload distortion at 1 uA fell to 13.0% at ss_cold, the worst corner, against 19.0% before. The reservoirs take about 12,000 um² against 4,000 um² before, and the pixel draws 70.8 uW at tt against 70.1 uW. Over the 100 mismatch samples the TIA loop keeps 54.1 deg at tt (sample 9) and 59.4 deg at ss_hot, and the mismatch row gives no error in its 40 runs.
 
 The trim's walk in the dark after power-up decides the start-up row of the offset loop, and it passed or failed at ss_cold from one attempt to the next. `vout` creeps back to `vstar` over about 15 us after power-up, as the shunt-gate filter (about 4 us at ss_cold) settles from the rail's rise, and while the creep lasts the decision reads dark and the pump raises the trim faster than it can lower it (see Offset loop start-up). A filter resistor of half the value shortened the creep but did not stop the walk and was not kept. This is not fixed.

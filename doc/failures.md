@@ -257,3 +257,7 @@ Attempt 8 (not kept): attempt 6 with the rail tie at 25 kohm, one resistor of L 
 Attempt 9 (kept): the 25 kohm tie made of three L 10 units in parallel, the length of the old tie, so that the tie's time constant stays near 0.9 us with the larger `vtia3` reservoir. The overshoot at ff_hot reads 4.17%, start-up at most 6.4 us (ss_hot), and the rail terms 0.54, 0.62, 0.57 and 0.52 nA at tt, ss_cold, ss_hot and ff_hot (`make noise-devices` on the schematic core: 0.51, 0.68, 0.45 and 0.41 nA). The overload distortion at 1 uA fell to 13.0% at ss_cold, the worst corner, against 19.0% before. The reservoirs take about 12,000 um² against 4,000 um² before, and the pixel draws 70.8 uW at tt against 70.1 uW. Over the 100 mismatch samples the TIA loop keeps 54.1 deg at tt (sample 9) and 59.4 deg at ss_hot, and the mismatch row gives no error in its 40 runs.
 
 The trim's walk in the dark after power-up decides the start-up row of the offset loop, and it passed or failed at ss_cold from one attempt to the next. `vout` creeps back to `vstar` over about 15 us after power-up, as the shunt-gate filter (about 4 us at ss_cold) settles from the rail's rise, and while the creep lasts the decision reads dark and the pump raises the trim faster than it can lower it (see Offset loop start-up). A filter resistor of half the value shortened the creep but did not stop the walk and was not kept. This is not fixed.
+
+## Planted model-noise fault after the quiet rail (open)
+
+The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capacitor to ground, so the shunts see the rail's noise between gate and source, which the model takes to be held out. With the rail terms at 0.5 to 0.6 nA it no longer parts the model from .noise by 20%: the model bench with the fault applied reads 7.0, 17.4, 3.9 and 2.3% at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of 2026-12-23, extracted core). Three other single faults in the bias block were tried and none was caught either: the filter resistor at 1% of its length (6.2% at tt), the filter capacitor left out (4.8%), and the compensation capacitor returned to `vtia` (1.3%). The fault needs another aim, on a part of the model that still carries a large share of the noise. This is not fixed.

@@ -261,3 +261,35 @@ With both attempts the model's sensitivity at BER 1e-6 reads 42.5, 36.9, 45.2 an
 The comparator's comment claimed about 1.6 mV of hysteresis at the TIA output. That was the trip bench's reading before the offset loop, and most of it is the comparator's delay times the bench's ramp. The static window that the model separates from two ramp slopes reads 0.20 mV at tt, 0.35 mV at ss_cold, 0.28 mV at ss_hot and 0.04 mV at ff_hot with the decision filter and stage C (model's trip runs outside CI, 2026-12-23, extracted core). Referred to the input that is 0.4 to 0.6 nA, a tenth to a fifth of the noise at the decision, so half the window costs under 0.1 sigma of margin. At 40 nA the decision crosses the band of plus and minus one sigma in about 15 ns, shorter than the noise's own correlation time near 50 ns, so the window does not need to be larger to keep a crossing single.
 
 At ff_hot the window hardly exists. The lvt loads sit at a Vsd of 0.13 V there, under 4 UT, so the cross-coupled pair's gain stays under one. Attempt 1 (not kept): loads at four times the density (W 0.5 L 1) latched at ff_hot (0.40 mV) but gave 2.0 to 3.8 mV at the other corners before stage C existed. Attempt 2 (not kept): regular-threshold loads kept the latch at every corner (0.10 to 0.31 mV at k = 1.3), but the input pair then sat in triode at ff_hot (Vds 47 mV), the window did not grow with the cross-coupled ratio there, and the delay rose from 82 to 98 ns at tt. The comparator is kept as it was, and its comment now gives the measured window.
+
+## Noise by device with the trim held
+
+`make noise-devices` stopped with "generator rhold_1overf: not below xdut.xcore" once the noise benches held the offset trim. The hold resistor belongs to the bench, so its generators carry no `xdut.xcore` path. The reader now takes a generator with a bare name as a testbench element and lists it in a group of its own, so the sum check still sees every generator.
+
+## Rail noise in band
+
+The rail servo, its reference and its zero resistor made 1.84 nA of the input noise at tt and 2.10 nA at ss_cold (model bench, extracted core), against 0.8 nA at every corner. The servo crossed over at 0.75 to 1.3 MHz, inside the band, so its OTA, its reference and the replica moved `vtia` there almost unattenuated, and the pair's noise current and the zero resistor's own noise reached the pass gates through 510 kohm. Every such generator reaches the rails above the crossover as gm / (2 pi f C) of the pass devices, so the reservoir and the current into the zero resistor are the levers. Start-up is the limit on both, since the pass gates slew on the compensation capacitor and the pixel's late settling moves the offset trim in the dark. The figures below are from `signoff sim` runs of 2026-12-23 on the extracted core, the noise from the model's rail terms.
+
+Attempt 1 (not kept): reservoirs three times larger (15 units on `vtia`, 9 on `vtia3`) with the servo unchanged. The rail terms fell to 0.71 nA at ss_cold, but start-up took 9.4 us there and the trim did not settle within 6 mV, because it walked 11 mV after `vout` crept back to `vstar`. With `vtia`'s reservoir alone tripled the rail read 0.95 nA, since `vtia3` moves stage 1's gate in the same sense as `vtia`.
+
+Attempt 2 (not kept): 0.3 pF of MIM on the pass gates, a pole near 1.5 MHz above the crossover, with both reservoirs doubled. The input noise by .noise fell from 1.89 to 1.62 nA at ss_cold, but start-up took 10.1 us, because the gates could no longer jump by the tail current across the zero resistor.
+
+Attempt 3 (not kept): 210 kohm of source degeneration on each side of the servo pair. The crossover fell to 170 kHz at ss_cold, and start-up took 11.8 us, because the rails' final approach follows the slower loop.
+
+Attempt 4 (not kept): the compensation capacitor returned to a diode-connected replica of the pass device, or split between vdd and vss, so that the gates start near their final voltage. The slewing was gone, but start-up still took 9.7 to 9.8 us at ss_cold, because `vtia3` overshot while `vfb` was rising and then settled on the slow loop.
+
+Attempt 5 (not kept): pass devices of half the width (W 13 and 3.75). The rail terms read 0.50 nA at ss_cold, but start-up took 8.5 us and the trim again walked out of its band.
+
+Attempt 6 (not kept): reservoirs tripled, twice the servo tail (four units) into half the zero resistor (270 kohm at tt) and a W 2 servo mirror, so that the output device stays saturated at ff_hot. Start-up improved to 7.4 us at ss_cold and every row was met but one: the TIA's 40 nA step at ff_hot with 0.5 uA of ambient overshot 4.64% against 4.3%. With the old rail, `vtia3` sagged about 4 mV within the 400 ns step, which added to the settled step and hid part of the TIA's own overshoot. The overshoot grew with `vtia`'s reservoir (3.6% with 8 units, 4.4% with 12 and 4.6% with 15) and much more when `vtia3`'s reservoir was small (7.1% with 3 units).
+
+Attempt 7 (not kept): 12 units on each rail with three times the servo tail. The overshoot read 4.30% and the rail terms 0.63 nA at ss_cold, but the trim walked out of its band at ss_cold.
+
+Attempt 8 (not kept): attempt 6 with the rail tie at 25 kohm, one resistor of L 3.5. The rows were met, but in 3 of the 100 mismatch samples of the TIA loop at ss_hot gmin stepping found a false operating point with the tie's body at -23 and +35 V (`vout` 6.4 V from `vstar`), which the simulator's hsa compatibility mode reaches and a plain run does not.
+
+Attempt 9 (kept): the 25 kohm tie made of three L 10 units in parallel, the length of the old tie, so that the tie's time constant stays near 0.9 us with the larger `vtia3` reservoir. The overshoot at ff_hot reads 4.17%, start-up at most 6.4 us (ss_hot), and the rail terms 0.54, 0.62, 0.57 and 0.52 nA at tt, ss_cold, ss_hot and ff_hot (`make noise-devices` on the schematic core: 0.51, 0.68, 0.45 and 0.41 nA). The overload distortion at 1 uA fell to 13.0% at ss_cold, the worst corner, against 19.0% before. The reservoirs take about 12,000 um² against 4,000 um² before, and the pixel draws 70.8 uW at tt against 70.1 uW. Over the 100 mismatch samples the TIA loop keeps 54.1 deg at tt (sample 9) and 59.4 deg at ss_hot, and the mismatch row gives no error in its 40 runs.
+
+The trim's walk in the dark after power-up decides the start-up row of the offset loop, and it passed or failed at ss_cold from one attempt to the next. `vout` creeps back to `vstar` over about 15 us after power-up, as the shunt-gate filter (about 4 us at ss_cold) settles from the rail's rise, and while the creep lasts the decision reads dark and the pump raises the trim faster than it can lower it (see Offset loop start-up). A filter resistor of half the value shortened the creep but did not stop the walk and was not kept. This is not fixed.
+
+## Planted model-noise fault after the quiet rail (open)
+
+The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capacitor to ground, so the shunts see the rail's noise between gate and source, which the model takes to be held out. With the rail terms at 0.5 to 0.6 nA it no longer parts the model from .noise by 20%: the model bench with the fault applied reads 7.0, 17.4, 3.9 and 2.3% at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of 2026-12-23, extracted core). Three other single faults in the bias block were tried and none was caught either: the filter resistor at 1% of its length (6.2% at tt), the filter capacitor left out (4.8%), and the compensation capacitor returned to `vtia` (1.3%). The fault needs another aim, on a part of the model that still carries a large share of the noise. This is not fixed.

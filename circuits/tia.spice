@@ -7,20 +7,23 @@
 
 * shunt gate generator
 * Its gate returns through the filter in the bias block as vcs.
-xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA, the shunts' density, mirrored 1 : 2 into each stage
+xmcs1 ics ics vtia vtia sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1 uA, the shunts' density, mirrored 1 : 2 into each stage copy
 
 * stages, the third on its own rail
+* Stage 1 is two stages in parallel. Its voltage noise across the 2 pF at pd sets the
+* noise that rises as f squared, and twice the current halves its power for 7 uW.
 * Stage 3's shunt gate is made against vtia, not vtia3. When a light burst drags vtia3
 * down, its shunt gives up current to the diode, so the diode never starves, stage 3's gain
 * stays near 3 in the next dark chip and the burst draws less from the reservoir.
 xs1 o1 pd vtia vcs vss tia_stage
+xs1b o1 pd vtia vcs vss tia_stage ; repeated, not m=2, so each copy draws its own mismatch
 xs2 o2 o1 vtia vcs vss tia_stage
 xs3 vout o2 vtia3 vcs vss tia_stage
 
 * stage 1 pole
 * It widens the closed-loop bandwidth up to the step overshoot of a maximally flat pole
 * pair (4.3%) at ff_hot, the fastest corner, where every other corner stays flatter.
-xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 1.7 um2 of gate, about the largest that keeps ff_hot within 4.3%
+xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 ; 17 um2 of gate, about the largest that keeps ff_hot's step within 4.3%
 
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.

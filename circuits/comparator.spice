@@ -16,8 +16,8 @@ xm5 x y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 
 xm6 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.5 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * single-ended output stage
-xm7 z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the x diode
-xm8 w y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the y diode
+xm7 z x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half a copy of the x diode, 0.6 uA into z is ample for the inverter
+xm8 w y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; half a copy of the y diode
 xm9 w w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm10 z w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 1 : 1 mirror of the y side
 

@@ -14,8 +14,8 @@ xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau about 
 * at every corner. The trim sinks add their own current to each side. The diodes keep a
 * third of it, which holds stage A's gain under 3, because a gain of 4 to 10 drove stage B
 * out of its linear range at 40 nA and the filter then slewed.
-xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=5.1 l=7 ad=1.48 as=1.48 pd=10.78 ps=10.78 ; 0.85 of a pair device, so the diodes keep 0.73 uA beside the trim sinks (tt)
-xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for the shunts, 1 : 1
+xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=7 ad=0.74 as=0.74 pd=5.68 ps=5.68 ; 0.42 of a pair device, mirrored 1 : 2, so the diodes keep 0.73 uA beside the trim sinks (tt)
+xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for the shunts, 1 : 2 at half the current of a 1 : 1 copy
 
 * stage A pseudo-differential pair
 * The tables have no L 7. The pair sits at vstar (0.545 V, tt), where the operating point

@@ -7,15 +7,17 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
                   |            |
  pd o--+-----[ tia: stage 1 - stage 2 - stage 3 ]--+-- vout --[ postamp ]== outp/outn ==[ comparator ]--o rxd
  2 pF  |  |   |___ triode NMOS Rf, gate vfb ____|  |           coupled average,            hysteresis,
-       |  |__ ambient sink, gate vdc ____________  |           pseudo-differential pair,   two inverters
-       |                                        |  |           tailed pair
+       |  |__ ambient sink, gate vdc ____________  |           stage A pair, stage B       two inverters
+       |                                        |  |           filter, stage C
        |                                        |  |
  [ injector ]<-- test_en, test_data          [ bias ]<-- ibias
                                              mirrors, rail servo (vtia, vtia3), shunt-gate filter (vcs),
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three identical NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a small MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current, and a slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current. The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to the first pair, so both of the pair's gates stay at `vstar` in overload. An offset loop integrates the chips' duty onto the gate of a trim sink on the pair's second side, against a matched sink on the tail bias, and holds the duty of the DC-balanced Manchester chips at one half, which nulls the offset of the whole chain including the comparator. Its capacitor returns to that bias, so the trim rises with it at power-up and the first stage starts balanced. In the dark the loop walks the threshold across the hysteresis, so `rxd` toggles slowly (pulses of about 1.3 us at tt) when no light is received. A comparator with cross-coupled hysteresis drives `rxd`.
+The transimpedance amplifier has three NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. Stage 1 is two copies of the stage in parallel, since its voltage noise across the 2 pF at `pd` sets the noise that rises as f squared. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current. The rails hold 57 and 34 pF of reservoir, which keeps the servo's crossover under the band, so the servo and its reference hardly move stage 1's output. A slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current.
+
+The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to stage A, a pseudo-differential pair, so both of the pair's gates stay at `vstar` in overload. Stage B, a tailed pair that limits both edges alike in overload, sets the decision band of 3.0 to 3.75 MHz. Each of its outputs is a diode in weak inversion carrying the whole side current beside a MOS capacitor, so the pole falls as 1/T when hot, where Rf falls and the TIA widens. Stage C, a tailed pair of gain 5, then drives the comparator. An offset loop integrates the chips' duty onto the gate of a trim sink on stage A's second side, against a matched sink on the tail bias, and holds the duty of the DC-balanced Manchester chips at one half, which nulls the offset of the whole chain including the comparator. Its capacitor returns to that bias, so the trim rises with it at power-up and stage A starts balanced. In the dark the loop walks the threshold across the comparator's window, so `rxd` toggles slowly when no light is received. A comparator with cross-coupled hysteresis drives `rxd`.
 
 ## Ports
 

@@ -23,7 +23,7 @@ xs3 vout o2 vtia3 vcs vss tia_stage
 * stage 1 pole
 * It widens the closed-loop bandwidth up to the step overshoot of a maximally flat pole
 * pair (4.3%) at ff_hot, the fastest corner, where every other corner stays flatter.
-xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=2 ad=2.47 as=2.47 pd=17.58 ps=17.58 ; 17 um2 of gate, about the largest that keeps ff_hot's step within 4.3%
+xmc1 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 um2 of gate, with the drawn core's wiring about the largest that keeps ff_hot's step within 4.3%
 
 * feedback resistor
 * Its body is tied to the output side, the lower terminal under light, as in an isolated p-well.

@@ -372,7 +372,7 @@ def draw(path):
     top.label("vtia", "met1", -0.7, RAIL)
 
     # stage 1 MOS capacitor right of Rf's ring, under the vss strip
-    cap_head = capacitor(top, ring[2] + 0.34, FIRST_STRIP - 0.5, 8.5, 2.0)
+    cap_head = capacitor(top, ring[2] + 0.34, FIRST_STRIP - 0.5, 4, 2.0)
     strip(top, sink.x - 0.28, cap_head[0] - HEAD, FIRST_STRIP, "p")
 
     # pd: stage 1's input gates, the sink's drain, and Rf's source on met2

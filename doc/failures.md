@@ -293,3 +293,17 @@ The trim's walk in the dark after power-up decides the start-up row of the offse
 ## Planted model-noise fault after the quiet rail (open)
 
 The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capacitor to ground, so the shunts see the rail's noise between gate and source, which the model takes to be held out. With the rail terms at 0.5 to 0.6 nA it no longer parts the model from .noise by 20%: the model bench with the fault applied reads 7.0, 17.4, 3.9 and 2.3% at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of 2026-12-23, extracted core). Three other single faults in the bias block were tried and none was caught either: the filter resistor at 1% of its length (6.2% at tt), the filter capacitor left out (4.8%), and the compensation capacitor returned to `vtia` (1.3%). The fault needs another aim, on a part of the model that still carries a large share of the noise. This is not fixed.
+
+## Merged contact cuts at stage 1's drains
+
+The first drawing of the doubled stage 1 gave four KLayout errors (ct.1_b, maximum length of mcon 0.17 um) on the `o1` track. Two of the input fingers' drain columns land 5 to 10 nm from a diode's gate contact, and the two overlapping cuts formed one cut too long. Such a drain now drops its own mcon and joins the diode's contact through the li, which overlaps there.
+
+## Stage 1 capacitor sized without the wiring (open)
+
+On the extracted core the step at ff_hot overshoots 5.63% with 0.5 uA of ambient and 4.54% without, against 4.3%, and the decision band at ff_hot with no ambient reads 3.82 MHz against 3.75 MHz. The schematic reads 3.97%, 3.01% and 3.70 MHz (`signoff sim signoff/honpixelreceiver.toml loop_tia response band noise --corner tt,ff_hot -j 2 --samples 0`, with and without `-D tia_layout=`, 2026-12-23). The W 8.5 L 2 capacitor was sized on the schematic to within 0.33 points of the limit, and the wiring of the stage outputs costs more than that. The old W 0.84 capacitor had been sized on the extracted core.
+
+The response deck of that run at ff_hot with 0.5 uA of ambient was run again with ngspice, with the extracted netlist edited. With every wiring capacitor taken out it reads 3.92%, so the drawn devices match the schematic. The wiring on `o1` adds 0.69 points and the wiring on `o2` and `vout`, which stages 2 and 3 carried before as well, adds 1.19 points. The layout cannot take back that much. With the capacitor at W 6 the overshoot reads 4.62%, at W 5 it reads 4.24%, and at W 5 the band deck at ff_hot with no ambient reads 3.72 MHz. The capacitor must be sized again on the extracted core, near W 5 L 2, in the TIA schematic. This is not fixed.
+
+## The pd wire after stage 1 was doubled (open)
+
+`pd` is 1.3 um longer than before (12.0 um of metal 1 and a 3.9 um metal 2 strap, against 9.5 and 5.1 um) and carries 4.95 fF of wiring against 3.6 fF. Eight gates at the fingers' shared pitch span 9.0 um of track, and the sink's drain lies 2.6 um beyond the first input gate because a dummy sits between them. The strap is shorter since the gates are now contacted from below. A sink tucked under the row's left dummy would save about 2 um of track, but only if stage 1's sources reached `vss` through a metal bar above the row, so it was not drawn. See TIA core layout, The pd wire.

@@ -1,16 +1,20 @@
 # TIA core layout
 
-The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 22.8 by 33.3 um. It holds only the MOS devices of the signal path: the three stages, the shunt-gate generator, the stage 1 MOS capacitor, Rf and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
+The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 26.9 by 33.3 um (the script prints 26.86 x 33.30 um). It holds only the MOS devices of the signal path: the three stages (stage 1 as two stage copies in parallel), the shunt-gate generator, the stage 1 MOS capacitor, Rf and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
 
 ![TIA core](tia_layout.png)
 
 ## Floorplan
 
-Each stage is one row, with its six NMOS units (four inputs and two dummies) above a substrate tap strip and its six PMOS units (dummy, shunt, diode, diode, shunt, dummy) under its n-well tap rail. Each unit is a single finger at the schematic's W and L, so the shunt and diode pairs are each common-centroid in the row. Stage 2 is stage 1 mirrored, so the two share one `vtia` n-well, and the shunt-gate generator sits between their PMOS rows on the centroid of their four shunts, with a dummy on each side. Stage 3 sits on the far side of stage 2's substrate strip, in its own n-well on `vtia3`. Its two shunts are the only ones away from the generator, because their well is another net. The plan's layout had four generator units among twelve shunts, from the time when `vtia3` had its own generator; the circuit now has one generator unit for six shunts. The stage 1 MOS capacitor closes stage 1's NMOS row at the right, its diffusion on the substrate strip's metal. The stage outputs, `vcs` and `vss` are joined on metal 2 columns at the right.
+Stage 1 is the widest row and sets the core's width. Its ten PMOS units sit under its n-well tap rail in the order dummy, shunt, diode, diode, shunt, shunt, diode, diode, shunt, dummy, so the four shunts and the four diodes are each common-centroid in the row. Its eight input units and two dummies are fingers of one NMOS diffusion, in the order dummy, eight inputs, dummy, with the sources at both ends of each input pair. The fingers share their drains (four `o1` columns) and sources, which puts eight gates in 9.0 um of row, against 13.4 um for separate units. Their gate contacts face down, towards the substrate strip and Rf, and the `pd` track runs under them. Every unit and finger is drawn at the schematic's W and L.
 
-Rf sits below stage 1 in an isolated p-well on deep n-well. Its body tap is on `vrf` and the n-well ring is tapped to `vtia`. The deep n-well must keep 4.5 um from the stage n-wells, so Rf cannot sit beside stage 1. Its source lies under stage 1's input track and reaches it through a 4.8 um metal 2 strap. The ambient sink sits at the left end of stage 1's NMOS row with its drain on the same track. `pd` is the input track (about 9.4 um of metal 1) plus that strap.
+Stages 2 and 3 are drawn as before, centred on stage 1. Stage 2 is mirrored onto stage 1's `vtia` n-well, and stage 3 sits on the far side of stage 2's substrate strip in its own n-well on `vtia3`. Each has six NMOS units (four inputs and two dummies) and six PMOS units (dummy, shunt, diode, diode, shunt, dummy). The shunt-gate generator sits between the PMOS rows of stages 1 and 2, on the centre line of the six `vtia` shunts, with a dummy on each side. Four of those shunts are stage 1's, so the generator sits as close to stage 1's rail as the diffusion spacing allows. That puts it 1.1 um above the six shunts' centroid, where the old position, midway between the rows, would be 1.5 um above it. Stage 3's two shunts are the only ones away from the generator, because their well is another net.
 
-Dummies have every terminal on their row's supply (`vss` for NMOS, the row's rail for PMOS), so LVS drops them. Every port is labelled on metal 1 in the top cell (`vcs` on metal 2).
+Rf sits below stage 1 in an isolated p-well on deep n-well. Its body tap is on `vrf` and the n-well ring is tapped to `vtia` and joined to stage 1's rail at the left. The deep n-well must keep 4.5 um from the stage n-wells, so Rf cannot sit beside stage 1. The ambient sink sits left of stage 1's fingers with its gate contact (`vdc`) facing up, and its drain column drops straight onto the end of the `pd` track. Rf's source lies under that end and reaches it through a metal 2 strap.
+
+The stage 1 MOS capacitor (W 8.5 L 2) is one device with its gate along the row, so that it keeps the schematic's width bin. It sits under stage 1's substrate strip, right of Rf's ring, with both diffusion strips tied up to that strip. Its gate contact is at its right end, where a metal 2 stub joins it to the `o1` column.
+
+The stage outputs, `vcs` and `vss` are joined on metal 2 columns at stage 2's right, in the same places relative to stages 2 and 3 as before. The `o1` column also runs down to the capacitor. Dummies have every terminal on their row's supply (`vss` for NMOS, the row's rail for PMOS), so LVS drops them. Every port is labelled on metal 1 in the top cell (`vcs` on metal 2).
 
 | Port | Net |
 | --- | --- |
@@ -25,24 +29,49 @@ Dummies have every terminal on their row's supply (`vss` for NMOS, the row's rai
 | vcs | filtered shunt gate |
 | vrf | Rf drain and its p-well |
 
+## The pd wire
+
+`pd` is a 12.0 um metal 1 track (0.23 um wide) from the sink's drain to the last input gate, plus a 3.9 um metal 2 strap down to Rf's source. Before stage 1 was doubled it was 9.5 um of metal 1 and a 5.1 um strap, so the wire is now 1.3 um longer in all. The eight gates alone span 9.0 um of track at the fingers' pitch, and the sink and its dummy take 2.6 um more. Contacting the gates from below shortens the strap by 1.2 um and moves the track away from the `o1` columns. The substrate strip under stage 1 is lowered by 0.2 um to keep it clear of the track.
+
+The extracted core puts 4.95 fF of wiring on `pd` against 3.6 fF before. Of that, 3.5 fF belongs to the devices themselves (the gate heads and contacts, the coupling of each gate to its diffusion columns, the sink's drain and Rf's source), which grows with the number of gates, and the wire adds 1.4 fF. Before, the split was 2.8 and 0.8 fF. The split comes from Magic's extraction of each drawing with and without the track and strap, run outside CI on 2026-12-23. Either total is under 0.3% of the photodiode's 2 pF.
+
 ## Checks
 
-`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 28 devices and 10 ports once the 14 dummies are dropped. Magic extracts capacitance only, 84.5 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
+`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 36 devices and 10 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 96.9 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
 
-Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of the same run:
+Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of the run of 2026-12-23:
 
 | Net | Total (fF) | Largest parts (fF) |
 | --- | --- | --- |
-| pd | 3.6 | vss 2.3, o1 0.8, vtia 0.2 |
-| o1 | 10.5 | vss 4.2, vcs 2.2, vtia 1.8, o2 1.5 |
+| pd | 4.95 | vss 3.49, o1 0.96, vtia 0.24 |
+| o1 | 14.8 | vss 5.8, vcs 3.4, vtia 3.2, o2 1.5 |
 | o2 | 9.5 | vss 3.4, vcs 2.2, o1 1.5, vtia 1.4 |
 | vout | 4.5 | vtia3 1.3, vcs 1.2, vss 1.1, o2 0.9 |
 | vrf | 5.5 | vtia 3.9, vfb 1.2 |
 
-The schematic had carried 3 fF on each stage output and 2 fF on `vrf`, so the drawn outputs of stages 1 and 2 carry about three times the estimate. `pd` carries 3.6 fF against the photodiode's 2 pF.
+`o1` carries 4.3 fF more than before, from stage 1's longer rows and the run down to the capacitor. `o2`, `vout` and `vrf` are as before. The core's own input noise row reads 1.53 nA at tt, 1.41 nA at ss_cold, 1.96 nA at ss_hot and 1.87 nA at ff_hot (`signoff run signoff/tia.toml`, 2026-12-23, extracted core).
 
 ## Extracted against schematic
 
-Every bench of the sign-off configuration simulates the extracted core. `make extraction-compare` runs the noise, the TIA and replica loops and the reception bench on the TIA schematic and on the extracted core at the four locked corners, and keeps the figures in `doc/extraction.md`. In the run of 2026-12-23 the extracted core reads 0.2 to 0.4% more input noise and a crossover 0.6 to 0.9% lower. The TIA margin falls by 1.2 to 2.4 deg (1.6 to 3.6%), most at ff_hot, because the 7 fF of wiring that each of `o1` and `o2` carries beyond the old estimates lowers the poles of stages 1 and 2, and ff_hot has the highest crossover. The replica loop does not move, since the replica and its loop sit in the bias block. The width errors of the reception bench move by one point at most. That is one step of the bench's 2 ns time step on a 200 ns chip, so changes of up to 20% of a figure of 4 or 5% are that step and not the layout. No run gave a bit error on either netlist.
+Every bench of the sign-off configuration simulates the extracted core. The table compares the two netlists on the TIA loop, the step response, the decision band and the noise, from `signoff sim signoff/honpixelreceiver.toml loop_tia response band noise --corner tt,ff_hot -j 2 --samples 0`, once on the extracted core and once with `-D tia_layout=` (runs of 2026-12-23).
 
-The first extracted sign-off run missed one row. The TIA margin over 100 mismatch samples read 49.9 deg at tt against 50, where the schematic with its estimated loads had read 53.3 deg, because the drawn stage outputs carry three times the estimated wiring. The stage 1 MOS capacitor, then W 2 L 2, is now W 0.84 L 2. It is sized by the response bench as the largest that keeps the overshoot of a 40 nA step at ff_hot within the 4.3% of a maximally flat pole pair (row `tia_overshoot`), and the margin over the samples now reads 51.8 deg at tt (Design failures, TIA margin over mismatch on the extracted core).
+| Figure | Corner | Ambient | Schematic | Extracted | Limit |
+| --- | --- | --- | --- | --- | --- |
+| TIA phase margin (deg) | tt | 0 | 69.2 | 67.8 | 50 |
+| TIA phase margin (deg) | tt | 0.5 uA | 68.5 | 67.0 | 50 |
+| TIA phase margin (deg) | ff_hot | 0 | 63.3 | 61.5 | 50 |
+| TIA phase margin (deg) | ff_hot | 0.5 uA | 65.0 | 63.1 | 50 |
+| step overshoot (%) | tt | 0 | 0.53 | 1.29 | 4.3 |
+| step overshoot (%) | tt | 0.5 uA | 1.87 | 2.78 | 4.3 |
+| step overshoot (%) | ff_hot | 0 | 3.01 | 4.54 | 4.3 |
+| step overshoot (%) | ff_hot | 0.5 uA | 3.97 | 5.63 | 4.3 |
+| decision band (MHz) | tt | 0 | 3.58 | 3.66 | 3.0 to 3.75 |
+| decision band (MHz) | tt | 0.5 uA | 3.65 | 3.74 | 3.0 to 3.75 |
+| decision band (MHz) | ff_hot | 0 | 3.70 | 3.82 | 3.0 to 3.75 |
+| decision band (MHz) | ff_hot | 0.5 uA | 3.59 | 3.69 | 3.0 to 3.75 |
+| input noise (nA) | tt | 0 | 1.53 | 1.53 | 4 |
+| input noise (nA) | ff_hot | 0 | 1.87 | 1.87 | 4 |
+
+The extracted core misses two rows at ff_hot: the step overshoot (5.63% with 0.5 uA of ambient, 4.54% without) and the decision band (3.82 MHz with no ambient). The stage 1 capacitor was sized on the schematic to 3.97%, which leaves no room for wiring on the stage outputs. The cause and the size that restores both rows are in Design failures, Stage 1 capacitor sized without the wiring. The margin falls by 1.4 to 1.9 deg, close to the 1.2 to 2.4 deg of the old core, and the noise does not move.
+
+The old core's comparison at all four corners, from `make extraction-compare`, is in Schematic and extracted TIA core. It has not been run again on this drawing.

@@ -298,11 +298,11 @@ The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capac
 
 The first drawing of the doubled stage 1 gave four KLayout errors (ct.1_b, maximum length of mcon 0.17 um) on the `o1` track. Two of the input fingers' drain columns land 5 to 10 nm from a diode's gate contact, and the two overlapping cuts formed one cut too long. Such a drain now drops its own mcon and joins the diode's contact through the li, which overlaps there.
 
-## Stage 1 capacitor sized without the wiring (open)
+## Stage 1 capacitor sized without the wiring
 
 On the extracted core the step at ff_hot overshoots 5.63% with 0.5 uA of ambient and 4.54% without, against 4.3%, and the decision band at ff_hot with no ambient reads 3.82 MHz against 3.75 MHz. The schematic reads 3.97%, 3.01% and 3.70 MHz (`signoff sim signoff/honpixelreceiver.toml loop_tia response band noise --corner tt,ff_hot -j 2 --samples 0`, with and without `-D tia_layout=`, 2026-12-23). The W 8.5 L 2 capacitor was sized on the schematic to within 0.33 points of the limit, and the wiring of the stage outputs costs more than that. The old W 0.84 capacitor had been sized on the extracted core.
 
-The response deck of that run at ff_hot with 0.5 uA of ambient was run again with ngspice, with the extracted netlist edited. With every wiring capacitor taken out it reads 3.92%, so the drawn devices match the schematic. The wiring on `o1` adds 0.69 points and the wiring on `o2` and `vout`, which stages 2 and 3 carried before as well, adds 1.19 points. The layout cannot take back that much. With the capacitor at W 6 the overshoot reads 4.62%, at W 5 it reads 4.24%, and at W 5 the band deck at ff_hot with no ambient reads 3.72 MHz. The capacitor must be sized again on the extracted core, near W 5 L 2, in the TIA schematic. This is not fixed.
+The response deck of that run at ff_hot with 0.5 uA of ambient was run again with ngspice, with the extracted netlist edited. With every wiring capacitor taken out it reads 3.92%, so the drawn devices match the schematic. The wiring on `o1` adds 0.69 points and the wiring on `o2` and `vout`, which stages 2 and 3 carried before as well, adds 1.19 points. The layout cannot take back that much. With the capacitor at W 6 the overshoot reads 4.62%, at W 5 it reads 4.24%, and at W 5 the band deck at ff_hot with no ambient reads 3.72 MHz. The capacitor is now W 4 L 2, sized on the extracted core with some room: the step at ff_hot overshoots 3.84% with 0.5 uA of ambient, the band reads 3.05 to 3.70 MHz over the four corners and both ambients, and the TIA margin 63.6 deg at ff_hot (`signoff sim` of the response, band and loop_tia benches, 2026-12-23, extracted core).
 
 ## The pd wire after stage 1 was doubled (open)
 

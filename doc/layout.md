@@ -1,6 +1,6 @@
 # TIA core layout
 
-The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 26.9 by 33.3 um (the script prints 26.86 x 33.30 um). It holds only the MOS devices of the signal path: the three stages (stage 1 as two stage copies in parallel), the shunt-gate generator, the stage 1 MOS capacitor, Rf and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
+The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 26.2 by 33.3 um (the script prints 26.16 x 33.30 um). It holds only the MOS devices of the signal path: the three stages (stage 1 as two stage copies in parallel), the shunt-gate generator, the stage 1 MOS capacitor, Rf and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
 
 ![TIA core](tia_layout.png)
 
@@ -12,7 +12,7 @@ Stages 2 and 3 are drawn as before, centred on stage 1. Stage 2 is mirrored onto
 
 Rf sits below stage 1 in an isolated p-well on deep n-well. Its body tap is on `vrf` and the n-well ring is tapped to `vtia` and joined to stage 1's rail at the left. The deep n-well must keep 4.5 um from the stage n-wells, so Rf cannot sit beside stage 1. The ambient sink sits left of stage 1's fingers with its gate contact (`vdc`) facing up, and its drain column drops straight onto the end of the `pd` track. Rf's source lies under that end and reaches it through a metal 2 strap.
 
-The stage 1 MOS capacitor (W 8.5 L 2) is one device with its gate along the row, so that it keeps the schematic's width bin. It sits under stage 1's substrate strip, right of Rf's ring, with both diffusion strips tied up to that strip. Its gate contact is at its right end, where a metal 2 stub joins it to the `o1` column.
+The stage 1 MOS capacitor (W 4 L 2) is one device with its gate along the row, so that it keeps the schematic's width bin. It sits under stage 1's substrate strip, right of Rf's ring, with both diffusion strips tied up to that strip. Its gate contact is at its right end, where a metal 2 stub joins it to the `o1` column.
 
 The stage outputs, `vcs` and `vss` are joined on metal 2 columns at stage 2's right, in the same places relative to stages 2 and 3 as before. The `o1` column also runs down to the capacitor. Dummies have every terminal on their row's supply (`vss` for NMOS, the row's rail for PMOS), so LVS drops them. Every port is labelled on metal 1 in the top cell (`vcs` on metal 2).
 
@@ -39,7 +39,7 @@ The extracted core puts 4.95 fF of wiring on `pd` against 3.6 fF before. Of that
 
 `signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 36 devices and 10 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 96.9 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
 
-Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of the run of 2026-12-23:
+Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of the run of 2026-12-23 with the W 8.5 capacitor (the W 4 one shortens the stub to `o1` a little):
 
 | Net | Total (fF) | Largest parts (fF) |
 | --- | --- | --- |
@@ -57,21 +57,21 @@ Every bench of the sign-off configuration simulates the extracted core. The tabl
 
 | Figure | Corner | Ambient | Schematic | Extracted | Limit |
 | --- | --- | --- | --- | --- | --- |
-| TIA phase margin (deg) | tt | 0 | 69.2 | 67.8 | 50 |
-| TIA phase margin (deg) | tt | 0.5 uA | 68.5 | 67.0 | 50 |
-| TIA phase margin (deg) | ff_hot | 0 | 63.3 | 61.5 | 50 |
-| TIA phase margin (deg) | ff_hot | 0.5 uA | 65.0 | 63.1 | 50 |
-| step overshoot (%) | tt | 0 | 0.53 | 1.29 | 4.3 |
-| step overshoot (%) | tt | 0.5 uA | 1.87 | 2.78 | 4.3 |
-| step overshoot (%) | ff_hot | 0 | 3.01 | 4.54 | 4.3 |
-| step overshoot (%) | ff_hot | 0.5 uA | 3.97 | 5.63 | 4.3 |
-| decision band (MHz) | tt | 0 | 3.58 | 3.66 | 3.0 to 3.75 |
-| decision band (MHz) | tt | 0.5 uA | 3.65 | 3.74 | 3.0 to 3.75 |
-| decision band (MHz) | ff_hot | 0 | 3.70 | 3.82 | 3.0 to 3.75 |
-| decision band (MHz) | ff_hot | 0.5 uA | 3.59 | 3.69 | 3.0 to 3.75 |
+| TIA phase margin (deg) | tt | 0 | 71.0 | 69.5 | 50 |
+| TIA phase margin (deg) | tt | 0.5 uA | 70.3 | 68.8 | 50 |
+| TIA phase margin (deg) | ff_hot | 0 | 65.4 | 63.6 | 50 |
+| TIA phase margin (deg) | ff_hot | 0.5 uA | 67.1 | 65.2 | 50 |
+| step overshoot (%) | tt | 0 | 0.02 | 0.46 | 4.3 |
+| step overshoot (%) | tt | 0.5 uA | 1.16 | 1.77 | 4.3 |
+| step overshoot (%) | ff_hot | 0 | 1.59 | 2.87 | 4.3 |
+| step overshoot (%) | ff_hot | 0.5 uA | 2.44 | 3.84 | 4.3 |
+| decision band (MHz) | tt | 0 | 3.50 | 3.57 | 3.0 to 3.75 |
+| decision band (MHz) | tt | 0.5 uA | 3.56 | 3.65 | 3.0 to 3.75 |
+| decision band (MHz) | ff_hot | 0 | 3.60 | 3.70 | 3.0 to 3.75 |
+| decision band (MHz) | ff_hot | 0.5 uA | 3.50 | 3.59 | 3.0 to 3.75 |
 | input noise (nA) | tt | 0 | 1.53 | 1.53 | 4 |
 | input noise (nA) | ff_hot | 0 | 1.87 | 1.87 | 4 |
 
-The extracted core misses two rows at ff_hot: the step overshoot (5.63% with 0.5 uA of ambient, 4.54% without) and the decision band (3.82 MHz with no ambient). The stage 1 capacitor was sized on the schematic to 3.97%, which leaves no room for wiring on the stage outputs. The cause and the size that restores both rows are in Design failures, Stage 1 capacitor sized without the wiring. The margin falls by 1.4 to 1.9 deg, close to the 1.2 to 2.4 deg of the old core, and the noise does not move.
+The wiring of the stage outputs raises the step overshoot at ff_hot by about 1.4 points, so the stage 1 capacitor is sized on the extracted core (see Design failures, Stage 1 capacitor sized without the wiring). The margin falls by 1.5 to 1.9 deg, close to the 1.2 to 2.4 deg of the old core, and the noise does not move.
 
 The old core's comparison at all four corners, from `make extraction-compare`, is in Schematic and extracted TIA core. It has not been run again on this drawing.

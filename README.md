@@ -76,7 +76,7 @@ The Python model turns the input noise, the residual offset, the comparator's st
 
 ## Layout
 
-The TIA core is drawn by `layout/tia.py` with gdstk, 26.9 by 33.3 um. `signoff/tia.toml` judges it alone: DRC, LVS, extraction and its input noise row. The sign-off configuration takes the same drawing through `layout`, so every whole-pixel bench simulates the extracted core. The floorplan and the comparison with the schematic are described in `doc/layout.md`.
+The TIA core is drawn by `layout/tia.py` with gdstk, 26.2 by 33.3 um. `signoff/tia.toml` judges it alone: DRC, LVS, extraction and its input noise row. The sign-off configuration takes the same drawing through `layout`, so every whole-pixel bench simulates the extracted core. The floorplan and the comparison with the schematic are described in `doc/layout.md`.
 
 ![TIA core](doc/tia_layout.png)
 

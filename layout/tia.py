@@ -401,7 +401,8 @@ def draw(path):
             via(top, xc, y)
         if name == "o1":
             ys.append(cap_head[1])
-            top.box("met2", xc - 0.17, cap_head[1] - 0.16, cap_head[0] + 0.16, cap_head[1] + 0.16)
+            left, right = min(xc - 0.17, cap_head[0] - 0.16), max(xc + 0.17, cap_head[0] + 0.16)
+            top.box("met2", left, cap_head[1] - 0.16, right, cap_head[1] + 0.16)
         top.box("met2", xc - 0.17, min(ys) - 0.2, xc + 0.17, max(ys) + 0.2)
     top.label("vcs", "met2", columns["vcs"] + 0.17, VCS_Y + 1.0)
     top.label("vss", "met1", 5.0, FIRST_STRIP)

@@ -168,6 +168,15 @@ def test_the_stages_rf_and_sink_are_found_by_their_connections():
     assert tia.rf.spice_name == "m.xtia.xmrf.msky130_fd_pr__nfet_01v8_lvt"
 
 
+def test_drains_and_sources_in_either_order_are_found():
+    tia = netlist.find_tia(small_tia("tia_extracted_order.spice"))
+    assert [stage.output for stage in tia.stages] == ["xtia.o1", "xtia.o2", "vout"]
+    assert [stage.rail for stage in tia.stages] == ["vtia", "vtia", "vtia3"]
+    assert [len(stage.inputs) for stage in tia.stages] == [2, 1, 1]
+    assert [len(stage.shunts) for stage in tia.stages] == [1, 1, 1]
+    assert tia.rf.path == "xtia.x13" and tia.sink.path == "xtia.x14"
+
+
 def test_a_stage_without_its_shunt_fails():
     with pytest.raises(NetlistError, match="0 shunts"):
         netlist.find_tia(small_tia("tia_no_shunt.spice"))

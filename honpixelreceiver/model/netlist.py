@@ -155,22 +155,33 @@ class Tia:
     sink: Device
 
 
+def other_end(device, net):
+    """The channel end of device opposite net, or None where net is not one of its ends.
+
+    Extracted fingers share their diffusions, so a device's drain and source can come out in
+    either order."""
+    drain, source = device.nets[0], device.nets[2]
+    if drain == source or net not in (drain, source):
+        return None
+    return source if drain == net else drain
+
+
 def find_tia(devices, pd="pd"):
     """The three stages, Rf and the ambient sink, found from pd by their connections."""
     stages = []
     node = pd
     for number in (1, 2, 3):
-        inputs = [d for d in devices if d.is_nmos and d.nets[1] == node and d.nets[0] != d.nets[2]
-                  and d.nets[0] != node]
-        outputs = {d.nets[0] for d in inputs}
+        inputs = [d for d in devices if d.is_nmos and d.nets[1] == node
+                  and other_end(d, "0") not in (None, node)]
+        outputs = {other_end(d, "0") for d in inputs}
         if len(outputs) != 1:
             raise NetlistError(f"stage {number}: the devices gated by {node} drive "
                                f"{len(outputs)} nets ({', '.join(sorted(outputs)) or 'none'})")
         output = outputs.pop()
-        loads = [d for d in devices if d.is_pmos and d.nets[0] == output]
+        loads = [d for d in devices if d.is_pmos and other_end(d, output) is not None]
         diodes = [d for d in loads if d.nets[1] == output]
         shunts = [d for d in loads if d.nets[1] != output]
-        rails = {d.nets[2] for d in loads}
+        rails = {other_end(d, output) for d in loads}
         if not diodes or not shunts or len(rails) != 1:
             raise NetlistError(f"stage {number}: {len(diodes)} diodes, {len(shunts)} shunts "
                                f"and {len(rails)} rails at {output}")

@@ -37,10 +37,13 @@ NOISE_STEP = 2e-9
 NOISE_FADE = 250
 MAX_STEP_NS = 1.0
 
-# The input-referred density climbs ever faster above 10 MHz, where the chain no longer
-# passes it, so the band stops at 100 MHz. The table must show that at least 99% of the
-# noise at the decision lies below that.
-NOISE_HIGH = 100e6
+# Above about 30 MHz the transimpedance has fallen, and the input-referred density only
+# mirrors the falling gain of the later stages: it reaches microamperes rms, which no device
+# of the pixel makes at pd, and it drives the TIA and the post amplifier out of their linear
+# range, so that their mixing products raise the noise below 3 MHz. The band therefore stops at
+# 30 MHz, and the table must show that at least 99% of the noise that the comparator follows
+# (the noise at the decision through the comparator's pole) lies below that.
+NOISE_HIGH = 30e6
 MIN_OUTPUT_SHARE = 0.99
 BALANCE_LIMIT_MV = 50.0
 REPORT_BAND = (100e3, 5e6)
@@ -223,7 +226,7 @@ def run_ngspice(folder, deck, outputs):
 
 # Steps
 
-def noise_density(folder, header, netlist):
+def noise_density(folder, header, netlist, comparator_tau_ns):
     run_ngspice(folder, noise_deck(header, netlist), ["density.txt", "output.txt", "balance.txt"])
 
     balance = read_value(folder / "balance.txt", "balance_mv", CompareError)
@@ -232,15 +235,23 @@ def noise_density(folder, header, netlist):
                            "so its density is not the receiver's")
 
     frequency, density = shaped_noise.read_density(folder / "density.txt")
-    check_band(*shaped_noise.read_density(folder / "output.txt", "onoise_spectrum"))
+    check_band(*shaped_noise.read_density(folder / "output.txt", "onoise_spectrum"), comparator_tau_ns)
     return frequency, density
 
 
-def check_band(frequency, output, high=NOISE_HIGH):
-    share = (shaped_noise.band_power(frequency, output, frequency[0], high)
-             / shaped_noise.band_power(frequency, output, frequency[0], frequency[-1]))
+def comparator_weight(frequency, tau_ns):
+    """Power through one pole of time constant tau_ns, as the model takes the comparator."""
+    return 1 / (1 + (2 * np.pi * np.asarray(frequency) * tau_ns * 1e-9) ** 2)
+
+
+def check_band(frequency, output, tau_ns, high=NOISE_HIGH):
+    if not tau_ns > 0:
+        raise CompareError("the comparator's time constant must be positive")
+    followed = np.asarray(output) * comparator_weight(frequency, tau_ns)
+    share = (shaped_noise.band_power(frequency, followed, frequency[0], high)
+             / shaped_noise.band_power(frequency, followed, frequency[0], frequency[-1]))
     if share < MIN_OUTPUT_SHARE:
-        raise CompareError(f"only {share:.1%} of the noise at the decision lies below "
+        raise CompareError(f"only {share:.1%} of the noise that the comparator follows lies below "
                            f"{high / 1e6:g} MHz, so the shaped band would miss part of it")
     return share
 
@@ -267,9 +278,12 @@ def simulate(run):
     return run
 
 
-def transistor_rate(signal_a, chips=1600, seed=SEED, jobs=4, workdir=None, header=None,
-                    netlist=None, parallel=None):
-    """Chip errors of the whole pixel at a peak signal of signal_a, over at least chips chips."""
+def transistor_rate(signal_a, comparator_tau_ns, chips=1600, seed=SEED, jobs=4, workdir=None,
+                    header=None, netlist=None, parallel=None):
+    """Chip errors of the whole pixel at a peak signal of signal_a, over at least chips chips.
+
+    comparator_tau_ns is the comparator's pole, which the band of the shaped noise is judged by.
+    """
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     workdir = workdir or os.environ.get("SIGNOFF_DIR")
@@ -283,7 +297,7 @@ def transistor_rate(signal_a, chips=1600, seed=SEED, jobs=4, workdir=None, heade
         raise CompareError("the signal, the chip count and the number of runs must be positive")
     workdir = Path(workdir)
 
-    frequency, density = noise_density(workdir / "noise", header, netlist)
+    frequency, density = noise_density(workdir / "noise", header, netlist, comparator_tau_ns)
 
     # every run judges an even number of chips, whole bits
     judged = 2 * math.ceil(chips / jobs / 2)
@@ -313,6 +327,8 @@ def transistor_rate(signal_a, chips=1600, seed=SEED, jobs=4, workdir=None, heade
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m honpixelreceiver.compare", description=__doc__)
     parser.add_argument("--signal", type=float, required=True, help="peak signal current in A")
+    parser.add_argument("--comparator-tau-ns", type=float, required=True,
+                        help="the comparator's pole as the model bench prints it (comparator_tau_ns)")
     parser.add_argument("--chips", type=int, default=1600, help="chips to judge in all (default 1600)")
     parser.add_argument("--jobs", type=int, default=4, help="transient runs to split them over (default 4)")
     parser.add_argument("--parallel", type=int, help="runs at a time (default: all of them)")
@@ -321,8 +337,8 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        result = transistor_rate(arguments.signal, arguments.chips, arguments.seed, arguments.jobs,
-                                 parallel=arguments.parallel)
+        result = transistor_rate(arguments.signal, arguments.comparator_tau_ns, arguments.chips,
+                                 arguments.seed, arguments.jobs, parallel=arguments.parallel)
     except (CompareError, ShapedNoiseError, ChipErrorsError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1

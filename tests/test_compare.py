@@ -51,14 +51,30 @@ def test_deck_carries_the_signal_and_the_corner_files():
 
 def test_band_holding_the_output_noise_passes():
     frequency = np.geomspace(1e3, 200e6, 200)
-    output = 1e-12 / (1 + (frequency / 10e6) ** 4)
-    assert compare.check_band(frequency, output) > 0.99
+    output = 1e-12 / (1 + (frequency / 5e6) ** 4)
+    assert compare.check_band(frequency, output, 20.0) > 0.99
 
 
 def test_band_missing_the_output_noise_fails():
     frequency = np.geomspace(1e3, 200e6, 200)
-    with pytest.raises(CompareError, match="lies below 100 MHz"):
-        compare.check_band(frequency, np.full(200, 1e-12))
+    with pytest.raises(CompareError, match="lies below 30 MHz"):
+        compare.check_band(frequency, np.full(200, 1e-12), 1.0)
+
+
+def test_band_is_judged_through_the_comparator_pole():
+    # white noise at the decision up to 200 MHz: a slow comparator follows little of it above
+    # 30 MHz, a fast one much of it
+    frequency = np.geomspace(1e3, 200e6, 400)
+    output = np.full(400, 1e-12)
+    assert compare.check_band(frequency, output, 2000.0) > 0.99
+    with pytest.raises(CompareError, match="comparator follows"):
+        compare.check_band(frequency, output, 5.0)
+
+
+def test_band_needs_a_comparator_pole():
+    frequency = np.geomspace(1e3, 200e6, 200)
+    with pytest.raises(CompareError, match="time constant"):
+        compare.check_band(frequency, np.full(200, 1e-12), 0.0)
 
 
 # Failures
@@ -67,13 +83,13 @@ def test_missing_environment_fails(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(CompareError, match="SIGNOFF_HEADER is not set"):
-        compare.transistor_rate(16e-9, workdir=tmp_path)
-    assert compare.main(["--signal", "16e-9"]) == 1
+        compare.transistor_rate(16e-9, 20.0, workdir=tmp_path)
+    assert compare.main(["--signal", "16e-9", "--comparator-tau-ns", "20"]) == 1
 
 
 def test_missing_header_file_fails(tmp_path):
     with pytest.raises(CompareError, match="no such file"):
-        compare.transistor_rate(16e-9, workdir=tmp_path, header=str(tmp_path / "header.spice"),
+        compare.transistor_rate(16e-9, 20.0, workdir=tmp_path, header=str(tmp_path / "header.spice"),
                                 netlist=str(tmp_path / "cells.spice"))
 
 

@@ -255,8 +255,8 @@ def render(corners, runs_by_bench, config):
              "mismatch samples. The netlists column says which netlists it simulated (configured "
              "is the TIA core extracted from its layout, capacitance only, and the other blocks' "
              f"schematic netlists in {read_netlists(config)}). No model is run here. A row judged at a crossing that its "
-             "locked corners leave out (reception_tt and power name tt alone) is shown for "
-             "information.",
+             "locked corners leave out (reception_tt, power and power_budget name tt alone) is "
+             "shown for information.",
              ""]
     lines += corner_table(corners)
 

@@ -17,7 +17,9 @@ crxd rxd 0 5f
 .control
 * A failed operating point falls back to a transient one; make it long enough to settle.
 optran 1 1 1 100n 2m 0
-save vdd xdut.xcore.vtia xdut.vtia3 xdut.vfb xdut.vdc xdut.xcore.xpost.trim
+* The trim acts against post_tail_gate, the fixed sink's gate, so both are kept: a step of
+* post_tail_gate that the trim follows moves both sinks alike and is no offset.
+save vdd xdut.xcore.vtia xdut.vtia3 xdut.vfb xdut.vdc xdut.xcore.xpost.trim xdut.xcore.post_tail_gate
 
 * final values from the operating point at full supply
 op
@@ -26,6 +28,7 @@ let final_vtia3 = v(xdut.vtia3)
 let final_vfb = v(xdut.vfb)
 let final_vdc = v(xdut.vdc)
 let final_trim = v(xdut.xcore.xpost.trim)
+let final_trim_base = v(xdut.xcore.post_tail_gate)
 let final_vdd = v(vdd)
 set opplot = $curplot
 
@@ -38,14 +41,16 @@ let final_vtia3 = {$opplot}.final_vtia3
 let final_vfb = {$opplot}.final_vfb
 let final_vdc = {$opplot}.final_vdc
 let final_trim = {$opplot}.final_trim
+let final_trim_base = {$opplot}.final_trim_base
 echo "vdd $&vdd_final" > finals.txt
 echo "vtia $&final_vtia" >> finals.txt
 echo "vtia3 $&final_vtia3" >> finals.txt
 echo "vfb $&final_vfb" >> finals.txt
 echo "vdc $&final_vdc" >> finals.txt
 echo "trim $&final_trim" >> finals.txt
+echo "trim_base $&final_trim_base" >> finals.txt
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.vfb) v(xdut.vdc) v(xdut.xcore.xpost.trim)
+wrdata startup.txt v(vdd) v(xdut.xcore.vtia) v(xdut.vtia3) v(xdut.vfb) v(xdut.vdc) v(xdut.xcore.xpost.trim) v(xdut.xcore.post_tail_gate)
 .endc
 .end

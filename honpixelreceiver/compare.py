@@ -40,7 +40,7 @@ MAX_STEP_NS = 1.0
 # Above about 30 MHz the transimpedance has fallen, and the input-referred density only
 # mirrors the falling gain of the later stages: it reaches microamperes rms, which no device
 # of the pixel makes at pd, and it drives the TIA and the post amplifier out of their linear
-# range, so that their mixing products raise the noise below 3 MHz. The band therefore stops at
+# range, so that their mixing products raise the noise in band. The band therefore stops at
 # 30 MHz, and the table must show that at least 99% of the noise that the comparator follows
 # (the noise at the decision through the comparator's pole) lies below that.
 NOISE_HIGH = 30e6

@@ -1,10 +1,11 @@
 """Settling of the pixel's rails, vfb, vdc and offset trim after power-up, from the start-up bench.
 
-The bench leaves startup.txt (ngspice wrdata: time, vdd, the four nodes and the trim) and
-finals.txt (each node's value in the operating point at full supply) in its run folder. A node
+The bench leaves startup.txt (ngspice wrdata: time, vdd, the four nodes, the trim and
+post_tail_gate) and finals.txt (each node's value in the operating point at full supply) in its
+run folder. A node
 has settled once it stays within 1% of its final value or 5 mV, whichever is larger, and
 settle_us is the latest such time after vdd reaches 90%, in us. trim_settle_us is the same
-for the post amplifier's trim, within TRIM_BAND of its final value. A node that has not settled
+for the post amplifier's trim, taken against post_tail_gate, within TRIM_BAND of its final value. A node that has not settled
 by the end of the run has no settling time, so the post then prints no figure and says why.
 Every row on the run then reads not measured, the trim's too, since signoff drops the whole run.
 """
@@ -25,6 +26,11 @@ NODES = {
 }
 SUPPLY = "v(vdd)"
 TRIM = "v(xdut.xcore.xpost.trim)"
+# The trim sink's gate is the trim and the fixed sink's is post_tail_gate, and the trim
+# capacitor ties the two, so the offset follows their difference. rxd's rising edges kick
+# post_tail_gate (6.5 mV for about 200 ns at fs, 1.62 V, 125 C), and the trim follows: that
+# moves both sinks and stage B's tail alike, and is no offset.
+TRIM_BASE = "v(xdut.xcore.post_tail_gate)"
 BAND_SHARE = 0.01
 BAND_FLOOR = 5e-3
 LATE_WINDOW = 5e-6
@@ -45,7 +51,7 @@ class StartupError(Exception):
 
 
 def read_waves(path):
-    names = ["time", SUPPLY, *NODES.values(), TRIM]
+    names = ["time", SUPPLY, *NODES.values(), TRIM, TRIM_BASE]
     table = read_table(path, names, StartupError, what="waveforms", strictly_rising=True)
     return {name: table[:, index] for index, name in enumerate(names)}
 
@@ -63,7 +69,7 @@ def read_finals(path):
             finals[fields[0]] = float(fields[1])
         except ValueError:
             raise StartupError(f"{path}:{number}: not a number") from None
-    missing = {"vdd", "trim", *NODES} - set(finals)
+    missing = {"vdd", "trim", "trim_base", *NODES} - set(finals)
     if missing:
         raise StartupError(f"{path}: no final value for {', '.join(sorted(missing))}")
     return finals
@@ -92,16 +98,19 @@ def settle_time(time, node, final, start, supply, sink_gate=False, name="node"):
     return max(time[np.nonzero(outside)[0][-1]] - start, 0.0)
 
 
-def trim_settle_time(time, trim, final, start, supply):
-    """Seconds from start until the trim last leaves its band. Raises NotSettled with the reason.
+def trim_settle_time(time, trim, base, final, final_base, start, supply):
+    """Seconds from start until the trim, against its base, last leaves its band.
 
-    The trim walks to and fro in the dark, so unlike settle_time there is no drift test.
+    Raises NotSettled with the reason. The trim walks to and fro in the dark, so unlike
+    settle_time there is no drift test.
     """
     if not LOW_RAIL < final < supply - RAIL_MARGIN:
         raise NotSettled(f"the trim has its final value at {final:.3f} V, against a rail")
-    outside = np.abs(trim - final) > TRIM_BAND
+    error = (trim - base) - (final - final_base)
+    outside = np.abs(error) > TRIM_BAND
     if outside[-1]:
-        raise NotSettled(f"the trim ends {1e3 * abs(trim[-1] - final):.1f} mV from its final {final:.3f} V")
+        raise NotSettled(f"the trim ends {1e3 * abs(error[-1]):.1f} mV from its final "
+                         f"{1e3 * (final - final_base):.1f} mV against post_tail_gate")
     if not outside.any():
         return 0.0
     return max(time[np.nonzero(outside)[0][-1]] - start, 0.0)
@@ -132,7 +141,8 @@ def settle(waves, finals):
     else:
         figures["settle_us"] = max(figures[f"settle_{name}_us"] for name in NODES)
     try:
-        figures["trim_settle_us"] = trim_settle_time(time, waves[TRIM], finals["trim"], start, supply) * 1e6
+        figures["trim_settle_us"] = trim_settle_time(time, waves[TRIM], waves[TRIM_BASE], finals["trim"],
+                                                     finals["trim_base"], start, supply) * 1e6
     except NotSettled as reason:
         missing["trim_settle_us"] = [str(reason)]
     return figures, missing

@@ -11,7 +11,7 @@ from honpixelreceiver import startup
 
 ROOT = Path(__file__).resolve().parents[1]
 TIME = np.arange(0, 30e-6 + 1e-9, 10e-9)
-FINALS = {"vdd": 1.8, "vtia": 1.1, "vtia3": 1.1, "vfb": 1.3, "vdc": 0.03, "trim": 0.68}
+FINALS = {"vdd": 1.8, "vtia": 1.1, "vtia3": 1.1, "vfb": 1.3, "vdc": 0.03, "trim": 0.68, "trim_base": 0.67}
 RAMP_END = 2e-6  # vdd reaches 90% at 1.9 us
 
 
@@ -39,7 +39,7 @@ def trim_expected_us(offset, start, tau):
     return (start + tau * math.log(abs(offset) / startup.TRIM_BAND) - 1.9e-6) * 1e6
 
 
-def waves(trim=None, **override):
+def waves(trim=None, base=None, **override):
     nodes = {
         "vtia": settling(FINALS["vtia"], 3e-6, 0.5e-6),
         "vtia3": settling(FINALS["vtia3"], 3e-6, 0.8e-6),
@@ -50,6 +50,7 @@ def waves(trim=None, **override):
     table = {"time": TIME, startup.SUPPLY: supply()}
     table.update({startup.NODES[name]: values for name, values in nodes.items()})
     table[startup.TRIM] = trim_approach(-0.03, 2.5e-6, 1e-6) if trim is None else trim
+    table[startup.TRIM_BASE] = np.full(len(TIME), FINALS["trim_base"]) if base is None else base
     return table
 
 
@@ -142,11 +143,28 @@ def test_trim_walk_inside_band_is_settled_but_outside_is_not():
     assert outside["trim_settle_us"] > 25
 
 
+def test_trim_following_its_base_is_no_offset():
+    # a kick of post_tail_gate late in the run that the trim follows through its capacitor
+    kick = np.where((TIME > 25e-6) & (TIME < 25.2e-6), 3 * startup.TRIM_BAND, 0.0)
+    trim = trim_approach(-0.03, 2.5e-6, 1e-6)
+    followed = measured(waves(trim=trim + kick, base=FINALS["trim_base"] + kick))
+    alone = measured(waves(trim=trim + kick))
+    assert followed["trim_settle_us"] == pytest.approx(trim_expected_us(0.03, 2.5e-6, 1e-6), abs=0.02)
+    assert alone["trim_settle_us"] == pytest.approx(25.2 - 1.9, abs=0.02)
+
+
+def test_trim_moving_against_a_still_base_is_an_offset():
+    base = FINALS["trim_base"] + np.where(TIME > 20e-6, 2 * startup.TRIM_BAND, 0.0)
+    figures, missing = startup.settle(waves(base=base), FINALS)
+    assert "trim_settle_us" not in figures
+    assert missing == {"trim_settle_us": ["the trim ends 12.0 mV from its final 10.0 mV against post_tail_gate"]}
+
+
 @pytest.mark.parametrize("trim, final, reason", [
-    (np.clip((TIME - 2e-6) * 5.5e3, 0, None), 0.68, "the trim ends 526.0 mV from its final 0.680 V"),
+    (np.clip((TIME - 2e-6) * 5.5e3, 0, None), 0.68, "the trim ends 526.0 mV from its final 10.0 mV against post_tail_gate"),
     (np.zeros(len(TIME)), 0.0, "the trim has its final value at 0.000 V, against a rail"),
     (trim_approach(-0.03, 2.5e-6, 1e-6) + np.where(TIME > 29.9e-6, 2 * startup.TRIM_BAND, 0), 0.68,
-     "the trim ends 12.0 mV from its final 0.680 V"),
+     "the trim ends 12.0 mV from its final 10.0 mV against post_tail_gate"),
 ])
 def test_trim_held_at_ground_or_off_at_the_end_is_not_measured(trim, final, reason):
     figures, missing = startup.settle(waves(trim=trim), dict(FINALS, trim=final))
@@ -156,7 +174,7 @@ def test_trim_held_at_ground_or_off_at_the_end_is_not_measured(trim, final, reas
 
 
 def write_run(folder, table, finals=FINALS):
-    names = ["time", startup.SUPPLY, *startup.NODES.values(), startup.TRIM]
+    names = ["time", startup.SUPPLY, *startup.NODES.values(), startup.TRIM, startup.TRIM_BASE]
     rows = [" ".join(names)] + [" ".join(f"{table[name][k]:.9e}" for name in names) for k in range(len(TIME))]
     (folder / "startup.txt").write_text("\n".join(rows) + "\n")
     (folder / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
@@ -201,7 +219,8 @@ def test_cli_dead_supply_names_every_figure_once(tmp_path):
                                      "vdd never reaches 90% of its final 1.800 V (the run ends at 30 us)")
 
 
-@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final", "trim_column", "trim_final"])
+@pytest.mark.parametrize("damage", ["missing", "empty", "header", "garbled", "final", "trim_column", "trim_final",
+                                    "base_final"])
 def test_cli_bad_input_prints_no_figure(tmp_path, damage):
     write_run(tmp_path, waves())
     wave_file = tmp_path / "startup.txt"
@@ -222,6 +241,9 @@ def test_cli_bad_input_prints_no_figure(tmp_path, damage):
         wave_file.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
     elif damage == "trim_final":
         finals = {name: value for name, value in FINALS.items() if name != "trim"}
+        (tmp_path / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
+    elif damage == "base_final":
+        finals = {name: value for name, value in FINALS.items() if name != "trim_base"}
         (tmp_path / "finals.txt").write_text("".join(f"{name} {value}\n" for name, value in finals.items()))
     result = run_post(tmp_path)
     assert result.returncode != 0

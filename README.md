@@ -31,40 +31,49 @@ The post amplifier compares `vout` with its own 2 us average. The average is hel
 
 ## Results
 
-Every figure below is from one `make test` of 2026-12-23, which runs `signoff run` on both configurations. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core, and rows changed by the post amplifier's offset loop name the `signoff sim` runs of 2026-12-23 that gave them. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `make test` of 2026-12-24, which runs `signoff run` on both configurations, unless the row names another run. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | From | Status |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA | 20% | 9.9% | 19.0% (ss_cold) | extracted core | met |
+| Half-bit width distortion at 1 uA | 20% | 9.9% | 15.9% (ss_cold) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 70.1 uW (signoff sim, with the offset loop) | | extracted core | met |
-| Input noise, 100 kHz to 5 MHz | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
-| Phase margin, TIA loop | 50 deg | 67.3 deg | 62.3 deg (ff_hot) | extracted core | met |
-| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 51.8 deg | 51.8 deg (tt, sample 69) | extracted core | met |
-| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 72.1 deg | 61.5 deg (ss_cold) | extracted core | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 6.0% | 12.1% (ss_cold) | extracted core | met |
-| TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.9% | 4.2% (ff_hot, 0.5 uA ambient) | extracted core | met |
-| Phase margin, Rf replica loop | 50 deg | 82.5 deg | 55.3 deg (ss_cold) | extracted core | met |
-| Phase margin, rail servo | 50 deg | 86.9 deg | 65.1 deg (ss_cold) | extracted core | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.4 uW | | extracted core | met |
+| Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.4 uW | | extracted core | met |
+| Input noise, 100 kHz to 5 MHz | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
+| Noise at the decision, referred to the input, worst ambient | 2.3 nA rms | 2.34 nA | 2.95 nA (ff_hot) | model, from the extracted core | not met |
+| Rail servo, reference and zero resistor, input noise in band | 0.8 nA rms | 0.63 nA | 0.73 nA (ss_cold) | model, from the extracted core | met |
+| Decision band, 0 and 0.5 uA ambient | 3.0 to 3.75 MHz | 3.57 to 3.65 MHz | 3.05 MHz (ss_hot), 3.70 MHz (ff_hot) | extracted core | met |
+| Phase margin, TIA loop | 50 deg | 68.8 deg | 63.6 deg (ff_hot) | extracted core | met |
+| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 56.0 deg (sample 51) | 56.0 deg (tt, sample 51) | extracted core | met |
+| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 64.7 deg | 64.1 deg (ff_hot) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.1% | 15.9% (ss_cold) | extracted core | met |
+| TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.8% | 3.8% (ff_hot, 0.5 uA ambient) | extracted core | met |
+| Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.2 deg (ss_cold) | extracted core | met |
+| Phase margin, rail servo | 50 deg | 75.3 deg | 69.6 deg (ff_hot) | extracted core | met |
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
-| Start-up after vdd reaches 90% | 10 us | 6.3 us | 8.2 us (ss_cold) | extracted core | met |
-| Offset trim settled after vdd reaches 90%, within 6 mV | 10 us | 0.17 us | 2.60 us (ff_hot) | extracted core | met |
+| Start-up after vdd reaches 90%, dark | 10 us | 5.5 us | 6.5 us (ff_hot) | extracted core | met |
+| Start-up after vdd reaches 90%, 0.5 uA ambient | 10 us | not measured | not measured at every corner | extracted core | not met |
+| Offset trim settled after vdd reaches 90%, within 6 mV | 10 us | 0.19 us | 2.82 us (ff_hot) | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
-| TIA core: LVS | match | 28 devices, 10 ports | | layout | met |
-| TIA core: input noise, own configuration | 4 nA rms | 2.46 nA | 2.85 nA (ss_hot) | extracted core | met |
+| TIA core: LVS | match | 36 devices, 10 ports | | layout | met |
+| TIA core: input noise, own configuration | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
 | Sequencer bench failures | 0 | 0 | | RTL | met |
 | Sequencer reset unknowns | 0 | 0 | | RTL | met |
 | Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | routed netlist | met |
 | Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | routed netlist | met |
 | Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
-| Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 5.4% | 8.0% (ss_hot) | model, from the extracted core | met |
-| Model chip error rate over the transistors', 15.6 nA at tt, 1,600 chips | 0.33 to 3 | 1.0 | | model against a transient of the extracted core | met |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.33 mV | | extracted core | met |
-| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 44.3 nA | 82.1 nA (ff_hot) | model, from the extracted core | not met |
-| Stretch: bit errors at 4 uA | 0 | 54 | 64 (ff_hot), no preamble edge at ss_hot | extracted core | not met |
+| Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 0.16% | 3.5% (ss_cold) | model, from the extracted core | met |
+| Model noise against .noise at 0.5 uA ambient | 20% | 0.17% | 2.6% (ss_cold) | model, from the extracted core | met |
+| Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.07 (7.64 nA) | 1.60 (ss_cold, 6.37 nA), 0.80 (ff_hot, 9.98 nA) | model against a transient of the extracted core | met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.28 mV | | extracted core | met |
+| Stretch: the same with the offset loop held at its power-up value | 3 mV | 10.9 mV | | extracted core | not met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 25.5 nA | 28.6 nA (ff_hot) | model, from the extracted core | met |
+| Stretch: bit errors at 4 uA | 0 | 54 | no preamble edge at ss_hot and ff_hot | extracted core | not met |
+
+The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.93 nA at tt and 2.31 nA at ff_hot, which sets the model's sensitivity.
 
 Every figure of the last fresh-clone sign-off, tagged by what was simulated, is in `doc/datasheet.md` with its plots, made by `make datasheet`. The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
@@ -72,7 +81,7 @@ Rows that are not met, and every part of the specification that is not built yet
 
 ## The model
 
-The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at tt, with a seeded noise current at `pd` shaped from the .noise density, is the one figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `signoff sim` run of 2026-12-23 the model put a chip error rate of 1e-2 at 15.6 nA, and the transistors gave 16 errors in 1,600 chips there, a ratio of 1.0.
+The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at every locked corner, with a seeded noise current at `pd` shaped from the .noise density up to 30 MHz, is the figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `signoff sim` runs of 2026-12-24 the model put a chip error rate of 1e-2 at 7.64 nA at tt, 6.37 nA at ss_cold, 8.60 nA at ss_hot and 9.98 nA at ff_hot, and the transistors gave 15, 10, 12 and 20 errors in 1,600 chips there, ratios of 1.07, 1.60, 1.33 and 0.80 (see Model comparison under `doc/`).
 
 ## Layout
 

@@ -158,9 +158,11 @@ On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossing
 
 The reception bench does not measure the steady state with the canceller fully settled on a burst's mean. With its parameter settled=1 the operating point and the 2 us before the first chip carry the chips' mean, so the canceller starts settled on it. The locked ss_cold corner then reads 33.95% at 1 uA with no ambient and 33.94% with 0.5 uA, and the three cold crossings read 35.20%, 34.94% and 31.58% with 0.5 uA (`signoff sim crossings/crossings.toml rx` at each corner, 2026-12-23, extracted core, with the decision filter). The design before the filter read 32.86% at ss_cold and 34.68% at sf, 1.62 V, -40 C, so the filter does not cause it. With the mean cancelled the dark chips are a current out of `pd`, and Rf, a triode device whose gate-source voltage is set from `pd`'s side when the current flows that way, saturates near Vov / 2R, about 0.1 uA at ss_cold. The loop opens in every dark chip, `vout` runs up to about 1.35 V, near stage 3's rail, and comes back late. A device beside Rf that conducts beyond a set swing is the fix, and it belongs with the range work that sizes the clamp for 4 uA. The case stays listed in signoff/pending.
 
-## False operating point of the canceller bench at a cold crossing (open)
+With the quiet rail and stage 1 doubled, the unsettled bench of the row overload_distortion reads 16.89%, 14.84% and 13.85% at the three cold crossings with 0.5 uA of ambient, under 20%. With the canceller settled (row overload_distortion_settled of the crossings) it reads 30.05% at sf, 1.62 V, -40 C, 28.95% at sf, 1.98 V, -40 C, 25.96% at ss, 1.98 V, -40 C and 25.94% at ss, 1.62 V, -40 C with resistors and capacitors low (make crossings of 2026-12-23, extracted core). The settled steady state still misses at those four crossings, for the cause above.
 
-At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run outside CI without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. The case is listed in signoff/pending.
+## False operating point of the canceller bench at a cold crossing
+
+At ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA ambient, the canceller loop bench of the last crossings run gives no margin, because `vout` sits 1333 mV from `vstar` (make crossings of 2026-12-23, extracted core). Its post refuses an operating point more than 50 mV off balance, where runs before then printed -180 deg. Its operating point had `vstar` at 1.89 V, above the 1.62 V supply, `vdc` and `vfb` at the rail and `pd` at 88 mV, which no circuit of this kind can reach. It is the false operating point that the kit's res_xhigh_po body can give after gmin stepping. The same deck run outside CI without the simulator's hsa compatibility mode finds the real point (`vout` 18 mV under `vstar`), and the run before the capacitor went back at W 0.84 passed there, so the solver's path, not the circuit, decides it. A nodeset on `vdc` did not move it and was not kept. In the later crossings record with the decision filter, the quiet rail and stage 1 doubled, the same bench finds the real point there (`vout` 18.4 mV under `vstar`) and reads 89.7 deg (make crossings of 2026-12-23, extracted core). Nothing was changed to aim at it, so the solver's path may find the false point again when the circuit moves. It is no longer listed in signoff/pending, and the bench's post still refuses any operating point more than 50 mV off balance.
 
 
 ## Post amplifier offset over mismatch
@@ -230,6 +232,12 @@ Attempt 5 (not kept): a shunt back on stage B at half the side current (W 4 L 8,
 
 Attempt 6 (kept): stage A's diodes carry a third of the side current (the shunt gate's copy of the pair cut from W 6.2 to W 5.1), which holds stage A's gain at 2.2 to 2.8 and stage B linear at 40 nA. Stage B has a W 16 L 4 diode carrying its whole side current and a W 2.6 L 4.8 MOS capacitor on each output. A new stage C, a copy of the old stage B with its gain of about 5, follows the filter, so the comparator sees the gain that it had before. The band reads 3.55, 3.10, 3.13 and 3.70 MHz with no ambient and 3.63, 3.25, 3.03 and 3.61 MHz at 0.5 uA (row decision_band). Stage C costs about 2 uW. At 1 uA the width distortion reads 19.95% at ss_cold, 11.2% at tt, 11.0% at ss_hot and 5.0% at ff_hot, and 40 nA is received without error at every corner. The model bench then read the noise at the decision at 3.05 nA at tt and 3.69 nA at ff_hot, against 4.27 and 6.93 nA, and the sensitivity at 34.9 and 39.2 nA, against 42.5 and 58.4 nA with the model as it stands now (model bench of 2026-12-23, extracted core, before the rail servo changed).
 
+Attempt 7 (kept): the rail servo made quiet in band (see Rail noise in band). The rail's terms fell from about 1.8 nA to 0.55 to 0.72 nA. Its effect on the noise at the decision is given together with attempt 8's below.
+
+Attempt 8 (kept): stage 1 as two copies of the stage in parallel at twice the current, which cuts its voltage noise by about the square root of 2. The pixel draws 78.4 uW at tt against 70.8 uW before and the budget's 80 uW, with the post amplifier's shunt gate and the comparator's output copies cut to make room. The noise at the decision (model bench, worst ambient, with the ambient's shot noise and the sink's own noise) then reads 2.34 nA at tt, 1.92 nA at ss_cold, 2.42 nA at ss_hot and 2.95 nA at ff_hot against 2.3 nA, and through the comparator's pole 1.93 nA at tt and 2.31 nA at ff_hot. The model's sensitivity at a bit error rate of 1e-6 for a pixel at 3 sigma of offset reads 25.5, 23.8, 28.2 and 28.6 nA, which meets the stretch row's 30 nA at every corner (make test of 2026-12-24, model on the extracted core).
+
+This is the best of the eight attempts, and the row stays open in signoff/pending. What is left is stage 1's input device, about 1.07 nA of the in-band terms at tt, whose voltage noise on the 2 pF and the stage's own input capacitance rises as f squared up to the decision band. The band cannot come down: at ss_hot it already reads 3.05 MHz against the 3.0 MHz that a lone chip after a two-chip run needs, and the band's spread over the corners is fixed by Rf's. Another copy of stage 1 would take the power past the 80 uW budget at tt, since the pixel draws 78.4 uW.
+
 ## Linear benches through a balanced comparator
 
 After the offset loop landed, the whole sign-off read pm_tia_mismatch at 5.6 deg (tt, sample 39) with 5 of 200 samples under 50 deg. The TIA had not changed. The loop's operating point is the one where the pump's two filtered inputs are equal, which holds `rxd` at mid supply and the comparator exactly at its balance. An AC analysis linearised there sees the comparator's positive feedback as a large gain, and the loop through it loaded `vout` through the coupling capacitor: sample 39's return ratio rose to 2.5 at 10 MHz. In the circuit the comparator is always decided.
@@ -290,9 +298,11 @@ Attempt 9 (kept): the 25 kohm tie made of three L 10 units in parallel, the leng
 
 The trim's walk in the dark after power-up decides the start-up row of the offset loop, and it passed or failed at ss_cold from one attempt to the next. `vout` creeps back to `vstar` over about 15 us after power-up, as the shunt-gate filter (about 4 us at ss_cold) settles from the rail's rise, and while the creep lasts the decision reads dark and the pump raises the trim faster than it can lower it (see Offset loop start-up). A filter resistor of half the value shortened the creep but did not stop the walk and was not kept. This is not fixed.
 
-## Planted model-noise fault after the quiet rail (open)
+## Planted model-noise fault after the quiet rail
 
-The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capacitor to ground, so the shunts see the rail's noise between gate and source, which the model takes to be held out. With the rail terms at 0.5 to 0.6 nA it no longer parts the model from .noise by 20%: the model bench with the fault applied reads 7.0, 17.4, 3.9 and 2.3% at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of 2026-12-23, extracted core). Three other single faults in the bias block were tried and none was caught either: the filter resistor at 1% of its length (6.2% at tt), the filter capacitor left out (4.8%), and the compensation capacitor returned to `vtia` (1.3%). The fault needs another aim, on a part of the model that still carries a large share of the noise. This is not fixed.
+The planted fault `shunt_filter_on_ground` returns the shunt-gate filter's capacitor to ground, so the shunts see the rail's noise between gate and source, which the model takes to be held out. With the rail terms at 0.5 to 0.6 nA it no longer parts the model from .noise by 20%: the model bench with the fault applied reads 7.0, 17.4, 3.9 and 2.3% at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of 2026-12-23, extracted core). Three other single faults in the bias block were tried and none was caught either: the filter resistor at 1% of its length (6.2% at tt), the filter capacitor left out (4.8%), and the compensation capacitor returned to `vtia` (1.3%). The fault needs another aim, on a part of the model that still carries a large share of the noise.
+
+After stage 1 was doubled the same fault is caught again: under it the model bench parts from .noise by 23.73% at ss_cold (2.72 to 23.73% over the four corners), against the row's 20% (the faults stage of make test of 2026-12-23, extracted core). The margin is small, so the fault's aim is still to be moved to a larger share of the noise.
 
 ## Merged contact cuts at stage 1's drains
 
@@ -307,3 +317,30 @@ The response deck of that run at ff_hot with 0.5 uA of ambient was run again wit
 ## The pd wire after stage 1 was doubled (open)
 
 `pd` is 1.3 um longer than before (12.0 um of metal 1 and a 3.9 um metal 2 strap, against 9.5 and 5.1 um) and carries 4.95 fF of wiring against 3.6 fF. Eight gates at the fingers' shared pitch span 9.0 um of track, and the sink's drain lies 2.6 um beyond the first input gate because a dummy sits between them. The strap is shorter since the gates are now contacted from below. A sink tucked under the row's left dummy would save about 2 um of track, but only if stage 1's sources reached `vss` through a metal bar above the row, so it was not drawn. See TIA core layout, The pd wire.
+
+## Noise at pd beyond the transimpedance's band
+
+After the decision filter, the quiet rail and the doubled stage 1, the model comparison read 0.172 at tt (93 chip errors in 1,600 at 7.64 nA, against the model's 1e-2), and at ss_hot and ff_hot `rxd` no longer followed the chips at all (correlation 0.50 and 0.59) (make test of 2026-12-23, extracted core). The same signals without noise are received with no error.
+
+The first tt transient was run again outside CI with `ngspice -b` on copies of its deck that also save `outp` and `outn`: once as in the bench, once with the noise off, once with the noise at half its amplitude, and once with the same seed's noise drawn only up to 20 MHz. The decision less the noiseless one is the noise at the decision.
+
+| Run (tt, 400 chips, 7.64 nA) | Noise at the decision | Chip errors |
+| --- | ---: | ---: |
+| noise to 100 MHz, as in the bench | 17.7 mV | 24 |
+| the same at half amplitude | 8.8 mV | 2 |
+| noise to 20 MHz | 12.7 mV | 2 |
+| .noise at the decision, 1 kHz to 200 MHz | 12.9 mV | |
+
+At half amplitude and below 20 MHz the transient gives what .noise gives. At full amplitude it gives 37% more, in every band below 20 MHz and most of all below 3 MHz (6.7 against 2.6 mV from 0.1 to 1 MHz, 9.1 against 4.9 mV from 1 to 3 MHz). The series to 100 MHz carries 2.6 uA rms at tt and 6.9 uA at ss_hot, almost all of it above 30 MHz. There the later stages' noise is referred back through a gain that has fallen by orders of magnitude, so the input density mirrors the falling gain, and a current of microamperes at `pd` drives the TIA and the post amplifier out of their linear range. No device of the pixel makes that current at `pd`. The filter had narrowed the band at the decision, so the referred density above 30 MHz had grown.
+
+Fix: the series stops at 30 MHz, where the transimpedance has fallen. The comparison checks that at least 99% of the noise that the comparator follows (the noise at the decision through the model's comparator pole) lies below that edge; at the four corners 99.85 to 99.94% does. The ratio then reads 1.067 at tt (15 errors), 1.6 at ss_cold (10), 1.333 at ss_hot (12) and 0.8 at ff_hot (20) (`signoff sim signoff/honpixelreceiver.toml model_compare` at each corner, 2026-12-24, extracted core).
+
+## Offset loop start-up at hot fs and ff crossings
+
+The crossings record read `trim_settle_us` of 27.90 us at fs, 1.62 V, 125 C, 24.47 us at fs, 1.98 V, 125 C, 27.41 us at ff, 1.62 V, 125 C with resistors and capacitors low, and 25.86 us at ff, 1.62 V, 125 C with resistors and capacitors high, against 10 us (make crossings of 2026-12-23, extracted core). The trim does not travel far there. At fs, 1.62 V, 125 C it comes within 5 mV of its final value (0.678 V) by about 6 us and stays within -5.3 and +1.6 mV of it, except for spikes of up to 8.7 mV at 20 to 22 us and at 28 us.
+
+The start-up deck of that crossing was run again with `ngspice -b` outside CI, with `rxd`, `post_tail_gate` and the decision saved. Each spike comes at a rising edge of `rxd`, as the loop walks across the hysteresis in the dark. It is `post_tail_gate` that is kicked, by 6.5 mV, and it recovers in about 200 ns; the trim follows it through the trim capacitor. The trim against `post_tail_gate` moves by under 0.5 mV at those edges and stays within -5.7 and +0.8 mV of its value at the end of the run from 6 us on. The fixed sink's gate is `post_tail_gate` and the trim sink's is the trim, so the kick moves both sinks and stage B's tail alike and is no offset. The bench timed a common-mode kick as acquisition.
+
+Fix: the start-up bench also saves `post_tail_gate` and writes its operating-point value, and its post times the trim against `post_tail_gate`, within the same 6 mV. `signoff sim` of the start-up bench at the four hot fs and ff crossings then reads 0.62, 0.45, 0 and 0 us, and at the four locked corners 0 us, since the trim starts balanced against `post_tail_gate` and stays within the band (2026-12-24, extracted core). The crossings record in `doc/` was not run again and still shows the old figures. The kick of `post_tail_gate` at `rxd`'s rising edges is itself not fixed; it reaches stage B's tail for about 200 ns at each edge.
+
+Over 20 mismatch samples at tt with no ambient, the trim timed against `post_tail_gate` settles in 0 to 23.1 us, 16 of them over 10 us (`signoff sim` of the start-up bench with `--samples 20`, 2026-12-24, extracted core), against 0.23 to 20.5 us and 12 over 10 us with the trim timed against ground before the decision filter. There the trim has to travel the untrimmed offset, and that case stays listed in signoff/pending.

@@ -34,11 +34,11 @@ The noise deck runs .noise from 1 kHz to 200 MHz at the post amplifier's differe
 
 The comparator's own input pair adds next to nothing. The noise deck, run at tt with its output moved to the comparator's internal nodes (`x` less `y`), refers the same input density as at the decision, within 0.3% below 30 MHz, so the decision is taken at `outp` and `outn`, whose operating point is not that of a latched stage. The comparator does filter that noise, though, which the model takes as a pole (see The comparator's share below).
 
-The input-referred density falls to about 0.4 pA/sqrt(Hz) near 300 kHz and then rises as f squared and faster, to 3 pA/sqrt(Hz) at 10 MHz and 82 pA/sqrt(Hz) at 100 MHz. The chain cuts off that rise, so 98% of the noise power at the decision lies below 30 MHz. A white current with the same power at the decision would put 22% of it below 1 MHz, against 2.9% with the density that .noise gives.
+The input-referred density falls to about 0.4 pA/sqrt(Hz) near 300 kHz and then rises as f squared and faster. The chain cuts off that rise; at tt 98.7% of the noise power at the decision lies below 30 MHz, and 99.94% of what the comparator follows. A white current with the same power at the decision would put 23% of it below 1 MHz, against 5.3% with the density that .noise gives (the tt noise deck of the comparison of 2026-12-24, extracted core).
 
 ## Shaped noise
 
-`honpixelreceiver/shaped_noise.py` draws white Gaussian noise from a fixed seed, takes its FFT, scales each bin to the density (interpolated on log-log axes) and transforms it back. The series has 2 ns steps and carries the density up to 100 MHz, and nothing above. The deck checks that at least 99% of the noise at the decision lies below that edge. ngspice draws straight lines between the points, which lowers the power near the band edge by sinc^4, so each bin is raised by 1/sinc^2 of its frequency and step. The first 0.5 us of the series fade in, so the operating point sees no noise. The injected current is large (about 370 nA rms at tt), but almost all of it lies between 30 and 100 MHz, where the 2 pF at `pd` takes it.
+`honpixelreceiver/shaped_noise.py` draws white Gaussian noise from a fixed seed, takes its FFT, scales each bin to the density (interpolated on log-log axes) and transforms it back. The series has 2 ns steps and carries the density up to 30 MHz, and nothing above. Above about 30 MHz the transimpedance has fallen, and the input-referred density only mirrors the falling gain of the later stages: drawn to 100 MHz, the series carried 2.6 uA rms at tt and 6.9 uA at ss_hot, which no device of the pixel makes at `pd`, and its mixing products in the TIA and the post amplifier raised the noise at the decision by a third, most of all below 3 MHz (see Design failures, Noise at pd beyond the transimpedance's band). The deck checks that at least 99% of the noise that the comparator follows, the noise at the decision through the model's comparator pole, lies below 30 MHz; at the four corners 99.85 to 99.94% does. ngspice draws straight lines between the points, which lowers the power near the band edge by sinc^4, so each bin is raised by 1/sinc^2 of its frequency and step. The first 0.5 us of the series fade in, so the operating point sees no noise. The injected current is about 24 nA rms at tt and 41 nA at ss_hot and ff_hot.
 
 The series reaches ngspice through an XSPICE filesource that drives a voltage in nA, and a VCCS puts it into `pd`. An inline PWL source was tried first. It sets a breakpoint at every point, and 100,000 points cost 78 s on a lone RC network against 0.4 s for the file. The transient steps at most 1 ns.
 
@@ -52,22 +52,22 @@ Any ngspice error, a missing output file, an operating point more than 50 mV off
 
 ## Results at every corner
 
-Each line is one `signoff sim signoff/honpixelreceiver.toml model_compare --corner C -j 1` of 2026-12-23, with the same seeds at every corner. The transients simulate the extracted core, and the model's side is the model on the extracted core. CPU and wall time are those of the whole command under `/usr/bin/time`, with its four transients at once, on a machine shared with other runs.
+Each line is one `signoff sim signoff/honpixelreceiver.toml model_compare --corner C --samples 0` of 2026-12-24, two corners at a time on 8 cores, with the same seeds at every corner. The transients simulate the extracted core, and the model's side is the model on the extracted core. CPU and wall time are those that the bench prints for itself, with its four transients at once.
 
 | Corner | Signal | Model's noise | Comparator's pole | Errors in 1,600 chips | Transistor rate | Ratio | CPU | Wall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 15.29 nA | 3.18 nA | 15.6 ns | 20 | 1.25e-2 | 0.80 | 659 s | 3.4 min |
-| ss_cold | 12.56 nA | 2.47 nA | 15.8 ns | 17 | 1.06e-2 | 0.94 | 670 s | 3.3 min |
-| ss_hot | 16.63 nA | 3.38 nA | 19.3 ns | 16 | 1.00e-2 | 1.00 | 691 s | 3.2 min |
-| ff_hot | 23.19 nA | 4.86 nA | 17.0 ns | 32 | 2.00e-2 | 0.50 | 661 s | 3.2 min |
+| tt | 7.64 nA | 1.53 nA | 21.5 ns | 15 | 9.4e-3 | 1.07 | 679 s | 3.2 min |
+| ss_cold | 6.37 nA | 1.17 nA | 25.1 ns | 10 | 6.3e-3 | 1.60 | 683 s | 3.2 min |
+| ss_hot | 8.60 nA | 1.58 nA | 30.5 ns | 12 | 7.5e-3 | 1.33 | 642 s | 3.0 min |
+| ff_hot | 9.98 nA | 2.00 nA | 24.2 ns | 20 | 1.25e-2 | 0.80 | 678 s | 3.0 min |
 
-With 1,600 chips near a rate of 1e-2 the count has a spread of about 25%. The ratio is lowest at ff_hot, where the most noise lies at high frequencies (81% of the power at the comparator's input above 5 MHz, against 62% at tt), so that is where the one-pole picture of the comparator matters most.
+With 1,600 chips near a rate of 1e-2 the count has a spread of about 25 to 30%. The model's signal is about half that of the design before the decision filter (15.3 nA at tt, 23.2 nA at ff_hot, with ratios of 0.80 to 1.00 then), since the filter, the quiet rail and the doubled stage 1 took the model's noise from 3.18 to 1.53 nA at tt and from 4.86 to 2.00 nA at ff_hot.
 
-Before the model took the comparator's pole and a linear step, the same bench read 1.0 at tt (15.6 nA, 16 errors). With the linear step alone it read 4 at tt (18.63 nA, 4 errors) and 2.67 at ss_cold (13.6 nA, 6 errors), because the model then counted noise that the comparator never follows (see The model, Decision).
+With the noise drawn to 100 MHz, as before, the same bench read 0.172 at tt (93 errors) and no ratio at ss_hot and ff_hot, where `rxd` stopped following the chips (make test of 2026-12-23). Design failures, Noise at pd beyond the transimpedance's band, gives the runs that found the cause.
 
 ## The comparator's share
 
-The four tt transients of the bench at 18.63 nA were run again with `ngspice -b run.sp` on copies of their decks that also save `outp` and `outn`, and once more with the signal and the filesource's `amplscale` both at a quarter. For each judged chip we read the decision (`outp` less `outn`) at its sampling instant, which is `rxd`'s lag less the comparator's 14 ns, and grouped the chips by their last six chips. The spread within the groups is the noise at that instant, and the group means are the chips' levels.
+This section is from the design before the decision filter. The four tt transients of the bench at 18.63 nA were run again with `ngspice -b run.sp` on copies of their decks that also save `outp` and `outn`, and once more with the signal and the filesource's `amplscale` both at a quarter. For each judged chip we read the decision (`outp` less `outn`) at its sampling instant, which is `rxd`'s lag less the comparator's 14 ns, and grouped the chips by their last six chips. The spread within the groups is the noise at that instant, and the group means are the chips' levels.
 
 | Run (tt, 1,600 chips) | Noise at the decision | Chip level | Errors by the Q function | Decision on the wrong side | `rxd` wrong |
 | --- | ---: | ---: | ---: | ---: | ---: |
@@ -78,7 +78,7 @@ At a quarter the chain is linear. The spread is what .noise gives there (9.25 mV
 
 ## Results at fixed signals at tt
 
-Each line is from one `python3 -m honpixelreceiver.compare --signal S --parallel 2` in the `model_compare` bench's tt folder of 2026-12-23, with the extracted TIA core and the same seeds, so all signals see the same noise. None comes from the model.
+This section is from the design before the decision filter. Each line is from one `python3 -m honpixelreceiver.compare --signal S --parallel 2` in the `model_compare` bench's tt folder of 2026-12-23, with the extracted TIA core and the same seeds, so all signals see the same noise. None comes from the model.
 
 | Peak signal | Errors | Light read dark | Dark read light | Chips | Chip error rate |
 | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -90,4 +90,4 @@ The latency is 75 to 77 ns.
 
 ## Run time
 
-A comparison takes 660 to 690 s of CPU and about 3.3 minutes at each corner. The three corners of model_compare_corners add about 34 minutes of CPU to a sign-off, and the model bench's four short transients for the linear check and the comparator's delay add about 4 minutes over its four corners. On 8 cores that is about 5 minutes more than the 12 to 17 minutes that CI took before, well under its 30, so both comparison rows run in CI.
+A comparison takes 640 to 690 s of CPU and about 3 to 3.5 minutes at each corner. The three corners of model_compare_corners add about 34 minutes of CPU to a sign-off, on 8 cores a few minutes of wall time, so both comparison rows run in CI. The make test of 2026-12-24 on this machine took the time given in the README's results.

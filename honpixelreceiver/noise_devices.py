@@ -29,9 +29,10 @@ LINE = re.compile(r"^([io]noise_total)(?:[._](\S+))? = (\S+)$")
 # Instance paths below xdut.xcore, first match wins. The rail's groups carry the names of
 # the model's rail terms and hold the same devices, so the two splits can be read together.
 GROUPS = (
-    ("stage 1 input", ("xtia.xs1.xmn*",)),
-    ("stage 1 diode", ("xtia.xs1.xmd*",)),
-    ("stage 1 shunt", ("xtia.xs1.xms*",)),
+    # stage 1 is two copies of the stage in parallel, xs1 and xs1b
+    ("stage 1 input", ("xtia.xs1.xmn*", "xtia.xs1b.xmn*")),
+    ("stage 1 diode", ("xtia.xs1.xmd*", "xtia.xs1b.xmd*")),
+    ("stage 1 shunt", ("xtia.xs1.xms*", "xtia.xs1b.xms*")),
     ("stage 2", ("xtia.xs2.*",)),
     ("stage 3", ("xtia.xs3.*",)),
     ("Rf", ("xtia.xmrf",)),

@@ -33,6 +33,8 @@ def copy_case(name, folder):
 
 @pytest.mark.parametrize("name, instance, kind, group", [
     ("m.xdut.xcore.xtia.xs1.xmn3.msky130_fd_pr__nfet_01v8_lvt.id", "xtia.xs1.xmn3", "id", "stage 1 input"),
+    ("m.xdut.xcore.xtia.xs1b.xmn2.msky130_fd_pr__nfet_01v8_lvt.id", "xtia.xs1b.xmn2", "id", "stage 1 input"),
+    ("m.xdut.xcore.xtia.xs1b.xms1.msky130_fd_pr__pfet_01v8_lvt.id", "xtia.xs1b.xms1", "id", "stage 1 shunt"),
     ("m.xdut.xcore.xtia.xs1.xmd2.msky130_fd_pr__pfet_01v8_lvt.1overf", "xtia.xs1.xmd2", "1overf", "stage 1 diode"),
     ("m.xdut.xcore.xtia.xs1.xms1.msky130_fd_pr__pfet_01v8_lvt.id", "xtia.xs1.xms1", "id", "stage 1 shunt"),
     ("m.xdut.xcore.xtia.xs2.xmn1.msky130_fd_pr__nfet_01v8_lvt.id", "xtia.xs2.xmn1", "id", "stage 2"),

@@ -8,200 +8,200 @@ Each generator's share is its input-referred power over the input total, and a g
 
 ## tt
 
-The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 1.92 nA rms at the input and 0.834 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.3 mV from `vstar`. Flicker makes 0.7% of the input power.
+The run at tt, 1.8 V, 27 C (`signoff sim noise/noise.toml noise_devices --corner tt -j 1 --samples 0 --out build/noise/tt`) reads 1.53 nA rms at the input and 0.679 mV rms at `vout`. Its 2592 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.1 mV from `vstar`. Flicker makes 0.8% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.506 | 61.7 |
-| stage 1 diode | 0.596 | 9.7 |
-| stage 2 | 0.560 | 8.5 |
-| stage 1 shunt | 0.555 | 8.4 |
-| Rf | 0.371 | 3.7 |
-| servo pair | 0.341 | 3.2 |
-| reference | 0.228 | 1.4 |
-| stage 3 | 0.183 | 0.9 |
-| servo zero resistor | 0.163 | 0.7 |
-| replica | 0.155 | 0.7 |
-| servo output | 0.131 | 0.5 |
-| servo mirror | 0.108 | 0.3 |
-| servo tail | 0.089 | 0.2 |
-| shunt-gate filter resistor | 0.069 | 0.1 |
-| pass devices | 0.026 | 0.0 |
-| shunt-gate generator | 0.021 | 0.0 |
-| Rf replica loop | 0.012 | 0.0 |
-| ambient canceller | 0.009 | 0.0 |
+| stage 1 input | 1.075 | 49.4 |
+| stage 2 | 0.578 | 14.3 |
+| stage 1 diode | 0.426 | 7.8 |
+| stage 1 shunt | 0.393 | 6.6 |
+| servo pair | 0.393 | 6.6 |
+| Rf | 0.370 | 5.9 |
+| reference | 0.258 | 2.8 |
+| servo zero resistor | 0.192 | 1.6 |
+| replica | 0.178 | 1.4 |
+| stage 3 | 0.176 | 1.3 |
+| servo output | 0.152 | 1.0 |
+| servo mirror | 0.124 | 0.7 |
+| servo tail | 0.106 | 0.5 |
+| shunt-gate filter resistor | 0.064 | 0.2 |
+| pass devices | 0.029 | 0.0 |
+| shunt-gate generator | 0.018 | 0.0 |
+| Rf replica loop | 0.013 | 0.0 |
+| ambient canceller | 0.011 | 0.0 |
 | rail reservoirs and tie | 0.008 | 0.0 |
-| post amplifier | 0.007 | 0.0 |
+| post amplifier | 0.006 | 0.0 |
 | other | 0.000 | 0.0 |
 | ambient sink | 0.000 | 0.0 |
 | injector | 0.000 | 0.0 |
 | testbench | 0.000 | 0.0 |
 
-The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.51 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
+The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.58 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
 
 ### The 10 largest generators
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.752 | 15.4 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.752 | 15.4 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.752 | 15.4 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.752 | 15.4 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.415 | 4.7 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.415 | 4.7 |
-| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.391 | 4.2 |
-| `xtia.xs1.xms2` | channel thermal | stage 1 shunt | 0.391 | 4.2 |
-| `xtia.xmrf` | channel thermal | Rf | 0.371 | 3.7 |
-| `xtia.xs2.xmn1` | channel thermal | stage 2 | 0.246 | 1.6 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1b.xmn1` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1b.xmn2` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1b.xmn3` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xs1b.xmn4` | channel thermal | stage 1 input | 0.380 | 6.2 |
+| `xtia.xmrf` | channel thermal | Rf | 0.370 | 5.9 |
+| `xbias.xm1s` | channel thermal | servo pair | 0.279 | 3.3 |
 
 ## ss_cold
 
-The run at ss, 1.62 V, -40 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_cold -j 1 --samples 0 --out build/noise/ss_cold`) reads 1.67 nA rms at the input and 0.756 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.1 mV from `vstar`. Flicker makes 1.2% of the input power.
+The run at ss, 1.62 V, -40 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_cold -j 1 --samples 0 --out build/noise/ss_cold`) reads 1.41 nA rms at the input and 0.671 mV rms at `vout`. Its 2592 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.0 mV from `vstar`. Flicker makes 1.4% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.212 | 53.0 |
-| stage 1 diode | 0.511 | 9.4 |
-| stage 1 shunt | 0.486 | 8.5 |
-| stage 2 | 0.479 | 8.3 |
-| servo pair | 0.457 | 7.5 |
-| reference | 0.307 | 3.4 |
-| Rf | 0.300 | 3.2 |
-| replica | 0.210 | 1.6 |
-| servo zero resistor | 0.190 | 1.3 |
-| servo output | 0.186 | 1.2 |
-| stage 3 | 0.165 | 1.0 |
-| servo mirror | 0.158 | 0.9 |
-| servo tail | 0.115 | 0.5 |
-| shunt-gate filter resistor | 0.052 | 0.1 |
-| pass devices | 0.024 | 0.0 |
-| Rf replica loop | 0.021 | 0.0 |
-| ambient canceller | 0.013 | 0.0 |
-| shunt-gate generator | 0.011 | 0.0 |
+| stage 1 input | 0.864 | 37.8 |
+| servo pair | 0.531 | 14.2 |
+| stage 2 | 0.497 | 12.5 |
+| stage 1 diode | 0.365 | 6.7 |
+| reference | 0.354 | 6.3 |
+| stage 1 shunt | 0.343 | 5.9 |
+| Rf | 0.298 | 4.5 |
+| replica | 0.242 | 3.0 |
+| servo zero resistor | 0.223 | 2.5 |
+| servo output | 0.217 | 2.4 |
+| servo mirror | 0.183 | 1.7 |
+| stage 3 | 0.157 | 1.2 |
+| servo tail | 0.136 | 0.9 |
+| shunt-gate filter resistor | 0.048 | 0.1 |
+| pass devices | 0.027 | 0.0 |
+| Rf replica loop | 0.024 | 0.0 |
+| ambient canceller | 0.015 | 0.0 |
+| shunt-gate generator | 0.010 | 0.0 |
 | post amplifier | 0.006 | 0.0 |
-| rail reservoirs and tie | 0.005 | 0.0 |
+| rail reservoirs and tie | 0.006 | 0.0 |
 | other | 0.000 | 0.0 |
 | injector | 0.000 | 0.0 |
 | ambient sink | 0.000 | 0.0 |
 | testbench | 0.000 | 0.0 |
 
-The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.68 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
+The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.78 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
 
 ### The 10 largest generators
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.605 | 13.2 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.605 | 13.2 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.605 | 13.2 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.605 | 13.2 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.353 | 4.5 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.353 | 4.5 |
-| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.341 | 4.2 |
-| `xtia.xs1.xms2` | channel thermal | stage 1 shunt | 0.341 | 4.2 |
-| `xbias.xm1s` | channel thermal | servo pair | 0.328 | 3.9 |
-| `xbias.xm2s` | channel thermal | servo pair | 0.318 | 3.6 |
+| `xbias.xm1s` | channel thermal | servo pair | 0.381 | 7.4 |
+| `xbias.xm2s` | channel thermal | servo pair | 0.369 | 6.9 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1b.xmn1` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1b.xmn2` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1b.xmn3` | channel thermal | stage 1 input | 0.305 | 4.7 |
+| `xtia.xs1b.xmn4` | channel thermal | stage 1 input | 0.305 | 4.7 |
 
 ## ss_hot
 
-The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 2.51 nA rms at the input and 1.027 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.2 mV from `vstar`. Flicker makes 0.5% of the input power.
+The run at ss, 1.62 V, 125 C, res high, cap high (`signoff sim noise/noise.toml noise_devices --corner ss_hot -j 1 --samples 0 --out build/noise/ss_hot`) reads 1.96 nA rms at the input and 0.819 mV rms at `vout`. Its 2592 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.0 mV from `vstar`. Flicker makes 0.5% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.998 | 63.6 |
-| stage 1 diode | 0.794 | 10.0 |
-| stage 2 | 0.792 | 10.0 |
-| stage 1 shunt | 0.742 | 8.8 |
-| Rf | 0.435 | 3.0 |
-| servo pair | 0.305 | 1.5 |
-| stage 3 | 0.276 | 1.2 |
-| reference | 0.195 | 0.6 |
-| servo zero resistor | 0.164 | 0.4 |
-| replica | 0.130 | 0.3 |
-| servo output | 0.118 | 0.2 |
-| servo mirror | 0.096 | 0.1 |
-| servo tail | 0.080 | 0.1 |
-| shunt-gate filter resistor | 0.080 | 0.1 |
-| pass devices | 0.029 | 0.0 |
-| shunt-gate generator | 0.028 | 0.0 |
-| post amplifier | 0.012 | 0.0 |
-| Rf replica loop | 0.010 | 0.0 |
-| ambient canceller | 0.008 | 0.0 |
+| stage 1 input | 1.425 | 53.0 |
+| stage 2 | 0.817 | 17.4 |
+| stage 1 diode | 0.568 | 8.4 |
+| stage 1 shunt | 0.526 | 7.2 |
+| Rf | 0.434 | 4.9 |
+| servo pair | 0.347 | 3.1 |
+| stage 3 | 0.268 | 1.9 |
+| reference | 0.218 | 1.2 |
+| servo zero resistor | 0.193 | 1.0 |
+| replica | 0.147 | 0.6 |
+| servo output | 0.136 | 0.5 |
+| servo mirror | 0.108 | 0.3 |
+| servo tail | 0.095 | 0.2 |
+| shunt-gate filter resistor | 0.074 | 0.1 |
+| pass devices | 0.033 | 0.0 |
+| shunt-gate generator | 0.026 | 0.0 |
+| Rf replica loop | 0.011 | 0.0 |
+| post amplifier | 0.011 | 0.0 |
+| ambient canceller | 0.009 | 0.0 |
 | rail reservoirs and tie | 0.008 | 0.0 |
 | ambient sink | 0.005 | 0.0 |
 | other | 0.000 | 0.0 |
 | injector | 0.000 | 0.0 |
 | testbench | 0.000 | 0.0 |
 
-The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.45 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
+The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.52 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
 
 ### The 10 largest generators
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.998 | 15.9 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.998 | 15.9 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.998 | 15.9 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.998 | 15.9 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.555 | 4.9 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.555 | 4.9 |
-| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.523 | 4.4 |
-| `xtia.xs1.xms2` | channel thermal | stage 1 shunt | 0.523 | 4.4 |
-| `xtia.xmrf` | channel thermal | Rf | 0.435 | 3.0 |
-| `xtia.xs2.xmn1` | channel thermal | stage 2 | 0.347 | 1.9 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1b.xmn1` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1b.xmn2` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1b.xmn3` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xs1b.xmn4` | channel thermal | stage 1 input | 0.503 | 6.6 |
+| `xtia.xmrf` | channel thermal | Rf | 0.434 | 4.9 |
+| `xtia.xs2.xmn1` | channel thermal | stage 2 | 0.358 | 3.4 |
 
 ## ff_hot
 
-The run at ff, 1.98 V, 125 C, res low, cap low (`signoff sim noise/noise.toml noise_devices --corner ff_hot -j 1 --samples 0 --out build/noise/ff_hot`) reads 2.39 nA rms at the input and 0.786 mV rms at `vout`. Its 2397 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 0.6 mV from `vstar`. Flicker makes 0.4% of the input power.
+The run at ff, 1.98 V, 125 C, res low, cap low (`signoff sim noise/noise.toml noise_devices --corner ff_hot -j 1 --samples 0 --out build/noise/ff_hot`) reads 1.87 nA rms at the input and 0.621 mV rms at `vout`. Its 2592 generators add up to 1.0000 of the output total and 1.0000 of the input total, and `vout` sits 1.3 mV from `vstar`. Flicker makes 0.5% of the input power.
 
 ### By group
 
 | Group | Input noise (nA rms) | Share of power (%) |
 |---|---:|---:|
-| stage 1 input | 1.920 | 64.7 |
-| stage 2 | 0.736 | 9.5 |
-| stage 1 diode | 0.724 | 9.2 |
-| stage 1 shunt | 0.660 | 7.6 |
-| Rf | 0.515 | 4.7 |
-| servo pair | 0.277 | 1.3 |
-| stage 3 | 0.251 | 1.1 |
-| reference | 0.190 | 0.6 |
-| servo zero resistor | 0.150 | 0.4 |
-| replica | 0.109 | 0.2 |
-| servo output | 0.100 | 0.2 |
-| shunt-gate filter resistor | 0.096 | 0.2 |
-| servo mirror | 0.082 | 0.1 |
-| servo tail | 0.068 | 0.1 |
-| shunt-gate generator | 0.043 | 0.0 |
-| pass devices | 0.031 | 0.0 |
+| stage 1 input | 1.372 | 54.0 |
+| stage 2 | 0.758 | 16.5 |
+| stage 1 diode | 0.518 | 7.7 |
+| Rf | 0.514 | 7.6 |
+| stage 1 shunt | 0.470 | 6.3 |
+| servo pair | 0.305 | 2.7 |
+| stage 3 | 0.246 | 1.7 |
+| reference | 0.204 | 1.2 |
+| servo zero resistor | 0.174 | 0.9 |
+| replica | 0.121 | 0.4 |
+| servo output | 0.112 | 0.4 |
+| servo mirror | 0.090 | 0.2 |
+| shunt-gate filter resistor | 0.089 | 0.2 |
+| servo tail | 0.080 | 0.2 |
+| shunt-gate generator | 0.040 | 0.0 |
+| pass devices | 0.034 | 0.0 |
 | ambient sink | 0.013 | 0.0 |
-| post amplifier | 0.012 | 0.0 |
+| post amplifier | 0.011 | 0.0 |
 | rail reservoirs and tie | 0.010 | 0.0 |
 | Rf replica loop | 0.009 | 0.0 |
-| ambient canceller | 0.008 | 0.0 |
+| ambient canceller | 0.009 | 0.0 |
 | other | 0.000 | 0.0 |
 | injector | 0.000 | 0.0 |
 | testbench | 0.000 | 0.0 |
 
-The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.41 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
+The rail's groups (servo pair, servo mirror, servo output, servo tail, servo zero resistor, pass devices, replica, reference) make 0.46 nA rms together. The model's rail terms of the same names estimate that figure without flicker.
 
 ### The 10 largest generators
 
 | Instance | Generator | Group | Input noise (nA rms) | Share of power (%) |
 |---|---|---|---:|---:|
-| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.959 | 16.1 |
-| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.959 | 16.1 |
-| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.959 | 16.1 |
-| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.959 | 16.1 |
-| `xtia.xmrf` | channel thermal | Rf | 0.515 | 4.7 |
-| `xtia.xs1.xmd1` | channel thermal | stage 1 diode | 0.507 | 4.5 |
-| `xtia.xs1.xmd2` | channel thermal | stage 1 diode | 0.507 | 4.5 |
-| `xtia.xs1.xms1` | channel thermal | stage 1 shunt | 0.466 | 3.8 |
-| `xtia.xs1.xms2` | channel thermal | stage 1 shunt | 0.466 | 3.8 |
-| `xtia.xs2.xmn1` | channel thermal | stage 2 | 0.327 | 1.9 |
+| `xtia.xmrf` | channel thermal | Rf | 0.514 | 7.6 |
+| `xtia.xs1.xmn1` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1.xmn2` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1.xmn3` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1.xmn4` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1b.xmn1` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1b.xmn2` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1b.xmn3` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs1b.xmn4` | channel thermal | stage 1 input | 0.485 | 6.7 |
+| `xtia.xs2.xmn1` | channel thermal | stage 2 | 0.337 | 3.3 |

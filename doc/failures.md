@@ -344,3 +344,7 @@ The start-up deck of that crossing was run again with `ngspice -b` outside CI, w
 Fix: the start-up bench also saves `post_tail_gate` and writes its operating-point value, and its post times the trim against `post_tail_gate`, within the same 6 mV. `signoff sim` of the start-up bench at the four hot fs and ff crossings then reads 0.62, 0.45, 0 and 0 us, and at the four locked corners 0 us, since the trim starts balanced against `post_tail_gate` and stays within the band (2026-12-24, extracted core). The crossings record in `doc/` was not run again and still shows the old figures. The kick of `post_tail_gate` at `rxd`'s rising edges is itself not fixed; it reaches stage B's tail for about 200 ns at each edge.
 
 Over 20 mismatch samples at tt with no ambient, the trim timed against `post_tail_gate` settles in 0 to 23.1 us, 16 of them over 10 us (`signoff sim` of the start-up bench with `--samples 20`, 2026-12-24, extracted core), against 0.23 to 20.5 us and 12 over 10 us with the trim timed against ground before the decision filter. There the trim has to travel the untrimmed offset, and that case stays listed in signoff/pending.
+
+## Extraction record's reception runs at points outside their rows (open)
+
+`make extraction-compare` of 2026-12-24 wrote its record and then failed: the reception runs at tt and ff_hot exit with 1 on both netlists. Those runs set `--at isig=4e-8,1e-6 --at iamb=0,5e-7`, so signoff judges every reception row at all four points, and the row power_budget, whose own points are 40 nA at 0 and 0.5 uA, reads 86.7 uW at tt with 1 uA and 0.5 uA of ambient against its 80 uW (printout `build/extraction/extracted/tt.rx.log`, read outside CI). At its own points it reads 78.4 uW. The ss corners run at 1.62 V and stay under 80 uW there. The record's figures are complete, but it names only the exit status, not the row. This is not fixed: the record should judge no row, or run each row at its own points.

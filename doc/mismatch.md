@@ -31,4 +31,4 @@ The same command was run again on 2026-12-24 with `-j 4`, on the TIA core extrac
 | power, range | 67.5 to 86.6 uW (sample 66), median 77.6 uW |
 | samples above the 80 uW budget | 32 |
 
-The offset loop takes out the post amplifier's offset in every sample, so the wide pulses of the earlier run are gone. Power now spreads over 19 uW, mostly through stage 1's doubled current, whose mirrors follow the threshold mismatch of their devices. The nominal pixel draws 78.4 uW, and 32 of the 100 samples exceed the 80 uW that the power budget leaves beside a signal detect. The specification's 100 uW holds in every sample. The budget over mismatch is listed in signoff/pending.
+The offset loop takes out the post amplifier's offset in every sample, so the wide pulses of the earlier run are gone. Power now spreads over 19 uW; the spread was not split by block. The nominal pixel draws 78.4 uW, and 32 of the 100 samples exceed the 80 uW that the power budget leaves beside a signal detect. The specification's 100 uW holds in every sample. The budget over mismatch is listed in signoff/pending.

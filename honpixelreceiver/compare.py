@@ -16,6 +16,7 @@ import numpy as np
 
 from honpixelreceiver import chip_errors, shaped_noise
 from honpixelreceiver.chip_errors import ChipErrorsError, Stream
+from honpixelreceiver.model.bench import comparator_power
 from honpixelreceiver.shaped_noise import ShapedNoiseError
 from honpixelreceiver.wrdata import read_value
 
@@ -239,15 +240,10 @@ def noise_density(folder, header, netlist, comparator_tau_ns):
     return frequency, density
 
 
-def comparator_weight(frequency, tau_ns):
-    """Power through one pole of time constant tau_ns, as the model takes the comparator."""
-    return 1 / (1 + (2 * np.pi * np.asarray(frequency) * tau_ns * 1e-9) ** 2)
-
-
 def check_band(frequency, output, tau_ns, high=NOISE_HIGH):
     if not tau_ns > 0:
         raise CompareError("the comparator's time constant must be positive")
-    followed = np.asarray(output) * comparator_weight(frequency, tau_ns)
+    followed = np.asarray(output) * comparator_power(frequency, tau_ns)
     share = (shaped_noise.band_power(frequency, followed, frequency[0], high)
              / shaped_noise.band_power(frequency, followed, frequency[0], frequency[-1]))
     if share < MIN_OUTPUT_SHARE:

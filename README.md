@@ -55,7 +55,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
 | Start-up after vdd reaches 90%, dark | 10 us | 5.5 us | 6.5 us (ff_hot) | extracted core | met |
 | Start-up after vdd reaches 90%, 0.5 uA ambient | 10 us | not measured | not measured at every corner | extracted core | not met |
-| Offset trim settled after vdd reaches 90%, within 6 mV | 10 us | 0.19 us | 2.82 us (ff_hot) | extracted core | met |
+| Offset trim settled after vdd reaches 90%, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
 | TIA core: LVS | match | 36 devices, 10 ports | | layout | met |

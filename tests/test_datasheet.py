@@ -129,7 +129,7 @@ def test_markdown_has_tags_corners_and_reasons(tmp_path):
     text = datasheet.markdown([run], summary_of(run), [("Bit error rate", "datasheet/ber.png", "From the model.")])
     assert text.startswith("# honpixelreceiver datasheet\n\n## Summary\n")
     assert text.index("## Summary") < text.index("## Design") < text.index("## Figures") < text.index("## Plots")
-    assert "generated" in text and "`make datasheet`" in text and "by hand" not in text
+    assert "generated" in text and "`make datasheet`" in text and " hand" not in text
     assert ("| phase margin of the transimpedance loop | `loop_tia.pm_deg` | 48 deg | at least 50 deg | "
             "ss_hot, iamb 0 nA (worst of 2) | extracted core | missed |") in text
     assert "| failed checks of the sequencer's self-checking bench | `logic.failures` | 0 | at most 0 | n/a | logic | met |" in text

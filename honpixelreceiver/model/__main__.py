@@ -30,8 +30,8 @@ def compare_with_transistors():
     result = bench.measure(env, ambients=[bench.COMPARE_AMBIENT_A], samples=0)[0]
     signal = decision.solve_signal(lambda s: bench.nominal_chip_rate(result, s), COMPARE_RATE)
     model_rate = bench.nominal_chip_rate(result, signal)
-    transistors = compare.transistor_rate(signal, result["comparator_tau_ns"], chips=COMPARE_CHIPS, jobs=COMPARE_RUNS,
-                                          workdir=env["folder"] / "transient",
+    transistors = compare.transistor_rate(signal, result["comparator_tau_ns"], chips=COMPARE_CHIPS,
+                                          jobs=COMPARE_RUNS, workdir=env["folder"] / "transient",
                                           header=env["header"], netlist=env["netlist"])
     if transistors.chips < COMPARE_CHIPS:
         raise ModelError(f"only {transistors.chips} chips were judged, against {COMPARE_CHIPS}")

@@ -188,10 +188,10 @@ def find_tia(devices, pd="pd"):
         stages.append(Stage(number, node, output, rails.pop(), inputs, diodes, shunts))
         node = output
 
-    # Rf has a channel end at pd and its gate elsewhere; the sink has its source at ground
-    at_pd = [d for d in devices if d.is_nmos and pd in (d.nets[0], d.nets[2]) and d.nets[1] != pd]
-    sinks = [d for d in at_pd if d.nets[2] == "0"]
-    feedback = [d for d in at_pd if d.nets[2] != "0"]
+    # Rf has a channel end at pd and its gate elsewhere; the sink's other end is ground
+    at_pd = [d for d in devices if d.is_nmos and other_end(d, pd) is not None and d.nets[1] != pd]
+    sinks = [d for d in at_pd if other_end(d, pd) == "0"]
+    feedback = [d for d in at_pd if other_end(d, pd) != "0"]
     if len(sinks) != 1 or len(feedback) != 1:
         raise NetlistError(f"at {pd}: {len(feedback)} feedback devices and {len(sinks)} sinks")
     return Tia(stages, feedback[0], sinks[0])

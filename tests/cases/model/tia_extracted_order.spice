@@ -13,5 +13,5 @@ x10 vtia3 vout vout vtia3 sky130_fd_pr__pfet_01v8_lvt w=1.75 l=1
 x11 vout vcs vtia3 vtia3 sky130_fd_pr__pfet_01v8_lvt w=3 l=2
 x12 vss o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 x13 vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9
-x14 pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4
+x14 vss vdc pd vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4
 .ends

@@ -51,6 +51,10 @@ INPUT_NOISE = "noise.in_rms_na"
 STARTUP = "startup.settle_us"
 OFFSET_ROWS = {"offset": "with the offset loop settled", "offset_held": "with the loop held at its power-up value"}
 DECISION_NOISE = "decision_sigma_na"
+
+# Conditions that a locked row's about leaves out
+# The reception bench starts each packet with the canceller settled in the dark.
+ROW_CONDITIONS = {"overload_distortion": "first packet after the dark"}
 LEAST_SIGNAL_A = 40e-9
 
 
@@ -620,7 +624,7 @@ def summarise(runs, inputs, area):
         _model_line("Noise at the decision (rms), referred to the input", models, _decision_noise, "nA",
                     f"{model_source} (printed)", ""),
         _figure_line("Power", main, POWER, "rx"),
-        _figure_line("Start-up time after vdd reaches 90%", main, STARTUP, "startup"),
+        _figure_line("Start-up time after a 1 us supply ramp, from vdd at 90%", main, STARTUP, "startup"),
         _offset_lines(main),
         Line("Drawn area of the TIA core", f"{area.width_um:.2f} x {area.height_um:.2f} um "
              f"({area.width_um * area.height_um:.0f} um²)", f"bounding box of cell {area.cell} in {area.path}",
@@ -689,6 +693,11 @@ A post amplifier compares the TIA output `vout` with its own average, and a comp
 """
 
 
+def row_text(row):
+    conditions = ROW_CONDITIONS.get(row.name)
+    return f"{row.about}, {conditions}" if conditions else row.about
+
+
 def cell(text):
     return str(text).replace("|", r"\|")
 
@@ -724,7 +733,7 @@ def markdown(runs, summary, plots):
         for figure in figures(run):
             bench = run.config.benches.get(figure.row.bench, {})
             lines.append("| " + " | ".join(cell(text) for text in (
-                figure.row.about, f"`{figure.row.figure}`", value_text(figure), figure.row.limit,
+                row_text(figure.row), f"`{figure.row.figure}`", value_text(figure), figure.row.limit,
                 corner_text(figure, "no_corners" in bench), figure.tag, figure.status)) + " |")
             if not figure.values:
                 unmeasured.append(f"- {figure.row.name}: {figure.reason or 'the run gave no value'}")

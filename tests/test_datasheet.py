@@ -143,6 +143,13 @@ def test_markdown_has_tags_corners_and_reasons(tmp_path):
     assert "![Bit error rate](datasheet/ber.png)" in text
 
 
+def test_row_conditions_name_the_packet():
+    overload = Row(name="overload_distortion", about="half-bit width distortion at 1 uA peak, worst chip", figure="rx.pwd_pct")
+    other = Row(name="overload", about="bit errors in 64, 1 uA peak", figure="rx.errors")
+    assert datasheet.row_text(overload) == "half-bit width distortion at 1 uA peak, worst chip, first packet after the dark"
+    assert datasheet.row_text(other) == "bit errors in 64, 1 uA peak"
+
+
 # Summary
 
 def made_area(run):
@@ -177,7 +184,7 @@ def test_summary_known_lines(tmp_path):
     assert found["Noise at the decision (rms), referred to the input"][:3] == ("4.2 nA", "ss_hot, the worst corner",
                                                                          "model")
     assert found["Power"][:2] == ("70.1 uW", "tt, iamb 500 nA, isig 40 nA")
-    assert found["Start-up time after vdd reaches 90%"][:2] == (
+    assert found["Start-up time after a 1 us supply ramp, from vdd at 90%"][:2] == (
         "not measured", "1 of 4 runs gave no value: at tt iamb=5e-07, the post of bench startup exited with 1: "
         "startup: error: settle_us is not measured because vtia3 ends 77.4 mV from its final 1.104 V "
         "(the run ends at 30 us)")
@@ -210,7 +217,7 @@ def test_summary_reads_a_row_with_no_value_run_by_run(tmp_path, tt, ss_hot):
                              "tt_iamb_5e-07": UNSETTLED + "\n",
                              "ss_hot_iamb_5e-07": UNSETTLED + "\n",
                              "tt": "settle_us = 99\n"})
-    line = lines_of(summary_of(run))["Start-up time after vdd reaches 90%"]
+    line = lines_of(summary_of(run))["Start-up time after a 1 us supply ramp, from vdd at 90%"]
     worst = "tt" if tt > ss_hot else "ss_hot"
     assert line.value == "8.17 us"
     assert line.conditions == (f"{worst}, iamb 0 nA, the worst of 2 runs that printed it. Not measured at "

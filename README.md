@@ -37,7 +37,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA | 20% | 9.9% | 15.9% (ss_cold) | extracted core | met |
+| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.9% | 15.9% (ss_cold) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
 | Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.4 uW | | extracted core | met |
 | Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.4 uW | | extracted core | met |
@@ -53,9 +53,9 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.2 deg (ss_cold) | extracted core | met |
 | Phase margin, rail servo | 50 deg | 75.3 deg | 69.6 deg (ff_hot) | extracted core | met |
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
-| Start-up after vdd reaches 90%, dark | 10 us | 5.5 us | 6.5 us (ff_hot) | extracted core | met |
-| Start-up after vdd reaches 90%, 0.5 uA ambient | 10 us | not measured | not measured at every corner | extracted core | not met |
-| Offset trim settled after vdd reaches 90%, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
+| Start-up after a 1 us supply ramp, dark | 10 us | 5.5 us | 6.5 us (ff_hot) | extracted core | met |
+| Start-up after a 1 us supply ramp, 0.5 uA ambient | 10 us | not measured | not measured at every corner | extracted core | not met |
+| Offset trim settled after a 1 us supply ramp, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
 | TIA core: LVS | match | 36 devices, 10 ports | | layout | met |
@@ -72,6 +72,8 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Stretch: the same with the offset loop held at its power-up value | 3 mV | 10.9 mV | | extracted core | not met |
 | Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 25.5 nA | 28.6 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 54 | no preamble edge at ss_hot and ff_hot | extracted core | not met |
+
+The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 
 The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.93 nA at tt and 2.31 nA at ff_hot, which sets the model's sensitivity.
 

@@ -14,7 +14,7 @@ honpixelreceiver receives a 2.5 Mb/s Manchester chip stream from the current of 
 | Input noise (rms), 100 kHz to 5 MHz | 1.963 nA | ss_hot | extracted core | honpixelreceiver, bench noise |
 | Noise at the decision (rms), referred to the input | 2.948 nA | ff_hot, the worst corner | model | honpixelreceiver, bench model (printed) |
 | Power | 78.41 uW | tt, iamb 500 nA, isig 40 nA | extracted core | honpixelreceiver, bench rx |
-| Start-up time after vdd reaches 90% | 6.494 us | ff_hot, iamb 0 nA, the worst of 4 runs that printed it. Not measured at ff_hot, iamb 500 nA; ss_cold, iamb 500 nA; ss_hot, iamb 500 nA; tt, iamb 500 nA, where the post said: startup: error: settle_us is not measured because vtia3 ends 30.0 mV from its final 0.811 V and vdc ends 428.1 mV from its final 0.506 V (the run ends at 30 us) | extracted core | honpixelreceiver, bench startup (printed, as the row has no value) |
+| Start-up time after a 1 us supply ramp, from vdd at 90% | 6.494 us | ff_hot, iamb 0 nA, the worst of 4 runs that printed it. Not measured at ff_hot, iamb 500 nA; ss_cold, iamb 500 nA; ss_hot, iamb 500 nA; tt, iamb 500 nA, where the post said: startup: error: settle_us is not measured because vtia3 ends 30.0 mV from its final 0.811 V and vdc ends 428.1 mV from its final 0.506 V (the run ends at 30 us) | extracted core | honpixelreceiver, bench startup (printed, as the row has no value) |
 | Offset at the TIA output, 3 sigma | 0.283 mV with the offset loop settled, 10.9 mV with the loop held at its power-up value | offset at tt, 3sigma of 20 samples; offset_held at tt, trim_held 1, 3sigma of 20 samples | extracted core | honpixelreceiver, bench trip |
 | Drawn area of the TIA core | 26.16 x 33.30 um (871 um²) | bounding box of cell tia in build/gds/tia.gds | layout | tia |
 
@@ -89,10 +89,10 @@ From the sign-off run of signoff/honpixelreceiver.toml (verdict OPEN, report of 
 | bit errors in 64, 1 uA peak, 0 and 0.5 uA ambient | `rx.errors` | 0 | at most 0 | ss_cold, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
 | bit errors in 64, 1 uA peak, 0 and 0.5 uA ambient | `rx.errors` | 0 | at most 0 | ss_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
 | bit errors in 64, 1 uA peak, 0 and 0.5 uA ambient | `rx.errors` | 0 | at most 0 | ff_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
-| half-bit width distortion at 1 uA peak, worst chip | `rx.pwd_pct` | 9.94 % | at most 20 % | tt, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
-| half-bit width distortion at 1 uA peak, worst chip | `rx.pwd_pct` | 15.93 % | at most 20 % | ss_cold, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
-| half-bit width distortion at 1 uA peak, worst chip | `rx.pwd_pct` | 9.98 % | at most 20 % | ss_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
-| half-bit width distortion at 1 uA peak, worst chip | `rx.pwd_pct` | 4 % | at most 20 % | ff_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
+| half-bit width distortion at 1 uA peak, worst chip, first packet after the dark | `rx.pwd_pct` | 9.94 % | at most 20 % | tt, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
+| half-bit width distortion at 1 uA peak, worst chip, first packet after the dark | `rx.pwd_pct` | 15.93 % | at most 20 % | ss_cold, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
+| half-bit width distortion at 1 uA peak, worst chip, first packet after the dark | `rx.pwd_pct` | 9.98 % | at most 20 % | ss_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
+| half-bit width distortion at 1 uA peak, worst chip, first packet after the dark | `rx.pwd_pct` | 4 % | at most 20 % | ff_hot, iamb 0 nA, isig 1000 nA (worst of 2) | extracted core | met |
 | bit errors in 64, 40 nA peak, 0 and 0.5 uA ambient, 20 mismatch samples | `rx.errors` | 0 | at most 0 | tt, iamb 0 nA, isig 40 nA, sample 1 (worst of 40) | extracted core | met |
 | supply power of the whole pixel with its reference, 40 nA peak, 0 and 0.5 uA ambient | `rx.power_uw` | 78.41 uW | at most 100 uW | tt, iamb 500 nA, isig 40 nA (worst of 2) | extracted core | met |
 | input-referred noise from .noise, 100 kHz to 5 MHz, zero ambient | `noise.in_rms_na` | 1.534 nA | at most 4 nA | tt | extracted core | met |
@@ -156,10 +156,10 @@ From the sign-off run of signoff/honpixelreceiver.toml (verdict OPEN, report of 
 | overshoot of the TIA output for a 400 ns step of 40 nA, against the 4.3% of a maximally flat pole pair | `response.overshoot_pct` | 0.8635 % | at most 4.3 % | ss_cold, iamb 500 nA (worst of 2) | extracted core | met |
 | overshoot of the TIA output for a 400 ns step of 40 nA, against the 4.3% of a maximally flat pole pair | `response.overshoot_pct` | 0.4617 % | at most 4.3 % | ss_hot, iamb 500 nA (worst of 2) | extracted core | met |
 | overshoot of the TIA output for a 400 ns step of 40 nA, against the 4.3% of a maximally flat pole pair | `response.overshoot_pct` | 3.837 % | at most 4.3 % | ff_hot, iamb 500 nA (worst of 2) | extracted core | met |
-| settling of the post amplifier's offset trim after vdd reaches 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | tt | extracted core | met |
-| settling of the post amplifier's offset trim after vdd reaches 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ss_cold | extracted core | met |
-| settling of the post amplifier's offset trim after vdd reaches 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ss_hot | extracted core | met |
-| settling of the post amplifier's offset trim after vdd reaches 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ff_hot | extracted core | met |
+| settling of the post amplifier's offset trim after a 1 us supply ramp, from vdd at 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | tt | extracted core | met |
+| settling of the post amplifier's offset trim after a 1 us supply ramp, from vdd at 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ss_cold | extracted core | met |
+| settling of the post amplifier's offset trim after a 1 us supply ramp, from vdd at 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ss_hot | extracted core | met |
+| settling of the post amplifier's offset trim after a 1 us supply ramp, from vdd at 90%, to within 6 mV of its operating point (about 1 mV at the pair's gate), no light | `startup.trim_settle_us` | 0 us | at most 10 us | ff_hot | extracted core | met |
 | upper -3 dB frequency of the transfer from pd to the comparator's input, against its value at 500 kHz | `band.band_mhz` | 3.645 MHz | 3 to 3.75 MHz | tt, iamb 500 nA (worst of 2) | extracted core | met |
 | upper -3 dB frequency of the transfer from pd to the comparator's input, against its value at 500 kHz | `band.band_mhz` | 3.141 MHz | 3 to 3.75 MHz | ss_cold, iamb 0 nA (worst of 2) | extracted core | met |
 | upper -3 dB frequency of the transfer from pd to the comparator's input, against its value at 500 kHz | `band.band_mhz` | 3.05 MHz | 3 to 3.75 MHz | ss_hot, iamb 500 nA (worst of 2) | extracted core | met |

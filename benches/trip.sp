@@ -6,7 +6,7 @@ honpixelreceiver trip points: post amplifier and comparator referred to the TIA 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 
-xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics vcs post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb bias
+xbias vdd 0 ibias vin vtia vtia3 vstar vfb vdc ics vcs post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo servo vfb vclamp bias
 xpost vdd 0 vin vstar outp outn post_tail_gate post_shunt_gate rxd postamp
 xcmp vdd 0 outp outn rxd comparator_tail_gate comparator
 crxd rxd 0 5f

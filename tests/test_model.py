@@ -155,7 +155,7 @@ def test_band_rms_of_a_flat_density():
 
 def small_tia(name):
     cells = netlist.read_subckts([CASES / name])
-    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf"]
+    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf", "vclamp"]
     return netlist.flatten(cells, "tia", "xtia", nets)
 
 
@@ -166,6 +166,7 @@ def test_the_stages_rf_and_sink_are_found_by_their_connections():
     assert [len(stage.inputs) for stage in tia.stages] == [2, 2, 2]
     assert tia.rf.path == "xtia.xmrf" and tia.sink.path == "xtia.xmsink"
     assert tia.rf.spice_name == "m.xtia.xmrf.msky130_fd_pr__nfet_01v8_lvt"
+    assert tia.clamp.path == "xtia.xmclamp"
 
 
 def test_drains_and_sources_in_either_order_are_found():
@@ -175,6 +176,24 @@ def test_drains_and_sources_in_either_order_are_found():
     assert [len(stage.inputs) for stage in tia.stages] == [2, 1, 1]
     assert [len(stage.shunts) for stage in tia.stages] == [1, 1, 1]
     assert tia.rf.path == "xtia.x13" and tia.sink.path == "xtia.x14"
+    assert tia.clamp.path == "xtia.x15"
+
+
+def test_the_clamp_is_no_stage_load_when_vrf_is_vout():
+    cells = netlist.read_subckts([CASES / "tia_small.spice"])
+    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vout", "vclamp"]
+    tia = netlist.find_tia(netlist.flatten(cells, "tia", "xtia", nets))
+    assert tia.clamp.path == "xtia.xmclamp"
+    assert [len(stage.shunts) for stage in tia.stages] == [1, 1, 1]
+
+
+def test_a_tia_without_its_clamp_fails(tmp_path):
+    text = (CASES / "tia_small.spice").read_text()
+    (tmp_path / "tia.spice").write_text("".join(line for line in text.splitlines(True) if "xmclamp" not in line))
+    cells = netlist.read_subckts([tmp_path / "tia.spice"])
+    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf", "vclamp"]
+    with pytest.raises(NetlistError, match="0 PMOS clamps"):
+        netlist.find_tia(netlist.flatten(cells, "tia", "xtia", nets))
 
 
 def test_a_stage_without_its_shunt_fails():

@@ -153,6 +153,7 @@ class Tia:
     stages: list
     rf: Device
     sink: Device
+    clamp: Device
 
 
 def other_end(device, net):
@@ -167,7 +168,12 @@ def other_end(device, net):
 
 
 def find_tia(devices, pd="pd"):
-    """The three stages, Rf and the ambient sink, found from pd by their connections."""
+    """The three stages, Rf, the ambient sink and the swing clamp, found from pd by their connections."""
+    # the clamp is the one PMOS with a channel end at pd, so it is no stage's load
+    clamps = [d for d in devices if d.is_pmos and other_end(d, pd) is not None]
+    if len(clamps) != 1:
+        raise NetlistError(f"at {pd}: {len(clamps)} PMOS clamps")
+
     stages = []
     node = pd
     for number in (1, 2, 3):
@@ -178,7 +184,7 @@ def find_tia(devices, pd="pd"):
             raise NetlistError(f"stage {number}: the devices gated by {node} drive "
                                f"{len(outputs)} nets ({', '.join(sorted(outputs)) or 'none'})")
         output = outputs.pop()
-        loads = [d for d in devices if d.is_pmos and other_end(d, output) is not None]
+        loads = [d for d in devices if d.is_pmos and other_end(d, output) is not None and d not in clamps]
         diodes = [d for d in loads if d.nets[1] == output]
         shunts = [d for d in loads if d.nets[1] != output]
         rails = {other_end(d, output) for d in loads}
@@ -194,4 +200,4 @@ def find_tia(devices, pd="pd"):
     feedback = [d for d in at_pd if other_end(d, pd) != "0"]
     if len(sinks) != 1 or len(feedback) != 1:
         raise NetlistError(f"at {pd}: {len(feedback)} feedback devices and {len(sinks)} sinks")
-    return Tia(stages, feedback[0], sinks[0])
+    return Tia(stages, feedback[0], sinks[0], clamps[0])

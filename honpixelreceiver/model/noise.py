@@ -2,7 +2,7 @@
 
 Every generator is taken to stage 1's gate as a voltage and then to the input through the
 admittance at pd, since a voltage at the input device's gate needs a current of v Y(f) at pd
-to make the same output. Rf and the ambient sink act at pd itself.
+to make the same output. Rf, the ambient sink and the swing clamp act at pd itself.
 """
 
 from dataclasses import dataclass
@@ -211,6 +211,7 @@ def input_density(tia, point, freq, admittance, temp, ambient):
     ones = np.ones(len(freq))
     terms["Rf"] = point.drain_noise(tia.rf.path, temp) * ones
     terms["ambient sink"] = point.drain_noise(tia.sink.path, temp) * ones
+    terms["swing clamp"] = point.drain_noise(tia.clamp.path, temp) * ones
     terms[SHOT] = 2 * CHARGE * ambient * ones
     total = sum(terms.values())
     return terms, total

@@ -355,7 +355,27 @@ def draw(path):
     top.box("nsdm", rf.x - 0.125, rf_tap_y + 0.36, rf_right + 0.125, rf_edge + 0.42 + 0.125)
     cover(top, "lvtn", [rf], 0.18)
     hole = (rf.x - 0.34, rf_tap_y - 0.225 - 0.34, rf_right + 0.34, rf_edge + 0.42 + 0.34)
-    deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+
+    # swing clamp in the ring's left side, its drain beside Rf's source
+    # A p diffusion may not straddle the deep n-well's edge, so the deep n-well and the ring
+    # widen to the left to take the clamp whole.
+    clamp_top = rf_tap_y + 0.4 + 2.0  # drain li 0.2 um clear of the vrf tap's li
+    clamp = Mos(top, hole[0] - 0.18 - (2 * SD + 0.5), clamp_top, 1, 2.0, 0.5)
+
+    # source under the drain to the vrf tap, drain across to Rf's source
+    clamp.extend(clamp.left, rf_tap_y)
+    top.box("li", clamp.left[0], rf_tap_y - 0.165, rf.x, rf_tap_y + 0.165)
+    top.box("li", clamp.right[0], rf.cuts[0] - CUT / 2, pd_x, rf.cuts[0] + CUT / 2)
+    contact(top, clamp.gate_x, clamp.t(HEAD), pad=True)
+    top.label("vclamp", "met1", clamp.gate_x, clamp.t(HEAD))
+
+    # clamp implants
+    # Its p implant runs on to the vrf tap's and its lvt implant on to Rf's, which would
+    # otherwise be 0.27 and 0.16 um away, under the 0.38 um spacing of either.
+    top.box("psdm", clamp.x - 0.125, rf_tap_y - 0.36, rf.x - 0.125, clamp.t(0.125))
+    cover(top, "lvtn", [clamp], 0.18)
+    top.box("lvtn", hole[0], rf_edge - 0.18, rf.x - 0.18, rf_edge + 0.6)
+    deep = (clamp.x - 0.3, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     ring = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
     top.box("dnwell", *deep)
     top.box("nwell", ring[0], ring[1], hole[0], ring[3])

@@ -58,7 +58,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Offset trim settled after a 1 us supply ramp, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
-| TIA core: LVS | match | 36 devices, 10 ports | | layout | met |
+| TIA core: LVS (`signoff run signoff/tia.toml` of 2026-12-24) | match | 37 devices, 11 ports | | layout | met |
 | TIA core: input noise, own configuration | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
 | Sequencer bench failures | 0 | 0 | | RTL | met |
 | Sequencer reset unknowns | 0 | 0 | | RTL | met |

@@ -187,12 +187,23 @@ def test_the_clamp_is_no_stage_load_when_vrf_is_vout():
     assert [len(stage.shunts) for stage in tia.stages] == [1, 1, 1]
 
 
+def test_a_switch_at_pd_is_not_the_clamp(tmp_path):
+    text = (CASES / "tia_small.spice").read_text()
+    last = text.rindex(".ends")
+    text = text[:last] + "xmsw pd on src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35\n" + text[last:]
+    (tmp_path / "tia.spice").write_text(text)
+    cells = netlist.read_subckts([tmp_path / "tia.spice"])
+    nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf", "vclamp"]
+    tia = netlist.find_tia(netlist.flatten(cells, "tia", "xtia", nets))
+    assert tia.clamp.path == "xtia.xmclamp"
+
+
 def test_a_tia_without_its_clamp_fails(tmp_path):
     text = (CASES / "tia_small.spice").read_text()
     (tmp_path / "tia.spice").write_text("".join(line for line in text.splitlines(True) if "xmclamp" not in line))
     cells = netlist.read_subckts([tmp_path / "tia.spice"])
     nets = ["vtia", "vtia3", "0", "pd", "vout", "vfb", "vdc", "vcs", "vrf", "vclamp"]
-    with pytest.raises(NetlistError, match="0 PMOS clamps"):
+    with pytest.raises(NetlistError, match="0 PMOS clamps beside Rf"):
         netlist.find_tia(netlist.flatten(cells, "tia", "xtia", nets))
 
 

@@ -169,10 +169,8 @@ def other_end(device, net):
 
 def find_tia(devices, pd="pd"):
     """The three stages, Rf, the ambient sink and the swing clamp, found from pd by their connections."""
-    # the clamp is the one PMOS with a channel end at pd, so it is no stage's load
-    clamps = [d for d in devices if d.is_pmos and other_end(d, pd) is not None]
-    if len(clamps) != 1:
-        raise NetlistError(f"at {pd}: {len(clamps)} PMOS clamps")
+    # a PMOS at pd (the clamp, the injector's switch) is no stage's load
+    at_pd_pmos = [d for d in devices if d.is_pmos and other_end(d, pd) is not None]
 
     stages = []
     node = pd
@@ -184,7 +182,7 @@ def find_tia(devices, pd="pd"):
             raise NetlistError(f"stage {number}: the devices gated by {node} drive "
                                f"{len(outputs)} nets ({', '.join(sorted(outputs)) or 'none'})")
         output = outputs.pop()
-        loads = [d for d in devices if d.is_pmos and other_end(d, output) is not None and d not in clamps]
+        loads = [d for d in devices if d.is_pmos and other_end(d, output) is not None and d not in at_pd_pmos]
         diodes = [d for d in loads if d.nets[1] == output]
         shunts = [d for d in loads if d.nets[1] != output]
         rails = {other_end(d, output) for d in loads}
@@ -200,4 +198,9 @@ def find_tia(devices, pd="pd"):
     feedback = [d for d in at_pd if other_end(d, pd) != "0"]
     if len(sinks) != 1 or len(feedback) != 1:
         raise NetlistError(f"at {pd}: {len(feedback)} feedback devices and {len(sinks)} sinks")
+
+    # the clamp spans the same two nets as Rf
+    clamps = [d for d in at_pd_pmos if other_end(d, pd) == other_end(feedback[0], pd)]
+    if len(clamps) != 1:
+        raise NetlistError(f"at {pd}: {len(clamps)} PMOS clamps beside Rf")
     return Tia(stages, feedback[0], sinks[0], clamps[0])

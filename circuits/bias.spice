@@ -111,9 +111,6 @@ xmcr24 vss vtia3 vss vss sky130_fd_pr__nfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50
 xmpa ra pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 100 nA
 xmpc rc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 100 nA
 xmcopy ra vfbcopy vstar vstar sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; a copy of Rf
-* The clamp conducts a little at zero bias, most at ff_hot (0.4 uS, where its replica runs out
-* of Vsd), so a smaller copy sits beside Rf's and the loop sets the two together.
-xmclampcopy vstar vclamp ra vtia sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 0.4 of the clamp, which holds ff_hot's band and step at 50 mV across
 xrref rc vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=80 ; 545 kohm
 xmnret vstar ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; returns the 200 nA from vstar
 
@@ -127,50 +124,32 @@ xmtr2 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; holds vfb against the charge that Rf's channel couples in, and gives the replica loop 55 deg at ss_cold
 
 * swing clamp gate
-* Forty copies of the clamp carry 100 nA from vstar, and a matched source puts it back, so
-* vclamp sits one clamp Vsg at 2.5 nA under vstar at every corner.
-xmpclr vstar pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 100 nA into vstar, as xmpa
-xmclr1 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 40 clamp units at 100 nA, 2.5 nA each
-xmclr2 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr3 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr4 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr5 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr6 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr7 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr8 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr9 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr10 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr11 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr12 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr13 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr14 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr15 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr16 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr17 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr18 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr19 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr20 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr21 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr22 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr23 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr24 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr25 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr26 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr27 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr28 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr29 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr30 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr31 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr32 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr33 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr34 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr35 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr36 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr37 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr38 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr39 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmclr40 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnclr vclamp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8.4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 100 nA, as the injector reference, 82 nA at ss_cold where vclamp is 85 mV
+* Sixteen copies of the clamp carry 20 nA from vstar, so vclamp sits one clamp Vsg at
+* 1.25 nA under vstar. Their wells are on vdd like the clamp's, which keeps its leakage at
+* ff_hot, where the copies run out of Vsd, to 2% of Rf's conductance, and costs little of
+* vclamp's room at ss_cold, where vtia is close to vdd anyway. The servo takes up the
+* 20 nA drawn from vstar, and a source that put it back would only add its own mismatch
+* and the offset trim's start-up in the dark moved with it.
+xmclr1 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 clamp units at 20 nA, 1.25 nA each
+xmclr2 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr3 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr4 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr5 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr6 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr7 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr8 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr9 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr10 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr11 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr12 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr13 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr14 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr15 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclr16 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnclr1 vclamp ibias clamp_sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four in series, 21 nA
+xmnclr2 clamp_sink1 ibias clamp_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnclr3 clamp_sink2 ibias clamp_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnclr4 clamp_sink3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xccl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF against the clamp's gate kick in dark chips
 
 * ambient canceller integrator
@@ -206,5 +185,5 @@ xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * the operating point starts near the real one (tt).
 .nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie1.t1)=1.12 v(xrtie1.t2)=1.12 v(xrtie2.t1)=1.12 v(xrtie2.t2)=1.12 v(xrtie3.t1)=1.12 v(xrtie3.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 .nodeset v(vstar)=0.545 v(vref)=0.545 v(vcsr)=0.55 v(rc)=0.6 v(ra)=0.6 v(xrref.t1)=0.6 v(xrref.t2)=0.545 v(vfb)=1.25 v(pbias)=1.05 v(ibias)=0.68
-.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55 v(vclamp)=0.3
+.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55
 .ends

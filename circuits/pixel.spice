@@ -3,7 +3,7 @@
 
 .subckt pixel_open vdd vss ibias pd test_en test_data rxd vout vrf servo vpass vfb vfbcopy vdc vdcgate vtia3
 xbias vdd vss ibias vout vtia vtia3 vstar vfb vdc ics vcs post_tail_gate post_shunt_gate comparator_tail_gate injector_gate servo vpass vfbcopy vclamp bias
-xtia vtia vtia3 vss pd vout vfb vdcgate ics vcs vrf vclamp tia
+xtia vtia vtia3 vss pd vout vfb vdcgate ics vcs vrf vclamp vdd tia
 xpost vdd vss vout vstar outp outn post_tail_gate post_shunt_gate rxd postamp
 xcmp vdd vss outp outn rxd comparator_tail_gate comparator
 xinj vdd vss pd test_en test_data injector_gate injector

@@ -3,7 +3,7 @@
 
 .include tia_stage.spice
 
-.subckt tia vtia vtia3 vss pd vout vfb vdc ics vcs vrf vclamp
+.subckt tia vtia vtia3 vss pd vout vfb vdc ics vcs vrf vclamp vdd
 
 * shunt gate generator
 * Its gate returns through the filter in the bias block as vcs.
@@ -32,10 +32,10 @@ xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.
 * swing clamp
 * Once the canceller has taken up a long stream's mean, every dark chip draws current out of
 * pd, and Rf, whose gate-source voltage is then set from pd's side, saturates near 0.1 uA at
-* ss_cold and opens the loop. The clamp takes that current once vout is about 0.2 V above pd.
-* Its gate sits a replica's Vsg under vstar, so at zero bias it carries 2.5 nA in weak
-* inversion (tt), and its well on vtia steepens the knee as its source rises.
-xmclamp pd vclamp vrf vtia sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA at 0.25 V above pd at ss_cold, L 1 needs a vclamp under the sink's headroom there
+* ss_cold and opens the loop. The clamp takes that current once vout is about 0.25 V above
+* pd. Its gate sits a replica's Vsg under vstar, so at zero bias it carries 1.25 nA in weak
+* inversion, and its well on vdd steepens the knee as its source rises.
+xmclamp pd vclamp vrf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA at 0.25 V above pd at ss_cold, 0.055 uS at zero bias at ff_hot
 
 * ambient sink
 xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; takes 0.5 uA with its gate under the integrator's 0.69 V limit at fs, 1.62 V and 125 C

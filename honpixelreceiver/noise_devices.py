@@ -51,7 +51,7 @@ GROUPS = (
                  "xbias.xmpc")),
     ("reference", ("xbias.xmpq*", "xbias.xmnq*", "xbias.xmnref[12]", "xbias.xmnp[12]",
                    "xbias.xmpp[12]")),
-    ("Rf replica loop", ("xbias.xmcopy", "xbias.xmclampcopy", "xbias.xrref", "xbias.xm[1234]r", "xbias.xmtr*", "xbias.xmcfb")),
+    ("Rf replica loop", ("xbias.xmcopy", "xbias.xrref", "xbias.xm[1234]r", "xbias.xmtr*", "xbias.xmcfb")),
     ("post amplifier", ("xpost.*", "xbias.xmpnpa", "xbias.xmnnpa", "xbias.xmnppa", "xbias.xmpppa")),
     ("ambient sink", ("xtia.xmsink",)),
     ("ambient canceller", ("xbias.xm[1234]c*", "xbias.xmtc*")),

@@ -65,8 +65,6 @@ def copy_case(name, folder):
     ("m.xdut.xcore.xtia.xmsink.msky130_fd_pr__nfet_01v8_lvt.id", "xtia.xmsink", "id", "ambient sink"),
     ("m.xdut.xcore.xtia.xmclamp.msky130_fd_pr__pfet_01v8_lvt.id", "xtia.xmclamp", "id", "swing clamp"),
     ("m.xdut.xcore.xbias.xmclr40.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmclr40", "id", "swing clamp gate"),
-    ("m.xdut.xcore.xbias.xmclampcopy.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xmclampcopy", "id",
-     "Rf replica loop"),
     ("m.xdut.xcore.xbias.xmcr16.msky130_fd_pr__nfet_01v8.id", "xbias.xmcr16", "id", "rail reservoirs and tie"),
     ("m.xdut.xcore.xbias.xm2c1.msky130_fd_pr__pfet_01v8_lvt.id", "xbias.xm2c1", "id", "ambient canceller"),
     ("m.xdut.xcore.xinj.xmsw.msky130_fd_pr__pfet_01v8.id", "xinj.xmsw", "id", "injector"),

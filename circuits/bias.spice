@@ -128,8 +128,7 @@ xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58
 * 1.25 nA under vstar. Their wells are on vdd like the clamp's, which keeps its leakage at
 * ff_hot, where the copies run out of Vsd, to 2% of Rf's conductance, and costs little of
 * vclamp's room at ss_cold, where vtia is close to vdd anyway. The servo takes up the
-* 20 nA drawn from vstar, and a source that put it back would only add its own mismatch
-* and the offset trim's start-up in the dark moved with it.
+* 20 nA drawn from vstar. A source that put it back would only add its own mismatch there.
 xmclr1 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 clamp units at 20 nA, 1.25 nA each
 xmclr2 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclr3 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58

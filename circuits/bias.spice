@@ -124,27 +124,13 @@ xmtr2 replica_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 xmcfb vss vfb vss vss sky130_fd_pr__nfet_01v8 w=26 l=15 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; holds vfb against the charge that Rf's channel couples in, and gives the replica loop 55 deg at ss_cold
 
 * swing clamp gate
-* Sixteen copies of the clamp carry 20 nA from vstar, so vclamp sits one clamp Vsg at
-* 1.25 nA under vstar. Their wells are on vdd like the clamp's, which keeps its leakage at
-* ff_hot, where the copies run out of Vsd, to 2% of Rf's conductance, and costs little of
-* vclamp's room at ss_cold, where vtia is close to vdd anyway. The servo takes up the
-* 20 nA drawn from vstar. A source that put it back would only add its own mismatch there.
-xmclr1 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 clamp units at 20 nA, 1.25 nA each
-xmclr2 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr3 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr4 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr5 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr6 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr7 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr8 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr9 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr10 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr11 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr12 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr13 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr14 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr15 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclr16 vclamp vclamp vstar vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two copies of the clamp carry 20 nA from vstar, so vclamp sits one clamp Vsg at 10 nA
+* under vstar. Their wells are on vtia and the clamp's is on vdd, so the clamp's threshold
+* sits higher by the body effect of vdd - vtia: 0.25 V at ss_cold, where the clamp is needed,
+* and 1.2 V at ff_hot, where its replica runs out of Vsd and a clamp on vtia would leak 15%
+* of Rf's conductance. The servo takes up the 20 nA drawn from vstar.
+xmclr1 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 nA each, the clamp's own size
+xmclr2 vclamp vclamp vstar vtia sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnclr1 vclamp ibias clamp_sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four in series, 21 nA
 xmnclr2 clamp_sink1 ibias clamp_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnclr3 clamp_sink2 ibias clamp_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42

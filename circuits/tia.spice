@@ -32,10 +32,10 @@ xmrf vrf vfb pd vrf sky130_fd_pr__nfet_01v8_lvt w=0.42 l=9 ad=0.12 as=0.12 pd=1.
 * swing clamp
 * Once the canceller has taken up a long stream's mean, every dark chip draws current out of
 * pd, and Rf, whose gate-source voltage is then set from pd's side, saturates near 0.1 uA at
-* ss_cold and opens the loop. The clamp takes that current once vout is about 0.25 V above
-* pd. Its gate sits a replica's Vsg under vstar, so at zero bias it carries 1.25 nA in weak
-* inversion, and its well on vdd steepens the knee as its source rises.
-xmclamp pd vclamp vrf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA at 0.25 V above pd at ss_cold, 0.055 uS at zero bias at ff_hot
+* ss_cold and opens the loop. The clamp takes that current once vout is about 0.2 V above pd.
+* Its gate comes from a replica on vtia, and its own well on vdd keeps it off at zero bias:
+* 0.02 uS at ss_cold and 0.03 uS at ff_hot, against Rf's 2 to 3 uS.
+xmclamp pd vclamp vrf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA at 0.23 V above pd at ss_cold, where L 1 left vclamp under the sink's room
 
 * ambient sink
 xmsink pd vdc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; takes 0.5 uA with its gate under the integrator's 0.69 V limit at fs, 1.62 V and 125 C

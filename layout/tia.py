@@ -356,39 +356,53 @@ def draw(path):
     cover(top, "lvtn", [rf], 0.18)
     hole = (rf.x - 0.34, rf_tap_y - 0.225 - 0.34, rf_right + 0.34, rf_edge + 0.42 + 0.34)
 
-    # swing clamp in the ring's left side, its drain beside Rf's source
-    # A p diffusion may not straddle the deep n-well's edge, so the deep n-well and the ring
-    # widen to the left to take the clamp whole.
-    clamp_top = rf_tap_y + 0.4 + 2.0  # drain li 0.2 um clear of the vrf tap's li
-    clamp = Mos(top, hole[0] - 0.18 - (2 * SD + 0.5), clamp_top, 1, 2.0, 0.5)
-
-    # source under the drain to the vrf tap, drain across to Rf's source
-    clamp.extend(clamp.left, rf_tap_y)
-    top.box("li", clamp.left[0], rf_tap_y - 0.165, rf.x, rf_tap_y + 0.165)
-    top.box("li", clamp.right[0], rf.cuts[0] - CUT / 2, pd_x, rf.cuts[0] + CUT / 2)
-    contact(top, clamp.gate_x, clamp.t(HEAD), pad=True)
-    top.label("vclamp", "met1", clamp.gate_x, clamp.t(HEAD))
-
-    # clamp implants
-    # Its p implant runs on to the vrf tap's and its lvt implant on to Rf's, which would
-    # otherwise be 0.27 and 0.16 um away, under the 0.38 um spacing of either.
-    top.box("psdm", clamp.x - 0.125, rf_tap_y - 0.36, rf.x - 0.125, clamp.t(0.125))
-    cover(top, "lvtn", [clamp], 0.18)
-    top.box("lvtn", hole[0], rf_edge - 0.18, rf.x - 0.18, rf_edge + 0.6)
-    deep = (clamp.x - 0.3, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+    # deep n-well and its ring
+    deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     ring = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
     top.box("dnwell", *deep)
     top.box("nwell", ring[0], ring[1], hole[0], ring[3])
     top.box("nwell", hole[2], ring[1], ring[2], ring[3])
     top.box("nwell", hole[0], ring[1], hole[2], hole[1])
     top.box("nwell", hole[0], hole[3], hole[2], ring[3])
-
-    # n-well ring tap on vtia, joined to stage 1's rail at the left
     ring_tap_y = hole[1] - 0.6
     strip(top, rf.x, rf_right, ring_tap_y, "n")
-    top.box("met1", -0.9, ring_tap_y - 0.225, rf.x, ring_tap_y + 0.225)
-    top.box("met1", -0.9, ring_tap_y - 0.225, -0.5, RAIL + 0.225)
-    top.box("met1", -0.9, RAIL - 0.225, 0.0, RAIL + 0.225)
+
+    # swing clamp in its own well
+    # An n-well on another net keeps 4.5 um from the deep n-well, so the clamp's well edge
+    # sits exactly that far left of it. The source contact is level with the vrf tap and the
+    # drain contact with Rf's source, so each joins on one straight wire.
+    clamp_well_right = deep[0] - 4.5
+    clamp_bottom = rf_tap_y - 0.235  # gate pad 0.16 um clear of the ring tap's met1
+    clamp = Mos(top, clamp_well_right - 0.18 - (2 * SD + 0.4), clamp_bottom, -1, 4.0, 0.4)
+    clamp_top = clamp_bottom + 4.0
+    clamp_right = clamp.x + clamp.length
+
+    # clamp drain, source and gate
+    # The drain's wire is met2 of the least width. On met1 beside the source's wire it would
+    # add 0.2 fF of coupling across Rf.
+    drain_x, source_x = sum(clamp.right) / 2, sum(clamp.left) / 2
+    contact(top, drain_x, rf.cuts[0], pad=True)
+    via(top, drain_x, rf.cuts[0])
+    top.box("met2", drain_x - 0.13, rf.cuts[0] - 0.16, drain_x + 0.13, rf.cuts[0] + 0.16)
+    top.box("met2", drain_x, rf.cuts[0] - 0.07, pd_x, rf.cuts[0] + 0.07)
+    contact(top, source_x, rf_tap_y)
+    top.box("met1", source_x - 0.145, rf_tap_y - PD_TRACK, rf.x, rf_tap_y + PD_TRACK)
+    contact(top, clamp.gate_x, clamp.t(HEAD), pad=True)
+    top.label("vclamp", "met1", clamp.gate_x, clamp.t(HEAD))
+
+    # vdd tap, implants and well
+    clamp_tap_y = clamp_top + 0.495
+    strip(top, clamp.x, clamp_right, clamp_tap_y, "n")
+    top.label("vdd", "met1", (clamp.x + clamp_right) / 2, clamp_tap_y)
+    top.box("psdm", clamp.x - 0.125, clamp_bottom - 0.125, clamp_right + 0.125, clamp_tap_y - 0.36)
+    cover(top, "lvtn", [clamp], 0.18)
+    top.box("nwell", clamp.x - 0.18, clamp_bottom - 0.18, clamp_well_right, clamp_tap_y + 0.405)
+
+    # ring tap to stage 1's rail
+    strap = (clamp.x - 0.58, clamp.x - 0.18)
+    top.box("met1", strap[0], ring_tap_y - 0.225, rf.x, ring_tap_y + 0.225)
+    top.box("met1", strap[0], ring_tap_y - 0.225, strap[1], RAIL + 0.225)
+    top.box("met1", strap[0], RAIL - 0.225, 0.0, RAIL + 0.225)
     top.label("vtia", "met1", -0.7, RAIL)
 
     # stage 1 MOS capacitor right of Rf's ring, under the vss strip

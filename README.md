@@ -58,7 +58,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Offset trim settled after a 1 us supply ramp, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
-| TIA core: LVS (`signoff run signoff/tia.toml` of 2026-12-24) | match | 37 devices, 11 ports | | layout | met |
+| TIA core: LVS (`signoff run signoff/tia.toml` of 2026-12-24) | match | 37 devices, 12 ports | | layout | met |
 | TIA core: input noise, own configuration | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
 | Sequencer bench failures | 0 | 0 | | RTL | met |
 | Sequencer reset unknowns | 0 | 0 | | RTL | met |
@@ -87,7 +87,7 @@ The Python model turns the input noise, the residual offset, the comparator's st
 
 ## Layout
 
-The TIA core is drawn by `layout/tia.py` with gdstk, 26.2 by 33.3 um. `signoff/tia.toml` judges it alone: DRC, LVS, extraction and its input noise row. The sign-off configuration takes the same drawing through `layout`, so every whole-pixel bench simulates the extracted core. The floorplan and the comparison with the schematic are described in `doc/layout.md`.
+The TIA core is drawn by `layout/tia.py` with gdstk, 27.7 by 33.3 um. `signoff/tia.toml` judges it alone: DRC, LVS, extraction and its input noise row. The sign-off configuration takes the same drawing through `layout`, so every whole-pixel bench simulates the extracted core. The floorplan and the comparison with the schematic are described in `doc/layout.md`.
 
 ![TIA core](doc/tia_layout.png)
 

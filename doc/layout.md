@@ -1,6 +1,6 @@
 # TIA core layout
 
-The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 26.2 by 33.3 um (the script prints 26.16 x 33.30 um). It holds only the MOS devices of the signal path: the three stages (stage 1 as two stage copies in parallel), the shunt-gate generator, the stage 1 MOS capacitor, Rf, the swing clamp and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
+The TIA core (`tia`) is drawn by `layout/tia.py` with gdstk, as one flat cell of 27.7 by 33.3 um (the script prints 27.67 x 33.30 um). It holds only the MOS devices of the signal path: the three stages (stage 1 as two stage copies in parallel), the shunt-gate generator, the stage 1 MOS capacitor, Rf, the swing clamp and the ambient sink. The shunt-gate filter (2 Mohm of res_xhigh_po and a 1 pF MIM) sits in the bias block and returns the filtered gate as the port `vcs`. `make gds` writes `build/gds/tia.gds`, `make extract` runs Magic's extraction, and `make layout-plot` renders the picture below (`doc/tia_layout.png`, generated from the GDS with KLayout).
 
 ![TIA core](tia_layout.png)
 
@@ -12,7 +12,7 @@ Stages 2 and 3 are drawn as before, centred on stage 1. Stage 2 is mirrored onto
 
 Rf sits below stage 1 in an isolated p-well on deep n-well. Its body tap is on `vrf` and the n-well ring is tapped to `vtia` and joined to stage 1's rail at the left. The deep n-well must keep 4.5 um from the stage n-wells, so Rf cannot sit beside stage 1. The ambient sink sits left of stage 1's fingers with its gate contact (`vdc`) facing up, and its drain column drops straight onto the end of the `pd` track. Rf's source lies under that end and reaches it through a metal 2 strap.
 
-The swing clamp (W 2 L 0.5, lvt, one finger) sits in the left side of Rf's n-well ring, so its well is the ring on `vtia`. Its drain faces Rf's source and joins it on a 0.64 um bridge of local interconnect, and its source runs under the drain on local interconnect to the left end of Rf's `vrf` tap. Its gate contact faces up and carries the `vclamp` port. A p diffusion may not straddle the deep n-well's edge, so the deep n-well and the ring reach 0.53 um further left than Rf alone needs. The core's outline does not change. The clamp's p implant runs on to that of the `vrf` tap and its lvt implant on to Rf's, since either pair would otherwise sit closer than the implants' 0.38 um spacing.
+The swing clamp (W 4 L 0.4, lvt, one finger) sits left of Rf's ring in its own n-well, tapped on `vdd` by a strip above it that carries the `vdd` port. An n-well on another net must keep 4.5 um from a deep n-well, so the clamp's well edge stands exactly 4.5 um left of Rf's deep n-well, which is no wider than Rf needs. The clamp's drain contact is level with Rf's source and joins it on a 6.3 um metal 2 wire of the least width. Its source contact is level with the `vrf` tap and joins the tap's left end on a 7.0 um metal 1 wire. Its gate contact faces down and carries the `vclamp` port. The ring's `vtia` tap reaches stage 1's rail on a metal 1 strap up the core's left edge, outside the clamp.
 
 The stage 1 MOS capacitor (W 4 L 2) is one device with its gate along the row, so that it keeps the schematic's width bin. It sits under stage 1's substrate strip, right of Rf's ring, with both diffusion strips tied up to that strip. Its gate contact is at its right end, where a metal 2 stub joins it to the `o1` column.
 
@@ -20,7 +20,7 @@ The stage outputs, `vcs` and `vss` are joined on metal 2 columns at stage 2's ri
 
 | Port | Net |
 | --- | --- |
-| vtia | rail of stages 1 and 2, the generator, the n-well ring and the clamp's well |
+| vtia | rail of stages 1 and 2, the generator and the n-well ring |
 | vtia3 | rail of stage 3 |
 | vss | substrate and the NMOS sources |
 | pd | stage 1 input, Rf source, sink drain, clamp drain |
@@ -31,6 +31,7 @@ The stage outputs, `vcs` and `vss` are joined on metal 2 columns at stage 2's ri
 | vcs | filtered shunt gate |
 | vrf | Rf drain and its p-well, clamp source |
 | vclamp | clamp gate |
+| vdd | clamp's n-well |
 
 ## The pd wire
 
@@ -38,24 +39,25 @@ The stage outputs, `vcs` and `vss` are joined on metal 2 columns at stage 2's ri
 
 Without the swing clamp, the extracted core puts 4.95 fF of wiring on `pd` against 3.6 fF before stage 1 was doubled. Of that, 3.5 fF belongs to the devices themselves (the gate heads and contacts, the coupling of each gate to its diffusion columns, the sink's drain and Rf's source), which grows with the number of gates, and the wire adds 1.4 fF. Before, the split was 2.8 and 0.8 fF. The split comes from Magic's extraction of each drawing with and without the track and strap, run outside CI on 2026-12-23. Either total is under 0.3% of the photodiode's 2 pF.
 
-The swing clamp adds its drain's local interconnect and the 0.64 um bridge to Rf's source, and no track. With it the extracted core puts 5.22 fF of wiring on `pd`, against 4.95 fF for the same drawing without the clamp. Most of the 0.27 fF is the clamp's drain column facing its source column across the gate (0.15 fF to `vrf`), and most of the rest couples to the clamp's gate (0.06 fF) and the ring's well (0.05 fF). Both figures come from Magic's extraction, the first from `signoff run signoff/tia.toml` and the second from `signoff extract` of the drawing and schematic before the clamp, run outside CI on 2026-12-24.
+The swing clamp adds its drain column and the 6.3 um metal 2 wire to Rf's source. With it the extracted core puts 5.95 fF of wiring on `pd`, against 4.95 fF for the same drawing without the clamp. Of the 1.0 fF, 0.49 fF couples to `vss`, 0.23 fF to `vrf` and 0.10 fF to `vtia`, and the clamp's gate and well take 0.08 and 0.07 fF. Both figures come from Magic's extraction, the first from `signoff run signoff/tia.toml` and the second from `signoff extract` of the drawing and schematic without the clamp, run outside CI on 2026-12-24.
 
 ## Checks
 
-`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 37 devices and 11 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 97.2 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
+`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 37 devices and 12 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 97.2 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
 
 Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of `signoff run signoff/tia.toml` of 2026-12-24 (extracted core, with the swing clamp):
 
 | Net | Total (fF) | Largest parts (fF) |
 | --- | --- | --- |
-| pd | 5.22 | vss 3.50, o1 0.96, vtia 0.29, vrf 0.21 |
+| pd | 5.95 | vss 3.99, o1 0.96, vtia 0.34, vrf 0.30 |
 | o1 | 14.1 | vss 5.1, vcs 3.4, vtia 3.2, o2 1.5 |
 | o2 | 9.5 | vss 3.4, vcs 2.2, o1 1.5, vtia 1.4 |
 | vout | 4.5 | vtia3 1.3, vcs 1.2, vss 1.1, o2 0.9 |
-| vrf | 5.9 | vtia 4.0, vfb 1.2, vss 0.4, pd 0.2 |
-| vclamp | 0.41 | vtia 0.18, vss 0.09, vrf 0.08, pd 0.06 |
+| vrf | 6.7 | vtia 4.4, vfb 1.2, vss 0.7, pd 0.3 |
+| vclamp | 0.54 | vss 0.16, vrf 0.12, vtia 0.10, pd 0.08 |
+| vdd | 1.20 | vss 0.89, vtia 0.09, vclamp 0.08, pd 0.07 |
 
-The clamp leaves `o1`, `o2` and `vout` as they were. `o1` reads 14.1 fF against the 14.8 fF of the run of 2026-12-23, which was made with the W 8.5 capacitor. `vrf` gains 0.44 fF from the clamp's source column and its run down to the `vrf` tap, spread over `pd` (0.15 fF), `vtia` (0.11 fF), `vss` (0.10 fF) and `vclamp` (0.08 fF). The core's own input noise row reads 1.53 nA at tt, 1.40 nA at ss_cold, 1.96 nA at ss_hot and 1.87 nA at ff_hot (`signoff run signoff/tia.toml`, 2026-12-24, extracted core).
+The clamp leaves `o1`, `o2` and `vout` as they were. `o1` reads 14.1 fF against the 14.8 fF of the run of 2026-12-23, which was made with the W 8.5 capacitor. Against the drawing without the clamp, `vrf` gains 1.26 fF from the clamp's source column and its wire to the `vrf` tap, spread over `vtia` (0.44 fF), `vss` (0.39 fF), `pd` (0.23 fF), `vclamp` (0.12 fF) and `vdd` (0.07 fF). The core's own input noise row reads 1.54 nA at tt, 1.41 nA at ss_cold, 1.96 nA at ss_hot and 1.87 nA at ff_hot (`signoff run signoff/tia.toml`, 2026-12-24, extracted core).
 
 ## Extracted against schematic
 

@@ -43,7 +43,7 @@ The swing clamp adds its drain column and the 6.3 um metal 2 wire to Rf's source
 
 ## Checks
 
-`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 37 devices and 12 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 97.2 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
+`signoff run signoff/tia.toml` judges the drawn block: zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), and an LVS match of 37 devices and 12 ports once the 14 dummies are dropped. The planted fault `rf_well_on_substrate`, which leaves out Rf's deep n-well, is caught by LVS as `vss` shorted to `vrf`. Magic extracts capacitance only, 99.5 fF of wiring in all. Wire resistance, the junctions of the wells (Rf's p-well to the deep n-well, the deep n-well to the substrate) and inductance are not extracted.
 
 Wiring capacitance on the signal nets, from `build/extracted/tia.spice` of `signoff run signoff/tia.toml` of 2026-12-24 (extracted core, with the swing clamp):
 

@@ -135,7 +135,10 @@ xmnclr1 vclamp ibias clamp_sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12
 xmnclr2 clamp_sink1 ibias clamp_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnclr3 clamp_sink2 ibias clamp_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnclr4 clamp_sink3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xccl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF against the clamp's gate kick in dark chips
+* The gate's capacitor returns to vdd, so the gate rises with the supply at power-up and the
+* clamp stays off while vout swings. Clamping that swing shortened the offset trim's first
+* pump and doubled its walk in the dark. The sink brings the gate down by about 12 us (ss_cold).
+xccl vclamp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, also against the clamp's gate kick in dark chips
 
 * ambient canceller integrator
 * The vstar side is 1.5 times as wide, so the loop aims vout at vstar - 14 mV (n UT ln 1.5)

@@ -170,8 +170,9 @@ xmpinj injector_gate injector_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 
 * operating point start
 * The poly body expression overflows when gmin stepping passes through large voltages, so
-* the operating point starts near the real one (tt).
+* the operating point starts near the real one (tt). The swing clamp beside Rf turns on
+* hard wherever an iteration takes vout far above pd, so vout starts at its level.
 .nodeset v(vtia)=1.12 v(vtia3)=1.12 v(xrtie1.t1)=1.12 v(xrtie1.t2)=1.12 v(xrtie2.t1)=1.12 v(xrtie2.t2)=1.12 v(xrtie3.t1)=1.12 v(xrtie3.t2)=1.12 v(vpass)=1.2 v(servo)=1.2 v(vpz)=1.2 v(xrzpass.t1)=1.2 v(xrzpass.t2)=1.2
 .nodeset v(vstar)=0.545 v(vref)=0.545 v(vcsr)=0.55 v(rc)=0.6 v(ra)=0.6 v(xrref.t1)=0.6 v(xrref.t2)=0.545 v(vfb)=1.25 v(pbias)=1.05 v(ibias)=0.68
-.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55 v(vclamp)=0.3
+.nodeset v(vcs)=0.55 v(xrcs.t1)=0.55 v(xrcs.t2)=0.55 v(vclamp)=0.3 v(vout)=0.55
 .ends

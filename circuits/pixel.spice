@@ -18,6 +18,12 @@ cwcsf vcs vss 5f
 cwclamp vclamp vss 5f
 cwstar vstar vss 10f
 cwrxd rxd vss 5f
+
+* operating point start
+* An iteration that takes the feedback end far above pd turns the swing clamp on hard, so
+* vrf starts near its level, as the bias block starts vout. Where a bench breaks the loop
+* between them, the clamp sees vrf.
+.nodeset v(vrf)=0.55
 .ends
 
 .subckt pixel vdd vss ibias pd test_en test_data rxd

@@ -248,13 +248,10 @@ Its five findings are below, with the fix made for each. No requirement was ease
        ``vout`` rises about 0.35 V above ``vstar`` with no compression, and its rise is slow
        while ``vtia3`` sags, because stage 3's shunt then gives up its current.
      - serious
-     - Not mended. Halving the canceller integrator's tail (see finding 20) brought it to
-       25% from the 31% that the faster canceller gave. A stiffer rail tie did not move it.
-       It also misses at sf, 1.98 V, -40 C (23%) and at ss, 1.62 V, -40 C with resistors
-       low (22%), and the locked ss_cold corner reads 19.98% (schematic, ``make crossings``
-       of 2026-12-23). On the extracted core the three crossings read 24.98, 21.99 and
-       21.97% and ss_cold 18.98% (``make crossings`` and ``make test`` of 2026-12-23).
-       Listed with its figures.
+     - The swing clamp beside Rf (finding 32). With the canceller settled on the chips'
+       mean the four cold crossings read 12.96 to 16.49% in six of their eight runs; two
+       start from a transient operating point and stay listed (``signoff sim`` of the
+       crossings' reception bench, 2026-12-24, extracted core).
      - ``make crossings`` (``doc/crossings.md``), ``crossing_cold_overload`` in
        ``signoff/pending``
    * - 18
@@ -460,6 +457,12 @@ was fixed for each, and no requirement was eased.
      - The sink's term in the model, and the model held to .noise at 0.5 uA as well.
      - The project's row ``model_noise_ambient``, the model against .noise at 0.5 uA of
        ambient.
+   * - 32
+     - After a 600 us stream at 1 uA the canceller holds the chips' mean, Rf saturates in
+       dark chips, and a packet 20 us later reads 38.9% at ss_cold.
+     - serious
+     - A PMOS swing clamp beside Rf.
+     - Rows ``stream_overload`` and ``stream_overload_distortion``.
 
 Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
 and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz

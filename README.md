@@ -15,7 +15,7 @@ honpixelreceiver is one pixel of a free-space optical imaging receiver on SKY130
                                              Rf replica loop (vfb), canceller integrator (vdc)
 ```
 
-The transimpedance amplifier has three NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. Stage 1 is two copies of the stage in parallel, since its voltage noise across the 2 pF at `pd` sets the noise that rises as f squared. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current. The rails hold 57 and 34 pF of reservoir, which keeps the servo's crossover under the band, so the servo and its reference hardly move stage 1's output. A slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current.
+The transimpedance amplifier has three NMOS common-source stages of gain 3, each loaded by a diode-connected PMOS shunted by a PMOS current source. Stage 1 is two copies of the stage in parallel, since its voltage noise across the 2 pF at `pd` sets the noise that rises as f squared. A triode NMOS is the feedback resistor (500 kohm at zero bias), and a MOS capacitor on the first stage's output brings the closed-loop step response to that of a maximally flat pole pair at the fastest corner, with every other corner flatter. As the output falls under light its gate-source voltage grows and its resistance drops, which compresses large signals and widens the dynamic range. Rf compresses only one way. Once the canceller has taken up a long stream's mean, each dark chip draws current out of `pd`, and Rf, whose gate-source voltage is then set from `pd`'s side, saturates near 0.1 uA at ss_cold. A PMOS swing clamp beside it takes that current once `vout` is about 0.2 V above `pd`. Its gate sits a replica's Vsg under `vstar`, and its own n-well on vdd keeps it off at zero bias, most of all when hot. A replica loop sets its gate so that a matched copy equals a res_xhigh_po resistor. Each stage's diode carries half the stage current, so its gain and pole hold over mismatch. The stages run from local rails (`vtia`, `vtia3`) that a servo sets so that a replica stage, an instance of the TIA's own stage, carries the planned current. The rails hold 57 and 34 pF of reservoir, which keeps the servo's crossover under the band, so the servo and its reference hardly move stage 1's output. A slow canceller sinks the ambient current at `pd`. Stage 3 has its own rail but takes its shunt gate from `vtia`, so that when a light burst drags `vtia3` down its diode keeps its current.
 
 The post amplifier compares `vout` with its own 2 us average. The average is held on the MIM capacitor that couples `vout` to stage A, a pseudo-differential pair, so both of the pair's gates stay at `vstar` in overload. Stage B, a tailed pair that limits both edges alike in overload, sets the decision band of 3.0 to 3.75 MHz. Each of its outputs is a diode in weak inversion carrying the whole side current beside a MOS capacitor, so the pole falls as 1/T when hot, where Rf falls and the TIA widens. Stage C, a tailed pair of gain 5, then drives the comparator. An offset loop integrates the chips' duty onto the gate of a trim sink on stage A's second side, against a matched sink on the tail bias, and holds the duty of the DC-balanced Manchester chips at one half, which nulls the offset of the whole chain including the comparator. Its capacitor returns to that bias, so the trim rises with it at power-up and stage A starts balanced. In the dark the loop walks the threshold across the comparator's window, so `rxd` toggles slowly when no light is received. A comparator with cross-coupled hysteresis drives `rxd`.
 
@@ -37,23 +37,25 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.9% | 15.9% (ss_cold) | extracted core | met |
+| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.96% | 16.41% (ss_cold) | extracted core | met |
+| Bit errors in 64, 1 uA packet 20 us after a 600 us stream, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
+| Half-bit width distortion at 1 uA, packet 20 us after a 600 us stream | 20% | 10.29% | 17.52% (ss_cold, 0.5 uA ambient) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.4 uW | | extracted core | met |
-| Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.4 uW | | extracted core | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.6 uW | | extracted core | met |
+| Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.6 uW | | extracted core | met |
 | Input noise, 100 kHz to 5 MHz | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
-| Noise at the decision, referred to the input, worst ambient | 2.3 nA rms | 2.34 nA | 2.95 nA (ff_hot) | model, from the extracted core | not met |
+| Noise at the decision, referred to the input, worst ambient | 2.3 nA rms | 2.33 nA | 2.95 nA (ff_hot) | model, from the extracted core | not met |
 | Rail servo, reference and zero resistor, input noise in band | 0.8 nA rms | 0.63 nA | 0.73 nA (ss_cold) | model, from the extracted core | met |
-| Decision band, 0 and 0.5 uA ambient | 3.0 to 3.75 MHz | 3.57 to 3.65 MHz | 3.05 MHz (ss_hot), 3.70 MHz (ff_hot) | extracted core | met |
-| Phase margin, TIA loop | 50 deg | 68.8 deg | 63.6 deg (ff_hot) | extracted core | met |
-| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 56.0 deg (sample 51) | 56.0 deg (tt, sample 51) | extracted core | met |
-| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 64.7 deg | 64.1 deg (ff_hot) | extracted core | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.1% | 15.9% (ss_cold) | extracted core | met |
-| TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.8% | 3.8% (ff_hot, 0.5 uA ambient) | extracted core | met |
+| Decision band, 0 and 0.5 uA ambient | 3.0 to 3.75 MHz | 3.55 to 3.63 MHz | 3.04 MHz (ss_hot), 3.69 MHz (ff_hot) | extracted core | met |
+| Phase margin, TIA loop | 50 deg | 69.0 deg | 63.8 deg (ff_hot) | extracted core | met |
+| Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 59.6 deg (sample 68) | 59.6 deg (tt, sample 68) | extracted core | met |
+| Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 64.9 deg | 64.3 deg (ff_hot) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.7% | 15.8% (ss_cold) | extracted core | met |
+| TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.7% | 3.8% (ff_hot, 0.5 uA ambient) | extracted core | met |
 | Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.2 deg (ss_cold) | extracted core | met |
-| Phase margin, rail servo | 50 deg | 75.3 deg | 69.6 deg (ff_hot) | extracted core | met |
+| Phase margin, rail servo | 50 deg | 75.3 deg | 69.5 deg (ff_hot) | extracted core | met |
 | Phase margin, ambient canceller | 50 deg | 89.8 deg | 89.7 deg (ss_cold) | extracted core | met |
-| Start-up after a 1 us supply ramp, dark | 10 us | 5.5 us | 6.5 us (ff_hot) | extracted core | met |
+| Start-up after a 1 us supply ramp, dark | 10 us | 5.6 us | 6.3 us (ff_hot) | extracted core | met |
 | Start-up after a 1 us supply ramp, 0.5 uA ambient | 10 us | not measured | not measured at every corner | extracted core | not met |
 | Offset trim settled after a 1 us supply ramp, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
@@ -65,17 +67,17 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Routed sequencer, worst setup slack | 0 ns | 4.13 ns | | routed netlist | met |
 | Routed sequencer, worst hold slack | 0 ns | 0.24 ns | | routed netlist | met |
 | Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
-| Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 0.16% | 3.5% (ss_cold) | model, from the extracted core | met |
-| Model noise against .noise at 0.5 uA ambient | 20% | 0.17% | 2.6% (ss_cold) | model, from the extracted core | met |
-| Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.07 (7.64 nA) | 1.60 (ss_cold, 6.37 nA), 0.80 (ff_hot, 9.98 nA) | model against a transient of the extracted core | met |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.28 mV | | extracted core | met |
-| Stretch: the same with the offset loop held at its power-up value | 3 mV | 10.9 mV | | extracted core | not met |
-| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 25.5 nA | 28.6 nA (ff_hot) | model, from the extracted core | met |
+| Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 0.19% | 3.4% (ss_cold) | model, from the extracted core | met |
+| Model noise against .noise at 0.5 uA ambient | 20% | 0.19% | 2.5% (ss_cold) | model, from the extracted core | met |
+| Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.14 (7.68 nA) | 1.60 (ss_cold, 6.43 nA), 0.80 (ff_hot, 10.00 nA) | model against a transient of the extracted core | met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.48 mV | | extracted core | met |
+| Stretch: the same with the offset loop held at its power-up value | 3 mV | 12.1 mV | | extracted core | not met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.4 nA | 28.7 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 54 | no preamble edge at ss_hot and ff_hot | extracted core | not met |
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 
-The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.93 nA at tt and 2.31 nA at ff_hot, which sets the model's sensitivity.
+The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.95 nA at tt and 2.31 nA at ff_hot, which sets the model's sensitivity.
 
 Every figure of the last fresh-clone sign-off, tagged by what was simulated, is in `doc/datasheet.md` with its plots, made by `make datasheet`. The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
@@ -83,7 +85,7 @@ Rows that are not met, and every part of the specification that is not built yet
 
 ## The model
 
-The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at every locked corner, with a seeded noise current at `pd` shaped from the .noise density up to 30 MHz, is the figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `signoff sim` runs of 2026-12-24 the model put a chip error rate of 1e-2 at 7.64 nA at tt, 6.37 nA at ss_cold, 8.60 nA at ss_hot and 9.98 nA at ff_hot, and the transistors gave 15, 10, 12 and 20 errors in 1,600 chips there, ratios of 1.07, 1.60, 1.33 and 0.80 (see Model comparison under `doc/`).
+The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at every locked corner, with a seeded noise current at `pd` shaped from the .noise density up to 30 MHz, is the figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `make test` of 2026-12-24 the model put a chip error rate of 1e-2 at 7.68 nA at tt, 6.43 nA at ss_cold, 8.60 nA at ss_hot and 10.00 nA at ff_hot, and the transistors gave 14, 10, 12 and 20 errors in 1,600 chips there, ratios of 1.14, 1.60, 1.33 and 0.80 (see Model comparison under `doc/`).
 
 ## Layout
 

@@ -156,9 +156,25 @@ Attempt 3 (not kept): the canceller's tail halved again (eight L 20 devices in s
 
 On the extracted TIA core with the stage 1 capacitor at W 0.84 the same crossings read 24.98%, 21.99% and 21.97% (make crossings of 2026-12-23), and ss_cold reads 18.98%.
 
-The reception bench does not measure the steady state with the canceller fully settled on a burst's mean. With its parameter settled=1 the operating point and the 2 us before the first chip carry the chips' mean, so the canceller starts settled on it. The locked ss_cold corner then reads 33.95% at 1 uA with no ambient and 33.94% with 0.5 uA, and the three cold crossings read 35.20%, 34.94% and 31.58% with 0.5 uA (`signoff sim crossings/crossings.toml rx` at each corner, 2026-12-23, extracted core, with the decision filter). The design before the filter read 32.86% at ss_cold and 34.68% at sf, 1.62 V, -40 C, so the filter does not cause it. With the mean cancelled the dark chips are a current out of `pd`, and Rf, a triode device whose gate-source voltage is set from `pd`'s side when the current flows that way, saturates near Vov / 2R, about 0.1 uA at ss_cold. The loop opens in every dark chip, `vout` runs up to about 1.35 V, near stage 3's rail, and comes back late. A device beside Rf that conducts beyond a set swing is the fix, and it belongs with the range work that sizes the clamp for 4 uA. The case stays listed in signoff/pending.
+The reception bench does not measure the steady state with the canceller fully settled on a burst's mean. With its parameter settled=1 the operating point and the 2 us before the first chip carry the chips' mean, so the canceller starts settled on it. The locked ss_cold corner then reads 33.95% at 1 uA with no ambient and 33.94% with 0.5 uA, and the three cold crossings read 35.20%, 34.94% and 31.58% with 0.5 uA (`signoff sim crossings/crossings.toml rx` at each corner, 2026-12-23, extracted core, with the decision filter). The design before the filter read 32.86% at ss_cold and 34.68% at sf, 1.62 V, -40 C, so the filter does not cause it. With the mean cancelled the dark chips are a current out of `pd`, and Rf, a triode device whose gate-source voltage is set from `pd`'s side when the current flows that way, saturates near Vov / 2R, about 0.1 uA at ss_cold. The loop opens in every dark chip, `vout` runs up to about 1.35 V, near stage 3's rail, and comes back late. The swing clamp beside Rf is the fix (see Overload after a long stream).
 
 With the quiet rail and stage 1 doubled, the unsettled bench of the row overload_distortion reads 16.89%, 14.84% and 13.85% at the three cold crossings with 0.5 uA of ambient, under 20%. With the canceller settled (row overload_distortion_settled of the crossings) it reads 30.05% at sf, 1.62 V, -40 C, 28.95% at sf, 1.98 V, -40 C, 25.96% at ss, 1.98 V, -40 C and 25.94% at ss, 1.62 V, -40 C with resistors and capacitors low (make crossings of 2026-12-23, extracted core). The settled steady state still misses at those four crossings, for the cause above.
+
+With the swing clamp the settled bench reads 15.95% at sf, 1.98 V, -40 C with 0 and 0.5 uA of ambient, 12.97% at ss, 1.98 V, -40 C with both, and 13.62% at ss, 1.62 V, -40 C with resistors and capacitors low and 0.5 uA, with 0 bit errors (`signoff sim crossings/crossings.toml rx` at each crossing, 2026-12-24, extracted core). Three runs start from ngspice's transient operating point instead, with the canceller away from the chips' mean: sf, 1.62 V, -40 C with 0 and 0.5 uA, which read 17.59% and 13.93%, and ss, 1.62 V, -40 C with resistors and capacitors low and no ambient, where `vout` starts 288 mV above `vstar` and the bench reads 4 bit errors. The settled case is not measured there, and the note stays open.
+
+## Overload after a long stream
+
+A packet sent 20 us after a 600 us stream of 1 uA chips read 38.93% half-bit width distortion at ss_cold with no ambient and 34.95% with 0.5 uA, against 20%, while tt, ss_hot and ff_hot read 3.96 to 12.07% (`signoff sim` of the stream bench at the four locked corners, 2026-12-24, extracted core). The bit errors were 0. Over the stream the canceller takes up the chips' mean (`vdc` 0.66 V at the stream's end at ss_cold), so every dark chip and the dark gap draw current out of `pd`. Rf saturates for that current, the loop opens and `vout` sat at 1.20 V through the gap, against about 0.6 V at rest. The canceller slews back only about 35 mV in the gap, so the packet starts with the coupled average at the clamped level and the offset trim set for the stream. This is the mechanism of Overload at cold crossings with ambient, now seen at a locked corner. The reception bench did not show it, because it starts each packet with the canceller settled in the dark.
+
+Attempt 1 (not kept): a diode-connected NMOS beside Rf (gate and drain on `vrf`, source on `pd`), W 1 to 4 at L 0.15, with its body in Rf's p-well or on `vss`. It conducts only a threshold above `pd`, about 0.45 V, and the reception bench with settled=1 at ss_cold read 24.9 to 26.0% against 25.9% without it (schematic core, `signoff sim` of the rx bench).
+
+Attempt 2 (not kept): a PMOS from `vrf` to `pd` whose gate sits a replica's Vsg under `vstar`, the replica being 40 copies of the clamp at 100 nA, with every well on `vtia`. The settled bench at ss_cold read 11.8% with W 2 L 0.5 (schematic), and the stream bench read 17.28% and 19.39% at ss_cold (old extracted core with the clamp beside it in the pixel netlist). L 1 needed a gate under the sink's room at ss_cold and read 17.95% settled. But the lvt PMOS threshold at ff_hot is only about 0.15 V, so the replica's Vsg fell to 8 mV, it ran out of Vsd, and the clamp leaked 0.43 uS at zero bias, 15% of Rf's conductance. The TIA's 40 nA step at ff_hot overshot 3.38% against 1.62% with the clamp held off, and its -3 dB band read 9.4 against 8.2 MHz (response deck, schematic core), which takes the extracted core past the step and decision band rows.
+
+Attempt 3 (not kept): attempt 2 with a copy of the clamp at 0.4 of its width beside Rf's copy in the replica loop, so that the loop set the two together. The ff_hot step and band came back (1.43% and 3.57 MHz, schematic), but at power-up the copy held `ra` near `vclamp` and left the replica OTA little drive. `vfb` settled 14.1 us after vdd reached 90% at ff_hot and the trim 17.5 us (start-up bench, extracted core). A switch on `vfb` that held the copy off at power-up left 10.7 us, and the trim at ss_cold then took 26.3 us.
+
+Attempt 4 (kept): the clamp at W 4 L 0.4 in its own n-well on `vdd`, with its gate from two copies whose wells are on `vtia`, carrying 20 nA from `vstar`. The clamp's threshold then sits above the copies' by the body effect of vdd - vtia, which is 0.25 V at ss_cold, where the clamp is needed, and 1.2 V at ff_hot, where its leakage mattered. At zero bias it conducts 0.02 uS at ss_cold and 0.03 uS at ff_hot, and it carries 0.5 uA at 0.20 V above `pd` at ss_cold (DC sweeps of the clamp and its replica outside CI). At sf, -40 C the copies need more Vsg than `vstar` leaves, so their sink runs in triode and the gate sits at 16 to 71 mV instead; the clamp then turns on later than planned there (operating points of the crossings' reception runs, 2026-12-24). Two details came with it. With the gate's capacitor to `vss`, the gate started low at power-up, the clamp clipped the power-up swing of `vout`, the offset trim's first pump was shorter, and in the dark the trim then walked 6.6 mV from its value against 6 mV, so the row startup_offset_loop read 25.2 us at ss_cold. The capacitor now returns to `vdd`, the clamp stays off until about 12 us, and the walk is 3.9 mV, as with the clamp held off (start-up deck at ss_cold, run outside CI, extracted core). And the operating point at ss_cold found no solution by gmin or source stepping and fell back to a transient one at zero supply, so a nodeset on `vclamp` joins the bias block's others. Copies with their wells on `vdd` as well had also failed there, with 0.5 uA of ambient. The model bench's operating points with the offset trim held still fell back to the transient one at ss_cold with 0.5 uA of ambient, each taking minutes, and the bench ran past its 20 minutes in CI, which left the rows model_noise and rail_noise without a value there. An iteration that takes `vout` far above `pd` turns the clamp on hard, so nodesets on `vout` and on Rf's feedback end `vrf` at their level joined the others, and every locked corner at 0 and 0.5 uA then converged by gmin or source stepping in under 20 s (the model bench's figures deck, run outside CI, extracted core). A nodeset on `pd` instead of `vrf` converged at more of the crossings' settled reception runs, but left the TIA loop bench at ss_cold with 0.5 uA on the transient fallback, where the planted fault shunt_current_doubled then ran past its 30 minutes. With the nodesets on `vout` and `vrf` the operating points of every bench at the four locked corners, outside the mismatch samples, converge directly except the droop bench's at ss_cold with 0.5 uA, and so does the TIA loop bench under that fault (96 decks of the make test of 2026-12-24 run to their operating point outside CI).
+
+With the clamp the packet after the stream reads 9.95% and 10.29% at tt with 0 and 0.5 uA of ambient, 16.78% and 17.52% at ss_cold, 9.05% and 9.02% at ss_hot and 4.01% and 3.74% at ff_hot, with 0 bit errors, and the first packet after the dark (row overload_distortion) reads 16.41% at ss_cold and 3.71 to 13.95% elsewhere (make test of 2026-12-24, extracted core). The TIA's step overshoot at ff_hot reads 3.80% with 0.5 uA, the decision band 3.04 to 3.69 MHz and the pixel's power 78.6 uW at tt, all within their rows.
 
 ## False operating point of the canceller bench at a cold crossing
 

@@ -31,15 +31,15 @@ The post amplifier compares `vout` with its own 2 us average. The average is hel
 
 ## Results
 
-Every figure below is from one `make test` of 2026-12-24, which runs `signoff run` on both configurations, unless the row names another run. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `make test` of 2026-12-24, run by `.ci/run` on a fresh clone, which runs `signoff run` on both configurations, unless the row names another run. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | From | Status |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.96% | 16.41% (ss_cold) | extracted core | met |
+| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.96% | 16.38% (ss_cold) | extracted core | met |
 | Bit errors in 64, 1 uA packet 20 us after a 600 us stream, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, packet 20 us after a 600 us stream | 20% | 10.29% | 17.52% (ss_cold, 0.5 uA ambient) | extracted core | met |
+| Half-bit width distortion at 1 uA, packet 20 us after a 600 us stream | 20% | 10.3% | 17.43% (ss_cold, 0.5 uA ambient) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
 | Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.6 uW | | extracted core | met |
 | Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.6 uW | | extracted core | met |
@@ -50,7 +50,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Phase margin, TIA loop | 50 deg | 69.0 deg | 63.8 deg (ff_hot) | extracted core | met |
 | Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 59.6 deg (sample 68) | 59.6 deg (tt, sample 68) | extracted core | met |
 | Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 64.9 deg | 64.3 deg (ff_hot) | extracted core | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.7% | 15.8% (ss_cold) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.6% | 15.9% (ss_cold) | extracted core | met |
 | TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.7% | 3.8% (ff_hot, 0.5 uA ambient) | extracted core | met |
 | Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.2 deg (ss_cold) | extracted core | met |
 | Phase margin, rail servo | 50 deg | 75.3 deg | 69.5 deg (ff_hot) | extracted core | met |
@@ -72,7 +72,7 @@ Every figure below is from one `make test` of 2026-12-24, which runs `signoff ru
 | Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.14 (7.68 nA) | 1.60 (ss_cold, 6.43 nA), 0.80 (ff_hot, 10.00 nA) | model against a transient of the extracted core | met |
 | Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.48 mV | | extracted core | met |
 | Stretch: the same with the offset loop held at its power-up value | 3 mV | 12.1 mV | | extracted core | not met |
-| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.4 nA | 28.7 nA (ff_hot) | model, from the extracted core | met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.2 nA | 28.7 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 54 | no preamble edge at ss_hot and ff_hot | extracted core | not met |
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.

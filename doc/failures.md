@@ -174,7 +174,7 @@ Attempt 3 (not kept): attempt 2 with a copy of the clamp at 0.4 of its width bes
 
 Attempt 4 (kept): the clamp at W 4 L 0.4 in its own n-well on `vdd`, with its gate from two copies whose wells are on `vtia`, carrying 20 nA from `vstar`. The clamp's threshold then sits above the copies' by the body effect of vdd - vtia, which is 0.25 V at ss_cold, where the clamp is needed, and 1.2 V at ff_hot, where its leakage mattered. At zero bias it conducts 0.02 uS at ss_cold and 0.03 uS at ff_hot, and it carries 0.5 uA at 0.20 V above `pd` at ss_cold (DC sweeps of the clamp and its replica outside CI). At sf, -40 C the copies need more Vsg than `vstar` leaves, so their sink runs in triode and the gate sits at 16 to 71 mV instead; the clamp then turns on later than planned there (operating points of the crossings' reception runs, 2026-12-24). Two details came with it. With the gate's capacitor to `vss`, the gate started low at power-up, the clamp clipped the power-up swing of `vout`, the offset trim's first pump was shorter, and in the dark the trim then walked 6.6 mV from its value against 6 mV, so the row startup_offset_loop read 25.2 us at ss_cold. The capacitor now returns to `vdd`, the clamp stays off until about 12 us, and the walk is 3.9 mV, as with the clamp held off (start-up deck at ss_cold, run outside CI, extracted core). And the operating point at ss_cold found no solution by gmin or source stepping and fell back to a transient one at zero supply, so a nodeset on `vclamp` joins the bias block's others. Copies with their wells on `vdd` as well had also failed there, with 0.5 uA of ambient. The model bench's operating points with the offset trim held still fell back to the transient one at ss_cold with 0.5 uA of ambient, each taking minutes, and the bench ran past its 20 minutes in CI, which left the rows model_noise and rail_noise without a value there. An iteration that takes `vout` far above `pd` turns the clamp on hard, so nodesets on `vout` and on Rf's feedback end `vrf` at their level joined the others, and every locked corner at 0 and 0.5 uA then converged by gmin or source stepping in under 20 s (the model bench's figures deck, run outside CI, extracted core). A nodeset on `pd` instead of `vrf` converged at more of the crossings' settled reception runs, but left the TIA loop bench at ss_cold with 0.5 uA on the transient fallback, where the planted fault shunt_current_doubled then ran past its 30 minutes. With the nodesets on `vout` and `vrf` the operating points of every bench at the four locked corners, outside the mismatch samples, converge directly except the droop bench's at ss_cold with 0.5 uA, and so does the TIA loop bench under that fault (96 decks of the make test of 2026-12-24 run to their operating point outside CI).
 
-With the clamp the packet after the stream reads 9.95% and 10.29% at tt with 0 and 0.5 uA of ambient, 16.78% and 17.52% at ss_cold, 9.05% and 9.02% at ss_hot and 4.01% and 3.74% at ff_hot, with 0 bit errors, and the first packet after the dark (row overload_distortion) reads 16.41% at ss_cold and 3.71 to 13.95% elsewhere (make test of 2026-12-24, extracted core). The TIA's step overshoot at ff_hot reads 3.80% with 0.5 uA, the decision band 3.04 to 3.69 MHz and the pixel's power 78.6 uW at tt, all within their rows.
+With the clamp the packet after the stream reads 9.95% and 10.3% at tt with 0 and 0.5 uA of ambient, 16.78% and 17.43% at ss_cold, 9.04% and 9.02% at ss_hot and 4.01% and 3.73% at ff_hot, with 0 bit errors, and the first packet after the dark (row overload_distortion) reads 16.38% at ss_cold and 3.86 to 13.95% in its other runs (make test of 2026-12-24, extracted core). The TIA's step overshoot at ff_hot reads 3.80% with 0.5 uA, the decision band 3.04 to 3.69 MHz and the pixel's power 78.6 uW at tt, all within their rows.
 
 ## False operating point of the canceller bench at a cold crossing
 

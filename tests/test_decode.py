@@ -287,6 +287,58 @@ def test_garbled_pattern_fails(tmp_path, capsys, old, new, message):
     assert_fails(text, tmp_path, capsys, message, pattern=pattern)
 
 
+# Packet delayed by a bench parameter
+
+def early_pattern(tmp_path, lead_ns):
+    # The reception pattern with t0_ns moved lead_ns earlier, as the stream bench writes it
+    pattern = tmp_path / "pattern.txt"
+    original = PATTERN_FILE.read_text()
+    pattern.write_text(original.replace(f"t0_ns = {PATTERN['t0_ns']}", f"t0_ns = {T0_NS - lead_ns:g}", 1))
+    return pattern
+
+
+def test_delay_parameter_moves_the_packet(tmp_path, capsys, monkeypatch):
+    wave = tmp_path / "rxd.txt"
+    wave.write_text(rxd_table(CHIPS, latency_ns=150.0, skew_ns=30.0))
+    pattern = early_pattern(tmp_path, 1500.0)
+    monkeypatch.setenv("SIGNOFF_GAP", "1.5e-06")
+    code = decode.main(["--wave", str(wave), "--pattern", str(pattern), "--delay-param", "gap"])
+    out = capsys.readouterr().out
+    assert code == 0
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["errors"]) == 0
+    assert float(figures["pwd_pct"]) == pytest.approx(15.0, abs=0.1)
+    assert float(figures["latency_ns"]) == pytest.approx(150.0, abs=1.0)
+
+
+def test_without_the_delay_the_early_pattern_misreads(tmp_path, capsys):
+    wave = tmp_path / "rxd.txt"
+    wave.write_text(rxd_table(CHIPS, latency_ns=150.0, skew_ns=30.0))
+    code = decode.main(["--wave", str(wave), "--pattern", str(early_pattern(tmp_path, 1500.0))])
+    out = capsys.readouterr().out
+    assert code != 0 or "pwd_pct = 15.00" not in out
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "SIGNOFF_GAP is not set"),
+    ("20u", "is not a number"),
+    ("-1e-6", "out of range"),
+    ("nan", "out of range"),
+])
+def test_bad_delay_parameter_fails(tmp_path, capsys, monkeypatch, value, message):
+    wave = tmp_path / "rxd.txt"
+    wave.write_text(rxd_table(CHIPS, latency_ns=150.0))
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_GAP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAP", value)
+    code = decode.main(["--wave", str(wave), "--pattern", str(PATTERN_FILE), "--delay-param", "gap"])
+    output = capsys.readouterr()
+    assert code != 0
+    assert output.out == ""
+    assert message in output.err
+
+
 # Command line
 
 def run_module(signoff_dir):

@@ -1,4 +1,4 @@
-"""Tests of the stream bench's chips: the stream, the dark gap and the packet."""
+"""Tests of the stream bench's chips: the stream, and the packet that the bench delays by its gap."""
 
 import re
 import subprocess
@@ -14,9 +14,11 @@ from honpixelreceiver import decode  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
-def pwl_points():
+def pwl_points(source):
+    # The points of one source of the include, by its name
     text = (CASES / "stream_chips.inc").read_text()
-    pairs = re.findall(r"(\d+)n (\d)", text)
+    body = re.search(rf"^{source} .*?^\+ \)", text, re.S | re.M).group(0)
+    pairs = re.findall(r"(\d+)n (\d)", body)
     return [(int(time), int(level)) for time, level in pairs]
 
 
@@ -39,20 +41,32 @@ def test_packet_is_the_reception_packet_after_the_gap():
     stream = decode.read_pattern(CASES / "stream_pattern.txt")
     packet = decode.read_pattern(CASES / "rx_pattern.txt")
     assert (stream.preamble, stream.payload, stream.chip_ns) == (packet.preamble, packet.payload, packet.chip_ns)
-    assert stream.t0_ns == 2000 + 1500 * 400 + 20000
+    # t0_ns is the stream's end, and the bench adds its gap
+    assert stream.t0_ns == 2000 + 1500 * 400
 
 
-def test_stream_gap_and_packet_levels():
-    points = pwl_points()
-    times = [time for time, _ in points]
-    assert times == sorted(times)
+def test_stream_and_packet_levels():
+    stream = pwl_points("vstream")
+    packet_points = pwl_points("vpacket")
+    for points in (stream, packet_points):
+        times = [time for time, _ in points]
+        assert times == sorted(times)
 
-    # one light chip a bit, 1,500 bits from 2 us, then dark until the packet
-    stream_light = sum(level_at(points, 2000 + index * 200 + 100) for index in range(3000))
+    # one light chip a bit, 1,500 bits from 2 us, then dark
+    stream_light = sum(level_at(stream, 2000 + index * 200 + 100) for index in range(3000))
     assert stream_light == 1500
-    assert all(level_at(points, time) == 0 for time in range(602100, 622000, 500))
+    assert level_at(stream, 602100) == 0 and stream[-1][1] == 0
 
+    # the packet is dark until the stream's end, which the bench delays by its gap
     packet = decode.read_pattern(CASES / "stream_pattern.txt")
-    sent = [level_at(points, packet.t0_ns + index * 200 + 100) for index in range(len(packet.chips))]
+    assert all(level_at(packet_points, time) == 0 for time in range(0, 602000, 500))
+    sent = [level_at(packet_points, packet.t0_ns + index * 200 + 100) for index in range(len(packet.chips))]
     assert sent == packet.chips
-    assert level_at(points, packet.t0_ns + len(packet.chips) * 200 + 100) == 0
+    assert level_at(packet_points, packet.t0_ns + len(packet.chips) * 200 + 100) == 0
+
+
+def test_packet_source_is_delayed_by_the_gap():
+    text = (CASES / "stream_chips.inc").read_text()
+    assert re.search(r"^vpacket packet 0 pwl\(", text, re.M)
+    assert re.search(r"^\+ \) td=\{gap\}$", text, re.M)
+    assert "td=" not in re.search(r"^vstream .*?^\+ \)", text, re.S | re.M).group(0)

@@ -42,7 +42,9 @@ TAGS = {
 }
 
 # Conditions of a run as the where column spells them, in nA for the photocurrents
+# and in us for the stream bench's dark gap
 CURRENTS = ("isig", "iamb")
+TIMES = ("gap",)
 
 # Figures that the summary reads
 RECEPTION_ERRORS = "rx.errors"
@@ -267,7 +269,7 @@ def split_where(where):
                 parts.append(" ".join(words))
                 words = []
             try:
-                scaled = f"{float(number) * 1e9:g} nA" if name in CURRENTS else number
+                scaled = _scaled(name, float(number)) if name in CURRENTS + TIMES else number
             except ValueError:
                 scaled = number
             parts.append(f"{name} {scaled}")
@@ -581,7 +583,11 @@ def _printed_line(parameter, run, row, source):
 
 
 def _scaled(name, value):
-    return f"{value * 1e9:g} nA" if name in CURRENTS else f"{value:g}"
+    if name in CURRENTS:
+        return f"{value * 1e9:g} nA"
+    if name in TIMES:
+        return f"{value * 1e6:g} us"
+    return f"{value:g}"
 
 
 def _offset_lines(run):
@@ -725,7 +731,7 @@ def markdown(runs, summary, plots):
     lines += ["", "## Figures", "",
               "A figure is the worst of its runs at that corner, against the specification's limit. "
               "The corner column also gives the conditions of the worst run (signal `isig`, ambient `iamb`, "
-              "mismatch sample)."]
+              "the stream bench's dark `gap`, mismatch sample)."]
     unmeasured = []
     for run in runs:
         lines += ["", f"From {run.describe()}:", "",

@@ -18,8 +18,9 @@ xdut vdd 0 ibias pd 0 0 rxd pixel
 crxd rxd 0 5f
 
 * integration
-* Gear with reltol 1e-4 and 1 ns steps: halving the step moves the packet's distortion by
-* under 0.01 points, where the default trapezoidal rule at reltol 1e-3 read it about 0.6 low.
+* Gear with reltol 1e-4 and 1 ns steps: in runs outside CI before the trim sinks went to W 1.5,
+* 0.5 ns steps moved the packet's distortion by under 0.01 points, and the default trapezoidal
+* rule at reltol 1e-3 with 2 ns steps read it about 0.6 points low.
 .options method=gear reltol=1e-4
 
 * The stream runs from 2 us to 602 us and the packet from 602 us plus the gap, for gaps up to

@@ -463,6 +463,12 @@ was fixed for each, and no requirement was eased.
      - serious
      - A PMOS swing clamp beside Rf.
      - Rows ``stream_overload`` and ``stream_overload_distortion``.
+   * - 33
+     - After the stream the offset trim sits at the end of its range, and a packet 40 us
+       later read 20.16% at ss_cold.
+     - minor
+     - Trim sinks at W 1.5, a wider range.
+     - The stream rows at gaps of 20, 30 and 40 us.
 
 Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
 and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz
@@ -473,7 +479,7 @@ a small detector under 80 uW, headroom of about 0.2 V on the pass devices at ss,
 -40 C, stage B's compression at 40 nA (4%), and the CPU time of four long noisy runs (about
 22 minutes on 8 cores).
 
-As built, each finding stands as follows. Every figure is from the make test of 2026-12-24
+As built, each finding stands as follows. Every figure is from the make test of 2026-12-25
 on the extracted core (model rows: the model on the extracted core), unless it names
 another run.
 
@@ -481,15 +487,15 @@ another run.
   by a diode in weak inversion against MOS capacitors rather than by a MIM capacitor, for
   the reason given in the design failures (Decision noise above the noise row's band). Row
   ``decision_band`` reads 3.05 to 3.70 MHz over the four corners and both ambients, met.
-  Row ``decision_noise`` reads 2.34 nA at tt, 1.92 at ss_cold, 2.42 at ss_hot and 2.95 nA
+  Row ``decision_noise`` reads 2.36 nA at tt, 1.95 at ss_cold, 2.44 at ss_hot and 2.98 nA
   at ff_hot against 2.3 nA, not met after eight recorded attempts, and stands in
-  ``signoff/pending``. The stretch row ``stretch_sensitivity`` reads 23.8 to 28.6 nA, met.
+  ``signoff/pending``. The stretch row ``stretch_sensitivity`` reads 22.3 to 29.0 nA, met.
 - Finding 26: later work, as above.
 - Finding 27: later work. The row ``startup`` at 0.5 uA reads not measured at every
-  corner (at tt ``vtia3`` ends 52.9 mV and ``vdc`` 514.1 mV from their final values) and
+  corner (at tt ``vtia3`` ends 52.9 mV and ``vdc`` 514.5 mV from their final values) and
   stands in ``signoff/pending``.
-- Finding 28: row ``model_compare`` reads 1.07 at tt and ``model_compare_corners`` 1.60,
-  1.33 and 0.80 at ss_cold, ss_hot and ff_hot, met. The noise that the bench injects at
+- Finding 28: row ``model_compare`` reads 1.14 at tt and ``model_compare_corners`` 1.45,
+  2.00 and 0.70 at ss_cold, ss_hot and ff_hot, met. The noise that the bench injects at
   ``pd`` stops at 30 MHz (see the design failures, Noise at pd beyond the
   transimpedance's band).
 - Finding 29: later work, as above.
@@ -497,5 +503,7 @@ another run.
   filter for stage 1 (design failures, Rail noise in band). Row ``rail_noise`` reads 0.63,
   0.73, 0.66 and 0.59 nA at tt, ss_cold, ss_hot and ff_hot, met.
 - Finding 31: the model carries the sink's term, 0.89 nA in band at tt and 0.5 uA of
-  ambient beside 0.86 nA of shot noise. Row ``model_noise_ambient`` reads 0.17 to 2.55%
+  ambient beside 0.86 nA of shot noise. Row ``model_noise_ambient`` reads 0.19 to 2.48%
   against 20%, met.
+- Findings 32 and 33: rows ``stream_overload`` and ``stream_overload_distortion``, at gaps of
+  20, 30 and 40 us, read 0 bit errors and at most 18.57% (ss_cold, 40 us, no ambient), met.

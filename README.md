@@ -31,26 +31,26 @@ The post amplifier compares `vout` with its own 2 us average. The average is hel
 
 ## Results
 
-Every figure below is from one `make test` of 2026-12-24, run by `.ci/run` on a fresh clone, which runs `signoff run` on both configurations, unless the row names another run. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
+Every figure below is from one `make test` of 2026-12-25, which runs `signoff run` on both configurations, unless the row names another run. Every bench simulates the TIA core extracted from its layout (capacitance only) and the other blocks' schematic netlists, with junction areas, estimated wire loads between the blocks and res_xhigh_po's temperature coefficient restored. The From column says so for each row. The model's rows come from the model bench, whose parameters are simulated on the same extracted core. The typical corner is tt, 1.8 V, 27 C. The worst column covers tt, ss_cold, ss_hot and ff_hot.
 
 | Row | Limit | tt | Worst | From | Status |
 | --- | --- | --- | --- | --- | --- |
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 9.96% | 16.38% (ss_cold) | extracted core | met |
-| Bit errors in 64, 1 uA packet 20 us after a 600 us stream, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, packet 20 us after a 600 us stream | 20% | 10.3% | 17.43% (ss_cold, 0.5 uA ambient) | extracted core | met |
+| Half-bit width distortion at 1 uA, first packet after the dark | 20% | 8.99% | 15.88% (ss_cold) | extracted core | met |
+| Bit errors in 64, 1 uA packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
+| Half-bit width distortion at 1 uA, packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient | 20% | 9.30% | 18.57% (ss_cold, 40 us, no ambient) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
-| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 78.6 uW | | extracted core | met |
-| Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 78.6 uW | | extracted core | met |
+| Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 79.4 uW | | extracted core | met |
+| Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 79.4 uW | | extracted core | met |
 | Input noise, 100 kHz to 5 MHz | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
-| Noise at the decision, referred to the input, worst ambient | 2.3 nA rms | 2.33 nA | 2.95 nA (ff_hot) | model, from the extracted core | not met |
+| Noise at the decision, referred to the input, worst ambient | 2.3 nA rms | 2.36 nA | 2.98 nA (ff_hot) | model, from the extracted core | not met |
 | Rail servo, reference and zero resistor, input noise in band | 0.8 nA rms | 0.63 nA | 0.73 nA (ss_cold) | model, from the extracted core | met |
-| Decision band, 0 and 0.5 uA ambient | 3.0 to 3.75 MHz | 3.55 to 3.63 MHz | 3.04 MHz (ss_hot), 3.69 MHz (ff_hot) | extracted core | met |
+| Decision band, 0 and 0.5 uA ambient | 3.0 to 3.75 MHz | 3.56 to 3.64 MHz | 3.05 MHz (ss_hot), 3.70 MHz (ff_hot) | extracted core | met |
 | Phase margin, TIA loop | 50 deg | 69.0 deg | 63.8 deg (ff_hot) | extracted core | met |
 | Phase margin, TIA loop, 100 mismatch samples at tt and ss_hot | 50 deg | 59.6 deg (sample 68) | 59.6 deg (tt, sample 68) | extracted core | met |
 | Phase margin, TIA loop at the bias a 1 uA burst leaves | 50 deg | 64.9 deg | 64.3 deg (ff_hot) | extracted core | met |
-| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.6% | 15.9% (ss_cold) | extracted core | met |
+| Width error of the first dark chip after a 400 ns light run at 1 uA | 20% | 9.0% | 15.5% (ss_cold) | extracted core | met |
 | TIA step overshoot, 40 nA, 0 and 0.5 uA ambient | 4.3% | 1.7% | 3.8% (ff_hot, 0.5 uA ambient) | extracted core | met |
 | Phase margin, Rf replica loop | 50 deg | 82.4 deg | 55.2 deg (ss_cold) | extracted core | met |
 | Phase margin, rail servo | 50 deg | 75.3 deg | 69.5 deg (ff_hot) | extracted core | met |
@@ -60,7 +60,7 @@ Every figure below is from one `make test` of 2026-12-24, run by `.ci/run` on a 
 | Offset trim settled after a 1 us supply ramp, within 6 mV of its value against post_tail_gate | 10 us | 0 us | 0 us | extracted core | met |
 | Self-test pass, no light | 1 | 1 | 1 | extracted core and RTL | met |
 | TIA core: DRC errors (KLayout deck, Magic's full rules) | 0 | 0 | | layout | met |
-| TIA core: LVS (`signoff run signoff/tia.toml` of 2026-12-24) | match | 37 devices, 12 ports | | layout | met |
+| TIA core: LVS (`signoff run signoff/tia.toml` of 2026-12-25) | match | 37 devices, 12 ports | | layout | met |
 | TIA core: input noise, own configuration | 4 nA rms | 1.53 nA | 1.96 nA (ss_hot) | extracted core | met |
 | Sequencer bench failures | 0 | 0 | | RTL | met |
 | Sequencer reset unknowns | 0 | 0 | | RTL | met |
@@ -69,23 +69,23 @@ Every figure below is from one `make test` of 2026-12-24, run by `.ci/run` on a 
 | Routed sequencer, routing DRC violations | 0 | 0 | | routed layout | met |
 | Model noise against .noise, 100 kHz to 4.73 MHz | 20% | 0.19% | 3.4% (ss_cold) | model, from the extracted core | met |
 | Model noise against .noise at 0.5 uA ambient | 20% | 0.19% | 2.5% (ss_cold) | model, from the extracted core | met |
-| Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.14 (7.68 nA) | 1.60 (ss_cold, 6.43 nA), 0.80 (ff_hot, 10.00 nA) | model against a transient of the extracted core | met |
-| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.48 mV | | extracted core | met |
-| Stretch: the same with the offset loop held at its power-up value | 3 mV | 12.1 mV | | extracted core | not met |
-| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.2 nA | 28.7 nA (ff_hot) | model, from the extracted core | met |
-| Stretch: bit errors at 4 uA | 0 | 54 | no preamble edge at ss_hot and ff_hot | extracted core | not met |
+| Model chip error rate over the transistors', at the model's 1e-2, 1,600 chips | 0.33 to 3 | 1.14 (7.78 nA) | 2.00 (ss_hot, 8.73 nA), 0.70 (ff_hot, 10.11 nA) | model against a transient of the extracted core | met |
+| Stretch: post-amplifier offset at the TIA output, 3 sigma, offset loop settled | 3 mV | 0.50 mV | | extracted core | met |
+| Stretch: the same with the offset loop held at its power-up value | 3 mV | 12.6 mV | | extracted core | not met |
+| Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.6 nA | 29.0 nA (ff_hot) | model, from the extracted core | met |
+| Stretch: bit errors at 4 uA | 0 | 53 | 63 (ss_hot) | extracted core | not met |
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 
-The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.95 nA at tt and 2.31 nA at ff_hot, which sets the model's sensitivity.
+The noise at the decision is the noise that the comparator sees, the input noise row's density carried through the TIA's and the decision filter's own band instead of 100 kHz to 5 MHz, with the ambient's shot noise and the sink's noise at 0.5 uA. Through the comparator's pole it reads 1.94 nA at tt and 2.33 nA at ff_hot, which sets the model's sensitivity.
 
-Every figure of the last fresh-clone sign-off, tagged by what was simulated, is in `doc/datasheet.md` with its plots, made by `make datasheet`. The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
+Every figure of that sign-off run, tagged by what was simulated, is in `doc/datasheet.md` with its plots, made by `make datasheet`. The rows on mismatch, the drooped bias, the first dark chip and the step overshoot are the project's own, in `signoff/honpixelreceiver.toml`. The runs outside CI are recorded in `doc/`: the schematic and extracted core side by side (`make extraction-compare`), the crossings of the ranges (`make crossings`), the input noise by device (`make noise-devices`) and the reception bench over 100 mismatch samples.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints. The design failures met so far, each with its cause and fix, are kept in the design failures notes under `doc/`, beside the design review of the plan.
 
 ## The model
 
-The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at every locked corner, with a seeded noise current at `pd` shaped from the .noise density up to 30 MHz, is the figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `make test` of 2026-12-24 the model put a chip error rate of 1e-2 at 7.68 nA at tt, 6.43 nA at ss_cold, 8.60 nA at ss_hot and 10.00 nA at ff_hot, and the transistors gave 14, 10, 12 and 20 errors in 1,600 chips there, ratios of 1.14, 1.60, 1.33 and 0.80 (see Model comparison under `doc/`).
+The Python model turns the input noise, the residual offset, the comparator's static window and delay, the pattern's wander and intersymbol interference and Rf's compression into a bit error rate, with every parameter simulated at the same corner (see The model under `doc/`). The chip error rate of a long transient at every locked corner, with a seeded noise current at `pd` shaped from the .noise density up to 30 MHz, is the figure on which the model and the transistors are compared. ngspice's devices are silent in a transient, so that noise is an estimate from .noise. In the `make test` of 2026-12-25 the model put a chip error rate of 1e-2 at 7.78 nA at tt, 6.51 nA at ss_cold, 8.73 nA at ss_hot and 10.11 nA at ff_hot, and the transistors gave 14, 11, 8 and 23 errors in 1,600 chips there, ratios of 1.14, 1.45, 2.00 and 0.70 (see Model comparison under `doc/`).
 
 ## Layout
 

@@ -103,7 +103,7 @@ extracted core) read 0.899 nA for the sink in the noise row's band, against the 
 | ff_hot | 0.98 nA | 0.86 nA | 0.54 nA |
 
 These are in-band terms (100 kHz to 4.73 MHz) from the model bench of the make test of
-2026-12-24 listed under Figures below (model on the extracted core).
+2026-12-24, with the trim sinks at W 1 (model on the extracted core).
 
 The model is held to .noise at both ambients, in the same band. ngspice's DC current sources
 make no shot noise, so the ambient's `2 q Iamb` is left out of the model's side of that
@@ -122,8 +122,8 @@ The comparator does not follow the fastest part of that noise. Most of it lies b
 20 MHz, and a latch near its trip point needs an overdrive held for a while before it turns.
 We take the comparator as one pole whose time constant is its delay on a chip's edge, and
 apply it to the noise and to the step response alike. The delay is read on a 20 nA step from
-the decision's rise through zero to `rxd`'s rise through half the supply, and comes to 21.9 ns
-at tt (make test of 2026-12-24). The noise after that pole is `comparator_sigma_na`, and it sets every error rate. The
+the decision's rise through zero to `rxd`'s rise through half the supply, and comes to 21.5 ns
+at tt (make test of 2026-12-25). The noise after that pole is `comparator_sigma_na`, and it sets every error rate. The
 evidence is in the model comparison of the design before the decision filter: at tt, with the chips and the noise of a run at
 18.63 nA both at a quarter, the decision's value at the sampling instant spread by 9.5 mV about
 chip levels of 22 mV, which by the Q function gives 16 errors in 1,600 chips, while `rxd`
@@ -179,16 +179,16 @@ The bench prints these figures at each corner, and writes them with the curves t
 | `ber_40na` | BER at 40 nA, pixel at 3 sigma, worst ambient |
 | `offset_3sigma_mv`, `hysteresis_mv`, `comparator_delay_ns` | from the trip bench, at the TIA output |
 
-Each line below is from the model bench of one `make test` of 2026-12-24 (model on the
-extracted core), with the decision filter, the quiet rail and stage 1 doubled. The worst
-ambient is 0.5 uA at every corner.
+Each line below is from the model bench of one `make test` of 2026-12-25 (model on the
+extracted core), with the decision filter, the quiet rail, stage 1 doubled, the swing clamp and
+the trim sinks at W 1.5. The worst ambient is 0.5 uA at every corner.
 
 | Corner | noise_error | noise_error_ambient | rail_noise | decision_sigma | comparator_sigma | comparator_tau | sensitivity | sensitivity_1e9 | worst_chip | ber_40na |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 0.16% | 0.17% | 0.63 nA | 2.34 nA | 1.93 nA | 21.9 ns | 25.5 nA | 31.0 nA | 84.9% | 6.4e-16 |
-| ss_cold | 3.5% | 2.6% | 0.73 nA | 1.92 nA | 1.58 nA | 25.0 ns | 23.8 nA | 28.4 nA | 83.1% | 6.4e-20 |
-| ss_hot | 0.59% | 0.50% | 0.66 nA | 2.42 nA | 1.90 nA | 30.6 ns | 28.2 nA | 34.1 nA | 78.7% | 2.2e-13 |
-| ff_hot | 0.94% | 0.77% | 0.59 nA | 2.95 nA | 2.31 nA | 24.4 ns | 28.6 nA | 35.6 nA | 79.7% | 6.8e-12 |
+| tt | 0.19% | 0.19% | 0.63 nA | 2.36 nA | 1.94 nA | 21.5 ns | 24.6 nA | 30.1 nA | 84.9% | 1.3e-16 |
+| ss_cold | 3.4% | 2.5% | 0.73 nA | 1.95 nA | 1.59 nA | 25.7 ns | 22.3 nA | 27.0 nA | 82.8% | 2.2e-21 |
+| ss_hot | 0.60% | 0.51% | 0.66 nA | 2.44 nA | 1.92 nA | 29.9 ns | 26.8 nA | 32.7 nA | 78.9% | 3.0e-14 |
+| ff_hot | 0.95% | 0.79% | 0.59 nA | 2.98 nA | 2.33 nA | 24.3 ns | 29.0 nA | 36.1 nA | 79.8% | 1.2e-11 |
 
 Before the decision filter, the quiet rail and the doubled stage 1, one `signoff sim
 signoff/honpixelreceiver.toml model --corner C -j 1` at each corner of 2026-12-23 read:

@@ -14,8 +14,8 @@ xravg vac vstar vss sky130_fd_pr__res_xhigh_po w=0.35 l=292 ; 2 Mohm, tau about 
 * at every corner. The trim sinks add their own current to each side. The diodes keep a
 * third of it, which holds stage A's gain under 3, because a gain of 4 to 10 drove stage B
 * out of its linear range at 40 nA and the filter then slewed.
-xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=7 ad=0.74 as=0.74 pd=5.68 ps=5.68 ; 0.42 of a pair device, mirrored 1 : 2.25, so the diodes keep 0.73 uA beside the trim sinks (tt)
-xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for the shunts, 1 : 2 at half the current of a 1 : 1 copy
+xmnra pga vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=2.55 l=7 ad=0.74 as=0.74 pd=5.68 ps=5.68 ; 0.42 of a pair device, mirrored 1 : 2.25, so the diodes keep 0.98 uA beside the trim sinks (tt)
+xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode for the shunts, 1 : 2.25 at half the current of a 1 : 1 copy
 
 * stage A pseudo-differential pair
 * The tables have no L 7. The pair sits at vstar (0.545 V, tt), where the operating point
@@ -23,7 +23,7 @@ xmpra pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 * referred through the pair's gm, stays near 1 mV.
 xma1 a1 vac vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; WL 42 um2 for about 1 mV of threshold spread
 xma2 a2 vstar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=7 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair and trim current less the shunt's, 0.73 uA, gm/ID 12 at L 2 (tt), gain 2.2 to 2.8, so stage B stays linear at 40 nA
+xmda1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair and trim current less the shunt's, 0.98 uA, gm/ID 10.9 at L 2 (tt), gain 2.3 (tt) and 2.35 (ss_cold), so stage B stays linear at 40 nA
 xmda2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa1 a1 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 ad=1.31 as=1.31 pd=9.58 ps=9.58 ; gm/ID 5.6 at L 8, 0.39 uA/um (tt), strong inversion for a low current spread; W 4.5 takes the trim sinks' current
 xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 ad=1.31 as=1.31 pd=9.58 ps=9.58
@@ -32,7 +32,7 @@ xmsa2 a2 pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=8 ad=1.31 as=1.31 pd=9.
 * The pump integrates the decision onto the gate of a2's trim sink, so the loop holds the
 * chips' duty at one half. That nulls the offset of the pair, both stages and the comparator,
 * which the chips allow because Manchester code is DC-balanced. The trim slews at about
-* 0.54 mV/us at the pair's gate (tt), too slowly to follow a chip or a two-chip run. In the dark
+* 0.62 mV/us at the pair's gate (tt), too slowly to follow a chip or a two-chip run. In the dark
 * there is nothing to balance, so the loop walks the threshold to and fro across the hysteresis
 * and rxd toggles with pulses of about 1.3 us (tt).
 xmir rxdb rxd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rxd's complement for the pump, small to load rxd little
@@ -74,8 +74,8 @@ xclt1 trim post_tail_gate sky130_fd_pr__cap_mim_m3_1 w=37 l=37 ; 5.5 pF with its
 xclt2 trim post_tail_gate sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 
 * trim sinks
-xmta1 a1 post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 0.53 uA, gm/ID about 12.5 between L 4 and L 8 (tt), 0.27 of the pair's gm
-xmta2 a2 trim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; cut off, it moves the pair's gate 21 mV, beyond the 3-sigma offset of 6 mV, to take up part of the duty error that a long 1 uA stream leaves
+xmta1 a1 post_tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 0.58 uA, gm/ID 12.5 (tt), 0.30 of the pair's gm
+xmta2 a2 trim vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; cut off, it moves the pair's gate 24 mV (tt) and 18 mV (ss_cold), beyond the 3-sigma offset of 6 mV, to take up part of the duty error that a long 1 uA stream leaves
 
 * stage B tailed pair, the decision filter
 * The decision band is set here, after a stage that limits symmetrically, since a band

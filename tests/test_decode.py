@@ -315,8 +315,10 @@ def test_without_the_delay_the_early_pattern_misreads(tmp_path, capsys):
     wave = tmp_path / "rxd.txt"
     wave.write_text(rxd_table(CHIPS, latency_ns=150.0, skew_ns=30.0))
     code = decode.main(["--wave", str(wave), "--pattern", str(early_pattern(tmp_path, 1500.0))])
-    out = capsys.readouterr().out
-    assert code != 0 or "pwd_pct = 15.00" not in out
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert int(figures["errors"]) > 0
+    assert "pwd_pct" not in figures
 
 
 @pytest.mark.parametrize("value, message", [

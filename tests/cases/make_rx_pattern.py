@@ -59,24 +59,25 @@ def pattern_text(payload):
     return "\n".join(lines) + "\n"
 
 
-def pwl_points(chips):
-    # Every ramp starts on its chip boundary and lasts EDGE_NS
+def pwl_points(chips, t0_ns=T0_NS):
+    # Dark, the chips from t0_ns, then dark again; every ramp starts on its chip boundary and lasts EDGE_NS
     points = [(0, 0)]
     level = 0
     for index, chip in enumerate(chips + [0]):
         if chip != level:
-            start = T0_NS + index * CHIP_NS
+            start = t0_ns + index * CHIP_NS
             points += [(start, level), (start + EDGE_NS, chip)]
             level = chip
     return points
 
 
-def source_lines(chips):
-    points = [f"{time}n {level}" for time, level in pwl_points(chips)]
-    lines = ["vchips chips 0 pwl("]
+def source_lines(chips, t0_ns=T0_NS, name="vchips", node="chips", delay=""):
+    # A pwl source of the chips; delay, if given, is the source's td
+    points = [f"{time}n {level}" for time, level in pwl_points(chips, t0_ns)]
+    lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(points), POINTS_PER_LINE):
         lines.append("+ " + "  ".join(points[start:start + POINTS_PER_LINE]))
-    lines.append("+ )")
+    lines.append("+ )" + (f" td={delay}" if delay else ""))
     return lines
 
 

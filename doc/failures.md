@@ -180,11 +180,11 @@ With the clamp the packet after the stream reads 9.95% and 10.3% at tt with 0 an
 
 The stream row sent its packet 20 us after the 600 us stream, on the low side of the worst gap, and ngspice's default trapezoidal rule at reltol 1e-3 with 2 ns steps read this case about 0.6 points low. The stream bench now delays the packet by a parameter, and the rows run it at gaps of 20, 30 and 40 us, with gear integration at reltol 1e-4 and 1 ns steps (0.5 ns steps moved the figure by under 0.01 points in runs outside CI before the change below). With the trim sinks as they were it read 17.10%, 19.49% and 20.16% at ss_cold with no ambient, and 18.01%, 19.43% and 15.64% with 0.5 uA, at gaps of 20, 30 and 40 us, with 0 bit errors (`signoff sim` of the stream bench at ss_cold, 2026-12-25, extracted core).
 
-A run of the same deck outside CI with more nodes written (ss_cold, 40 us, no ambient) shows the cause. The canceller is slew-limited at 1.2 mV/us, so it takes about 500 us of the stream to climb onto the chips' mean, and then it slews back at about 1.7 mV/us in the dark gap, 69 mV of `vdc` in 40 us, while the clamp holds `vout` at 0.75 to 0.80 V against `vstar`'s 0.61 V. The packet then arrives with its mean under-cancelled, `vout` falls 0.20 V to its packet level, and the coupled average starts 136 mV under `vstar` at the pair's gate and comes within 15 mV about 8 us later. The offset trim walked down at about 0.26 mV/us all through the stream, 162 mV in all, because the duty error of the 1 uA chips (light runs about 22 ns long and dark runs as much short) asks more than the 14 mV at the pair's gate that cutting the trim sink off gives, so the loop sat at the end of its range. The preamble's first runs were 60 to 70% of a chip wrong, the error decayed with about 4.4 us, and the first payload runs read 17 to 20% against 9 to 14% later in the payload.
+A run of the same deck outside CI with more nodes written (ss_cold, 40 us, no ambient) shows the cause. The canceller is slew-limited at 1.2 mV/us, so it takes about 500 us of the stream to climb onto the chips' mean, and then it slews back at about 1.7 mV/us in the dark gap, 69 mV of `vdc` in 40 us, while the clamp holds `vout` at 0.75 to 0.80 V against `vstar`'s 0.61 V. The packet then arrives with its mean under-cancelled, `vout` falls 0.20 V to its packet level, and the coupled average starts 136 mV under `vstar` at the pair's gate and comes within 15 mV about 8 us later. The offset trim walked down at about 0.26 mV/us all through the stream, 162 mV in all, because the duty error of the 1 uA chips (light runs about 22 ns long and dark runs as much short) asks more than cutting the trim sink off gives (about 16 mV at the pair's gate at tt, the W 1.5 sink's current scaled to W 1), so the loop sat at the end of its range. The preamble's first runs were 60 to 70% of a chip wrong, the error decayed with about 4.4 us, and the first payload runs read 17 to 20% against 9 to 14% later in the payload.
 
-Attempt 1 (not kept): both trim sinks at W 2 (0.7 uA each), with stage A's shunts at W 5 to carry the added current, which doubles the trim's range to 28 mV at the pair's gate. The worst case read 17.25% (ss_cold, 40 us, no ambient), but the trim still ran to the end of its range, and the pixel drew 80.21 uW at tt with 0.5 uA of ambient, over the 80 uW of the power budget (`signoff sim` of the stream and reception benches, 2026-12-25, extracted core, with the four devices' junction areas left out).
+Attempt 1 (not kept): both trim sinks at W 2 (0.7 uA each), with stage A's shunts at W 5 to carry the added current, which doubles the trim's range. The worst case read 17.25% (ss_cold, 40 us, no ambient), but the trim still ran to the end of its range, and the pixel drew 80.21 uW at tt with 0.5 uA of ambient, over the 80 uW of the power budget (`signoff sim` of the stream and reception benches, 2026-12-25, extracted core, with the four devices' junction areas left out).
 
-Attempt 2 (kept): both trim sinks at W 1.5 (0.53 uA each) and the shunts at W 4.5, a range of 21 mV at the pair's gate. The worst case read 18.44% in the same runs outside CI, again without the junction areas. In the make test of 2026-12-25 (extracted core) the stream rows read 0 bit errors in every run, and the worst chip at gaps of 20, 30 and 40 us reads 15.41%, 17.79% and 18.57% at ss_cold with no ambient and 16.16%, 17.58% and 13.75% with 0.5 uA, 6.59 to 9.30% at tt, 6.49 to 8.68% at ss_hot and 3.28 to 4.25% at ff_hot. The first packet after the dark (row overload_distortion) reads 15.88% at ss_cold against 16.38% before, the pixel draws 79.40 uW at tt with 0.5 uA of ambient against 78.6 uW, and the noise at the decision at ff_hot reads 2.98 nA against 2.95 nA. The range is still short of the stream's duty error: in the run outside CI the trim still walked 141 mV down by the stream's end, at about 0.22 mV/us, and the packet's first payload runs still carry the coupled average's recovery from the step in `vout`, whose 2.6 us the plan's margin budget sets.
+Attempt 2 (kept): both trim sinks at W 1.5 and the shunts at W 4.5. In the model bench's operating point of the make test of 2026-12-25 each sink carries 0.58 uA at tt, a range of 24 mV at the pair's gate at tt and 18 mV at ss_cold, and stage A's diodes 0.98 uA, for a gain of 2.3. The worst case read 18.44% in the same runs outside CI, again without the junction areas. In the make test of 2026-12-25 (extracted core) the stream rows read 0 bit errors in every run, and the worst chip at gaps of 20, 30 and 40 us reads 15.41%, 17.79% and 18.57% at ss_cold with no ambient and 16.16%, 17.58% and 13.75% with 0.5 uA, 6.59 to 9.30% at tt, 6.49 to 8.68% at ss_hot and 3.28 to 4.25% at ff_hot. The first packet after the dark (row overload_distortion) reads 15.88% at ss_cold against 16.38% before, the pixel draws 79.40 uW at tt with 0.5 uA of ambient against 78.6 uW, and the noise at the decision at ff_hot reads 2.98 nA against 2.95 nA. The range is still short of the stream's duty error: in the run outside CI the trim still walked 141 mV down by the stream's end, at about 0.22 mV/us, and the packet's first payload runs still carry the coupled average's recovery from the step in `vout`, whose 2.6 us the plan's margin budget sets.
 
 In that make test the operating points of the stream bench at ss_cold with 0.5 uA of ambient (all three gaps) and of the replica loop bench at ss_cold with 0.5 uA came only from ngspice's transient fallback, which sign-off notes. The stream runs started with `vdc` at 0.378 V and `vout` at 0.430 V, but `vdc` read 0.718 V at the stream's end, the same to 0.1 mV as the run before the change, which started from `vdc` at 0.965 V, so the packet does not see the starting point. The replica loop read 55.18 deg there, 3.9 mV off balance, against 55.17 deg at zero ambient. The solver's path moved with the trim sinks' sizes, and no nodeset was added for it.
 

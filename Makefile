@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 SIM        := signoff sim $(CONFIG)
 CORNERS    := tt ss_cold ss_hot ff_hot
 
-.PHONY: all test unit signoff netlists gds extract layout layout-plot typ corners mismatch selftest datasheet crossings noise-devices extraction-compare clean
+.PHONY: all test unit signoff netlists gds extract layout layout-plot typ corners mismatch selftest datasheet crossings noise-devices extraction-compare stream-length clean
 
 all: cosim
 
@@ -27,6 +27,7 @@ include mk/crossings.mk
 include mk/noise.mk
 include mk/extraction.mk
 include mk/datasheet.mk
+include mk/stream.mk
 
 # simulation netlists with res_xhigh_po's temperature coefficient restored
 netlists:

@@ -42,9 +42,9 @@ TAGS = {
 }
 
 # Conditions of a run as the where column spells them, in nA for the photocurrents
-# and in us for the stream bench's dark gap
+# and in us for the stream benches' dark gap and the long stream bench's further stream
 CURRENTS = ("isig", "iamb")
-TIMES = ("gap",)
+TIMES = ("gap", "more")
 
 # Figures that the summary reads
 RECEPTION_ERRORS = "rx.errors"
@@ -731,7 +731,7 @@ def markdown(runs, summary, plots):
     lines += ["", "## Figures", "",
               "A figure is the worst of its runs at that corner, against the specification's limit. "
               "The corner column also gives the conditions of the worst run (signal `isig`, ambient `iamb`, "
-              "the stream bench's dark `gap`, mismatch sample)."]
+              "the stream benches' dark `gap`, the long stream's further stream `more`, mismatch sample)."]
     unmeasured = []
     for run in runs:
         lines += ["", f"From {run.describe()}:", "",

@@ -310,17 +310,18 @@ def main(argv=None):
     parser.add_argument("--wave", help=f"waveform from wrdata (default: $SIGNOFF_DIR/{WAVEFORM_NAME})")
     parser.add_argument("--pattern", default=str(DEFAULT_PATTERN),
                         help="pattern file (default: tests/cases/rx_pattern.txt)")
-    parser.add_argument("--delay-param", metavar="NAME",
+    parser.add_argument("--delay-param", metavar="NAME", action="append", default=[],
                         help="the bench delays the packet by its parameter NAME (seconds, from "
-                        "$SIGNOFF_<NAME>), which is added to the pattern's t0_ns")
+                        "$SIGNOFF_<NAME>), which is added to the pattern's t0_ns; given more than "
+                        "once, the delays add")
     parser.add_argument("--tia", help=f"TIA waveform from wrdata (default: {tia_waveform.WAVEFORM_NAME} "
                         "beside the rxd waveform, if it is there)")
     arguments = parser.parse_args(argv)
 
     try:
         pattern = read_pattern(arguments.pattern)
-        if arguments.delay_param:
-            pattern.t0_ns += packet_delay_ns(arguments.delay_param)
+        for name in arguments.delay_param:
+            pattern.t0_ns += packet_delay_ns(name)
         wave = waveform_path(arguments.wave)
         result = decode(pattern, read_waveform(wave))
         tia_path = Path(arguments.tia) if arguments.tia else wave.parent / tia_waveform.WAVEFORM_NAME

@@ -311,6 +311,20 @@ def test_delay_parameter_moves_the_packet(tmp_path, capsys, monkeypatch):
     assert float(figures["latency_ns"]) == pytest.approx(150.0, abs=1.0)
 
 
+def test_delay_parameters_add(tmp_path, capsys, monkeypatch):
+    wave = tmp_path / "rxd.txt"
+    wave.write_text(rxd_table(CHIPS, latency_ns=150.0, skew_ns=30.0))
+    pattern = early_pattern(tmp_path, 1500.0)
+    monkeypatch.setenv("SIGNOFF_GAP", "1e-06")
+    monkeypatch.setenv("SIGNOFF_MORE", "0.5e-06")
+    code = decode.main(["--wave", str(wave), "--pattern", str(pattern),
+                        "--delay-param", "gap", "--delay-param", "more"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(figures["errors"]) == 0
+    assert float(figures["pwd_pct"]) == pytest.approx(15.0, abs=0.1)
+
+
 def test_without_the_delay_the_early_pattern_misreads(tmp_path, capsys):
     wave = tmp_path / "rxd.txt"
     wave.write_text(rxd_table(CHIPS, latency_ns=150.0, skew_ns=30.0))

@@ -469,6 +469,12 @@ was fixed for each, and no requirement was eased.
      - minor
      - Trim sinks at W 1.5, a wider range.
      - The stream rows at gaps of 20, 30 and 40 us.
+   * - 34
+     - Over a 1,200 us stream the offset trim walks on, to -276 mV at ss_cold, far past
+       its range.
+     - minor
+     - None: the packet reads no worse than after 600 us.
+     - Rows ``stream_long_overload`` and ``stream_long_overload_distortion``.
 
 Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
 and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz
@@ -507,3 +513,7 @@ another run.
   against 20%, met.
 - Findings 32 and 33: rows ``stream_overload`` and ``stream_overload_distortion``, at gaps of
   20, 30 and 40 us, read 0 bit errors and at most 18.57% (ss_cold, 40 us, no ambient), met.
+- Finding 34: rows ``stream_long_overload`` and ``stream_long_overload_distortion`` read 0
+  bit errors and at most 17.77% (ss_cold, 40 us, no ambient) in the runs made, every gap and
+  ambient at ss_cold and 40 us with no ambient at the other corners (``signoff sim`` of the
+  long stream bench, 2026-12-25, extracted core). A 6,000-bit stream has not been run.

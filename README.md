@@ -77,7 +77,7 @@ Every figure below is from one `make test` of 2026-12-25, which runs `signoff ru
 | Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.6 nA | 29.0 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 53 | 63 (ss_hot) | extracted core | not met |
 
-The rows after a 1,200 us stream were added after that make test. Their figures are from `signoff sim` of the long stream bench on 2026-12-25 (extracted core) at ss_cold at every gap with 0 and 0.5 uA of ambient, and at tt, ss_hot and ff_hot at 40 us with no ambient only (6.70%, 7.13% and 3.70%). Their other runs were not made before this record, and the datasheet does not hold them yet. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts; a 6,000-bit stream has not been run (see Design failures, Packet after a stream twice as long).
+The rows after a 1,200 us stream were added after that make test. They run the stream bench with its stream 600 us longer (parameter more). Their figures are from `signoff sim` of 2026-12-25 (extracted core) with a deck of their own that sent the same chips, since merged into the stream bench, at ss_cold at every gap with 0 and 0.5 uA of ambient, and at tt, ss_hot and ff_hot at 40 us with no ambient only (6.70%, 7.13% and 3.70%). Their other runs were not made before this record, and the datasheet does not hold them yet. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts; a 6,000-bit stream has not been run (see Design failures, Packet after a stream twice as long).
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 
@@ -122,7 +122,7 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
 | `make crossings` | each block's shortest bench and the reception bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make noise-devices` | the input noise split by device at the four locked corners (TIA schematic), recorded in `doc/noise.md` |
-| `make stream-length` | the long stream bench at ss_cold with no ambient, after 3,000 and after 6,000 bits, at gaps of 30, 35 and 40 us, outside CI, logged in `build/stream-length/` |
+| `make stream-length` | the stream bench at ss_cold with no ambient, after 3,000 and after 6,000 bits, at gaps of 30, 35 and 40 us, outside CI, logged in `build/stream-length/` |
 | `make datasheet` | after `make test`: every figure of the last sign-off runs in `doc/datasheet.md`, by row and corner and tagged by what was simulated, with its plots in `doc/datasheet/` |
 | `python3 -m honpixelreceiver.model ber --signal 40e-9 --ambient 0.5e-6 [--corner ss_hot]` | the model's bit error rate of a pixel at 3 sigma of offset, after running the model bench at that corner (about a minute) |
 | `python3 -m honpixelreceiver.model curve [--corner C] [--ambient A]` | the same against the signal, 5 nA to 4 uA |

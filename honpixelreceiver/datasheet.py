@@ -42,9 +42,7 @@ TAGS = {
 }
 
 # Conditions of a run as the where column spells them, in nA for the photocurrents
-# and in us for the stream benches' dark gap and the long stream bench's further stream
 CURRENTS = ("isig", "iamb")
-TIMES = ("gap", "more")
 
 # Figures that the summary reads
 RECEPTION_ERRORS = "rx.errors"
@@ -269,7 +267,7 @@ def split_where(where):
                 parts.append(" ".join(words))
                 words = []
             try:
-                scaled = _scaled(name, float(number)) if name in CURRENTS + TIMES else number
+                scaled = _scaled(name, float(number)) if name in CURRENTS else number
             except ValueError:
                 scaled = number
             parts.append(f"{name} {scaled}")
@@ -585,8 +583,6 @@ def _printed_line(parameter, run, row, source):
 def _scaled(name, value):
     if name in CURRENTS:
         return f"{value * 1e9:g} nA"
-    if name in TIMES:
-        return f"{value * 1e6:g} us"
     return f"{value:g}"
 
 
@@ -731,7 +727,7 @@ def markdown(runs, summary, plots):
     lines += ["", "## Figures", "",
               "A figure is the worst of its runs at that corner, against the specification's limit. "
               "The corner column also gives the conditions of the worst run (signal `isig`, ambient `iamb`, "
-              "the stream benches' dark `gap`, the long stream's further stream `more`, mismatch sample)."]
+              "mismatch sample)."]
     unmeasured = []
     for run in runs:
         lines += ["", f"From {run.describe()}:", "",

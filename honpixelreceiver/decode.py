@@ -283,21 +283,6 @@ def waveform_path(option):
     return Path(folder) / WAVEFORM_NAME
 
 
-def packet_delay_ns(name):
-    # signoff sets each bench parameter as $SIGNOFF_<NAME>, in seconds
-    variable = f"SIGNOFF_{name.upper()}"
-    text = os.environ.get(variable)
-    if text is None:
-        raise DecodeError(f"{variable} is not set, so the packet's delay by {name} is unknown")
-    try:
-        seconds = float(text)
-    except ValueError:
-        raise DecodeError(f"{variable} = {text!r} is not a number")
-    if not math.isfinite(seconds) or seconds < 0:
-        raise DecodeError(f"{variable} = {text} is out of range")
-    return seconds * 1e9
-
-
 def tia_figures(pattern, path):
     waves = read_tia_waveform(path)
     chip_start = [pattern.t0_ns + index * pattern.chip_ns
@@ -310,18 +295,12 @@ def main(argv=None):
     parser.add_argument("--wave", help=f"waveform from wrdata (default: $SIGNOFF_DIR/{WAVEFORM_NAME})")
     parser.add_argument("--pattern", default=str(DEFAULT_PATTERN),
                         help="pattern file (default: tests/cases/rx_pattern.txt)")
-    parser.add_argument("--delay-param", metavar="NAME", action="append", default=[],
-                        help="the bench delays the packet by its parameter NAME (seconds, from "
-                        "$SIGNOFF_<NAME>), which is added to the pattern's t0_ns; given more than "
-                        "once, the delays add")
     parser.add_argument("--tia", help=f"TIA waveform from wrdata (default: {tia_waveform.WAVEFORM_NAME} "
                         "beside the rxd waveform, if it is there)")
     arguments = parser.parse_args(argv)
 
     try:
         pattern = read_pattern(arguments.pattern)
-        for name in arguments.delay_param:
-            pattern.t0_ns += packet_delay_ns(name)
         wave = waveform_path(arguments.wave)
         result = decode(pattern, read_waveform(wave))
         tia_path = Path(arguments.tia) if arguments.tia else wave.parent / tia_waveform.WAVEFORM_NAME

@@ -1,14 +1,14 @@
-# The packet after a long 1 uA stream and after one twice as long, outside CI
+# The packet after a stream of 1,500, 3,000 and 6,000 bits, outside CI
 
 STREAM_LENGTH_DIR := build/stream-length
 
-# The long stream bench at ss_cold, where the stream rows read their worst, with no ambient and
-# at the rows' gaps, after 3,000 bits (more = 600 us) and after 6,000 bits (more = 1.8 ms)
+# The stream bench at ss_cold, where the stream rows read their worst, with no ambient, run on
+# to 6,000 bits: it prints the rows' figures and the longest_ ones after 6,000 bits
 stream-length: netlists gds
 	rm -rf $(STREAM_LENGTH_DIR)
 	mkdir -p $(STREAM_LENGTH_DIR)
-	log=$(STREAM_LENGTH_DIR)/stream_long.log; \
-	  command="$(SIM) stream_long --corner ss_cold --samples 0 --at isig=1e-6 --at iamb=0 --at gap=3e-5,3.5e-5,4e-5 --at more=6e-4,1.8e-3 --out $(STREAM_LENGTH_DIR)/stream_long"; \
+	log=$(STREAM_LENGTH_DIR)/stream.log; \
+	  command="$(SIM) stream --corner ss_cold --samples 0 --at isig=1e-6 --at iamb=0 --at longest=6000 --out $(STREAM_LENGTH_DIR)/stream"; \
 	  $(PRINTOUT)
-	grep -E '^(stream_long|exit)' $(STREAM_LENGTH_DIR)/stream_long.log
-	tail -n 1 $(STREAM_LENGTH_DIR)/stream_long.log | grep -qx 'exit 0'
+	grep -E '^(stream|exit)' $(STREAM_LENGTH_DIR)/stream.log
+	tail -n 1 $(STREAM_LENGTH_DIR)/stream.log | grep -qx 'exit 0'

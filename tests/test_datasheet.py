@@ -116,8 +116,7 @@ def test_status_on_the_limit_is_met():
 
 @pytest.mark.parametrize("where, corner, condition", [
     ("ss_cold iamb=5e-07 isig=4e-08", "ss_cold", "iamb 500 nA, isig 40 nA"),
-    ("ss_cold gap=4e-05 iamb=0.0 isig=1e-06", "ss_cold", "gap 40 us, iamb 0 nA, isig 1000 nA"),
-    ("ss_cold gap=3.5e-05 iamb=0.0 isig=1e-06 more=0.0", "ss_cold", "gap 35 us, iamb 0 nA, isig 1000 nA, more 0 us"),
+    ("ss_cold iamb=0.0 isig=1e-06", "ss_cold", "iamb 0 nA, isig 1000 nA"),
     ("tt iamb=0 isig=4e-08 sample 3", "tt", "iamb 0 nA, isig 40 nA, sample 3"),
     ("tt, 3sigma of 20 samples", "tt", "3sigma of 20 samples"),
     ("ff_hot", "ff_hot", ""),

@@ -1,4 +1,4 @@
-"""Tests of the stream bench's chips: the stream's three blocks, and the packet that the bench delays by its parameters."""
+"""Tests of the stream bench's chips: the stream's three blocks, and the packet that the bench places after each length and gap."""
 
 import re
 import subprocess
@@ -41,13 +41,13 @@ def test_packet_is_the_reception_packet_after_the_gap():
     stream = decode.read_pattern(CASES / "stream_pattern.txt")
     packet = decode.read_pattern(CASES / "rx_pattern.txt")
     assert (stream.preamble, stream.payload, stream.chip_ns) == (packet.preamble, packet.payload, packet.chip_ns)
-    # t0_ns is the stream's end, and the bench adds its gap
+    # t0_ns is the first 1,500 bits' end, and the bench adds the further stream and the gap
     assert stream.t0_ns == 2000 + 1500 * 400
 
 
 def test_stream_and_packet_levels():
     stream = pwl_points("vstream")
-    packet_points = pwl_points("vpacket")
+    packet_points = pwl_points("vchips")
     for points in (stream, packet_points):
         times = [time for time, _ in points]
         assert times == sorted(times)
@@ -57,7 +57,7 @@ def test_stream_and_packet_levels():
     assert stream_light == 1500
     assert level_at(stream, 602100) == 0 and stream[-1][1] == 0
 
-    # the packet is dark until the first block's end, which the bench delays by its gap and more
+    # the packet is dark until the first block's end, which its td then delays
     packet = decode.read_pattern(CASES / "stream_pattern.txt")
     assert all(level_at(packet_points, time) == 0 for time in range(0, 602000, 500))
     sent = [level_at(packet_points, packet.t0_ns + index * 200 + 100) for index in range(len(packet.chips))]
@@ -72,13 +72,14 @@ def source_delay(text, source):
     return delay[len("td="):] if delay else None
 
 
-def test_sources_are_delayed_by_the_parameters():
+def test_blocks_are_at_their_times_and_the_packet_is_delayed_by_its_td():
     text = (CASES / "stream_chips.inc").read_text()
-    assert source_delay(text, "vstream") is None
-    # a later block is sent only when more reaches it: more is 0, 600 us or 1.8 ms
-    assert source_delay(text, "vmore1") == "{more > 300u ? 0 : 1}"
-    assert source_delay(text, "vmore2") == "{more > 1200u ? 0 : 1}"
-    assert source_delay(text, "vpacket") == "{gap + more}"
+    for source in ("vstream", "vmore1", "vmore2"):
+        assert source_delay(text, source) is None
+    assert source_delay(text, "vchips") == "{td}"
+    subcircuit = re.search(r"^\.subckt stream_packet ([^\n]*)$.*?^\.ends stream_packet$", text, re.S | re.M)
+    assert subcircuit.group(1) == "pd isig=1u td=0"
+    assert "gchips 0 pd chips 0 {isig}" in subcircuit.group(0)
 
 
 def chip_levels(points, start_ns, count):

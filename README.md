@@ -122,7 +122,7 @@ It also uses ngspice 45 (with d_cosim), Verilator 5, Icarus Verilog 13, Yosys, O
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at a slow and a fast corner |
 | `make crossings` | each block's shortest bench and the reception bench at the crossings of the ranges, outside CI, recorded in `doc/crossings.md` |
 | `make noise-devices` | the input noise split by device at the four locked corners (TIA schematic), recorded in `doc/noise.md` |
-| `make stream-length` | the stream bench at ss_cold with no ambient, after 3,000 and after 6,000 bits, at gaps of 30, 35 and 40 us, outside CI, logged in `build/stream-length/` |
+| `make stream-length` | the stream bench at ss_cold with no ambient, run on to 6,000 bits: the packets after 1,500, 3,000 and 6,000 bits, outside CI, logged in `build/stream-length/` |
 | `make datasheet` | after `make test`: every figure of the last sign-off runs in `doc/datasheet.md`, by row and corner and tagged by what was simulated, with its plots in `doc/datasheet/` |
 | `python3 -m honpixelreceiver.model ber --signal 40e-9 --ambient 0.5e-6 [--corner ss_hot]` | the model's bit error rate of a pixel at 3 sigma of offset, after running the model bench at that corner (about a minute) |
 | `python3 -m honpixelreceiver.model curve [--corner C] [--ambient A]` | the same against the signal, 5 nA to 4 uA |

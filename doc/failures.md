@@ -190,11 +190,21 @@ In that make test the operating points of the stream bench at ss_cold with 0.5 u
 
 ## Packet after a stream twice as long
 
-A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half-bit width distortion at ss_cold with no ambient, with the offset trim at -269 mV against `post_tail_gate` at the stream's end, from a deck that was not kept. The stream bench now sends 1,500 or 3,000 more bits of the same random stream when its parameter more is 600 us or 1.8 ms, and the rows stream_long_overload and stream_long_overload_distortion run it with more at 600 us, at gaps of 30, 35 and 40 us with 0 and 0.5 uA of ambient. The runs below were made with a deck of their own for the 3,000-bit stream, since merged into the stream bench: the merged include sends the same current at every chip's centre at more of 0, 600 us and 1.8 ms (ngspice runs of the includes into a resistor, outside CI). A run of it with every point written (ss_cold, 40 us, no ambient, extracted core, 2026-12-25) shows the trim walking down at about 0.22 mV/us for the whole stream, -142.8 mV at 600 us and -276.0 mV at its end, while `vdc` stops climbing at about 700 us (0.669 V). In the gap the trim walks 46 mV back and the packet finds it at -229.9 mV. The packet read 17.77% and 0 bit errors, against 18.57% after the 600 us stream (make test of 2026-12-25), so the 20.67% was not reproduced. The trim's walk does grow with the stream's length, but the packet's chips carry the same duty error as the stream's (light runs long), and a trim below its range leaves the trim sink off just as a trim at the end of its range does, so the first payload runs read no worse.
+A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half-bit width distortion at ss_cold with no ambient, with the offset trim at -269 mV against `post_tail_gate` at the stream's end, from a deck that was not kept. The stream bench now runs the same random stream on to 3,000 bits (6,000 with `make stream-length`), and the rows stream_long_overload and stream_long_overload_distortion take its packets 30, 35 and 40 us after the 3,000th bit, with 0 and 0.5 uA of ambient. The runs below were made with a deck of their own for the 3,000-bit stream, one run for each gap, before the bench took its present form (see Stream rows past CI's two hours); its include sent the same current at every chip's centre as the present one (ngspice runs of the includes into a resistor, outside CI). A run of it with every point written (ss_cold, 40 us, no ambient, extracted core, 2026-12-25) shows the trim walking down at about 0.22 mV/us for the whole stream, -142.8 mV at 600 us and -276.0 mV at its end, while `vdc` stops climbing at about 700 us (0.669 V). In the gap the trim walks 46 mV back and the packet finds it at -229.9 mV. The packet read 17.77% and 0 bit errors, against 18.57% after the 600 us stream (make test of 2026-12-25), so the 20.67% was not reproduced. The trim's walk does grow with the stream's length, but the packet's chips carry the same duty error as the stream's (light runs long), and a trim below its range leaves the trim sink off just as a trim at the end of its range does, so the first payload runs read no worse.
 
 Attempt 3 (not kept): a floor under the trim. A clamp from `vdd` fed the trim once it fell to where its sink carried about a tenth of its balance current, with its gate one Vgs above a diode of the sink's own kind fed 31 nA (tt) from stage A's shunt gate, about 0.06 uW. It held the trim at -135.8 mV at the stream's end and -99.0 to -86.0 mV at the packet, and the packet read 17.03%, 18.24% and 18.90% at 30, 35 and 40 us with no ambient at ss_cold, against 17.77% at 40 us without it. After the 600 us stream it read 18.20% and 18.98% at 30 and 40 us, against 17.79% and 18.57% (`signoff sim` of the 3,000-bit deck and the stream bench, ss_cold, 2026-12-25, extracted core). A trim held higher takes up less of the packet's own duty error, so every figure rose, and the floor was left out. Its 6,000-bit runs were stopped before they ended.
 
 Without the floor the long stream rows read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs of the rows, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). The make stream-length runs, which set 6,000 bits against 3,000 at ss_cold, were not made on this circuit before this record, and signoff/pending lists them.
+
+## Stream rows past CI's two hours
+
+Each stream row's gap was a run of its own from power-up: 24 runs of 677 us of simulated time for the 600 us stream and, with the long stream rows, 24 of 1,277 us for the 1,200 us stream, all at 1 ns steps, every run simulating its whole stream again. The sign-off with the long stream rows did not finish within CI's 7,200 s; the one before them had passed in 6,868 s.
+
+Attempt 1 (not kept): ngspice's snapshot, snsave at the stream's end and snload for each gap. ngspice 45's snload sets the devices up for temperature before it loads the snapshot, at 27 C whatever the deck's `.temp`, and resume does not set them up again, so away from tt a gap went on at the wrong temperature. At ss_cold `vout` differed from the uninterrupted run by 0.17 V within 2 us of the load; at 27 C it matched to 1.2 uV (runs outside CI of a 15-bit stream, extracted core, 2026-12-26).
+
+Attempt 2 (not kept): device bypass (`.options bypass=1`) took about a third off each step, but at ss_cold it gave an operating point that drew 38.8 mA from `vdd` (a run of the stream bench outside CI, 2026-12-26).
+
+Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. The sign-off's own eight runs of the present bench had not ended when this record was written.
 
 ## False operating point of the canceller bench at a cold crossing
 

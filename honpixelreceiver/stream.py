@@ -151,6 +151,9 @@ def plan(lengths):
     first = lengths[0]
     steps = [Step("", SETTINGS + (f"source {CIRCUIT_FILE}", "save " + " ".join(SAVED))
                   + tuple(_pause_at(first.end_ns - PAUSE_BEFORE_NS)) + ("run",))]
+    # ngspice 45 logs the pause that ends this run as "doAnalyses: Too many iterations without
+    # convergence" and a pause in resume as "pause requested"; in the check recorded in Design
+    # failures, Stream rows past CI's two hours, a fork from such a pause matched a run of its own
     for index, length in enumerate(lengths):
         for gap in length.gaps_us:
             name = branch_name(length, gap)

@@ -516,4 +516,5 @@ another run.
 - Finding 34: rows ``stream_long_overload`` and ``stream_long_overload_distortion`` read 0
   bit errors and at most 17.77% (ss_cold, 40 us, no ambient) in the runs made, every gap and
   ambient at ss_cold and 40 us with no ambient at the other corners (``signoff sim`` of
-  2026-12-25 with the 3,000-bit stream's own deck, extracted core). A 6,000-bit stream has not been run.
+  2026-12-25 with the 3,000-bit stream's own deck, extracted core). After 6,000 bits the
+  worst at ss_cold is unchanged at 17.77% (``signoff sim`` of 2026-12-26, one run for each gap).

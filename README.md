@@ -77,7 +77,7 @@ Every figure below is from one `make test` of 2026-12-25, which runs `signoff ru
 | Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.6 nA | 29.0 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 53 | 63 (ss_hot) | extracted core | not met |
 
-The stream rows run the stream bench once at each corner and ambient. It simulates the 1 uA stream once, pauses it 0.1 us before the 1,500th and the 3,000th bit end, and forks the simulation there for each gap; each row's figure is the worst of its three packets. The figures in the four stream rows above were made before the bench took that form, with one run from power-up for each gap, which sent the same chips: those after the 600 us stream in that make test, those after the 1,200 us stream by `signoff sim` of 2026-12-25 (extracted core) at ss_cold at every gap with 0 and 0.5 uA of ambient, and at tt, ss_hot and ff_hot at 40 us with no ambient only (6.70%, 7.13% and 3.70%). The present bench's eight runs had not ended when this record was written, and the datasheet does not hold the rows after the 1,200 us stream. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts; a 6,000-bit stream has not been run to its end (see Design failures, Packet after a stream twice as long, and Stream rows past CI's two hours).
+The stream rows run the stream bench once at each corner and ambient. It simulates the 1 uA stream once, pauses it 0.1 us before the 1,500th and the 3,000th bit end, and forks the simulation there for each gap; each row's figure is the worst of its three packets. The figures in the four stream rows above were made before the bench took that form, with one run from power-up for each gap, which sent the same chips: those after the 600 us stream in that make test, those after the 1,200 us stream by `signoff sim` of 2026-12-25 (extracted core) at ss_cold at every gap with 0 and 0.5 uA of ambient, and at tt, ss_hot and ff_hot at 40 us with no ambient only (6.70%, 7.13% and 3.70%). The present bench's eight runs had not ended when this record was written, and the datasheet does not hold the rows after the 1,200 us stream. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts. After 6,000 bits it reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us against 16.19%, 17.25% and 17.77% after 3,000 bits (`signoff sim` of 2026-12-26 with one run for each gap, extracted core): the worst is unchanged (see Design failures, Packet after a stream twice as long, and Stream rows past CI's two hours).
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 

@@ -194,7 +194,7 @@ A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half
 
 Attempt 3 (not kept): a floor under the trim. A clamp from `vdd` fed the trim once it fell to where its sink carried about a tenth of its balance current, with its gate one Vgs above a diode of the sink's own kind fed 31 nA (tt) from stage A's shunt gate, about 0.06 uW. It held the trim at -135.8 mV at the stream's end and -99.0 to -86.0 mV at the packet, and the packet read 17.03%, 18.24% and 18.90% at 30, 35 and 40 us with no ambient at ss_cold, against 17.77% at 40 us without it. After the 600 us stream it read 18.20% and 18.98% at 30 and 40 us, against 17.79% and 18.57% (`signoff sim` of the 3,000-bit deck and the stream bench, ss_cold, 2026-12-25, extracted core). A trim held higher takes up less of the packet's own duty error, so every figure rose, and the floor was left out. Its 6,000-bit runs were stopped before they ended.
 
-Without the floor the long stream rows read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs of the rows, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). The make stream-length runs, which set 6,000 bits against 3,000 at ss_cold, were not made on this circuit before this record, and signoff/pending lists them.
+Without the floor the long stream rows read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs of the rows, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). After 6,000 bits (2,400 us) the packet at ss_cold with no ambient reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us, with 0 bit errors, against 16.19%, 17.25% and 17.77% after 3,000 bits. The trim ends the stream at -498.1 mV and meets the packets at -464.3 to -451.6 mV, while `vdc` ends it at 0.669 V as after 3,000 bits (`signoff sim` of 2026-12-26 with the 3,000-bit deck of 2026-12-25 run on to 6,000 bits, one run for each gap, extracted core). The worst packet, which the rows judge, is unchanged; at 30 and 35 us it reads 0.07 and 0.05 points higher, above the 0.02 points that a fork and a run of its own differ by. The trim's walk itself is not mended, and signoff/pending lists that.
 
 ## Stream rows past CI's two hours
 
@@ -204,7 +204,7 @@ Attempt 1 (not kept): ngspice's snapshot, snsave at the stream's end and snload 
 
 Attempt 2 (not kept): device bypass (`.options bypass=1`) took about a third off each step, but at ss_cold it gave an operating point that drew 38.8 mA from `vdd` (a run of the stream bench outside CI, 2026-12-26).
 
-Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. The sign-off's own eight runs of the present bench had not ended when this record was written.
+Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packet 20 us after the 600 us stream reads 15.39% and 16.17% at ss_cold with 0 and 0.5 uA of ambient, 8.48% at tt, 8.24% at ss_hot and 4.25% at ff_hot with no ambient, against 15.41% and 16.16% at ss_cold from the runs for each gap (make test of 2026-12-25). Those runs had not ended when this record was written.
 
 ## False operating point of the canceller bench at a cold crossing
 

@@ -204,7 +204,7 @@ Attempt 1 (not kept): ngspice's snapshot, snsave at the stream's end and snload 
 
 Attempt 2 (not kept): device bypass (`.options bypass=1`) took about a third off each step, but at ss_cold it gave an operating point that drew 38.8 mA from `vdd` (a run of the stream bench outside CI, 2026-12-26).
 
-Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packet 20 us after the 600 us stream reads 15.39% and 16.17% at ss_cold with 0 and 0.5 uA of ambient, 8.48% at tt, 8.24% at ss_hot and 4.25% at ff_hot with no ambient, against 15.41% and 16.16% at ss_cold from the runs for each gap (make test of 2026-12-25). Those runs had not ended when this record was written.
+Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packets after the 600 us stream read 0 bit errors everywhere. At ss_cold they read 15.39%, 17.76% and 18.43% at 20, 30 and 40 us with no ambient and 16.17%, 17.54% and 13.72% with 0.5 uA, against 15.41%, 17.79% and 18.57%, and 16.16%, 17.58% and 13.75%, from the runs for each gap (make test of 2026-12-25). The worst at tt, ss_hot and ff_hot reads 9.30%, 8.67% and 4.25% against 9.30%, 8.68% and 4.25%. The case at ss_cold, 40 us, no ambient moved 0.14 points lower, more than the 0.02 points of the short check; the cause was not found before this record (a candidate is the breakpoints that the packets at 20 and 30 us set in the gap before they were turned off). The runs after the 1,200 us stream had not ended when this record was written.
 
 ## False operating point of the canceller bench at a cold crossing
 

@@ -33,6 +33,8 @@ from pathlib import Path
 import numpy as np
 
 from honpixelreceiver import decode
+from honpixelreceiver.model import ModelError
+from honpixelreceiver.model import spice as model_spice
 from honpixelreceiver.wrdata import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -344,19 +346,11 @@ def _number(name, default=None):
     return value
 
 
-def _file(name):
-    text = os.environ.get(name)
-    if not text or not Path(text).is_file():
-        raise StreamError(f"{name} does not name a file: run as a signoff command bench")
-    return text
-
-
 def main():
     try:
-        header, netlist = _file("SIGNOFF_HEADER"), _file("SIGNOFF_NETLIST")
-        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-        if not folder.is_dir():
-            raise StreamError("SIGNOFF_DIR does not name a folder: run as a signoff command bench")
+        # the header, cells and folder that signoff gives a command bench, as the model bench reads them
+        given = model_spice.environment()
+        header, netlist, folder = given["header"], given["netlist"], given["folder"]
         isig, iamb = _number("SIGNOFF_ISIG"), _number("SIGNOFF_IAMB")
         longest = _number("SIGNOFF_LONGEST", DEFAULT_LONGEST)
         if longest != int(longest):
@@ -367,7 +361,7 @@ def main():
         os.chdir(folder)
         simulate(folder, lengths)
         lines = [line for length in lengths for line in figures(folder, length)]
-    except (StreamError, decode.DecodeError) as error:
+    except (StreamError, decode.DecodeError, ModelError) as error:
         print(f"stream: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -6,9 +6,10 @@ packet then partly undoes. The bench runs the stream once, in ngspice's shared l
 pauses it 0.1 us before each stream length ends. There the process forks once for each gap: the
 copy turns the stream's next block and the other gaps' packets off (a pwl source's td moved a
 second on), resumes the same integration through the gap and its packet, writes its tables and
-ends. Then the stream itself goes on, with this length's packets off. The forks run one after
-another, so the bench keeps to one core. The stream of 1,500 bits (600 us) ends at 602 us,
-3,000 bits at 1,202 us and 6,000 bits at 2,402 us.
+ends. Then the stream itself goes on, with this length's packets off. A length's forks run side
+by side, and beside the stream when it goes on, so for the last 75 us or so the bench runs up to
+four single-threaded ngspice processes; its longest chain is the stream and one gap. The stream
+of 1,500 bits (600 us) ends at 602 us, 3,000 bits at 1,202 us and 6,000 bits at 2,402 us.
 
 For each stream length, with prefix "" at 1,500 bits, "long_" at 3,000 and "longest_" at 6,000,
 it prints errors and pwd_pct, the worst over the length's gaps (the rows' figures), and for
@@ -18,14 +19,14 @@ vdc_packet_v_gapN. For the length it prints the same two at the stream's end, tr
 and vdc_stream_end_v, and vout_gap_v, vout's mean from 2 to 18 us after the stream's end.
 
 Run by signoff as a command bench: $SIGNOFF_ISIG and $SIGNOFF_IAMB set the chips' peak and the
-ambient, and $SIGNOFF_LONGEST (bits, default 3000) the longest stream that is run.
+ambient, and $SIGNOFF_LONGEST (bits, default 1500) the longest stream that is run.
 """
 
 import ctypes
 import math
 import os
 import re
-import subprocess
+import signal
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,7 +67,7 @@ class Length:
 LENGTHS = (Length(1500, "", (20, 30, 40), "vmore1"),
            Length(3000, "long_", (30, 35, 40), "vmore2"),
            Length(6000, "longest_", (30, 35, 40), ""))
-DEFAULT_LONGEST = 3000
+DEFAULT_LONGEST = 1500
 
 # the pause before a length's end, after its last chip's ramp has started
 PAUSE_BEFORE_NS = 100
@@ -221,7 +222,7 @@ class Spice:
                 raise StreamError("; ".join(self.errors[:5]))
 
     def fork(self, log_path, commands):
-        """Run the commands in a copy of this process, which then ends; StreamError if they failed."""
+        """Start the commands in a copy of this process, which then ends; the copy's id and log."""
         self.log.flush()
         child = os.fork()
         if child == 0:
@@ -235,19 +236,44 @@ class Spice:
             finally:
                 self.log.flush()
                 os._exit(code)
+        return child, log_path
+
+
+def wait(children):
+    """Wait for every fork; StreamError naming those that failed."""
+    failed = []
+    for child, log_path in children:
         _, status = os.waitpid(child, 0)
         if status != 0:
-            raise StreamError(f"the fork that ran {log_path.name[:-len('.log')]} failed: see {log_path}")
+            failed.append(f"the fork that ran {log_path.name[:-len('.log')]} failed: see {log_path}")
+    if failed:
+        raise StreamError("; ".join(failed))
+
+
+def stop(children):
+    """End the forks still running, after the stream's own process failed."""
+    for child, _ in children:
+        try:
+            os.kill(child, signal.SIGTERM)
+            os.waitpid(child, 0)
+        except (ProcessLookupError, ChildProcessError):
+            pass
 
 
 def simulate(folder, lengths):
     """Run the plan in folder: the stream's log and each fork's log and tables land there."""
     spice = Spice(folder / "stream.log")
-    for step in plan(lengths):
-        if step.fork:
-            spice.fork(folder / f"{step.fork}.log", step.commands)
-        else:
-            spice.run(step.commands)
+    children = []
+    try:
+        for step in plan(lengths):
+            if step.fork:
+                children.append(spice.fork(folder / f"{step.fork}.log", step.commands))
+            else:
+                spice.run(step.commands)
+    except BaseException:
+        stop(children)
+        raise
+    wait(children)
 
 
 @dataclass

@@ -1,7 +1,9 @@
 """Tests of the stream bench's driver: its ngspice script, its circuit and its figures from synthetic branches."""
 
+import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +15,15 @@ if str(ROOT) not in sys.path:
 
 from honpixelreceiver import decode, stream  # noqa: E402
 
-CI_LENGTHS = stream.lengths_up_to(stream.DEFAULT_LONGEST)
+TWO_LENGTHS = stream.lengths_up_to(3000)
 
 
 # Plan and script
 
 def test_lengths():
-    assert [length.bits for length in CI_LENGTHS] == [1500, 3000]
+    # the stream rows' runs stop after 1,500 bits, and make stream-length goes on to 6,000
+    assert [length.bits for length in stream.lengths_up_to(stream.DEFAULT_LONGEST)] == [1500]
+    assert [length.bits for length in TWO_LENGTHS] == [1500, 3000]
     assert [length.bits for length in stream.lengths_up_to(6000)] == [1500, 3000, 6000]
     assert [length.end_ns for length in stream.LENGTHS] == [602000, 1202000, 2402000]
     with pytest.raises(stream.StreamError, match="the stream lengths are 1500, 3000, 6000"):
@@ -27,7 +31,7 @@ def test_lengths():
 
 
 def test_packets_follow_each_length_by_its_gap():
-    lines = stream.packet_lines(CI_LENGTHS, 1e-6).splitlines()
+    lines = stream.packet_lines(TWO_LENGTHS, 1e-6).splitlines()
     assert lines == ["xpacket_1500_20 pd stream_packet isig=1e-06 td=20u",
                      "xpacket_1500_30 pd stream_packet isig=1e-06 td=30u",
                      "xpacket_1500_40 pd stream_packet isig=1e-06 td=40u",
@@ -37,7 +41,7 @@ def test_packets_follow_each_length_by_its_gap():
 
 
 def test_the_stream_runs_once_and_each_gap_in_a_fork():
-    steps = stream.plan(CI_LENGTHS)
+    steps = stream.plan(TWO_LENGTHS)
     assert [step.fork for step in steps] == ["", "stream_1500_gap_20", "stream_1500_gap_30", "stream_1500_gap_40",
                                              "", "stream_3000_gap_30", "stream_3000_gap_35", "stream_3000_gap_40"]
     first = steps[0].commands
@@ -54,7 +58,7 @@ def test_the_stream_runs_once_and_each_gap_in_a_fork():
 
 
 def test_a_fork_moves_the_next_block_and_the_other_packets_out():
-    steps = stream.plan(CI_LENGTHS)
+    steps = stream.plan(TWO_LENGTHS)
     moved = [[command[len("alter "):-len("=1")] for command in step.commands if command.startswith("alter ")]
              for step in steps]
     assert moved[1] == ["@vmore1[td]", "@v.xpacket_1500_30.vchips[td]", "@v.xpacket_1500_40.vchips[td]"]
@@ -68,7 +72,7 @@ def test_a_fork_moves_the_next_block_and_the_other_packets_out():
 
 
 def test_each_fork_writes_its_tables():
-    for step in stream.plan(CI_LENGTHS):
+    for step in stream.plan(TWO_LENGTHS):
         if step.fork:
             assert f"wrdata {step.fork}_rxd.txt v(rxd) v(vdd)" in step.commands
             assert f"wrdata {step.fork}_state.txt v(xdut.vout) v(xdut.vdc) trim_mv" in step.commands
@@ -85,7 +89,7 @@ def test_the_longest_stream_is_the_last_length():
 
 
 def test_circuit_is_filled_in():
-    text = stream.circuit_text("/h/header.spice", "/h/cells.spice", 1e-6, 5e-7, CI_LENGTHS)
+    text = stream.circuit_text("/h/header.spice", "/h/cells.spice", 1e-6, 5e-7, TWO_LENGTHS)
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
     assert f".include {ROOT}/tests/cases/stream_chips.inc" in text
     assert "iamb 0 pd 5e-07" in text and "gstream 0 pd stream 0 1e-06" in text
@@ -138,7 +142,7 @@ def printed(lines):
 
 
 def test_worst_of_the_gaps(tmp_path):
-    length = CI_LENGTHS[1]
+    length = TWO_LENGTHS[1]
     for gap, skew in zip(length.gaps_us, (10.0, 30.0, 20.0)):
         write_branch(tmp_path, length, gap, skew_ns=skew)
     figures = printed(stream.figures(tmp_path, length))
@@ -155,7 +159,7 @@ def test_worst_of_the_gaps(tmp_path):
 
 
 def test_a_packet_in_the_wrong_place_reads_errors(tmp_path):
-    length = CI_LENGTHS[0]
+    length = TWO_LENGTHS[0]
     for gap in length.gaps_us:
         # the last branch's packet came 10 us early
         write_branch(tmp_path, length, gap, gap_ns=30000 if gap == 40 else None)
@@ -166,7 +170,7 @@ def test_a_packet_in_the_wrong_place_reads_errors(tmp_path):
 
 
 def test_a_branch_without_pulse_widths_leaves_the_worst_unprinted(tmp_path, capsys):
-    length = CI_LENGTHS[0]
+    length = TWO_LENGTHS[0]
     for gap in length.gaps_us:
         write_branch(tmp_path, length, gap, gap_ns=30000 if gap == 40 else None)
     lines = stream.figures(tmp_path, length)
@@ -176,7 +180,7 @@ def test_a_branch_without_pulse_widths_leaves_the_worst_unprinted(tmp_path, caps
 
 
 def test_a_missing_branch_fails(tmp_path):
-    length = CI_LENGTHS[0]
+    length = TWO_LENGTHS[0]
     for gap in length.gaps_us[:2]:
         write_branch(tmp_path, length, gap)
     with pytest.raises(decode.DecodeError, match="no such file"):
@@ -184,7 +188,7 @@ def test_a_missing_branch_fails(tmp_path):
 
 
 def test_a_short_state_table_fails(tmp_path):
-    length = CI_LENGTHS[0]
+    length = TWO_LENGTHS[0]
     for gap in length.gaps_us:
         write_branch(tmp_path, length, gap)
     path = tmp_path / f"{stream.branch_name(length, 20)}_state.txt"
@@ -231,17 +235,42 @@ def test_an_ngspice_error_stops_the_run(tmp_path, monkeypatch):
 
 def test_a_failed_fork_fails_the_run(tmp_path, monkeypatch):
     spice, _ = fake_spice(tmp_path, monkeypatch, {"resume": ["stderr Error: timestep too small"]})
-    with pytest.raises(stream.StreamError, match="the fork that ran gap_20 failed"):
-        spice.fork(tmp_path / "gap_20.log", ["resume"])
-    assert "timestep too small" in (tmp_path / "gap_20.log").read_text()
-    # the stream's own process goes on
+    children = [spice.fork(tmp_path / "gap_20.log", ["resume"])]
+    # the stream's own process goes on while its forks run
     spice.run(["delete all"])
+    with pytest.raises(stream.StreamError, match="the fork that ran gap_20 failed"):
+        stream.wait(children)
+    assert "timestep too small" in (tmp_path / "gap_20.log").read_text()
+
+
+def test_forks_run_side_by_side_and_each_failure_is_named(tmp_path, monkeypatch):
+    spice, _ = fake_spice(tmp_path, monkeypatch, {"resume": ["stderr Error: timestep too small"],
+                                                  "wrdata a.txt v(rxd)": ["stdout written"]})
+    children = [spice.fork(tmp_path / "gap_30.log", ["wrdata a.txt v(rxd)"]),
+                spice.fork(tmp_path / "gap_20.log", ["resume"]),
+                spice.fork(tmp_path / "gap_40.log", ["resume"])]
+    with pytest.raises(stream.StreamError) as failure:
+        stream.wait(children)
+    assert "gap_20 failed" in str(failure.value) and "gap_40 failed" in str(failure.value)
+    assert "gap_30" not in str(failure.value)
 
 
 def test_a_fork_that_runs_leaves_its_log(tmp_path, monkeypatch):
     spice, _ = fake_spice(tmp_path, monkeypatch, {"resume": ["stdout No. of Data Rows : 5"]})
-    spice.fork(tmp_path / "gap_30.log", ["resume"])
+    stream.wait([spice.fork(tmp_path / "gap_30.log", ["resume"])])
     assert "Data Rows" in (tmp_path / "gap_30.log").read_text()
+
+
+def test_forks_still_running_are_ended_when_the_stream_fails(tmp_path):
+    child = os.fork()
+    if child == 0:
+        time.sleep(60)
+        os._exit(0)
+    started = time.monotonic()
+    stream.stop([(child, tmp_path / "gap_20.log")])
+    assert time.monotonic() - started < 10
+    with pytest.raises(ChildProcessError):
+        os.waitpid(child, 0)
 
 
 def test_outside_signoff_it_fails(monkeypatch, capsys):

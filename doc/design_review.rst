@@ -474,7 +474,7 @@ was fixed for each, and no requirement was eased.
        its range.
      - minor
      - None: the packet reads no worse than after 600 us.
-     - Rows ``stream_long_overload`` and ``stream_long_overload_distortion``.
+     - ``make stream-length``, outside CI: a 1,200 us stream takes longer than CI's two hours.
 
 Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
 and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz
@@ -513,8 +513,8 @@ another run.
   against 20%, met.
 - Findings 32 and 33: rows ``stream_overload`` and ``stream_overload_distortion``, at gaps of
   20, 30 and 40 us, read 0 bit errors and at most 18.57% (ss_cold, 40 us, no ambient), met.
-- Finding 34: rows ``stream_long_overload`` and ``stream_long_overload_distortion`` read 0
-  bit errors and at most 17.77% (ss_cold, 40 us, no ambient) in the runs made, every gap and
+- Finding 34: the packets 30, 35 and 40 us after a 3,000-bit stream read 0 bit errors and at
+  most 17.77% (ss_cold, 40 us, no ambient) in the runs made, every gap and
   ambient at ss_cold and 40 us with no ambient at the other corners (``signoff sim`` of
   2026-12-25 with the 3,000-bit stream's own deck, extracted core). After 6,000 bits the
   worst at ss_cold is unchanged at 17.77% (``signoff sim`` of 2026-12-26, one run for each gap).

@@ -3,7 +3,8 @@
 STREAM_LENGTH_DIR := build/stream-length
 
 # The stream bench at ss_cold, where the stream rows read their worst, with no ambient, run on
-# to 6,000 bits: it prints the rows' figures and the longest_ ones after 6,000 bits
+# to 6,000 bits: it prints the rows' figures, the long_ ones after 3,000 bits and the longest_
+# ones after 6,000
 stream-length: netlists gds
 	rm -rf $(STREAM_LENGTH_DIR)
 	mkdir -p $(STREAM_LENGTH_DIR)

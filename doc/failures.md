@@ -190,11 +190,11 @@ In that make test the operating points of the stream bench at ss_cold with 0.5 u
 
 ## Packet after a stream twice as long
 
-A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half-bit width distortion at ss_cold with no ambient, with the offset trim at -269 mV against `post_tail_gate` at the stream's end, from a deck that was not kept. The stream bench now runs the same random stream on to 3,000 bits (6,000 with `make stream-length`), and the rows stream_long_overload and stream_long_overload_distortion take its packets 30, 35 and 40 us after the 3,000th bit, with 0 and 0.5 uA of ambient. The runs below were made with a deck of their own for the 3,000-bit stream, one run for each gap, before the bench took its present form (see Stream rows past CI's two hours); its include sent the same current at every chip's centre as the present one (ngspice runs of the includes into a resistor, outside CI). A run of it with every point written (ss_cold, 40 us, no ambient, extracted core, 2026-12-25) shows the trim walking down at about 0.22 mV/us for the whole stream, -142.8 mV at 600 us and -276.0 mV at its end, while `vdc` stops climbing at about 700 us (0.669 V). In the gap the trim walks 46 mV back and the packet finds it at -229.9 mV. The packet read 17.77% and 0 bit errors, against 18.57% after the 600 us stream (make test of 2026-12-25), so the 20.67% was not reproduced. The trim's walk does grow with the stream's length, but the packet's chips carry the same duty error as the stream's (light runs long), and a trim below its range leaves the trim sink off just as a trim at the end of its range does, so the first payload runs read no worse.
+A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half-bit width distortion at ss_cold with no ambient, with the offset trim at -269 mV against `post_tail_gate` at the stream's end, from a deck that was not kept. `make stream-length` now runs the stream bench's random stream on to 3,000 and 6,000 bits and sends packets 30, 35 and 40 us after each. Sign-off rows on the packet after 3,000 bits were tried and left CI (see Stream rows past CI's two hours). The runs below were made with a deck of their own for the 3,000-bit stream, one run for each gap, before the bench took its present form (see Stream rows past CI's two hours); its include sent the same current at every chip's centre as the present one (ngspice runs of the includes into a resistor, outside CI). A run of it with every point written (ss_cold, 40 us, no ambient, extracted core, 2026-12-25) shows the trim walking down at about 0.22 mV/us for the whole stream, -142.8 mV at 600 us and -276.0 mV at its end, while `vdc` stops climbing at about 700 us (0.669 V). In the gap the trim walks 46 mV back and the packet finds it at -229.9 mV. The packet read 17.77% and 0 bit errors, against 18.57% after the 600 us stream (make test of 2026-12-25), so the 20.67% was not reproduced. The trim's walk does grow with the stream's length, but the packet's chips carry the same duty error as the stream's (light runs long), and a trim below its range leaves the trim sink off just as a trim at the end of its range does, so the first payload runs read no worse.
 
 Attempt 3 (not kept): a floor under the trim. A clamp from `vdd` fed the trim once it fell to where its sink carried about a tenth of its balance current, with its gate one Vgs above a diode of the sink's own kind fed 31 nA (tt) from stage A's shunt gate, about 0.06 uW. It held the trim at -135.8 mV at the stream's end and -99.0 to -86.0 mV at the packet, and the packet read 17.03%, 18.24% and 18.90% at 30, 35 and 40 us with no ambient at ss_cold, against 17.77% at 40 us without it. After the 600 us stream it read 18.20% and 18.98% at 30 and 40 us, against 17.79% and 18.57% (`signoff sim` of the 3,000-bit deck and the stream bench, ss_cold, 2026-12-25, extracted core). A trim held higher takes up less of the packet's own duty error, so every figure rose, and the floor was left out. Its 6,000-bit runs were stopped before they ended.
 
-Without the floor the long stream rows read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs of the rows, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). After 6,000 bits (2,400 us) the packet at ss_cold with no ambient reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us, with 0 bit errors, against 16.19%, 17.25% and 17.77% after 3,000 bits. The trim ends the stream at -498.1 mV and meets the packets at -464.3 to -451.6 mV, while `vdc` ends it at 0.669 V as after 3,000 bits (`signoff sim` of 2026-12-26 with the 3,000-bit deck of 2026-12-25 run on to 6,000 bits, one run for each gap, extracted core). The worst packet, which the rows judge, is unchanged; at 30 and 35 us it reads 0.07 and 0.05 points higher, above the 0.02 points that a fork and a run of its own differ by. The trim's walk itself is not mended, and signoff/pending lists that.
+Without the floor the packets after 3,000 bits read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). After 6,000 bits (2,400 us) the packet at ss_cold with no ambient reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us, with 0 bit errors, against 16.19%, 17.25% and 17.77% after 3,000 bits. The trim ends the stream at -498.1 mV and meets the packets at -464.3 to -451.6 mV, while `vdc` ends it at 0.669 V as after 3,000 bits (`signoff sim` of 2026-12-26 with the 3,000-bit deck of 2026-12-25 run on to 6,000 bits, one run for each gap, extracted core). The worst packet is unchanged; at 30 and 35 us it reads 0.07 and 0.05 points higher, above the 0.02 points that a fork and a run of its own differ by. The trim's walk itself is not mended, and signoff/pending lists that.
 
 ## Stream rows past CI's two hours
 
@@ -204,7 +204,11 @@ Attempt 1 (not kept): ngspice's snapshot, snsave at the stream's end and snload 
 
 Attempt 2 (not kept): device bypass (`.options bypass=1`) took about a third off each step, but at ss_cold it gave an operating point that drew 38.8 mA from `vdd` (a run of the stream bench outside CI, 2026-12-26).
 
-Fix: the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packets after the 600 us stream read 0 bit errors everywhere. At ss_cold they read 15.39%, 17.76% and 18.43% at 20, 30 and 40 us with no ambient and 16.17%, 17.54% and 13.72% with 0.5 uA, against 15.41%, 17.79% and 18.57%, and 16.16%, 17.58% and 13.75%, from the runs for each gap (make test of 2026-12-25). The worst at tt, ss_hot and ff_hot reads 9.30%, 8.67% and 4.25% against 9.30%, 8.68% and 4.25%. The case at ss_cold, 40 us, no ambient moved 0.14 points lower, more than the 0.02 points of the short check; the cause was not found before this record (a candidate is the breakpoints that the packets at 20 and 30 us set in the gap before they were turned off). The runs after the 1,200 us stream had not ended when this record was written.
+Attempt 3 (kept in part): the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packets after the 600 us stream read 0 bit errors everywhere. At ss_cold they read 15.39%, 17.76% and 18.43% at 20, 30 and 40 us with no ambient and 16.17%, 17.54% and 13.72% with 0.5 uA, against 15.41%, 17.79% and 18.57%, and 16.16%, 17.58% and 13.75%, from the runs for each gap (make test of 2026-12-25). The worst at tt, ss_hot and ff_hot reads 9.30%, 8.67% and 4.25% against 9.30%, 8.68% and 4.25%. The case at ss_cold, 40 us, no ambient moved 0.14 points lower, more than the 0.02 points of the short check; the cause was not found before this record (a candidate is the breakpoints that the packets at 20 and 30 us set in the gap before they were turned off). The runs after the 1,200 us stream did not end before that sign-off was stopped.
+
+With the rows after 3,000 bits in CI and the forks one after another, the sign-off did not finish within CI's 7,200 s either. Each run carried about 1,600 us of simulated time in one process, against 677 us for the longest run of the sign-off that had passed. Runs outside CI of the first 40 us of the stream at ss_cold (2026-12-26, extracted core) show that the time goes into the steps, not into the driver: 297 s through the shared library against 283 to 310 s for the ngspice program, 278 s with the KLU solver, and 46,988 points in 40 us, about 6 ms a point with the operating point included. At that rate a 1,200 us stream alone takes about 7,000 s.
+
+Fix: the sign-off rows keep the 1,500-bit stream, and the forks of a length run side by side, so a run's longest chain is the 602 us stream and its 73 us branch, as long as one run for each gap was, with less than half the simulated time in all. The packets after 3,000 and 6,000 bits run outside CI with `make stream-length`.
 
 ## False operating point of the canceller bench at a cold crossing
 

@@ -179,6 +179,9 @@ def plan(lengths):
 
 
 ERROR = re.compile(r"\berror\b", re.I)
+# prctl's option that signals a process when its parent ends (linux/prctl.h)
+PR_SET_PDEATHSIG = 1
+LIBC = ctypes.CDLL(None)
 
 
 class Spice:
@@ -224,10 +227,15 @@ class Spice:
     def fork(self, log_path, commands):
         """Start the commands in a copy of this process, which then ends; the copy's id and log."""
         self.log.flush()
+        parent = os.getpid()
         child = os.fork()
         if child == 0:
             code = 0
             try:
+                # the copy ends with the stream's process, however that ends (a time-out, say)
+                LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+                if os.getppid() != parent:
+                    raise StreamError("the stream's process ended as the fork started")
                 self.log = open(log_path, "w")
                 self.run(commands)
             except BaseException as failure:  # the copy must end here, whatever happens

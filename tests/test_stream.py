@@ -273,6 +273,33 @@ def test_forks_still_running_are_ended_when_the_stream_fails(tmp_path):
         os.waitpid(child, 0)
 
 
+def test_a_fork_ends_with_the_stream_process(tmp_path, monkeypatch):
+    library = FakeLibrary({})
+    library.ngSpice_Command = lambda text: time.sleep(60) or 0
+    monkeypatch.setattr(stream.ctypes, "CDLL", lambda name: library)
+    pid_file = tmp_path / "fork.pid"
+    parent = os.fork()
+    if parent == 0:
+        spice = stream.Spice(tmp_path / "stream.log")
+        child, _ = spice.fork(tmp_path / "gap_20.log", ["resume"])
+        pid_file.write_text(str(child))
+        os._exit(0)
+    os.waitpid(parent, 0)
+    child = int(pid_file.read_text())
+    deadline = time.monotonic() + 10
+    while time.monotonic() < deadline and _alive(child):
+        time.sleep(0.05)
+    assert not _alive(child)
+
+
+def _alive(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
 def test_outside_signoff_it_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)

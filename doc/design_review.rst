@@ -475,6 +475,16 @@ was fixed for each, and no requirement was eased.
      - minor
      - None: the packet reads no worse than after 600 us.
      - ``make stream-length``, outside CI: a 1,200 us stream takes longer than CI's two hours.
+   * - 35
+     - A weak packet soon after a strong stream is lost. After the stream rows' 600 us stream
+       of 1 uA chips a 40 nA packet 20 or 30 us later gives no ``rxd`` edge after the
+       preamble's at tt and ss_cold. The offset trim is still 88 to 126 mV below its balance,
+       with its sink off, and ``vout`` falls at up to 6 mV/us as the canceller lets go.
+     - serious
+     - None yet. An offset loop that does not walk on an overload's duty error and a faster
+       release of the canceller are later work.
+     - ``signoff/pending`` row ``weak_after_stream``, from runs outside CI of the stream bench
+       with 40 nA packets. No row covers it yet.
 
 Recomputed by the reviewer and found to hold: the decision-margin arithmetic, the offset
 and half the hysteresis against the signal (0.86 nA at tt, 1.27 nA at ff_hot), a 3 MHz
@@ -518,3 +528,7 @@ another run.
   ambient at ss_cold and 40 us with no ambient at the other corners (``signoff sim`` of
   2026-12-25 with the 3,000-bit stream's own deck, extracted core). After 6,000 bits the
   worst at ss_cold is unchanged at 17.77% (``signoff sim`` of 2026-12-26, one run for each gap).
+- Finding 35: later work. The 40 nA packet is lost 20 to 40 us after the stream at tt and
+  at 20 and 30 us at ss_cold, and reads 0 bit errors 100, 200 and 400 us after it at both
+  (runs outside CI, 2026-12-26, extracted core), as recorded in the design failures (Weak
+  packet after a strong stream).

@@ -77,7 +77,9 @@ Every figure below is from one `make test` of 2026-12-25, which runs `signoff ru
 
 The stream rows run the stream bench once at each corner and ambient. It simulates the 1 uA stream once, pauses it 0.1 us before the 1,500th bit ends, and forks the simulation there for each gap. The three forks run side by side, and each row's figure is the worst of its three packets. The figures in the two stream rows above come from the make test of 2026-12-25, which ran each gap from power-up with the same chips. In the sign-off's own runs of the fork bench (`.ci/run` on a fresh clone, 2026-12-26, extracted core) the same packets read 0 bit errors and lie within 0.04 points of them, except at ss_cold, 40 us and no ambient, which reads 18.43% against 18.57%.
 
-Longer streams run outside CI with `make stream-length`, which carries the same bench on to 3,000 and 6,000 bits at ss_cold with no ambient. A 1,200 us stream alone takes longer to simulate than CI's two hours. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts. After 6,000 bits it reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us against 16.19%, 17.25% and 17.77% after 3,000 bits, with 0 bit errors. These figures come from `signoff sim` of 2026-12-25 and 2026-12-26 with one run from power-up for each gap (extracted core); the same runs after 3,000 bits read at most 17.11% with 0.5 uA of ambient at ss_cold, and 6.70%, 7.13% and 3.70% at tt, ss_hot and ff_hot (40 us, no ambient). See Design failures, Packet after a stream twice as long, and Stream rows past CI's two hours.
+Longer streams run outside CI with `make stream-length`, which carries the same bench on to 3,000 and 6,000 bits at ss_cold with no ambient. A 1,200 us stream alone takes longer to simulate than CI's two hours. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts. After 6,000 bits it reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us against 16.19%, 17.25% and 17.77% after 3,000 bits, with 0 bit errors. These figures come from `signoff sim` of 2026-12-25 and 2026-12-26 with one run from power-up for each gap (extracted core); the same runs after 3,000 bits read at most 17.11% with 0.5 uA of ambient at ss_cold, and 6.70%, 7.13% and 3.70% at tt, ss_hot and ff_hot (40 us, no ambient). The present bench run on to 3,000 bits at ss_cold with no ambient reads 16.18%, 17.25% and 17.77% after them, with 0 bit errors (`signoff sim` with `--at longest=3000`, 2026-12-26, extracted core). See Design failures, Packet after a stream twice as long, and Stream rows past CI's two hours.
+
+A weak packet soon after a strong stream is lost. After the stream rows' 600 us stream of 1 uA chips, a 40 nA packet 20 or 30 us later is not received at tt or ss_cold, while one 100 us later reads 0 bit errors (runs outside CI of a copy of the stream bench with 40 nA packets, no ambient, 2026-12-26, extracted core). The offset trim needs that long to walk back into its range. See Design failures, Weak packet after a strong stream.
 
 The start-up rows ramp vdd and the reference from zero in 1 us. After a slower ramp, such as 100 us, the offset trim settles later than 10 us after vdd reaches 90% at every locked corner, and a packet sent 10 us after that point fails at ss_hot.
 

@@ -194,7 +194,7 @@ A packet 40 us after a 1,200 us stream of 1 uA chips was recorded at 20.67% half
 
 Attempt 3 (not kept): a floor under the trim. A clamp from `vdd` fed the trim once it fell to where its sink carried about a tenth of its balance current, with its gate one Vgs above a diode of the sink's own kind fed 31 nA (tt) from stage A's shunt gate, about 0.06 uW. It held the trim at -135.8 mV at the stream's end and -99.0 to -86.0 mV at the packet, and the packet read 17.03%, 18.24% and 18.90% at 30, 35 and 40 us with no ambient at ss_cold, against 17.77% at 40 us without it. After the 600 us stream it read 18.20% and 18.98% at 30 and 40 us, against 17.79% and 18.57% (`signoff sim` of the 3,000-bit deck and the stream bench, ss_cold, 2026-12-25, extracted core). A trim held higher takes up less of the packet's own duty error, so every figure rose, and the floor was left out. Its 6,000-bit runs were stopped before they ended.
 
-Without the floor the packets after 3,000 bits read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). After 6,000 bits (2,400 us) the packet at ss_cold with no ambient reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us, with 0 bit errors, against 16.19%, 17.25% and 17.77% after 3,000 bits. The trim ends the stream at -498.1 mV and meets the packets at -464.3 to -451.6 mV, while `vdc` ends it at 0.669 V as after 3,000 bits (`signoff sim` of 2026-12-26 with the 3,000-bit deck of 2026-12-25 run on to 6,000 bits, one run for each gap, extracted core). The worst packet is unchanged; at 30 and 35 us it reads 0.07 and 0.05 points higher, above the 0.02 points that a fork and a run of its own differ by. The trim's walk itself is not mended, and signoff/pending lists that.
+Without the floor the packets after 3,000 bits read 0 bit errors in every run, and at ss_cold 16.19%, 17.25% and 17.77% at 30, 35 and 40 us with no ambient and 17.11%, 15.12% and 13.36% with 0.5 uA, against 17.79% and 18.57% at 30 and 40 us with no ambient and 17.58% and 13.75% with 0.5 uA after the 600 us stream (make test of 2026-12-25). At 40 us with no ambient tt reads 6.70%, ss_hot 7.13% and ff_hot 3.70%, where the trim ends the stream at -291.4, -153.0 and -18.3 mV. With 0.5 uA at ss_cold the trim ends the stream at -290.3 mV. The other runs, at tt, ss_hot and ff_hot at 30 and 35 us or with 0.5 uA, were not made before this record (`signoff sim` of the 3,000-bit deck, 2026-12-25, extracted core; the figure at ss_cold, 40 us and no ambient is the run with every point written). After 6,000 bits (2,400 us) the packet at ss_cold with no ambient reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us, with 0 bit errors, against 16.19%, 17.25% and 17.77% after 3,000 bits. The trim ends the stream at -498.1 mV and meets the packets at -464.3 to -451.6 mV, while `vdc` ends it at 0.669 V as after 3,000 bits (`signoff sim` of 2026-12-26 with the 3,000-bit deck of 2026-12-25 run on to 6,000 bits, one run for each gap, extracted core). The worst packet is unchanged; at 30 and 35 us it reads 0.07 and 0.05 points higher, above the 0.02 points that a fork and a run of its own differ by. The present bench, run on to 3,000 bits with its forks (`signoff sim` with `--at longest=3000`, ss_cold, no ambient, 2026-12-26, extracted core), reads 16.18%, 17.25% and 17.77% at 30, 35 and 40 us with 0 bit errors, and the same 15.39%, 17.76% and 18.43% after 1,500 bits as the sign-off's runs of that bench. The trim's walk itself is not mended, and signoff/pending lists that. It does matter for a weak packet (see Weak packet after a strong stream).
 
 ## Stream rows past CI's two hours
 
@@ -209,6 +209,21 @@ Attempt 3 (kept in part): the stream bench runs ngspice's shared library in its 
 With the rows after 3,000 bits in CI and the forks one after another, the sign-off did not finish within CI's 7,200 s either. Each run carried about 1,600 us of simulated time in one process, against 677 us for the longest run of the sign-off that had passed. Runs outside CI of the first 40 us of the stream at ss_cold (2026-12-26, extracted core) show that the time goes into the steps, not into the driver: 297 s through the shared library against 283 to 310 s for the ngspice program, 278 s with the KLU solver, and 46,988 points in 40 us, about 6 ms a point with the operating point included. At that rate a 1,200 us stream alone takes about 7,000 s.
 
 Fix: the sign-off rows keep the 1,500-bit stream, and the forks of a length run side by side, so a run's longest chain is the 602 us stream and its 73 us branch, as long as one run for each gap was, with less than half the simulated time in all. The packets after 3,000 and 6,000 bits run outside CI with `make stream-length`.
+
+## Weak packet after a strong stream
+
+The stream rows send their packet at 1 uA, as strong as the stream. A copy of the stream bench whose packets read their peak from the environment was run outside CI with 40 nA packets after the rows' 600 us stream of 1 uA chips, with no ambient (2026-12-26, extracted core). The results are given in the table below.
+
+| Gap | tt | ss_cold |
+| --- | --- | --- |
+| 20 us | no rxd edge after the preamble's | no rxd edge after the preamble's |
+| 30 us | 63 bit errors | no rxd edge after the preamble's |
+| 40 us | 45 bit errors | 0 bit errors, 44.51% half-bit width distortion |
+| 100 us | 0 bit errors, 7.13% | 0 bit errors, 8.26% |
+| 200 us | 0 bit errors, 7.20% | 0 bit errors, 9.68% |
+| 400 us | 0 bit errors, 8.12% | 0 bit errors, 11.47% |
+
+The pixel is deaf to a 40 nA packet for between 40 and 100 us after the stream. The offset trim is the main cause. At the packets 20 to 40 us after the stream it still sits 88 to 126 mV below `post_tail_gate`, so its sink is off and the pair is out of balance by the sink's whole current. It walks back at 1.2 to 2 mV/us and is within 20 mV of balance at the packet 100 us after the stream, which is then received although `vdc` is still at 0.43 V (tt) and 0.52 V (ss_cold), far above its dark level. In the first 40 us `vout` also falls at 5 to 6 mV/us at tt and about 2.5 mV/us at ss_cold as the canceller lets go, and the post amplifier's 2.6 us average trails it by about 14 and 6 mV, against the +/-10 mV that 40 nA gives. The trim walks on for as long as a stream lasts (-281 mV after 3,000 bits at ss_cold), so a longer stream should leave the pixel deaf for longer. That was not run. Nothing was changed for it, and signoff/pending lists it as weak_after_stream.
 
 ## False operating point of the canceller bench at a cold crossing
 

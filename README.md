@@ -38,8 +38,8 @@ Every figure below is from one `make test` of 2026-12-25, which runs `signoff ru
 | Bit errors in 64, 40 nA, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
 | Bit errors in 64, 1 uA overload | 0 | 0 | 0 | extracted core | met |
 | Half-bit width distortion at 1 uA, first packet after the dark | 20% | 8.99% | 15.88% (ss_cold) | extracted core | met |
-| Bit errors in 64, 1 uA packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient | 0 | 0 | 0 | extracted core | met |
-| Half-bit width distortion at 1 uA, packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient | 20% | 9.30% | 18.57% (ss_cold, 40 us, no ambient) | extracted core | met |
+| Bit errors in 64, 1 uA packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient (`.ci/run` of 34d1190, 2026-12-26) | 0 | 0 | 0 | extracted core | met |
+| Half-bit width distortion at 1 uA, packet 20, 30 and 40 us after a 600 us stream, 0 and 0.5 uA ambient (`.ci/run` of 34d1190, 2026-12-26) | 20% | 9.28% | 18.57% (ss_cold, 40 us, no ambient) | extracted core | met |
 | Bit errors, 40 nA, 0 and 0.5 uA ambient, 20 mismatch samples at tt (40 runs) | 0 | 0 | | extracted core | met |
 | Power, 40 nA, 0 and 0.5 uA ambient | 100 uW | 79.4 uW | | extracted core | met |
 | Power budget beside the signal detect, 40 nA, 0 and 0.5 uA ambient | 80 uW | 79.4 uW | | extracted core | met |
@@ -75,7 +75,7 @@ Every figure below is from one `make test` of 2026-12-25, which runs `signoff ru
 | Stretch: model sensitivity at BER 1e-6, pixel at 3 sigma of offset | 30 nA | 24.6 nA | 29.0 nA (ff_hot) | model, from the extracted core | met |
 | Stretch: bit errors at 4 uA | 0 | 53 | 63 (ss_hot) | extracted core | not met |
 
-The stream rows run the stream bench once at each corner and ambient. It simulates the 1 uA stream once, pauses it 0.1 us before the 1,500th bit ends, and forks the simulation there for each gap. The three forks run side by side, and each row's figure is the worst of its three packets. The figures in the two stream rows above come from the make test of 2026-12-25, which ran each gap from power-up with the same chips. In the sign-off's own runs of the fork bench (`.ci/run` on a fresh clone, 2026-12-26, extracted core) the same packets read 0 bit errors and lie within 0.04 points of them, except at ss_cold, 40 us and no ambient, which reads 18.43% against 18.57%.
+The stream rows run the stream bench once at each corner and ambient. It simulates the 1 uA stream once, pauses it 0.1 us before the 1,500th bit ends, and forks the simulation there for each gap. The three forks run side by side, and each row's figure is the worst of its three packets. The figures in the two stream rows above come from `.ci/run` on a fresh clone of 34d1190 (2026-12-26, extracted core). They lie within 0.04 points of the make test of 2026-12-25, which ran each gap from power-up with the same chips.
 
 Longer streams run outside CI with `make stream-length`, which carries the same bench on to 3,000 and 6,000 bits at ss_cold with no ambient. A 1,200 us stream alone takes longer to simulate than CI's two hours. At ss_cold the packet reads no worse after 1,200 us than after 600 us (17.77% against 18.57% at 40 us, no ambient), although the offset trim walks on for as long as the stream lasts. After 6,000 bits it reads 16.26%, 17.30% and 17.77% at 30, 35 and 40 us against 16.19%, 17.25% and 17.77% after 3,000 bits, with 0 bit errors. These figures come from `signoff sim` of 2026-12-25 and 2026-12-26 with one run from power-up for each gap (extracted core); the same runs after 3,000 bits read at most 17.11% with 0.5 uA of ambient at ss_cold, and 6.70%, 7.13% and 3.70% at tt, ss_hot and ff_hot (40 us, no ambient). The present bench run on to 3,000 bits at ss_cold with no ambient reads 16.18%, 17.25% and 17.77% after them, with 0 bit errors (`signoff sim` with `--at longest=3000`, 2026-12-26, extracted core). See Design failures, Packet after a stream twice as long, and Stream rows past CI's two hours.
 

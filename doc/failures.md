@@ -204,11 +204,13 @@ Attempt 1 (not kept): ngspice's snapshot, snsave at the stream's end and snload 
 
 Attempt 2 (not kept): device bypass (`.options bypass=1`) took about a third off each step, but at ss_cold it gave an operating point that drew 38.8 mA from `vdd` (a run of the stream bench outside CI, 2026-12-26).
 
-Attempt 3 (kept in part): the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packets after the 600 us stream read 0 bit errors everywhere. At ss_cold they read 15.39%, 17.76% and 18.43% at 20, 30 and 40 us with no ambient and 16.17%, 17.54% and 13.72% with 0.5 uA, against 15.41%, 17.79% and 18.57%, and 16.16%, 17.58% and 13.75%, from the runs for each gap (make test of 2026-12-25). The worst at tt, ss_hot and ff_hot reads 9.30%, 8.67% and 4.25% against 9.30%, 8.68% and 4.25%. The case at ss_cold, 40 us, no ambient moved 0.14 points lower, more than the 0.02 points of the short check; the cause was not found before this record (a candidate is the breakpoints that the packets at 20 and 30 us set in the gap before they were turned off). The runs after the 1,200 us stream did not end before that sign-off was stopped.
+Attempt 3 (kept in part): the stream bench runs ngspice's shared library in its own process. It simulates the stream once, pauses 0.1 us before each stream length's end and forks the process for each gap; the copy turns the stream's next block and the other gaps' packets off by moving their pwl td a second on, resumes the same integration through its gap and packet, writes its tables and ends, one copy after another. One run at each corner and ambient gives the 1,500- and the 3,000-bit rows: eight runs of about 1,600 us in place of 48. A fork's packet after a 30-bit stream at ss_cold read 13.67% half-bit width distortion against 13.69% for a run with only that packet, its `rxd` crossings within 84 ps and `vout` within 37 uV (runs outside CI, extracted core, 2026-12-26). The difference comes from the pause and from the breakpoints that the packets turned off had already set. In the sign-off's own runs of the present bench (`.ci/run` on a fresh clone, 2026-12-26), read from the forks' tables before the runs had ended, the packets after the 600 us stream read 0 bit errors everywhere. At ss_cold they read 15.39%, 17.76% and 18.43% at 20, 30 and 40 us with no ambient and 16.17%, 17.54% and 13.72% with 0.5 uA, against 15.41%, 17.79% and 18.57%, and 16.16%, 17.58% and 13.75%, from the runs for each gap (make test of 2026-12-25). The worst at tt, ss_hot and ff_hot reads 9.30%, 8.67% and 4.25% against 9.30%, 8.68% and 4.25%. The case at ss_cold, 40 us, no ambient moved 0.14 points lower, more than the 0.02 points of the short check. The runs after the 1,200 us stream did not end before that sign-off was stopped.
 
 With the rows after 3,000 bits in CI and the forks one after another, the sign-off did not finish within CI's 7,200 s either. Each run carried about 1,600 us of simulated time in one process, against 677 us for the longest run of the sign-off that had passed. Runs outside CI of the first 40 us of the stream at ss_cold (2026-12-26, extracted core) show that the time goes into the steps, not into the driver: 297 s through the shared library against 283 to 310 s for the ngspice program, 278 s with the KLU solver, and 46,988 points in 40 us, about 6 ms a point with the operating point included. At that rate a 1,200 us stream alone takes about 7,000 s.
 
 Fix: the sign-off rows keep the 1,500-bit stream, and the forks of a length run side by side, so a run's longest chain is the 602 us stream and its 73 us branch, as long as one run for each gap was, with less than half the simulated time in all. The packets after 3,000 and 6,000 bits run outside CI with `make stream-length`.
+
+In the sign-off of this form (`.ci/run` on a fresh clone of 34d1190, 2026-12-26, extracted core) every packet reads 0 bit errors and every width lies within 0.04 points of the runs for each gap, with 15.40%, 17.79% and 18.57% at ss_cold with no ambient against 15.41%, 17.79% and 18.57%. The 0.14 points of the earlier form therefore came with its 3,000-bit packets or its later stop time, which were not told apart; with them the runs on to 3,000 bits read 18.43% there.
 
 ## Weak packet after a strong stream
 

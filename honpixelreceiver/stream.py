@@ -258,29 +258,16 @@ def wait(children):
         raise StreamError("; ".join(failed))
 
 
-def stop(children):
-    """End the forks still running, after the stream's own process failed."""
-    for child, _ in children:
-        try:
-            os.kill(child, signal.SIGTERM)
-            os.waitpid(child, 0)
-        except (ProcessLookupError, ChildProcessError):
-            pass
-
-
 def simulate(folder, lengths):
     """Run the plan in folder: the stream's log and each fork's log and tables land there."""
     spice = Spice(folder / "stream.log")
+    # a fork still running when the stream fails ends with this process
     children = []
-    try:
-        for step in plan(lengths):
-            if step.fork:
-                children.append(spice.fork(folder / f"{step.fork}.log", step.commands))
-            else:
-                spice.run(step.commands)
-    except BaseException:
-        stop(children)
-        raise
+    for step in plan(lengths):
+        if step.fork:
+            children.append(spice.fork(folder / f"{step.fork}.log", step.commands))
+        else:
+            spice.run(step.commands)
     wait(children)
 
 

@@ -261,18 +261,6 @@ def test_a_fork_that_runs_leaves_its_log(tmp_path, monkeypatch):
     assert "Data Rows" in (tmp_path / "gap_30.log").read_text()
 
 
-def test_forks_still_running_are_ended_when_the_stream_fails(tmp_path):
-    child = os.fork()
-    if child == 0:
-        time.sleep(60)
-        os._exit(0)
-    started = time.monotonic()
-    stream.stop([(child, tmp_path / "gap_20.log")])
-    assert time.monotonic() - started < 10
-    with pytest.raises(ChildProcessError):
-        os.waitpid(child, 0)
-
-
 def test_a_fork_ends_with_the_stream_process(tmp_path, monkeypatch):
     library = FakeLibrary({})
     library.ngSpice_Command = lambda text: time.sleep(60) or 0
